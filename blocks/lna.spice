@@ -1,0 +1,27 @@
+* ----------------------------------------------------------------------------
+* lna.spice : trishunt-front top level
+* ----------------------------------------------------------------------------
+
+.include lna_gm.spice
+.include lna_feedback.spice
+.include lna_bias.spice
+.include lna_core.spice
+.include lna_casgate.spice
+.include lna_buffer.spice
+.include lna_coil.spice
+.include lna_wires.spice
+
+.subckt lna rfin rfout vdd vss iref pd
+
+* core, coils outside it
+xcore  rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd vdd vss lna_core
+xlg    g1   vb                                            lna_coil l=4.5n
+xld    vdd  d2                                            lna_coil l=4.5n
+
+* cascode gate and output buffer
+xcas   ncas vcas vss                                      lna_casgate
+xbuf   d2   rfout vbf vbt vdd vss                         lna_buffer
+
+xwires rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd rfout vss lna_wires
+
+.ends lna
