@@ -24,6 +24,7 @@ xlna  rfin rfout vdd 0 iref pd lna
 set wr_singlescale
 set wr_vecnames
 
+* No save list here: with one, .noise finds nothing to write and aborts.
 noise v(rfout) vp1 lin 1 4.95e9 4.95e9 1
 setplot noise1
 wrdata noise.txt inoise_spectrum

@@ -8,7 +8,7 @@
 xrtop ncas vcas vss sky130_fd_pr__res_high_po w=0.69 l=1.0
 xrbot vcas vss  vss sky130_fd_pr__res_high_po w=0.69 l=54.1
 
-* holds the cascode gate at AC ground well past 20 GHz
+* 4 pF, 2 ohm at 20 GHz, keeps the cascode gate at AC ground
 xcdec vcas vss  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 .ends lna_casgate
