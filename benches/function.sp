@@ -24,15 +24,15 @@ xlna  rfin rfout vdd 0 iref pd lna
 .tran 5p 1.1u
 
 * power-down window, then the settled tone
-.meas tran i_pd      avg i(vdd)   from=200n  to=300n
-.meas tran iref_pd_max_v max v(iref) from=0 to=300n
-.meas tran i_on      avg i(vdd)   from=1.05u to=1.1u
-.meas tran vpp_wake pp  v(rfout) from=800n  to=850n
-.meas tran vpp       pp  v(rfout) from=1.05u to=1.1u
+.meas tran i_pd          avg i(vdd)   from=200n  to=300n
+.meas tran iref_pd_max_v max v(iref)   from=0     to=300n
+.meas tran i_on          avg i(vdd)   from=1.05u to=1.1u
+.meas tran vpp_wake      pp  v(rfout) from=800n  to=850n
+.meas tran vpp           pp  v(rfout) from=1.05u to=1.1u
 
 * gain against the 10 mV peak that a matched load would take
 .meas tran pd_current_ua param='-i_pd*1e6'
 .meas tran power_mw      param='-i_on*vdd*1e3'
 .meas tran gain_db       param='20*log10(vpp/2/10m)'
-.meas tran gain_wake_db param='20*log10(vpp_wake/2/10m)'
+.meas tran gain_wake_db  param='20*log10(vpp_wake/2/10m)'
 .end

@@ -11,7 +11,7 @@ xmni  pdb  pd   vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * iref series switch, opened by pd so the pin draws nothing. A pfet with
-* its well on the pin: the pin sits near 1.1 V, where an nfet would not
+* its well on the pin: the pin sits near 1 V, where an nfet would not
 * turn on from a 1.62 V gate and a well on vdd would add body effect.
 xmsw  nref pd   iref iref sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=10
 +     ad=2.9 as=3.48 pd=22.9 ps=27.48
