@@ -9,8 +9,8 @@ trishunt-front design review
 1. Scope
 ========
 
-The architecture plan was reviewed before design work against the
-specification and the locked limits. Every finding changed the plan. The
+The findings below were raised against the architecture plan before
+design work began, and every one of them changed the plan. The
 table in section 2 gives each finding with the test or run that covers it
 in this revision, or the step in which that test comes. Figures are from
 the sign-off run ``signoff run signoff/lna.toml`` of this revision on the
