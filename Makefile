@@ -44,7 +44,8 @@ deps:
 	done; \
 	if [ -n "$$missing" ]; then \
 	    echo "installing$$missing"; \
-	    apt-get update -qq && apt-get install -y -qq $$missing; \
+	    DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
 	@for tool in tclsh ngspice signoff; do \
 	    command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
