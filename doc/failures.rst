@@ -65,3 +65,127 @@ With 20 kohm in each bias filter the gain 0.5 us after pd fell was 13.2 dB,
 The filters now have 5 kohm, which still leaves the reference noise 60 dB
 down at 4.95 GHz, and the vbf capacitor was cut from 4 to 2 pF. The gain is
 within 0.02 dB of its final value 0.5 us after release.
+
+7. Follower that limited the intercept
+======================================
+
+A two-tone run of the first cut (-30 dBm a tone at 4.945 and 4.955 GHz,
+200 ns coherent window) gave an IIP3 of -9.2 dBm at tt and -11.4 dBm at ff.
+The third-order products stood 53 dB below the tones at d2 but only 42 dB
+below them at rfout, so the follower set the intercept. Its 100 fingers ran
+at 40 uA each, 60 mV above threshold, where the device is nearly
+exponential, and its body effect cost 2 dB of gain.
+
+The first repair put the follower in an isolated p-well with its body on
+its source and kept its size. That made it worse (-10.6 dBm at tt and
+-12.6 dBm at ff), because the products at d2 rose to 47 dB below the tones:
+the large gate of a device in moderate inversion loads d2 nonlinearly. The
+follower became 25 fingers at about 210 uA each and its tail 110 fingers
+(5.3 mA), still with its body on its source. With the core of entry 8 the
+two-tone runs then gave, with the follower source held at 0.4 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - fs
+     - sf
+   * - Gain (dB)
+     - 14.3
+     - 11.0
+     - 16.9
+     - 16.3
+     - 12.2
+   * - IIP3 (dBm)
+     - -5.9
+     - -4.1
+     - -7.8
+     - -6.2
+     - -5.4
+
+The -7 dBm target is missed at ff by 0.8 dB after three recorded attempts
+(entry 9 lists the third). Gain at ff is 6 dB above ss, and the follower
+output swing at ff sets the intercept there.
+
+8. Noise figure at the slow hot corner
+======================================
+
+With the smaller follower the noise figure at ss rose from 4.96 to 5.29 dB,
+since the follower lost 2 dB more gain and S21 at ss fell to 9.7 dB. At ss
+the .noise breakdown gave 64 % of the output noise to M1's channel, 12 % to
+Rf, 7 % to M2, 9 % to the follower and its tail, 3 % to Lg and 2 % each to
+Rb and the gate resistance. M1 and M2 grew to 140 fingers at 50 uA each
+(7 mA), M1's gate resistance fell to 0.38 ohm with contacts at both ends of
+every finger, Lg fell to 4.0 nH and Ld rose to 6.0 nH to retune the smaller
+capacitance at d2. NF at ss came to 4.84 dB, S21 at ss to 11.1 dB.
+
+9. Noise and intercept traded against power
+===========================================
+
+NF at ss and IIP3 at ff pull against each other through the gain and the
+current of M1 and of the follower. The third attempt varied them with the
+follower source held at 0.4 V. Each row is one set of hand runs of the AC,
+noise and two-tone decks at ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1 fingers
+     - Follower fingers, tail mA
+     - Other
+     - NF ss (dB)
+     - S21 ss (dB)
+     - IIP3 ff (dBm)
+     - M1 and tail (mA)
+   * - 140
+     - 30, 4.8
+     -
+     - 4.75
+     - 11.9
+     - -9.6
+     - 11.8
+   * - 140
+     - 25, 5.3
+     -
+     - 4.84
+     - 11.1
+     - -7.8
+     - 12.3
+   * - 150
+     - 25, 4.8
+     - Lg 3.8 nH
+     - 4.70
+     - 11.4
+     - -9.0
+     - 12.3
+   * - 140
+     - 22, 5.3
+     -
+     - 4.91
+     - 10.5
+     - -7.0
+     - 12.3
+   * - 140
+     - 25, 5.8
+     -
+     - 4.85
+     - 11.1
+     - -7.1
+     - 12.8
+   * - 140
+     - 25, 5.3
+     - Rf 9 % longer
+     - 4.76
+     - 11.5
+     - -8.3
+     - 12.3
+
+No set meets both the 4.5 dB target for NF at ss and the -7 dBm target for
+IIP3 at ff within the current that the 24 mW limit leaves, so the second
+row was kept: it holds the locked limits with the most room on IIP3 while
+NF at ss stays 0.16 dB inside 5.0 dB. Both targets stay missed, and the
+extracted core must be retuned (Lg, Ld) if extraction costs more than
+0.16 dB of NF at ss.
