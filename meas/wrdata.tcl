@@ -93,8 +93,13 @@ proc wrdata::range {what value} {
 # Reading
 # ----------------------------------------------------------------------------
 
-# read a file into a dict: file names rows freq
-proc wrdata::read {path} {
+# read a file into a dict: file names rows, and freq or time by its scale
+proc wrdata::read {path {scale frequency}} {
+    switch -- $scale {
+        frequency { set key freq; set plural frequencies; set unit hz }
+        time      { set key time; set plural times;       set unit sec }
+        default   { fail "unknown scale $scale: frequency or time" }
+    }
     if {![file exists $path]} { fail "no such file: $path" }
     if {[catch {open $path r} fd]} { fail "cannot read $path: $fd" }
     set text [::read $fd]
@@ -126,16 +131,16 @@ proc wrdata::read {path} {
     if {![llength $header]} { fail "$path: empty file" }
     if {![llength $rows]}   { fail "$path: header but no data rows" }
 
-    set data [dict create file $path names $header rows $rows]
-    set freq [real $data frequency]
-    set prev {}
-    foreach f $freq {
-        if {$prev ne {} && $f <= $prev} {
-            fail "$path: frequencies not increasing ([hz $prev] then [hz $f])"
+    set data   [dict create file $path names $header rows $rows]
+    set values [real $data $scale]
+    set prev   {}
+    foreach x $values {
+        if {$prev ne {} && $x <= $prev} {
+            fail "$path: $plural not increasing ([$unit $prev] then [$unit $x])"
         }
-        set prev $f
+        set prev $x
     }
-    dict set data freq $freq
+    dict set data $key $values
     return $data
 }
 
@@ -178,6 +183,11 @@ proc wrdata::complex {data name} {
 # frequency for messages
 proc wrdata::hz {f} {
     format "%.6g Hz" $f
+}
+
+# time for messages
+proc wrdata::sec {t} {
+    format "%.6g s" $t
 }
 
 # true if f lies in [lo, hi] with relative tolerance tol
