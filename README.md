@@ -88,21 +88,25 @@ failed item stands in signoff/pending.
 ```
 make          # every bench at the typical corner, through signoff sim
 make test     # the measurement tests, then signoff run on each configuration
+make twotone  # two-tone IIP3 at every corner, -30 and -40 dBm a tone
 ```
 
-Both targets install the Debian packages they need when these are missing.
-`make test` stops on SIGNOFF FAIL or SIGNOFF ERROR.
+All three targets install the Debian packages they need when these are
+missing. `make test` stops on SIGNOFF FAIL or SIGNOFF ERROR. `make twotone`
+appends one line a run to runs/twotone.csv (date, corner, netlist, level,
+IIP3, gain and status) and exits non-zero if a run failed.
 
 ## 5. Files and open items
 
 | Folder      | Contents                                                       |
 |-------------|----------------------------------------------------------------|
 | blocks/     | one subcircuit a file, and the top level lna                   |
-| benches/    | ngspice decks sparam, supply, noise, psr, function             |
-| meas/       | Tcl that turns AC and noise output into figures               |
+| benches/    | ngspice decks sparam, supply, noise, psr, function, twotone    |
+| meas/       | Tcl that turns AC, noise and transient output into figures    |
 | tests/      | tcltest cases, their decks and the planted fault patches       |
 | signoff/    | sign-off configuration, locked limits and the pending list     |
 | doc/        | design review and design failures                              |
+| runs/       | records of hand runs: the two-tone IIP3 of each corner         |
 
 signoff/pending lists every row that is not met yet and every part of the
 specification still to be built, and continuous integration prints it.
