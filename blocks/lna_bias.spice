@@ -1,65 +1,110 @@
 * ----------------------------------------------------------------------------
-* lna_bias.spice : reference mirror, RC filters and power-down switches
+* lna_bias.spice : reference mirror, replica legs, filters, pd switches
 * ----------------------------------------------------------------------------
 
 .subckt lna_bias iref pd vcas vb vbt vbf ncas vdd vss
 
 * pd inverter
-xmpi  pdb  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
-+     ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmni  pdb  pd   vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpi    pdb   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 l=0.15 w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmni    pdb   pd    vss   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=1   nf=1
++       ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * iref series switch, opened by pd so the pin draws nothing. A pfet with
 * its well on the pin: the pin sits near 1 V, where an nfet would not
 * turn on from a 1.62 V gate and a well on vdd would add body effect.
-xmsw  nref pd   iref iref sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=10
-+     ad=2.9 as=3.48 pd=22.9 ps=27.48
+xmsw    nref  pd    iref  iref  sky130_fd_pr__pfet_01v8 l=0.15 w=20  nf=10
++       ad=2.9   as=3.48  pd=22.9   ps=27.48
 
 * M1 reference: two fingers of M1 under two of M2, so both see the same VDS
-xm2r  nref vcas nrc  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
-+     ad=0.58 as=1.16 pd=4.58 ps=9.16
-xm1r  nrc  nref vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
-+     ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm2r    nref  vcas  nrc   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=4   nf=2
++       ad=0.58  as=1.16  pd=4.58   ps=9.16
+xm1r    nrc   nref  vss   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=4   nf=2
++       ad=0.58  as=1.16  pd=4.58   ps=9.16
 
 * vb filter, 5 kohm and 5 pF: still 60 dB down on reference noise at
 * 4.95 GHz, and fast enough for wake-up within 0.5 us
-xrvb  nref vb   vss  sky130_fd_pr__res_high_po w=0.69 l=9.5
-xcvb  vb   vss  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrvb    nref  vb    vss   sky130_fd_pr__res_high_po w=0.69 l=9.5
+xcvb    vb    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* pfet branch at 50 uA a leg; long L so the legs barely follow vdd
-xmn3  npg  nref vss  vss  sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1
-+     ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp1  npg  npg  vdd  vdd  sky130_fd_pr__pfet_01v8 l=1 w=70 nf=14
-+     ad=10.15 as=11.6 pd=74.06 ps=84.64
-xmp2  ncas npg  vdd  vdd  sky130_fd_pr__pfet_01v8 l=1 w=70 nf=14
-+     ad=10.15 as=11.6 pd=74.06 ps=84.64
-xmp3  ntr  npg  vdd  vdd  sky130_fd_pr__pfet_01v8 l=1 w=70 nf=14
-+     ad=10.15 as=11.6 pd=74.06 ps=84.64
-xmp4  nbf  npg  vdd  vdd  sky130_fd_pr__pfet_01v8 l=1 w=70 nf=14
-+     ad=10.15 as=11.6 pd=74.06 ps=84.64
+* leg: one finger of the reference column, iref/2 into the pfet diode
+xm2leg  npg   vcas  nleg  vss   sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xm1leg  nleg  nref  vss   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* follower tail reference, one finger of the tail
-xmtr  ntr  ntr  vss  vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1
-+     ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrvbt ntr  vbt  vss  sky130_fd_pr__res_high_po w=0.69 l=9.5
-xcvbt vbt  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Start-up. With vcas at vss the reference column and the leg are off,
+* iref lifts nref and this follower charges the vcas stack. In operation
+* its gate lies 0.3 V or more below its source.
+xstart  vdd   nref  ncas  vss   sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* follower gate bias, 50 uA into 26 kohm
-xrbf  nbf  vss  vss  sky130_fd_pr__res_high_po w=0.69 l=54.1
-xrvbf nbf  vbf  vss  sky130_fd_pr__res_high_po w=0.69 l=9.5
-xcvbf vbf  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* pfet turn-around, 50 uA a leg. L of 0.5 um, not the reference's 0.15:
+* there the legs, and the tail current with them, would follow vdd through
+* their output conductance. Not longer, and wide: the VSG of a longer or
+* narrower pfet leaves the leg cascode xm2leg under 100 mV of headroom at
+* 1.62 V and -40 C.
+* xmp2 has six fingers fewer: without a cascode its higher VSD would take
+* the cascode-gate branch 3 % over its 50 uA at tt.
+xmp1    npd   npg   vdd   vdd   sky130_fd_pr__pfet_01v8 l=0.5  w=288 nf=144
++       ad=41.76 as=42.34 pd=329.76 ps=334.34
+xmp2    ncas  npg   vdd   vdd   sky130_fd_pr__pfet_01v8 l=0.5  w=276 nf=138
++       ad=40.02 as=40.6  pd=316.02 ps=320.6
+xmp3    ntc   npg   vdd   vdd   sky130_fd_pr__pfet_01v8 l=0.5  w=288 nf=144
++       ad=41.76 as=42.34 pd=329.76 ps=334.34
+xmp4    nbf   npg   vdd   vdd   sky130_fd_pr__pfet_01v8 l=0.5  w=288 nf=144
++       ad=41.76 as=42.34 pd=329.76 ps=334.34
+
+* Cascodes on the diode and the tail leg, gated with them: their lower VSG
+* holds xmp1 and xmp3 0.12 V or more above VDSAT, so the tail leg does
+* not follow vdd. The stack legs have no room for one at 1.62 V.
+xmp1c   npg   npg   npd   vdd   sky130_fd_pr__pfet_01v8 l=0.15 w=288 nf=144
++       ad=41.76 as=42.34 pd=329.76 ps=334.34
+xmp3c   ntr   npg   ntc   vdd   sky130_fd_pr__pfet_01v8 l=0.15 w=288 nf=144
++       ad=41.76 as=42.34 pd=329.76 ps=334.34
+
+* follower tail reference: one finger of the tail under a follower finger
+* gated from nbf, which holds it at the tail's drain voltage
+xmtc    ntr   nbf   ntd   ntd   sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmtr    ntd   ntr   vss   vss   sky130_fd_pr__nfet_01v8 l=0.5  w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xrvbt   ntr   vbt   vss   sky130_fd_pr__res_high_po w=0.69 l=9.5
+xcvbt   vbt   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* Follower replica over its tail: a follower finger, body on source in its
+* own p-well, over three tail fingers in series that nbf holds in triode.
+* Their drop tracks the tail's VDSAT over the corners and holds the tail
+* 120 to 200 mV above it.
+xfollow nbf   nbf   nfs   nfs   sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xtail1  nfs   nbf   tail1 vss   sky130_fd_pr__nfet_01v8 l=0.5  w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xtail2  tail1 nbf   tail2 vss   sky130_fd_pr__nfet_01v8 l=0.5  w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xtail3  tail2 nbf   vss   vss   sky130_fd_pr__nfet_01v8 l=0.5  w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xrvbf   nbf   vbf   vss   sky130_fd_pr__res_high_po w=0.69 l=9.5
+xcvbf   vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* vcas filter, opened by pd while a pull-up holds vcas at vdd, so that
+* the reference column conducts as soon as pd falls
+xrvcas  ncas  ncf   vss   sky130_fd_pr__res_high_po w=0.69 l=9.5
+xmcs    vcas  pd    ncf   vdd   sky130_fd_pr__pfet_01v8 l=0.15 w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmcu    vcas  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 l=0.15 w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * power-down pulls
-xmpdr nref pd   vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpdb vb   pd   vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpdt vbt  pd   vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpdf vbf  pd   vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpu  npg  pdb  vdd  vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdr   nref  pd    vss   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=1   nf=1
++       ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmpdb   vb    pd    vss   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=1   nf=1
++       ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmpdt   vbt   pd    vss   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=1   nf=1
++       ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmpdf   vbf   pd    vss   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=1   nf=1
++       ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmpu    npg   pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 l=0.15 w=1   nf=1
++       ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 .ends lna_bias
