@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 CONFIG   := signoff/lna.toml
-BENCHES  := sparam supply noise psr function
+BENCHES  := sparam supply noise psr function headroom
+CROSSING := crossings/lna.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 APT      := tcl tcllib patch
 
-.PHONY: all test deps meas-test signoff
+.PHONY: all test deps meas-test signoff crossings
 
 # ----------------------------------------------------------------------------
 # Every bench at the typical corner
@@ -32,6 +33,16 @@ signoff:
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Crossings, outside continuous integration: sparam, noise, supply and
+# headroom once at each crossing, recorded in runs/crossings.csv
+# ----------------------------------------------------------------------------
+
+crossings: deps
+	signoff validate $(CROSSING)
+	@mkdir -p runs
+	tclsh crossings/crossings.tcl $(CROSSING) runs/crossings.csv
 
 # ----------------------------------------------------------------------------
 # Tools

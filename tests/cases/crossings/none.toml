@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# none.toml : test configuration without a corner
+# ----------------------------------------------------------------------------
+
+include = "signoff/lna.toml"

@@ -86,11 +86,12 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item stands in signoff/pending.
 
 ```
-make          # every bench at the typical corner, through signoff sim
-make test     # the measurement tests, then signoff run on each configuration
+make            # every bench at the typical corner, through signoff sim
+make test       # the measurement tests, then signoff run on each configuration
+make crossings  # sparam, noise, supply, headroom at each crossing, outside CI
 ```
 
-Both targets install the Debian packages they need when these are missing.
+The targets install the Debian packages they need when these are missing.
 `make test` stops on SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## 5. Files and open items
@@ -98,10 +99,12 @@ Both targets install the Debian packages they need when these are missing.
 | Folder      | Contents                                                       |
 |-------------|----------------------------------------------------------------|
 | blocks/     | one subcircuit a file, and the top level lna                   |
-| benches/    | ngspice decks sparam, supply, noise, psr, function             |
+| benches/    | ngspice decks sparam, supply, noise, psr, function, headroom   |
 | meas/       | Tcl that turns AC and noise output into figures               |
 | tests/      | tcltest cases, their decks and the planted fault patches       |
 | signoff/    | sign-off configuration, locked limits and the pending list     |
+| crossings/  | configuration of the crossings and the script that runs them   |
+| runs/       | recorded runs: crossings.csv from make crossings               |
 | doc/        | design review and design failures                              |
 
 signoff/pending lists every row that is not met yet and every part of the
