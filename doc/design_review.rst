@@ -9,10 +9,11 @@ trishunt-front design review
 1. Scope
 ========
 
-The findings below were raised against the architecture plan before
-design work began, and every one of them changed the plan. The
-table in section 2 gives each finding with the test or run that covers it
-in this revision, or the step in which that test comes. Figures are from
+Findings R1 to R7 were raised against the architecture plan before
+design work began, and every one of them changed the plan; R9 and R13 come
+from the review of the first cut on transistors. The table in section 2
+gives each finding with the test or run that covers it in this revision,
+or the step in which that test comes. Figures are from
 the sign-off run ``signoff run signoff/lna.toml`` of this revision on the
 schematic, unless a hand run is named.
 
@@ -39,12 +40,13 @@ The findings, their fixes and their coverage are listed below.
        pd. The bench reference is a pfet mirror on vdd whose reference falls
        to zero with pd. power_mw and pd_current_ua both take the whole
        current of the bench vdd source.
-     - function bench at every corner: pd_current_ua at most 0.0052 uA
-       (sf), and iref_pd_max_v printed (0.63 V at tt). A hand run at sf with
-       the switch removed gave 0.0053 uA, because the bench reference powers
-       down too, so that slip cannot fail power_down here. The planted fault
-       casgate_on_vdd (divider fed from vdd) fails power_down instead, with
-       54 to 83 uA.
+     - function bench at every corner: pd_current_ua at most 0.091 uA
+       (sf, second pd window), and iref_pd_max_v printed (at most vdd plus
+       13 mV, after the tone). A hand run at sf with the switch removed gave
+       0.0053 uA, because the bench reference powers down too, so that slip
+       cannot fail power_down here. The planted fault casgate_on_vdd (the
+       cascode-gate replica stack fed from vdd) fails power_down instead,
+       with 86 to 278 uA.
    * - R2
      - serious
      - A source resistor written temp=16.85 is noisy at 317 K, so NF reads
@@ -71,17 +73,22 @@ The findings, their fixes and their coverage are listed below.
        high passives, sf hot with low passives). Headroom is sized at fs,
        1.62 V and -40 C.
      - sparam and noise benches pass at every corner in the sign-off run.
-       The operating-point check at fs, 1.62 V and -40 C and make crossings
-       come in the next step, and are listed in signoff/pending.
+       headroom bench (hand runs of ``signoff sim``) at every corner and
+       crossing: M1 at least 222 mV above VDSAT (fs) and the tail 119 mV
+       (ss, 1.62 V, -40 C). make crossings passes sparam, noise, supply and
+       headroom at the four crossings (runs/crossings.csv).
    * - R5
      - serious
      - vcas taken as a fraction of vdd moves M1 and the tail by 12 to 14 %
        over the supply range, and S21 by 0.65 to 0.85 dB.
-     - vcas comes from a mirror leg into a vss-referred divider
-       (lna_casgate). The tail has L = 0.5 um, the bias pfet legs L = 1 um.
-     - supply bench at every corner: s21_spread_db at most 0.61 dB (ss).
-       At tt M1 moves 1.6 % and the tail 3.2 % from 1.62 to 1.98 V. The
-       0.5 dB budget is missed at ss and the 3 % budget by the tail.
+     - vcas comes from a replica stack fed by a mirror leg (lna_casgate),
+       vss-referred. The tail has L = 0.5 um; the pfet legs have
+       L = 0.5 um, with cascodes on the diode and the tail leg.
+     - supply bench at every corner (hand runs of ``signoff sim``):
+       s21_spread_db at most 0.455 dB (fs). M1 moves at most 2.0 % (ff) and
+       the tail 2.5 % (ss) to 4.5 % (ff) from 1.62 to 1.98 V, so the 3 %
+       budget is missed by the tail at tt, ff and fs (doc/failures.rst,
+       entry 9).
    * - R6
      - minor
      - A single high-pass in the follower path gives 27 to 29 dB of supply
@@ -99,3 +106,28 @@ The findings, their fixes and their coverage are listed below.
      - The whole continuous-integration run of this revision took 6.1
        minutes of core time (77 s on 8 cores). Each function transient took
        29 to 37 s. The extracted runs come in the next step.
+   * - R9
+     - serious
+     - Each bias leg ran from a long device gated by the reference node into
+       a poly resistor, so the tail sat 15 mV above VDSAT at ss and the
+       pfet legs to ncas and nbf fell into triode at fs.
+     - Every leg is a copy of iref through a finger of the reference column
+       (xm1leg under xm2leg). vbf comes from a follower replica over tail
+       fingers in triode, vcas from an M2 replica over M1 fingers in
+       triode (lna_casgate); both drops track VDSAT over the corners. The
+       tail reference sits under a follower finger at the tail's drain
+       voltage.
+     - headroom bench (hand runs of ``signoff sim``) at every corner and
+       crossing, and make crossings: every device at least 113 mV above
+       VDSAT (tail reference, fs) and M2 at least 937 mV (ss).
+   * - R13
+     - minor
+     - The function bench never asserts pd after operation, so the
+       discharge at that edge and the pin voltage there go unseen.
+     - The function bench asserts pd again after the tone (tone off from
+       then on), and pd_current_ua and iref_pd_max_v are the worse of the
+       two pd windows. The first pd window runs in coarse steps; 5 ps steps
+       start at release.
+     - function bench at every corner (hand runs of ``signoff sim``):
+       pd_current_ua at most 0.091 uA (sf, second window), gain 0.5 us
+       after release within 0.03 dB of its final value.

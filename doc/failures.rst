@@ -6,10 +6,12 @@
 trishunt-front design failures
 =================================
 
-Each entry below is a failure seen in a typical-corner run of the first-cut
-schematic, with its cause and the change that cleared it. Figures come from
-hand runs of the benches at tt (``signoff sim signoff/lna.toml BENCH --corner
-tt`` or the same decks with the kit's combined library) on the schematic.
+Each entry below is a failure seen in a run of the schematic, with its
+cause and the change that cleared it. Entries 1 to 6 come from typical-corner
+runs of the first cut, entries 7 on from the replica bias at the corner or
+crossing they name. Figures come from hand runs of the benches
+(``signoff sim signoff/lna.toml BENCH --corner tt``, or
+``crossings/lna.toml`` for a crossing) on the schematic.
 
 1. iref switch that never turned on
 ===================================
@@ -65,3 +67,54 @@ With 20 kohm in each bias filter the gain 0.5 us after pd fell was 13.2 dB,
 The filters now have 5 kohm, which still leaves the reference noise 60 dB
 down at 4.95 GHz, and the vbf capacitor was cut from 4 to 2 pF. The gain is
 within 0.02 dB of its final value 0.5 us after release.
+
+7. A second operating point at fs
+=================================
+
+The first start-up device of the replica bias was an nfet from the pfet
+diode to vcas, gated by nref. At fs its source and drain swapped: with vcas
+low, iref lifted nref to 1.56 V, the device ran from vcas into the pfet
+diode and the circuit settled with vcas at 0.86 V, the pfet mirror at 9 uA
+and M1 236 mV inside triode. It is now a follower from vdd into the vcas
+stack, gated by nref, which cannot draw from the stack; in operation its
+gate lies 0.3 V or more below its source.
+
+8. Leg cascode without headroom at 1.62 V and -40 C
+===================================================
+
+With the pfet turn-around at L = 1 um the pfet diode needed 1.22 V of VSG
+at ss, 1.62 V and -40 C (the pfet threshold in this kit rises steeply with
+L above 0.15 um), so the leg cascode xm2leg kept 68 mV above VDSAT. The
+pfets are now 144 fingers of 2 um at L = 0.5 um, for 1.08 V of VSG and
+135 mV on the leg cascode at that crossing.
+
+9. Tail current following vdd
+=============================
+
+With the legs as copies of iref the tail moved 4.2 % at tt and 4.8 % at fs
+from 1.62 to 1.98 V. Three causes added up: the pfet leg's output
+conductance, the tail reference diode at its VGS (0.95 V) while the tail
+sits at 0.4 V, and the leg cascode of the reference's L, whose drain is
+the pfet diode and follows vdd. The diode and the tail leg got pfet
+cascodes gated with them, and the tail reference now sits under a
+follower finger at the tail's drain voltage. The tail moves 2.5 % to 4.5 %
+(ff); the rest is the leg cascode, which has no room for a second device
+at 1.62 V.
+
+10. Gain lost to a low cascode gate
+===================================
+
+With six triode fingers in the vcas stack, M1 had 0.34 V of VDS instead of
+0.43 V and the tail reference sat at its VGS. S21 at tt fell from 15.76 to
+15.56 dB (M1's gm down 1.2 %, its output conductance up 12 %, the tail at
+3.71 mA instead of 3.88 mA). Eight fingers and the tail reference at the
+tail's drain voltage restored 15.75 dB.
+
+11. Slow wake-up of the replica bias
+====================================
+
+With vcas collapsed under pd, the reference column and the leg wait for the
+start-up device to charge the vcas stack. A start-up nfet of 1 um by 1 um
+took until 0.6 us after release, and the gain 0.5 us after release was
+16.70 dB against 15.70 dB settled. At the reference's size (2 um by
+0.15 um) it is 15.95 dB against 15.68 dB.
