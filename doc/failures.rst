@@ -108,13 +108,17 @@ With six triode fingers in the vcas stack, M1 had 0.34 V of VDS instead of
 0.43 V and the tail reference sat at its VGS. S21 at tt fell from 15.76 to
 15.56 dB (M1's gm down 1.2 %, its output conductance up 12 %, the tail at
 3.71 mA instead of 3.88 mA). Eight fingers and the tail reference at the
-tail's drain voltage restored 15.75 dB.
+tail's drain voltage brought it back to 15.73 dB.
 
 11. Slow wake-up of the replica bias
 ====================================
 
-With vcas collapsed under pd, the reference column and the leg wait for the
-start-up device to charge the vcas stack. A start-up nfet of 1 um by 1 um
-took until 0.6 us after release, and the gain 0.5 us after release was
-16.70 dB against 15.70 dB settled. At the reference's size (2 um by
-0.15 um) it is 15.95 dB against 15.68 dB.
+Under pd the vcas stack lost its current and vcas fell to about 0.4 V, so
+at release the reference column and the leg waited for the start-up
+follower. At fs that follower lifts the stack only to nref less its VGS,
+about 0.8 V, where the leg draws a few microamperes from the 5.5 pF of the
+pfet gates: the gain 0.5 us after release was -33 dB against 17.1 dB
+settled (at tt, with a smaller follower, 16.70 dB against 15.70 dB). Under
+pd a pfet now holds vcas at vdd while another opens its filter from the
+stack, so the reference column conducts as soon as pd falls. The gain 0.5
+us after release is within 0.03 dB of its final value at every corner.
