@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 CONFIG   := signoff/lna.toml
-BENCHES  := sparam supply noise psr function twotone
+BENCHES  := sparam supply noise psr function twotone headroom
+CROSSING := crossings/lna.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 APT      := tcl tcllib patch
 CORNERS  := tt ss ff fs sf
@@ -11,7 +12,7 @@ CORNERS  := tt ss ff fs sf
 TWOTONE_CSV    := runs/twotone.csv
 TWOTONE_LEVELS := -30 -40
 
-.PHONY: all test deps meas-test signoff twotone
+.PHONY: all test deps meas-test signoff twotone crossings
 
 # ----------------------------------------------------------------------------
 # Every bench at the typical corner
@@ -74,6 +75,14 @@ twotone: deps
 	    echo "error: $$failed two-tone run(s) failed, see $(TWOTONE_CSV)" >&2; \
 	    exit 1; \
 	fi
+# Crossings, outside continuous integration: sparam, noise, supply and
+# headroom once at each crossing, recorded in runs/crossings.csv
+# ----------------------------------------------------------------------------
+
+crossings: deps
+	signoff validate $(CROSSING)
+	@mkdir -p runs
+	tclsh crossings/crossings.tcl $(CROSSING) runs/crossings.csv
 
 # ----------------------------------------------------------------------------
 # Tools
