@@ -63,27 +63,33 @@ xmp1c   npg   npg   npd   vdd   sky130_fd_pr__pfet_01v8 l=0.15 w=288 nf=144
 xmp3c   ntr   npg   ntc   vdd   sky130_fd_pr__pfet_01v8 l=0.15 w=288 nf=144
 +       ad=41.76 as=42.34 pd=329.76 ps=334.34
 
-* follower tail reference: one finger of the tail under a follower finger
-* gated from nbf, which holds it at the tail's drain voltage
-xmtc    ntr   nbf   ntd   ntd   sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
+* follower tail reference: two fingers of the tail (25 uA each, as in the
+* tail) under a cascode gated from nbf, which holds them near the tail's
+* drain voltage. Body on vss: the body effect lifts its VGS and keeps it
+* out of triode at sf.
+xmtc    ntr   nbf   ntd   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
 +       ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmtr    ntd   ntr   vss   vss   sky130_fd_pr__nfet_01v8 l=0.5  w=2   nf=1
-+       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmtr    ntd   ntr   vss   vss   sky130_fd_pr__nfet_01v8 l=0.4  w=4   nf=2
++       ad=0.58  as=1.16  pd=4.58   ps=9.16
 xrvbt   ntr   vbt   vss   sky130_fd_pr__res_high_po w=0.69 l=9.5
 xcvbt   vbt   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * Follower replica over its tail: a follower finger, body on source in its
-* own p-well, over three tail fingers in series that nbf holds in triode.
-* Their drop tracks the tail's VDSAT over the corners and holds the tail
-* 120 to 200 mV above it.
+* own p-well, over three fingers in series that nbf holds in triode and a
+* poly trim. The follower runs at about 200 uA a finger against the
+* replica's 50 uA, and the stack makes up the difference in VGS. The trim
+* is high and the triode fingers are low at the cold corners, where the
+* tail needs most room for swing; at ss, 1.62 V, the pfet leg sets the top.
+* The tail sits 105 to 240 mV above its VDSAT over the corners.
 xfollow nbf   nbf   nfs   nfs   sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
 +       ad=0.58  as=0.58  pd=4.58   ps=4.58
 xtail1  nfs   nbf   tail1 vss   sky130_fd_pr__nfet_01v8 l=0.5  w=2   nf=1
 +       ad=0.58  as=0.58  pd=4.58   ps=4.58
 xtail2  tail1 nbf   tail2 vss   sky130_fd_pr__nfet_01v8 l=0.5  w=2   nf=1
 +       ad=0.58  as=0.58  pd=4.58   ps=4.58
-xtail3  tail2 nbf   vss   vss   sky130_fd_pr__nfet_01v8 l=0.5  w=2   nf=1
+xtail3  tail2 nbf   tail3 vss   sky130_fd_pr__nfet_01v8 l=0.5  w=2   nf=1
 +       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xrtrim  tail3 vss   vss   sky130_fd_pr__res_high_po w=0.69 l=3.5
 xrvbf   nbf   vbf   vss   sky130_fd_pr__res_high_po w=0.69 l=9.5
 xcvbf   vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 

@@ -19,10 +19,11 @@ xmf   vdd  gate  src  src  sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=25
 xdpw  src  vdd   sky130_fd_pr__model__parasitic__diode_pw2dn area=96 perim=44
 xdnw  vss  vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=264 perim=68
 
-* tail, 110 fingers of its 50 uA reference; L of 0.5 um so its current
-* holds over the supply range
-xmt   src  vbt   vss  vss  sky130_fd_pr__nfet_01v8 l=0.5 w=220 nf=110
-+     ad=31.9 as=32.48 pd=251.9 ps=256.48
+* tail, 220 fingers at 25 uA each, a copy of its two-finger reference:
+* the low density keeps VDSAT near 0.15 V, so the source can swing, and
+* L of 0.4 um holds the current over the supply range
+xmt   src  vbt   vss  vss  sky130_fd_pr__nfet_01v8 l=0.4 w=440 nf=220
++     ad=63.8 as=64.38 pd=503.8 ps=508.38
 
 * output DC block, bottom plate on the 50 ohm side
 xcout src  rfout sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
