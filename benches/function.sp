@@ -47,11 +47,11 @@ meas tran v_on          avg v(vdd)   from=770n  to=820n
 meas tran i_pd_again    avg i(vdd)   from=1.12u to=1.22u
 meas tran iref_again_v  max v(iref)  from=820n  to=1.22u
 
-* the worse of the two pd windows; gain against the 10 mV peak that a
+* the worse of the two pd windows, by magnitude; gain against the 10 mV peak that a
 * matched load would take
 let pd_both       = vector(2)
-let pd_both[0]    = -$held[1]
-let pd_both[1]    = -i_pd_again
+let pd_both[0]    = abs($held[1])
+let pd_both[1]    = abs(i_pd_again)
 let iref_both     = vector(2)
 let iref_both[0]  = $held[2]
 let iref_both[1]  = iref_again_v

@@ -17,6 +17,55 @@ rp2   rfout 0   50
 
 xlna  rfin rfout vdd 0 iref pd lna
 
+* ----------------------------------------------------------------------------
+* Probes for the devices of lna_core
+* ----------------------------------------------------------------------------
+* The drawn core's extracted netlist renames its devices, so each device of
+* lna_core is read through a one-finger copy whose terminals follow the
+* core's nets through ideal buffers. Same L, finger width, VGS, VDS and VBS
+* give the same VDSAT; the copy draws nothing from the core.
+
+.subckt hr_nfet d g s b l=0.15 w=2
+ed    dp   0    d    0    1
+eg    gp   0    g    0    1
+es    sp   0    s    0    1
+eb    bp   0    b    0    1
+xdev  dp   gp   sp   bp   sky130_fd_pr__nfet_01v8 l={l} w={w} nf=1
++     ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+.ends hr_nfet
+
+.subckt hr_pfet d g s b l=0.15 w=2
+ed    dp   0    d    0    1
+eg    gp   0    g    0    1
+es    sp   0    s    0    1
+eb    bp   0    b    0    1
+xdev  dp   gp   sp   bp   sky130_fd_pr__pfet_01v8 l={l} w={w} nf=1
++     ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+.ends hr_pfet
+
+* signal path
+xm1     xlna.xcore.xgm.nc     xlna.gate1             0                    0    hr_nfet l=0.15
+xm2     xlna.d2               xlna.vcas              xlna.xcore.xgm.nc    0    hr_nfet l=0.15
+
+* reference column and leg
+xm1r    xlna.xcore.xbias.nrc  xlna.xcore.xbias.nref  0                    0    hr_nfet l=0.15
+xm2r    xlna.xcore.xbias.nref xlna.vcas              xlna.xcore.xbias.nrc 0    hr_nfet l=0.15
+xm1leg  xlna.xcore.xbias.nleg xlna.xcore.xbias.nref  0                    0    hr_nfet l=0.15
+xm2leg  xlna.xcore.xbias.npg  xlna.vcas              xlna.xcore.xbias.nleg 0   hr_nfet l=0.15
+
+* pfet turn-around and its cascodes
+xmp1    xlna.xcore.xbias.npd  xlna.xcore.xbias.npg   vdd                  vdd  hr_pfet l=0.5
+xmp1c   xlna.xcore.xbias.npg  xlna.xcore.xbias.npg   xlna.xcore.xbias.npd vdd  hr_pfet l=0.15
+xmp2    xlna.ncas             xlna.xcore.xbias.npg   vdd                  vdd  hr_pfet l=0.5
+xmp3    xlna.xcore.xbias.ntc  xlna.xcore.xbias.npg   vdd                  vdd  hr_pfet l=0.5
+xmp3c   xlna.xcore.xbias.ntr  xlna.xcore.xbias.npg   xlna.xcore.xbias.ntc vdd  hr_pfet l=0.15
+xmp4    xlna.xcore.xbias.nbf  xlna.xcore.xbias.npg   vdd                  vdd  hr_pfet l=0.5
+
+* tail reference and follower replica
+xmtr    xlna.xcore.xbias.ntd  xlna.xcore.xbias.ntr   0                    0    hr_nfet l=0.4
+xmtc    xlna.xcore.xbias.ntr  xlna.xcore.xbias.nbf   xlna.xcore.xbias.ntd 0    hr_nfet l=0.15
+xfollow xlna.xcore.xbias.nbf  xlna.xcore.xbias.nbf   xlna.xcore.xbias.nfs xlna.xcore.xbias.nfs hr_nfet l=0.15
+
 .control
 save v(rfout)
 op
@@ -24,33 +73,29 @@ op
 * device paths; pfets give magnitudes
 set n    = msky130_fd_pr__nfet_01v8
 set p    = msky130_fd_pr__pfet_01v8
-set gm   = xlna.xcore.xgm
 set buf  = xlna.xbuf
-set bias = xlna.xcore.xbias
 set cas  = xlna.xcas
 
-* VDS - VDSAT in mV: signal path. M2 needs 150 mV, 100 of them for the
-* swing at d2; every other device 100 mV
-let hr_m1_mv                     = 1e3*(abs(@m.{$gm}.xm1.{$n}[vds])       - abs(@m.{$gm}.xm1.{$n}[vdsat]))
-let hr_m2_mv                     = 1e3*(abs(@m.{$gm}.xm2.{$n}[vds])       - abs(@m.{$gm}.xm2.{$n}[vdsat]))
-let hr_follower_mv               = 1e3*(abs(@m.{$buf}.xmf.{$n}[vds])      - abs(@m.{$buf}.xmf.{$n}[vdsat]))
-let hr_tail_mv                   = 1e3*(abs(@m.{$buf}.xmt.{$n}[vds])      - abs(@m.{$buf}.xmt.{$n}[vdsat]))
-
-* bias legs. The triode fingers under the replicas work as resistors
-* and carry no figure.
-let hr_m1_reference_mv           = 1e3*(abs(@m.{$bias}.xm1r.{$n}[vds])    - abs(@m.{$bias}.xm1r.{$n}[vdsat]))
-let hr_m2_reference_mv           = 1e3*(abs(@m.{$bias}.xm2r.{$n}[vds])    - abs(@m.{$bias}.xm2r.{$n}[vdsat]))
-let hr_m1_leg_mv                 = 1e3*(abs(@m.{$bias}.xm1leg.{$n}[vds])  - abs(@m.{$bias}.xm1leg.{$n}[vdsat]))
-let hr_m2_leg_mv                 = 1e3*(abs(@m.{$bias}.xm2leg.{$n}[vds])  - abs(@m.{$bias}.xm2leg.{$n}[vdsat]))
-let hr_pfet_diode_mv             = 1e3*(abs(@m.{$bias}.xmp1.{$p}[vds])    - abs(@m.{$bias}.xmp1.{$p}[vdsat]))
-let hr_pfet_diode_cascode_mv     = 1e3*(abs(@m.{$bias}.xmp1c.{$p}[vds])   - abs(@m.{$bias}.xmp1c.{$p}[vdsat]))
-let hr_pfet_cascode_leg_mv       = 1e3*(abs(@m.{$bias}.xmp2.{$p}[vds])    - abs(@m.{$bias}.xmp2.{$p}[vdsat]))
-let hr_pfet_tail_leg_mv          = 1e3*(abs(@m.{$bias}.xmp3.{$p}[vds])    - abs(@m.{$bias}.xmp3.{$p}[vdsat]))
-let hr_pfet_tail_cascode_mv      = 1e3*(abs(@m.{$bias}.xmp3c.{$p}[vds])   - abs(@m.{$bias}.xmp3c.{$p}[vdsat]))
-let hr_pfet_follower_leg_mv      = 1e3*(abs(@m.{$bias}.xmp4.{$p}[vds])    - abs(@m.{$bias}.xmp4.{$p}[vdsat]))
-let hr_tail_reference_mv         = 1e3*(abs(@m.{$bias}.xmtr.{$n}[vds])    - abs(@m.{$bias}.xmtr.{$n}[vdsat]))
-let hr_tail_reference_cascode_mv = 1e3*(abs(@m.{$bias}.xmtc.{$n}[vds])    - abs(@m.{$bias}.xmtc.{$n}[vdsat]))
-let hr_follower_replica_mv       = 1e3*(abs(@m.{$bias}.xfollow.{$n}[vds]) - abs(@m.{$bias}.xfollow.{$n}[vdsat]))
+* VDS - VDSAT in mV. M2 needs 150 mV, 100 of them for the swing at d2;
+* every other device 100 mV. The triode fingers under the replicas work as
+* resistors and carry no figure.
+let hr_m1_mv                     = 1e3*(abs(@m.xm1.xdev.{$n}[vds])     - abs(@m.xm1.xdev.{$n}[vdsat]))
+let hr_m2_mv                     = 1e3*(abs(@m.xm2.xdev.{$n}[vds])     - abs(@m.xm2.xdev.{$n}[vdsat]))
+let hr_follower_mv               = 1e3*(abs(@m.{$buf}.xmf.{$n}[vds])   - abs(@m.{$buf}.xmf.{$n}[vdsat]))
+let hr_tail_mv                   = 1e3*(abs(@m.{$buf}.xmt.{$n}[vds])   - abs(@m.{$buf}.xmt.{$n}[vdsat]))
+let hr_m1_reference_mv           = 1e3*(abs(@m.xm1r.xdev.{$n}[vds])    - abs(@m.xm1r.xdev.{$n}[vdsat]))
+let hr_m2_reference_mv           = 1e3*(abs(@m.xm2r.xdev.{$n}[vds])    - abs(@m.xm2r.xdev.{$n}[vdsat]))
+let hr_m1_leg_mv                 = 1e3*(abs(@m.xm1leg.xdev.{$n}[vds])  - abs(@m.xm1leg.xdev.{$n}[vdsat]))
+let hr_m2_leg_mv                 = 1e3*(abs(@m.xm2leg.xdev.{$n}[vds])  - abs(@m.xm2leg.xdev.{$n}[vdsat]))
+let hr_pfet_diode_mv             = 1e3*(abs(@m.xmp1.xdev.{$p}[vds])    - abs(@m.xmp1.xdev.{$p}[vdsat]))
+let hr_pfet_diode_cascode_mv     = 1e3*(abs(@m.xmp1c.xdev.{$p}[vds])   - abs(@m.xmp1c.xdev.{$p}[vdsat]))
+let hr_pfet_cascode_leg_mv       = 1e3*(abs(@m.xmp2.xdev.{$p}[vds])    - abs(@m.xmp2.xdev.{$p}[vdsat]))
+let hr_pfet_tail_leg_mv          = 1e3*(abs(@m.xmp3.xdev.{$p}[vds])    - abs(@m.xmp3.xdev.{$p}[vdsat]))
+let hr_pfet_tail_cascode_mv      = 1e3*(abs(@m.xmp3c.xdev.{$p}[vds])   - abs(@m.xmp3c.xdev.{$p}[vdsat]))
+let hr_pfet_follower_leg_mv      = 1e3*(abs(@m.xmp4.xdev.{$p}[vds])    - abs(@m.xmp4.xdev.{$p}[vdsat]))
+let hr_tail_reference_mv         = 1e3*(abs(@m.xmtr.xdev.{$n}[vds])    - abs(@m.xmtr.xdev.{$n}[vdsat]))
+let hr_tail_reference_cascode_mv = 1e3*(abs(@m.xmtc.xdev.{$n}[vds])    - abs(@m.xmtc.xdev.{$n}[vdsat]))
+let hr_follower_replica_mv       = 1e3*(abs(@m.xfollow.xdev.{$n}[vds]) - abs(@m.xfollow.xdev.{$n}[vdsat]))
 let hr_cascode_replica_mv        = 1e3*(abs(@m.{$cas}.xcascode.{$n}[vds]) - abs(@m.{$cas}.xcascode.{$n}[vdsat]))
 
 compose hr_all values hr_m1_mv hr_m2_mv hr_follower_mv hr_tail_mv

@@ -20,7 +20,7 @@ xld    vdd  d2                                            lna_coil l=6.0n
 
 * cascode gate and output buffer
 xcas   ncas vcas vss                                      lna_casgate
-xbuf   d2   rfout vbf vbt vdd vss                         lna_buffer
+xbuf   d2   rfout vbf vbt pd vdd vss                      lna_buffer
 
 xwires rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd rfout vss lna_wires
 

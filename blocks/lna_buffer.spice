@@ -2,7 +2,7 @@
 * lna_buffer.spice : AC-coupled source follower into 50 ohm
 * ----------------------------------------------------------------------------
 
-.subckt lna_buffer d2 rfout vbf vbt vdd vss
+.subckt lna_buffer d2 rfout vbf vbt pd vdd vss
 
 * Cc and Rb of 430 ohm: a high-pass near 170 MHz against ripple on d2,
 * and Rb is part of the d2 load that sets gain and match
@@ -24,6 +24,11 @@ xdnw  vss  vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=264 perim=68
 * L of 0.4 um holds the current over the supply range
 xmt   src  vbt   vss  vss  sky130_fd_pr__nfet_01v8 l=0.4 w=440 nf=220
 +     ad=63.8 as=64.38 pd=503.8 ps=508.38
+
+* output held at vss under pd; floating, it leaves the p-well junction at
+* a few picoamperes, where ngspice needs 18 iterations a step
+xmpd  src  pd    vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output DC block, bottom plate on the 50 ohm side
 xcout src  rfout sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
