@@ -81,9 +81,11 @@ The first repair put the follower in an isolated p-well with its body on
 its source and kept its size. That made it worse (-10.6 dBm at tt and
 -12.6 dBm at ff), because the products at d2 rose to 47 dB below the tones:
 the large gate of a device in moderate inversion loads d2 nonlinearly. The
-follower became 25 fingers at about 210 uA each and its tail 110 fingers
-(5.3 mA), still with its body on its source. With the core of entry 8 the
-two-tone runs then gave, with the follower source held at 0.4 V:
+follower became 25 fingers at about 210 uA each, still with its body on
+its source, over a tail of 5.3 mA. With the core of entry 8 and the follower
+source held at 0.4 V by hand, the two-tone runs gave -5.9 dBm at tt and
+-7.8 dBm at ff. With the bias of entries 15 and 16 in place,
+``make twotone`` gave at -30 dBm a tone (schematic, runs/twotone.csv):
 
 .. list-table::
    :header-rows: 1
@@ -95,21 +97,26 @@ two-tone runs then gave, with the follower source held at 0.4 V:
      - fs
      - sf
    * - Gain (dB)
-     - 14.3
-     - 11.0
-     - 16.9
-     - 16.3
-     - 12.2
+     - 13.8
+     - 10.8
+     - 16.5
+     - 15.2
+     - 12.3
    * - IIP3 (dBm)
      - -5.9
-     - -4.1
-     - -7.8
-     - -6.2
-     - -5.4
+     - -4.4
+     - -7.4
+     - -9.6
+     - -3.0
 
-The -7 dBm target is missed at ff by 0.8 dB after three recorded attempts
-(entry 9 lists the third). Gain at ff is 6 dB above ss, and the follower
-output swing at ff sets the intercept there.
+The -7 dBm target is missed at ff by 0.4 dB and at fs by 2.6 dB after three
+recorded attempts (entry 9 lists the third). At fs the core itself sets
+most of it: the products at d2 stand 58 dB below the tones against 61 dB at
+ff, with M1 cold and slow in moderate inversion. Raising M1's VDS by 80 mV
+through three more triode fingers in the cascode-gate stack moved fs by
+under 0.1 dB, and raising the follower source by 50 mV at fs moved it by
+1.1 dB at the cost of the pfet leg's headroom at ss, so neither was kept.
+The stretch target of -6 dBm at tt is met.
 
 8. Noise figure at the slow hot corner
 ======================================
@@ -189,7 +196,8 @@ IIP3 at ff within the current that the 24 mW limit leaves, so the second
 row was kept: it holds the locked limits with the most room on IIP3 while
 NF at ss stays 0.16 dB inside 5.0 dB. Both targets stay missed, and the
 extracted core must be retuned (Lg, Ld) if extraction costs more than
-0.16 dB of NF at ss.
+0.16 dB of NF at ss. The power at tt is 23.3 mW (function bench), over the
+22 mW target and 0.7 mW inside the limit of 24 mW.
 
 10. A second operating point at fs
 ==================================
@@ -245,3 +253,54 @@ settled (at tt, with a smaller follower, 16.70 dB against 15.70 dB). Under
 pd a pfet now holds vcas at vdd while another opens its filter from the
 stack, so the reference column conducts as soon as pd falls. The gain 0.5
 us after release is within 0.03 dB of its final value at every corner.
+
+15. Follower bias for a dense follower
+======================================
+
+The replica of entry 10 matched a follower finger at 50 uA, while the
+repaired follower runs at about 210 uA a finger, so its VGS was 0.2 V short
+and the tail fell into triode (37 mV below VDSAT at ss). A 0.42 um replica
+finger at 50 uA reached the right density but its narrow-width threshold
+lifted vbf by 150 mV, which left the pfet leg to nbf 27 mV above VDSAT at
+ss, 1.62 V. The replica stays a 2 um finger, the tail became 220 fingers at
+25 uA (VDSAT near 0.15 V) at L 0.4 um, and a fourth element in the triode
+stack makes up the VGS difference. That element is a res_high_po trim: the
+trim is high and the triode fingers are low at the cold corners, where the
+tail needs room for swing, so the tail keeps 150 mV at fs while the pfet
+leg keeps 107 mV at ss. The tail reference cascode got its body on vss to
+stay 105 mV out of triode at sf.
+
+16. Pfet leg at the crossing ss with high passives
+==================================================
+
+``make crossings`` gave the pfet leg that feeds nbf 79 mV above VDSAT at ss,
+1.62 V, 85 C with res and cap high, against the 100 mV target: the trim
+resistor is high there while the follower's VGS is at its largest. Every
+row of the specification still holds at that crossing (runs/crossings.csv).
+Three trims were tried at the corners (3.5, 4 and 6 um of res_high_po):
+the longer ones took the same leg to 97 and 61 mV at ss, so the 3.5 um
+trim was kept and the crossing stays 21 mV short of its target.
+
+17. Function bench slowed by a floating follower source
+=======================================================
+
+With the follower in its isolated p-well the function bench took 650 s a
+corner instead of about 35 s. Once pd was asserted again the follower and
+its tail were both off, the source node floated on the p-well junction at a
+few picoamperes, and ngspice needed 18 Newton iterations a time step. A
+1 um nfet now pulls the follower source to vss under pd, which also gives
+the output a defined state, and the bench takes 65 s a corner at tt.
+
+18. Two-tone products near the simulator's floor
+================================================
+
+At -40 dBm a tone the third-order products lie 65 to 75 dB below the
+tones, about 10 uV at the output, which is the size of the error that a
+relative tolerance of 1e-5 leaves on nodes near 1 V. A run at ss with
+reltol 1e-7 moved the -40 dBm intercept from -7.8 to -5.9 dBm while the
+-30 dBm figure moved by 0.1 dB (-4.4 dBm), and at -45 dBm even reltol 1e-7
+gave a floor. The iip3_twotone row therefore reads the -30 dBm run, and the
+-40 dBm lines of runs/twotone.csv are marked by this note as limited by the
+floor. Between -35 and -25 dBm the ss intercept stays within 0.7 dB
+(-5.0, -4.4 and -5.0 dBm); at fs it falls from -9.0 to -10.8 dBm over the
+same range, a sign of fifth-order terms that the -30 dBm figure includes.
