@@ -12,7 +12,12 @@ CORNERS  := tt ss ff fs sf
 TWOTONE_CSV    := runs/twotone.csv
 TWOTONE_LEVELS := -30 -40
 
-.PHONY: all test deps meas-test signoff twotone crossings
+LAYOUT      := build/layout/lna_core.gds
+LAYOUT_LOG  := build/layout/lna_core.log
+LAYOUT_PNG  := doc/lna_core_layout.png
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all test deps meas-test signoff twotone crossings layout layout-plot
 
 # ----------------------------------------------------------------------------
 # Every bench at the typical corner
@@ -27,7 +32,7 @@ all: deps
 # Tests and the whole sign-off
 # ----------------------------------------------------------------------------
 
-test: deps meas-test signoff
+test: deps meas-test layout signoff
 
 meas-test:
 	tclsh tests/all.tcl
@@ -37,6 +42,27 @@ signoff:
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Layout of lna_core in Magic, and its picture
+# ----------------------------------------------------------------------------
+
+# Magic exits 0 after a script error, so the GDS that the script writes last
+# is the proof that it ran through
+layout:
+	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
+	@[ -f "$(MAGICRC)" ] || { echo "error: no Magic start-up file at $(MAGICRC)" >&2; exit 1; }
+	@mkdir -p $(dir $(LAYOUT))
+	@rm -f $(LAYOUT)
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl \
+	    </dev/null >$(LAYOUT_LOG) 2>&1 || { tail -n 20 $(LAYOUT_LOG); exit 1; }
+	@[ -s $(LAYOUT) ] || { grep -i "error" $(LAYOUT_LOG) | head -n 5; \
+	    echo "error: Magic wrote no $(LAYOUT), see $(LAYOUT_LOG)" >&2; exit 1; }
+	@echo "wrote $(LAYOUT)"
+
+layout-plot: layout
+	@[ -n "$(PYTHON_EXE)" ] || { echo "error: PYTHON_EXE is not set" >&2; exit 1; }
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) $(LAYOUT_PNG)
 
 # ----------------------------------------------------------------------------
 # Two-tone IIP3 at every corner and level, appended to runs/twotone.csv
@@ -75,6 +101,8 @@ twotone: deps
 	    echo "error: $$failed two-tone run(s) failed, see $(TWOTONE_CSV)" >&2; \
 	    exit 1; \
 	fi
+
+# ----------------------------------------------------------------------------
 # Crossings, outside continuous integration: sparam, noise, supply and
 # headroom once at each crossing, recorded in runs/crossings.csv
 # ----------------------------------------------------------------------------

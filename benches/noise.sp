@@ -20,6 +20,13 @@ rp2   s2   rfout 50 noisy=0
 
 xlna  rfin rfout vdd 0 iref pd lna
 
+* One Rf segment alone, fed from a current source: the product of its
+* output and input noise, over 4k, is its noise temperature. This checks
+* that the kit's poly resistor makes thermal noise without naming the
+* core's devices, which an extracted core renumbers.
+ichk  0    nchk dc 0 ac 1
+xrchk nchk 0    0 sky130_fd_pr__res_high_po w=5.73 l=4.5
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -29,11 +36,12 @@ noise v(rfout) vp1 lin 1 4.95e9 4.95e9 1
 setplot noise1
 wrdata noise.txt inoise_spectrum
 
-* Rf segments, body and heads, against the whole output noise
-let rf_body = onoise_r.xlna.xcore.xfb.xrf1.rbody^2 + onoise_r.xlna.xcore.xfb.xrf2.rbody^2
-let rf_head = onoise_r.xlna.xcore.xfb.xrf1.rhead^2 + onoise_r.xlna.xcore.xfb.xrf2.rhead^2
-let rf_onoise = sqrt(rf_body + rf_head)
-let rf_share_pct = 100*rf_onoise^2/onoise_spectrum^2
-print onoise_spectrum rf_onoise rf_share_pct
+print onoise_spectrum
+
+* the Rf segment alone at 1 MHz, its spectrum the current plot; its
+* noise temperature is the circuit's
+noise v(nchk) ichk lin 1 1e6 1e6 1
+let rf_noise_kelvin = onoise_spectrum*inoise_spectrum/(4*1.380649e-23)
+print rf_noise_kelvin
 .endc
 .end

@@ -8,17 +8,11 @@
 * 0.15 um contacted at both ends, W / (12 L) squares each
 rgate g1    gate1 0.38
 
-* wire loads to substrate
+* wire loads to substrate. The drawn core's own nets are extracted with
+* it; d2 keeps its run from the core's edge to Ld and Cc, about 50 um
+* of met4
 cw_rfin  rfin  vss 20f
-cw_g1    g1    vss 10f
-cw_d2    d2    vss 15f
-cw_vb    vb    vss 5f
-cw_vcas  vcas  vss 10f
-cw_vbt   vbt   vss 10f
-cw_vbf   vbf   vss 10f
-cw_ncas  ncas  vss 5f
-cw_iref  iref  vss 5f
-cw_pd    pd    vss 5f
+cw_d2    d2    vss 5f
 cw_rfout rfout vss 20f
 
 * MIM bottom plates of lna_buffer to substrate, met3 at 12.37 aF/um2 and

@@ -85,7 +85,7 @@ set ychan  [expr {$ya + 3.0 + 0.6 * [llength $tracks]}]  ;# first channel track
 set yr8    [expr {$ychan + 3.2}]                  ;# lowest pfet row
 set yr1    [expr {$yr8 + 22.4}]                   ;# highest pfet row
 set ym1    [expr {$yr1 + 5.8}]                    ;# M1 row
-set ym2    [expr {$ym1 + 3.1}]                    ;# M2 row
+set ym2    [expr {$ym1 + 2.8}]                    ;# M2 row
 set ymim   [expr {$ym2 + 2.6 + 15.2}]             ;# Cin and Cf centre
 set ytop   [expr {$ymim + 15.2 + 1.3}]            ;# substrate ring, top side
 
@@ -119,7 +119,7 @@ foreach {x1 y1 x2 y2} [list 0.6 $ybot $xright $ybot 0.6 $ytop $xright $ytop \
 # are vss, odd ones in M1 are nc, strip 145 is nrc. The M2 row above has
 # M2 (140) over M1's fingers and xm2r (2) over xm1r's. Gate contacts are
 # bars of mcon over the generator's poly pads: M1 and xm1r at both ends,
-# M2 and xm2r at the bottom only.
+# M2 and xm2r at the top only.
 
 set pitch  0.54
 set xs     46.0
@@ -127,13 +127,15 @@ set xs     46.0
 proc sx {k} { global xs pitch; expr {$xs + ($k - 74) * $pitch} }
 proc gx {i} { global xs pitch; expr {$xs + ($i - 73.5) * $pitch} }
 
-set rowfet {w 2 l 0.15 guard 0 min_allc 0 min_effl 0.25 viagate 0}
+# Strip met1 only on the half where its via lands (even strips low, odd
+# ones high), so that neighbouring strips do not face each other on met1
+set rowfet {w 2 l 0.15 guard 0 min_allc 0 min_effl 0.25 viagate 0 viadrn +45 viasrc -45}
 device xm1   sky130_fd_pr__nfet_01v8 $xs $ym1 0 [concat $rowfet {nf 148}]
-# bottom-only gate contacts lift the diffusion 0.155 um off the cell origin
-device xm2   sky130_fd_pr__nfet_01v8 [expr {[gx 71.5]}] [expr {$ym2 - 0.155}] 0 \
-    [concat $rowfet {nf 140 topc 0}]
-device xm2r  sky130_fd_pr__nfet_01v8 [expr {[gx 144.5]}] [expr {$ym2 - 0.155}] 0 \
-    [concat $rowfet {nf 2 topc 0}]
+# top-only gate contacts lower the diffusion 0.155 um off the cell origin
+device xm2   sky130_fd_pr__nfet_01v8 [expr {[gx 71.5]}] [expr {$ym2 + 0.155}] 0 \
+    [concat $rowfet {nf 140 botc 0}]
+device xm2r  sky130_fd_pr__nfet_01v8 [expr {[gx 144.5]}] [expr {$ym2 + 0.155}] 0 \
+    [concat $rowfet {nf 2 botc 0}]
 
 # gate bars
 foreach {from to y} [list \
@@ -141,7 +143,7 @@ foreach {from to y} [list \
         2   141 [expr {$ym1 - 1.36}] \
         144 145 [expr {$ym1 + 1.19}] \
         144 145 [expr {$ym1 - 1.36}] \
-        2   145 [expr {$ym2 - 1.36}]] {
+        2   145 [expr {$ym2 + 1.19}]] {
     mcon [expr {[gx $from] - 0.165}] $y [expr {[gx $to] + 0.165}] [expr {$y + 0.17}]
 }
 
@@ -152,12 +154,13 @@ foreach i {0 142 146} {
         rect li [expr {[gx $i] - 0.165}] $y [expr {[gx $k] + 0.165}] [expr {$y + 0.17}]
     }
     rect li [expr {[sx $k] - 0.085}] [expr {$ym1 - 1.19}] [expr {[sx $k] + 0.085}] [expr {$ym1 + 1.19}]
+    mcon [expr {[sx $k] - 0.085}] [expr {$ym1 - 0.85}] [expr {[sx $k] + 0.085}] [expr {$ym1 - 0.31}]
 }
 
 # strip vias: lower half of a row (low) or upper half (high)
 proc stripvia {k y half} {
-    if {$half eq "low"} { set y1 [expr {$y - 0.85}] } else { set y1 [expr {$y + 0.2}] }
-    via1 [expr {[sx $k] - 0.13}] $y1 [expr {[sx $k] + 0.13}] [expr {$y1 + 0.65}]
+    if {$half eq "low"} { set y1 [expr {$y - 0.85}] } else { set y1 [expr {$y + 0.25}] }
+    via1 [expr {[sx $k] - 0.13}] $y1 [expr {[sx $k] + 0.13}] [expr {$y1 + 0.6}]
 }
 for {set k 0} {$k <= 148} {incr k} {
     if {$k >= 3 && $k <= 141 && $k % 2} {
@@ -186,14 +189,35 @@ set ytap [expr {$ym1 - 2.3}]
 at 4.5 [expr {$ytap - 0.13}] 87.0 [expr {$ytap + 0.13}]
 sky130::subconn_draw
 mcon 4.5 [expr {$ytap - 0.13}] 87.0 [expr {$ytap + 0.13}]
-rect m2 [expr {[sx 0] - 0.2}] [expr {$ytap - 0.2}] [expr {[sx 148] + 0.2}] [expr {$ym1 - 0.07}]
+rect m2 0.45 [expr {$ytap - 0.2}] [expr {[sx 148] + 0.2}] [expr {$ym1 - 0.07}]
 via1 [expr {[sx 0]}] [expr {$ytap - 0.13}] [expr {[sx 148]}] [expr {$ytap + 0.13}]
+via1 0.47 [expr {$ytap - 0.13}] 0.73 [expr {$ym1 - 0.2}]                 ;# to the ring
 
 # gate1: both bars to a strap at the left end
 set xg1 [expr {[sx 0] - 0.6}]
 rect m1 [expr {$xg1 - 0.15}] [expr {$ym1 - 1.39}] [expr {[gx 2]}] [expr {$ym1 - 1.16}]
 rect m1 [expr {$xg1 - 0.15}] [expr {$ym1 + 1.16}] [expr {[gx 2]}] [expr {$ym1 + 1.39}]
 rect m1 [expr {$xg1 - 0.15}] [expr {$ym1 - 1.39}] [expr {$xg1 + 0.15}] [expr {$ym1 + 1.39}]
+
+# gate1 feed: a met4 bus over the lower (vss) half of the M1 row drops onto
+# both bars in the middle of every group of 16 fingers, through holes in
+# the met2 plates. The bars then add about 0.04 ohm and the bus about
+# 0.8 ohm to the gate resistance that the top level estimates from the
+# poly alone; over the vss half it does not load gate1 with Miller
+# capacitance to nc.
+rect m4 [expr {$xg1 - 0.3}] [expr {$ym1 - 1.5}] [expr {[gx 137] + 0.4}] [expr {$ym1 - 0.1}]
+for {set i 9} {$i <= 137} {incr i 16} {
+    set x [gx $i]
+    rect m4 [expr {$x - 0.3}] [expr {$ym1 - 1.5}] [expr {$x + 0.3}] [expr {$ym1 + 1.5}]
+    foreach y [list [expr {$ym1 - 1.275}] [expr {$ym1 + 1.275}]] {
+        at [expr {$x - 0.29}] [expr {$y - 0.34}] [expr {$x + 0.29}] [expr {$y + 0.34}]
+        erase m2
+        via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }
+}
 
 # nref: xm1r's bars to a strap at the right end, xm2r's drain down onto it,
 # then down on met3
@@ -207,8 +231,8 @@ up13 $xnref [expr {$ym1 - 1.275}]
 
 # vcas: M2's bar to the right, up to met3 and down
 set xvcas [expr {$xnref + 0.9}]
-rect m1 [expr {[gx 145]}] [expr {$ym2 - 1.39}] [expr {$xvcas + 0.2}] [expr {$ym2 - 1.16}]
-up13 $xvcas [expr {$ym2 - 1.275}]
+rect m1 [expr {[gx 145]}] [expr {$ym2 + 1.16}] [expr {$xvcas + 0.2}] [expr {$ym2 + 1.39}]
+up13 $xvcas [expr {$ym2 + 1.275}]
 
 # ----------------------------------------------------------------------------
 # Feedback network and input DC block above the stack
@@ -387,7 +411,7 @@ foreach {net top} [list \
 }
 stub npg  $xnpg  [expr {$yr8 - 1.3}] m1
 stub nref $xnref [expr {$ym1 - 1.275}] m3
-stub vcas $xvcas [expr {$ym2 - 1.275}] m3
+stub vcas $xvcas [expr {$ym2 + 1.275}] m3
 
 # ----------------------------------------------------------------------------
 # Bias devices in one row under the channel
@@ -601,9 +625,9 @@ foreach x [list 35.0 55.0 75.0 100.0] {
 # ports of the signal path
 pin rfin  metal4 [expr {$xcin - 15.67}] $ymim
 pin g1    metal4 [expr {$xcin - 12.0}]  [expr {$ymim - 12.0}]
-pin gate1 metal1 $xg1 $ym1
+pin gate1 metal4 $xg1 $ym1
 pin d2    metal4 [expr {$xcf + 15.67}]  $ymim
-pin vss   metal1 [expr {$xright - 10.0}] $ybot
+pin vss   metal2 1.0 [expr {$ym1 - 1.2}]
 
 select top cell
 gds write $outdir/lna_core.gds
