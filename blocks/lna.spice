@@ -15,8 +15,8 @@
 
 * core, coils outside it
 xcore  rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd vdd vss lna_core
-xlg    g1   vb                                            lna_coil l=4.0n
-xld    vdd  d2                                            lna_coil l=6.0n
+xlg    g1   vb                                            lna_coil l=2.6n
+xld    vdd  d2                                            lna_coil l=5.0n
 
 * cascode gate and output buffer
 xcas   ncas vcas vss                                      lna_casgate

@@ -304,3 +304,16 @@ gave a floor. The iip3_twotone row therefore reads the -30 dBm run, and the
 floor. Between -35 and -25 dBm the ss intercept stays within 0.7 dB
 (-5.0, -4.4 and -5.0 dBm); at fs it falls from -9.0 to -10.8 dBm over the
 same range, a sign of fifth-order terms that the -30 dBm figure includes.
+
+19. Noise figure lost to extraction
+===================================
+
+The first extracted core gave NF 5.11 dB at ss against the locked 5.0 dB
+(4.84 dB on the schematic with its wire estimates) and S11 of -12.7 dB,
+because the drawn core adds more capacitance at g1, gate1 and d2 than the
+estimates held and detuned both coils. A scan of the coils at ss
+(``signoff sim signoff/lna.toml noise --corner ss`` and ``sparam``, Lg from
+2.4 to 3.8 nH and Ld from 5.0 to 6.0 nH) gave the least NF at the smallest
+Lg and Ld. Lg became 2.6 nH and Ld 5.0 nH: NF at ss is 4.92 dB on the
+extracted core, S11 -23.4 dB and S21 10.76 dB. The 4.5 dB target for the
+schematic stays missed (entry 9), and the locked row holds with 0.08 dB.
