@@ -14,10 +14,11 @@ TWOTONE_LEVELS := -30 -40
 
 LAYOUT      := build/layout/lna_core.gds
 LAYOUT_LOG  := build/layout/lna_core.log
+EXTRACTED   := build/layout/lna_core.spice
 LAYOUT_PNG  := doc/lna_core_layout.png
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test deps meas-test signoff twotone crossings layout layout-plot
+.PHONY: all test deps meas-test signoff twotone crossings layout extracted layout-plot
 
 # ----------------------------------------------------------------------------
 # Every bench at the typical corner
@@ -32,7 +33,7 @@ all: deps
 # Tests and the whole sign-off
 # ----------------------------------------------------------------------------
 
-test: deps meas-test layout signoff
+test: deps meas-test extracted signoff
 
 meas-test:
 	tclsh tests/all.tcl
@@ -59,6 +60,13 @@ layout:
 	@[ -s $(LAYOUT) ] || { grep -i "error" $(LAYOUT_LOG) | head -n 5; \
 	    echo "error: Magic wrote no $(LAYOUT), see $(LAYOUT_LOG)" >&2; exit 1; }
 	@echo "wrote $(LAYOUT)"
+
+# Magic's netlist, checked against the schematic by signoff extract, with
+# each device's parallel fingers merged: the benches simulate this one
+extracted: layout
+	@rm -f $(EXTRACTED)
+	signoff extract signoff/lna_core.toml lna_core
+	tclsh layout/fingers.tcl build/extracted/lna_core.spice $(EXTRACTED)
 
 layout-plot: layout
 	@[ -n "$(PYTHON_EXE)" ] || { echo "error: PYTHON_EXE is not set" >&2; exit 1; }

@@ -55,8 +55,10 @@ The findings, their fixes and their coverage are listed below.
        meas/noise.tcl computes F = 1 + inoise^2 / (4 k 290 K 50 ohm).
      - tests/meas.test, cases noise-1.1 and noise-1.2: the bench's method
        on a 6.02 dB resistive pi pad gives 6.73 dB at 85 C and 5.33 dB at
-       -40 C within 0.05 dB. The noise bench prints the Rf share of the
-       output noise (10.5 % at tt).
+       -40 C within 0.05 dB. The noise bench prints the noise temperature
+       of one Rf segment alone (rf_noise_kelvin), the circuit's at every
+       corner (358.15 K at ss), without naming the core's devices, which
+       the extracted core renumbers.
    * - R3
      - serious
      - A model without the node capacitances at d2 puts its resonance off

@@ -11,7 +11,10 @@ cause and the change that cleared it. Entries 1 to 6 come from typical-corner
 runs of the first cut, entries 7 on from the replica bias at the corner or
 crossing they name. Figures come from hand runs of the benches
 (``signoff sim signoff/lna.toml BENCH --corner tt``, or
-``crossings/lna.toml`` for a crossing) on the schematic.
+``crossings/lna.toml`` for a crossing) on the schematic. Entries 15 on come
+from drawing lna_core: DRC and LVS from ``signoff run
+signoff/lna_core.toml`` and ``signoff extract``, figures from hand runs of
+``signoff sim signoff/lna.toml`` on the extracted core.
 
 1. iref switch that never turned on
 ===================================
@@ -245,3 +248,111 @@ settled (at tt, with a smaller follower, 16.70 dB against 15.70 dB). Under
 pd a pfet now holds vcas at vdd while another opens its filter from the
 stack, so the reference column conducts as soon as pd falls. The gain 0.5
 us after release is within 0.03 dB of its final value at every corner.
+
+15. Ports on the generators' metal
+==================================
+
+The first extraction found no label for rfin, g1 and d2. They sat on the
+met4 of Cin and Cf, which the generator draws in its own cell, so the top
+cell held no shape under them. Each port now sits on a small square of its
+metal painted in the top cell over the net's shape.
+
+16. Floating wells of xmsw and xfollow
+======================================
+
+The first LVS run found two extra nets: the n-well of xmsw, which belongs
+on iref, and the isolated p-well of xfollow, which belongs on nfs. Each
+tap ring was tied by a via on the half of the device that carries the
+other terminal's bar, where no bar reached. Each via now sits under the
+bar of the well's own net, the source bar in both devices.
+
+17. Wells wiped by the substrate ring
+=====================================
+
+Drawing the substrate ring last gave nwell.4, nwell.2a, hvi.5 and dnwell.5
+errors across the pfet array and at the deep n-well. The kit's
+sky130::guard_ring paints substrate over the whole inside of the ring,
+which replaced every well already painted in the top cell. The ring is now
+drawn first, and the wells painted after it stand.
+
+18. Rf too close to the MIM capacitors
+======================================
+
+capm.11: the via stacks that take Rf's outer heads up to the top plates
+put met3 1.2 um from the capacitor edge, inside the 1.34 um that the kit
+asks between a MIM and met3 of another net. Each segment moved 0.5 um away
+from its capacitor.
+
+19. Small metal on unused gate pads
+===================================
+
+met1.6 and met1.2 in the bias row. The generator's bottom gate pads carry
+0.067 um2 of met1, under the 0.083 um2 minimum when nothing joins them, and
+the gate stubs began 0.15 um below their pad, 0.125 um from the strips'
+met1. A met1 bar now joins the bottom pads of each device, stretched
+0.2 um downwards, and each stub begins at its pad.
+
+20. Tap ring inside the deep n-well's ring
+==========================================
+
+nwell.5a and an overlap error at xfollow: its p-tap ring, the body on nfs,
+and the substrate marker around it reached into the 1.03 um that the
+n-well ring takes inside the deep n-well's edge. The deep n-well grew from
+6.0 to 6.8 um in height.
+
+21. Noise figure of the extracted core
+======================================
+
+The first extracted core gave an NF of 5.03 dB at ss, against 4.84 dB on
+the schematic with its wire estimates and 4.81 dB without them, and S11
+rose from -21.4 to -12.1 dB. gate1 carried 76 fF, nc 162 fF and d2 95 fF
+besides Cf's own plates. Hand runs at ss that added the extracted
+couplings to the schematic one at a time gave: gate1 to vss 45 fF,
++0.12 dB; gate1 to nc 22 fF, +0.10 dB (Miller); nc to vss 35 fF,
++0.01 dB; d2 to nc 35 fF, -0.02 dB.
+
+Two changes took what the drawing allowed. M2's gate contacts moved from
+its bottom to its top, which took vcas out of the channel between the rows
+(gate1 to vcas from 13 to 4 fF) and narrowed the channel from 3.1 to
+2.8 um. Each strip's met1 now covers only the half where its via lands, so
+neighbouring strips no longer face each other on met1: nc fell to 100 fF
+and d2 to nc from 63 to 35 fF. The rest on gate1 is its contacts at both
+ends, 280 poly pads and two 78 um bars of li and met1, about 50 fF of
+perimeter capacitance by the kit's Magic coefficients.
+
+The bars alone would have fed the gate badly. Runs with rgate raised gave
++0.063 dB of NF at ss for each ohm, and the two met1 bars fed from one end
+would add about 7 ohm that a capacitance-only extraction never shows. A
+met4 bus over the vss half of the row now drops onto both bars in every
+group of 16 fingers: about 0.2 ohm fed at its middle, for 16 fF more on
+gate1. NF at ss is then 5.11 dB. Hand runs with Lg of 3.6 nH or Ld of
+5.3 nH recovered at most 0.05 dB, so the row stays missed on the extracted
+core and stands in signoff/pending.
+
+22. Noise bench that named the core's devices
+=============================================
+
+On the extracted core the noise bench stopped with an ngspice error: it
+took Rf's share of the output noise from onoise_r.xlna.xcore.xfb.xrf1.rbody
+and its three siblings, and extraction renumbers the core's devices. The
+bench now checks one Rf segment alone beside the LNA, fed from a current
+source. The product of its output and input noise over 4k is its noise
+temperature, which equals the circuit's: 358.15 K at ss, 300.15 K at tt.
+
+23. Met1 of the dummy strips
+============================
+
+met1.2 at the dummy pairs once each strip's met1 covered only its via's
+half. The middle strip of a dummy pair is odd, so the generator gives it
+met1 in the upper half, but it takes its vss via in the lower half; the
+mcon added for that via came 0.09 um from the generator's met1. The added
+mcon now stops 0.31 um below the row's centre and the strip vias 0.25 um
+from it.
+
+24. Met3 notch in the planted fault
+===================================
+
+The first draft of the planted fault, Cf's plates swapped, failed DRC as
+well as LVS: m3.2 on the cut-short d2 tab, where the met3 margins of a
+via2 and a via3 stood out 0.05 um at both ends, 0.225 um apart. The via3
+now stops 0.1 um inside the tab, so that the fault fails LVS alone.

@@ -5,11 +5,12 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
 # Writes build/layout/lna_core.gds. Every device comes from the kit's
 # generators; wires are boxes at explicit coordinates, in um, with the core's
-# lower left corner at 0 0. Horizontal wires run on met2, vertical ones on
-# met3, except inside a device row.
+# lower left corner at 0 0. Between the blocks horizontal wires run on
+# met2 and vertical ones on met1 or met3.
 
 set outdir build/layout
 file mkdir $outdir
+units internal
 snap internal
 cellname create lna_core
 load lna_core
@@ -201,10 +202,10 @@ rect m1 [expr {$xg1 - 0.15}] [expr {$ym1 - 1.39}] [expr {$xg1 + 0.15}] [expr {$y
 
 # gate1 feed: a met4 bus over the lower (vss) half of the M1 row drops onto
 # both bars in the middle of every group of 16 fingers, through holes in
-# the met2 plates. The bars then add about 0.04 ohm and the bus about
-# 0.8 ohm to the gate resistance that the top level estimates from the
-# poly alone; over the vss half it does not load gate1 with Miller
-# capacitance to nc.
+# the met2 plates. The bars then add about 0.04 ohm and the bus, fed at
+# its middle, about 0.2 ohm to the gate resistance that the top level
+# estimates from the poly alone; over the vss half it does not load gate1
+# with Miller capacitance to nc.
 rect m4 [expr {$xg1 - 0.3}] [expr {$ym1 - 1.5}] [expr {[gx 137] + 0.4}] [expr {$ym1 - 0.1}]
 for {set i 9} {$i <= 137} {incr i 16} {
     set x [gx $i]
@@ -247,10 +248,10 @@ set xrf1   [expr {$xrf2 + 10.6}]                  ;# fb segment
 set xcf    [expr {$xrf1 + 5.35 + 15.93}]
 
 set rfres  {l 4.5 guard 0}
-device xcin sky130_fd_pr__cap_mim_m3_1   $xcin $ymim 180 {w 30 l 30}
-device xrf2 sky130_fd_pr__res_high_po_5p73 $xrf2 $ymim 90 $rfres
-device xrf1 sky130_fd_pr__res_high_po_5p73 $xrf1 $ymim 90 $rfres
-device xcf  sky130_fd_pr__cap_mim_m3_1   $xcf  $ymim 0   {w 30 l 30}
+device xcin sky130_fd_pr__cap_mim_m3_1     $xcin $ymim 180 {w 30 l 30}
+device xrf2 sky130_fd_pr__res_high_po_5p73 $xrf2 $ymim 90  $rfres
+device xrf1 sky130_fd_pr__res_high_po_5p73 $xrf1 $ymim 90  $rfres
+device xcf  sky130_fd_pr__cap_mim_m3_1     $xcf  $ymim 0   {w 30 l 30}
 
 # Rf heads: met1 2.045 um by 5.69 um, 2.225 um to 4.27 um off the centre
 proc head {x side} { expr {$x + $side * 3.2475} }
@@ -284,10 +285,10 @@ via2 $tab1 [expr {$ym2 + 0.35}] $tab2 [expr {$ym2 + 0.75}]
 # rows, down a strap at the left end. Mixed rows split their drain bar at
 # the middle strip.
 
-set xa     46.0
+set xa       46.0                                 ;# array centre
 set rowpitch 3.2
-set xspine [dict create vdd 2.2 npd 3.2 nbf 4.2 vddr 88.5 ntc 89.5 ntr 90.5 ncas 91.5]
-set xnpg   6.75
+set xnpg     6.75                                 ;# npg strap
+set xspine   [dict create vdd 2.2 npd 3.2 nbf 4.2 vddr 88.5 ntc 89.5 ntr 90.5 ncas 91.5]
 
 #        row  L     nf   source drain  split drain
 set rows {
@@ -624,8 +625,11 @@ foreach x [list 35.0 55.0 75.0 100.0] {
 
 # ports of the signal path
 pin rfin  metal4 [expr {$xcin - 15.67}] $ymim
-pin g1    metal4 [expr {$xcin - 12.0}]  [expr {$ymim - 12.0}]
-pin gate1 metal4 $xg1 $ym1
+# gate1 fed at the middle of its bus, where g1 meets it through the top
+# level's gate-resistance estimate: a quarter of the bus resistance of a
+# feed at the end
+pin g1    metal4 [expr {$xcin + 13.0}]  [expr {$ymim - 13.5}]
+pin gate1 metal4 [gx 73] [expr {$ym1 - 0.8}]
 pin d2    metal4 [expr {$xcf + 15.67}]  $ymim
 pin vss   metal2 1.0 [expr {$ym1 - 1.2}]
 
