@@ -10,12 +10,12 @@ trishunt-front design review
 ========
 
 Findings R1 to R7 were raised against the architecture plan before
-design work began, and every one of them changed the plan; R9 and R13 come
-from the review of the first cut on transistors. The table in section 2
-gives each finding with the test or run that covers it in this revision,
-or the step in which that test comes. Figures are from
-the sign-off run ``signoff run signoff/lna.toml`` of this revision on the
-schematic, unless a hand run is named.
+design work began, and every one of them changed the plan; R9, R11, R12 and
+R13 come from the review of the first cut on transistors. The table in
+section 2 gives each finding with the test or run that covers it in this
+revision, or the step in which that test comes. Figures are from the
+sign-off run ``signoff run signoff/lna.toml``, unless a hand run is named:
+R7, R11 and R12 with lna_core extracted, the others on the schematic.
 
 2. Findings
 ===========
@@ -105,9 +105,12 @@ The findings, their fixes and their coverage are listed below.
        transients, the model fault and the layout checks.
      - Budget set at 45 minutes of core time. The tone is off during pd and
        circuit faults aim at short benches.
-     - The whole continuous-integration run of this revision took 6.1
-       minutes of core time (77 s on 8 cores). Each function transient took
-       29 to 37 s. The extracted runs come in the next step.
+     - With lna_core extracted, ``signoff run signoff/lna.toml`` took 65
+       minutes of core time (21 minutes on 8 cores) and
+       ``signoff run signoff/lna_core.toml`` 1.5 minutes (25 s), over the
+       45-minute budget. Each function transient on the extracted core,
+       fingers merged, took 3.2 minutes alone; with one device a finger it
+       ran past its 30-minute limit (doc/failures.rst, entry 25).
    * - R9
      - serious
      - Each bias leg ran from a long device gated by the reference node into
@@ -122,6 +125,29 @@ The findings, their fixes and their coverage are listed below.
      - headroom bench (hand runs of ``signoff sim``) at every corner and
        crossing, and make crossings: every device at least 113 mV above
        VDSAT (tail reference, fs) and M2 at least 937 mV (ss).
+   * - R11
+     - serious
+     - NF at ss with 30 to 60 fF of extraction at g1, nc and d2 rises past
+       5.0 dB, and retuning Lg and Ld recovers almost nothing.
+     - M1 and M2 at 140 fingers (doc/failures.rst, entries 8 and 9). In the
+       drawn core M1's gate is contacted at both ends of every finger and
+       fed by a met4 bus, M2's contacts lie on its top, out of the channel
+       between the rows, and each strip's met1 covers only the half where
+       its via lands (entry 21).
+     - noise bench at every corner on the extracted core in the sign-off
+       run: NF 5.25 dB at ss, over the 5.0 dB limit and listed in
+       signoff/pending; 3.89 dB at tt and 2.64 dB at ff. gate1 carries
+       about 90 fF of wiring, d2 about 72 fF besides Cf's plates.
+   * - R12
+     - minor
+     - The kit's cap_mim_m3_1 has no bottom-plate parasitic; about 36 fF
+       lands on d2 with Cf, and Cc and Cout stay schematic.
+     - Labelled estimates in lna_wires for the capacitors of lna_buffer
+       (cb_cc, cb_cout). The drawn core's capacitors, Cin and Cf among
+       them, are extracted with their bottom plates.
+     - sparam and noise benches at every corner on the extracted core:
+       Cf's bottom plate and the d2 wiring give d2 21 fF to vss, Cin's
+       bottom plate 19 fF to vss on rfin.
    * - R13
      - minor
      - The function bench never asserts pd after operation, so the

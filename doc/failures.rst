@@ -325,9 +325,10 @@ The bars alone would have fed the gate badly. Runs with rgate raised gave
 would add about 7 ohm that a capacitance-only extraction never shows. A
 met4 bus over the vss half of the row now drops onto both bars in every
 group of 16 fingers: about 0.2 ohm fed at its middle, for 16 fF more on
-gate1. NF at ss is then 5.11 dB. Hand runs with Lg of 3.6 nH or Ld of
-5.3 nH recovered at most 0.05 dB, so the row stays missed on the extracted
-core and stands in signoff/pending.
+gate1. NF at ss is then 5.11 dB on Magic's netlist, and 5.25 dB with its
+fingers merged (entry 25). Hand runs with Lg of 3.6 nH or Ld of 5.3 nH
+recovered at most 0.05 dB, so the row stays missed on the extracted core
+and stands in signoff/pending.
 
 22. Noise bench that named the core's devices
 =============================================
@@ -356,3 +357,19 @@ The first draft of the planted fault, Cf's plates swapped, failed DRC as
 well as LVS: m3.2 on the cut-short d2 tab, where the met3 margins of a
 via2 and a via3 stood out 0.05 um at both ends, 0.225 um apart. The via3
 now stops 0.1 um inside the tab, so that the fault fails LVS alone.
+
+25. Function transients past 30 minutes
+=======================================
+
+The first sign-off run on the extracted core stopped every function
+transient at its 30-minute limit, against 29 to 37 s on the schematic, and
+took 19 minutes a corner for the two-tone run. Magic writes each finger as
+a device of its own: 1177 MOS devices in the core, against about 45 in the
+schematic. make extracted now merges the parallel fingers of each device
+(layout/fingers.tcl), as the schematic writes them, with nf and summed
+junction areas, and lna.toml simulates that netlist; the function run at
+tt takes 3.2 minutes. The merged form reads 0.09 dB more NF at ss than the
+single fingers (5.25 against 5.11 dB); on the schematic the same split
+gave 4.76 against 4.81 dB, so the kit's model reads a multi-finger device a
+little noisier than its fingers apart. The schematic and the benches keep
+the multi-finger form.

@@ -9,11 +9,12 @@ gate bias, and an AC-coupled source follower drives the 50 ohm output. It
 runs from the 1.8 V supply that it shares with digital logic, takes a
 100 uA reference current, and turns every branch off when pd is asserted.
 
-This revision is the first-cut circuit on transistors. Every block is a
-hand-written SPICE subcircuit, simulated from its schematic with junction
-areas, estimated wire loads and a labelled estimate of the M1 gate
-resistance. The layout, the Verilog-A model and the datasheet are not built
-yet (see section 5).
+Every block is a hand-written SPICE subcircuit. The core (lna_core: input
+stage, feedback network and bias) is drawn in Magic from the kit's device
+generators, clean in DRC and LVS, and every bench simulates its extracted
+netlist; lna_casgate and lna_buffer stay schematic with estimated wire
+loads, and the M1 gate resistance is a labelled estimate. The Verilog-A
+model and the datasheet are not built yet (see section 5).
 
 ## 1. Block diagram
 
@@ -52,30 +53,37 @@ The top-level subcircuit lna (blocks/lna.spice) has the ports below.
 ## 3. Results
 
 The table below gives the worst figure over the corners tt, ss, ff, fs and
-sf for each row of the specification. Every figure comes from the
-schematic, in the continuous-integration run of this revision
-(`signoff run signoff/lna.toml`, called by `make test`). The mismatch row
-takes 20 fixed-seed samples at each corner.
+sf for each row of the specification, with lna_core drawn and extracted
+(its parallel fingers merged, see doc/failures.rst entry 25) and
+lna_casgate and lna_buffer on their schematics. Every figure comes from the
+continuous-integration run of this revision (`signoff run
+signoff/lna.toml`, called by `make test`). The mismatch row takes 20
+fixed-seed samples at each corner.
 
 | Row                               | Limit            | Worst     | Corner | Typical  |
 |-----------------------------------|------------------|-----------|--------|----------|
-| S21 at 4.95 GHz                   | at least 9 dB    | 12.59 dB  | ss     | 15.76 dB |
-| S21 with mismatch                 | at least 9 dB    | 11.95 dB  | ss     |          |
-| S21 change, 1.62 to 1.98 V        | at most 1 dB     | 0.61 dB   | ss     | 0.40 dB  |
-| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -15.97 dB | ss     | -22.8 dB |
-| Rollett K, 0.1 to 20 GHz          | above 1          | 2.20      | ff     | 2.52     |
-| delta, 0.1 to 20 GHz              | below 1          | 0.995     | ss     | 0.994    |
-| NF at 4.95 GHz                    | at most 5 dB     | 4.96 dB   | ss     | 3.64 dB  |
-| NF at typical (stretch)           | at most 4 dB     |           |        | 3.64 dB  |
-| Supply rejection, 1 to 100 MHz    | at least 25 dB   | 31.83 dB  | ff     | 33.38 dB |
-| Power, reference branch included  | at most 24 mW    |           |        | 18.79 mW |
-| Supply current under pd           | at most 5 uA     | 0.0052 uA | sf     |          |
-| Transient gain after pd release   | at least 9 dB    | 12.51 dB  | ss     | 15.69 dB |
+| S21 at 4.95 GHz                   | at least 9 dB    | 10.39 dB  | ss     | 13.50 dB |
+| S21 with mismatch                 | at least 9 dB    | 9.72 dB   | ss     |          |
+| S21 change, 1.62 to 1.98 V        | at most 1 dB     | 0.68 dB   | fs     | 0.57 dB  |
+| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -12.04 dB | ss     | -14.7 dB |
+| Rollett K, 0.1 to 20 GHz          | above 1          | 7.38      | ff     | 8.64     |
+| delta, 0.1 to 20 GHz              | below 1          | 0.993     | sf     | 0.992    |
+| NF at 4.95 GHz                    | at most 5 dB     | 5.25 dB   | ss     | 3.89 dB  |
+| NF at typical (stretch)           | at most 4 dB     |           |        | 3.89 dB  |
+| Supply rejection, 1 to 100 MHz    | at least 25 dB   | 32.67 dB  | ff     | 34.21 dB |
+| Power, reference branch included  | at most 24 mW    |           |        | 23.27 mW |
+| Supply current under pd           | at most 5 uA     | 0.122 uA  | fs     | 0.077 uA |
+| Transient gain after pd release   | at least 9 dB    | 10.37 dB  | ss     | 13.46 dB |
+| Two-tone IIP3 on the transistors  | at least -10 dBm | -9.10 dBm | fs     | -5.91 dBm |
 | IIP3 at 4.95 GHz, model           | at least -10 dBm | not built |        |          |
 | Model S21 against the transistors | at most 0.5 dB   | not built |        |          |
+| Core area, coils excluded         | reported         |           |        | 15341 um2 |
 
-The figures are not yet judged on an extracted layout, and NF at ss lies
-0.04 dB inside its limit.
+NF at ss misses its limit by 0.25 dB on the extracted core, against
+4.84 dB on the schematic with its wire estimates: the contacts of M1's
+gate at both ends of every finger and its feed put about 90 fF on gate1
+(doc/failures.rst, entry 21), and the row stands in signoff/pending.
+doc/lna_core_layout.png shows the drawn core, 107 by 144 um.
 
 ## 4. Use
 
@@ -86,10 +94,13 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item stands in signoff/pending.
 
 ```
-make            # every bench at the typical corner, through signoff sim
-make test       # the measurement tests, then signoff run on each configuration
-make twotone    # two-tone IIP3 at every corner, -30 and -40 dBm a tone
-make crossings  # sparam, noise, supply, headroom at each crossing, outside CI
+make              # every bench at the typical corner, through signoff sim
+make test         # the tests, the core's layout and netlist, then signoff run on each configuration
+make layout       # build/layout/lna_core.gds from layout/lna_core.tcl in Magic
+make extracted    # the core's extracted netlist, fingers merged, for the benches
+make layout-plot  # doc/lna_core_layout.png
+make twotone      # two-tone IIP3 at every corner, -30 and -40 dBm a tone
+make crossings    # sparam, noise, supply, headroom at each crossing, outside CI
 ```
 
 The targets install the Debian packages they need when these are missing.
@@ -102,12 +113,13 @@ gain and status) and exits non-zero if a run failed.
 | Folder      | Contents                                                       |
 |-------------|----------------------------------------------------------------|
 | blocks/     | one subcircuit a file, and the top level lna                   |
+| layout/     | Magic script of lna_core, finger merge of its netlist, picture |
 | benches/    | ngspice decks sparam, supply, noise, psr, function, twotone, headroom |
 | meas/       | Tcl that turns AC, noise and transient output into figures    |
 | tests/      | tcltest cases, their decks and the planted fault patches       |
 | signoff/    | sign-off configuration, locked limits and the pending list     |
 | crossings/  | configuration of the crossings and the script that runs them   |
-| doc/        | design review and design failures                              |
+| doc/        | design review, design failures, picture of the layout          |
 | runs/       | records of runs outside CI: twotone.csv, crossings.csv         |
 
 signoff/pending lists every row that is not met yet and every part of the
