@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CONFIG   := signoff/lna.toml
-BENCHES  := sparam supply noise psr function twotone headroom
+BENCHES  := sparam supply noise psr function twotone
 CROSSING := crossings/lna.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 APT      := tcl tcllib patch

@@ -22,8 +22,9 @@ xlna  rfin rfout vdd 0 iref pd lna
 * ----------------------------------------------------------------------------
 * The drawn core's extracted netlist renames its devices, so each device of
 * lna_core is read through a one-finger copy whose terminals follow the
-* core's nets through ideal buffers. Same L, finger width, VGS, VDS and VBS
-* give the same VDSAT; the copy draws nothing from the core.
+* core's nets, read as voltage probes, through ideal buffers. Same L,
+* finger width, VGS, VDS and VBS give the same VDSAT; the copy draws
+* nothing from the core.
 
 .subckt hr_nfet d g s b l=0.15 w=2
 ed    dp   0    d    0    1
@@ -43,28 +44,45 @@ xdev  dp   gp   sp   bp   sky130_fd_pr__pfet_01v8 l={l} w={w} nf=1
 +     ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 .ends hr_pfet
 
+* core nets, read as probes so that the extracted netlist's names serve
+bnet_nc     hr_nc     0 v=v(xlna.xcore.xgm.nc)
+bnet_gate1  hr_gate1  0 v=v(xlna.gate1)
+bnet_d2     hr_d2     0 v=v(xlna.d2)
+bnet_vcas   hr_vcas   0 v=v(xlna.vcas)
+bnet_nrc    hr_nrc    0 v=v(xlna.xcore.xbias.nrc)
+bnet_nref   hr_nref   0 v=v(xlna.xcore.xbias.nref)
+bnet_nleg   hr_nleg   0 v=v(xlna.xcore.xbias.nleg)
+bnet_npg    hr_npg    0 v=v(xlna.xcore.xbias.npg)
+bnet_npd    hr_npd    0 v=v(xlna.xcore.xbias.npd)
+bnet_ncas   hr_ncas   0 v=v(xlna.ncas)
+bnet_ntc    hr_ntc    0 v=v(xlna.xcore.xbias.ntc)
+bnet_ntr    hr_ntr    0 v=v(xlna.xcore.xbias.ntr)
+bnet_nbf    hr_nbf    0 v=v(xlna.xcore.xbias.nbf)
+bnet_ntd    hr_ntd    0 v=v(xlna.xcore.xbias.ntd)
+bnet_nfs    hr_nfs    0 v=v(xlna.xcore.xbias.nfs)
+
 * signal path
-xm1     xlna.xcore.xgm.nc     xlna.gate1             0                    0    hr_nfet l=0.15
-xm2     xlna.d2               xlna.vcas              xlna.xcore.xgm.nc    0    hr_nfet l=0.15
+xm1     hr_nc    hr_gate1 0        0        hr_nfet l=0.15
+xm2     hr_d2    hr_vcas  hr_nc    0        hr_nfet l=0.15
 
 * reference column and leg
-xm1r    xlna.xcore.xbias.nrc  xlna.xcore.xbias.nref  0                    0    hr_nfet l=0.15
-xm2r    xlna.xcore.xbias.nref xlna.vcas              xlna.xcore.xbias.nrc 0    hr_nfet l=0.15
-xm1leg  xlna.xcore.xbias.nleg xlna.xcore.xbias.nref  0                    0    hr_nfet l=0.15
-xm2leg  xlna.xcore.xbias.npg  xlna.vcas              xlna.xcore.xbias.nleg 0   hr_nfet l=0.15
+xm1r    hr_nrc   hr_nref  0        0        hr_nfet l=0.15
+xm2r    hr_nref  hr_vcas  hr_nrc   0        hr_nfet l=0.15
+xm1leg  hr_nleg  hr_nref  0        0        hr_nfet l=0.15
+xm2leg  hr_npg   hr_vcas  hr_nleg  0        hr_nfet l=0.15
 
 * pfet turn-around and its cascodes
-xmp1    xlna.xcore.xbias.npd  xlna.xcore.xbias.npg   vdd                  vdd  hr_pfet l=0.5
-xmp1c   xlna.xcore.xbias.npg  xlna.xcore.xbias.npg   xlna.xcore.xbias.npd vdd  hr_pfet l=0.15
-xmp2    xlna.ncas             xlna.xcore.xbias.npg   vdd                  vdd  hr_pfet l=0.5
-xmp3    xlna.xcore.xbias.ntc  xlna.xcore.xbias.npg   vdd                  vdd  hr_pfet l=0.5
-xmp3c   xlna.xcore.xbias.ntr  xlna.xcore.xbias.npg   xlna.xcore.xbias.ntc vdd  hr_pfet l=0.15
-xmp4    xlna.xcore.xbias.nbf  xlna.xcore.xbias.npg   vdd                  vdd  hr_pfet l=0.5
+xmp1    hr_npd   hr_npg   vdd      vdd      hr_pfet l=0.5
+xmp1c   hr_npg   hr_npg   hr_npd   vdd      hr_pfet l=0.15
+xmp2    hr_ncas  hr_npg   vdd      vdd      hr_pfet l=0.5
+xmp3    hr_ntc   hr_npg   vdd      vdd      hr_pfet l=0.5
+xmp3c   hr_ntr   hr_npg   hr_ntc   vdd      hr_pfet l=0.15
+xmp4    hr_nbf   hr_npg   vdd      vdd      hr_pfet l=0.5
 
 * tail reference and follower replica
-xmtr    xlna.xcore.xbias.ntd  xlna.xcore.xbias.ntr   0                    0    hr_nfet l=0.4
-xmtc    xlna.xcore.xbias.ntr  xlna.xcore.xbias.nbf   xlna.xcore.xbias.ntd 0    hr_nfet l=0.15
-xfollow xlna.xcore.xbias.nbf  xlna.xcore.xbias.nbf   xlna.xcore.xbias.nfs xlna.xcore.xbias.nfs hr_nfet l=0.15
+xmtr    hr_ntd   hr_ntr   0        0        hr_nfet l=0.4
+xmtc    hr_ntr   hr_nbf   hr_ntd   0        hr_nfet l=0.15
+xfollow hr_nbf   hr_nbf   hr_nfs   hr_nfs   hr_nfet l=0.15
 
 .control
 save v(rfout)
