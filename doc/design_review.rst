@@ -110,7 +110,24 @@ The findings, their fixes and their coverage are listed below.
        ``signoff run signoff/lna_core.toml`` 1.5 minutes (25 s), over the
        45-minute budget. Each function transient on the extracted core,
        fingers merged, took 3.2 minutes alone; with one device a finger it
-       ran past its 30-minute limit (doc/failures.rst, entry 25).
+       ran past its 30-minute limit (doc/failures.rst, entry 30).
+   * - R8
+     - serious
+     - Two-tone runs of the first cut gave an IIP3 of -9.2 dBm at tt and
+       -11.4 dBm at ff; the follower, with body effect and in moderate
+       inversion, set it, so a model of M1 alone would read about -3 dBm.
+     - The follower has its body on its source in an isolated p-well
+       (pw2dn and ps2dn junctions at their estimated areas), 25 fingers at
+       about 210 uA each over a 5.3 mA tail (doc/failures.rst, entries 7
+       to 9 and 15). The model, still to come, takes the follower's own
+       gm, gm2 and gm3.
+     - meas/twotone.tcl with tests/twotone.test (a cubic with a known
+       intercept, unequal products in both orders, bad files). make twotone
+       on the schematic at every corner (runs/twotone.csv): -5.9, -4.4,
+       -7.4, -9.6 and -3.0 dBm at tt, ss, ff, fs and sf at -30 dBm a tone.
+       The iip3_twotone row of signoff/lna.toml holds -10 dBm at every
+       corner on the extracted core. The -7 dBm target is missed at ff and
+       fs. The extracted run at tt beside the model is pending.
    * - R9
      - serious
      - Each bias leg ran from a long device gated by the reference node into
@@ -122,9 +139,24 @@ The findings, their fixes and their coverage are listed below.
        triode (lna_casgate); both drops track VDSAT over the corners. The
        tail reference sits under a follower finger at the tail's drain
        voltage.
-     - headroom bench (hand runs of ``signoff sim``) at every corner and
-       crossing, and make crossings: every device at least 113 mV above
-       VDSAT (tail reference, fs) and M2 at least 937 mV (ss).
+     - headroom bench on the schematic core (``signoff sim
+       crossings/lna.toml headroom --schematic``) at every corner: every device at least
+       105 mV above VDSAT (tail reference cascode at sf, pfet leg to nbf at
+       ss 107 mV) and M2 at least 880 mV. make crossings
+       (runs/crossings.csv): the pfet leg to nbf has 79 mV at ss with high
+       passives, 21 mV short of the target (doc/failures.rst, entry 16).
+       The bench does not run on the extracted core and is listed in
+       signoff/pending.
+   * - R10
+     - serious
+     - S21 spans 12.6 dB (ss) to 18.1 dB (ff) in the first cut; the matched
+       shunt-shunt loop has a loop gain below 1 and the follower lies
+       outside it, so gain does not follow the resistor ratio.
+     - The spread is reported untrimmed, with its split by stage, in
+       README.md section 3.
+     - sparam at every corner on the extracted core in the sign-off run,
+       and at the crossings by make crossings; the stage split at ss and ff
+       from a hand AC run of the schematic.
    * - R11
      - serious
      - NF at ss with 30 to 60 fF of extraction at g1, nc and d2 rises past
@@ -133,7 +165,7 @@ The findings, their fixes and their coverage are listed below.
        drawn core M1's gate is contacted at both ends of every finger and
        fed by a met4 bus, M2's contacts lie on its top, out of the channel
        between the rows, and each strip's met1 covers only the half where
-       its via lands (entry 21).
+       its via lands (entry 26).
      - noise bench at every corner on the extracted core in the sign-off
        run: NF 5.25 dB at ss, over the 5.0 dB limit and listed in
        signoff/pending; 3.89 dB at tt and 2.64 dB at ff. gate1 carries
@@ -159,3 +191,19 @@ The findings, their fixes and their coverage are listed below.
      - function bench at every corner (hand runs of ``signoff sim``):
        pd_current_ua at most 0.091 uA (sf, second window), gain 0.5 us
        after release within 0.03 dB of its final value.
+   * - R14
+     - minor
+     - S22 is -4.6 to -6.5 dB and has no row.
+     - Reported; the follower without body effect raises it.
+     - sparam prints s22_max_db at every corner, given in README.md
+       section 3.
+   * - Case 1
+     - serious
+     - Second review of the plan: the IIP3 row leaves out the follower's
+       distortion, so it can pass while the LNA misses -10 dBm. The same
+       fault as R8.
+     - The follower was made more linear (R8), and a two-tone row on the
+       transistors holds the whole chain in continuous integration.
+     - iip3_twotone in signoff/lna.toml (twotone bench, -30 dBm a tone)
+       at every corner on the extracted core. The model's own follower
+       terms come with the model and stand in signoff/pending.

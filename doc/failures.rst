@@ -317,9 +317,12 @@ because the drawn core adds more capacitance at g1, gate1 and d2 than the
 estimates held and detuned both coils. A scan of the coils at ss
 (``signoff sim signoff/lna.toml noise --corner ss`` and ``sparam``, Lg from
 2.4 to 3.8 nH and Ld from 5.0 to 6.0 nH) gave the least NF at the smallest
-Lg and Ld. Lg became 2.6 nH and Ld 5.0 nH: NF at ss is 4.92 dB on the
-extracted core, S11 -23.4 dB and S21 10.76 dB. The 4.5 dB target for the
-schematic stays missed (entry 9), and the locked row holds with 0.08 dB.
+Lg and Ld. Lg became 2.6 nH and Ld 5.0 nH: NF at ss is 4.92 dB on Magic's own
+extracted netlist, S11 -23.4 dB and S21 10.76 dB. On the netlist that the
+sign-off simulates, with parallel fingers merged (entry 30), the
+continuous-integration run gives 5.04 dB, so the locked row misses by
+0.04 dB and stands in signoff/pending (entry 26 gives the causes). The
+4.5 dB target for the schematic stays missed (entry 9).
 
 20. Ports on the generators' metal
 ==================================
@@ -398,9 +401,10 @@ would add about 7 ohm that a capacitance-only extraction never shows. A
 met4 bus over the vss half of the row now drops onto both bars in every
 group of 16 fingers: about 0.2 ohm fed at its middle, for 16 fF more on
 gate1. NF at ss is then 5.11 dB on Magic's netlist, and 5.25 dB with its
-fingers merged (entry 30). Hand runs with Lg of 3.6 nH or Ld of 5.3 nH
-recovered at most 0.05 dB, so the row stays missed on the extracted core
-and stands in signoff/pending.
+fingers merged (entry 30), with Lg and Ld still at 4.0 and 6.0 nH. Hand
+runs with Lg of 3.6 nH or Ld of 5.3 nH recovered at most 0.05 dB; the
+wider scan of entry 19 took it to 5.04 dB, so the row stays missed on the
+extracted core by 0.04 dB and stands in signoff/pending.
 
 27. Noise bench that named the core's devices
 =============================================
