@@ -322,7 +322,10 @@ extracted netlist, S11 -23.4 dB and S21 10.76 dB. On the netlist that the
 sign-off simulates, with parallel fingers merged (entry 30), the
 continuous-integration run gives 5.04 dB, so the locked row misses by
 0.04 dB and stands in signoff/pending (entry 26 gives the causes). The
-4.5 dB target for the schematic stays missed (entry 9).
+4.5 dB target for the schematic stays missed (entry 9). Extraction and
+the smaller coils also cost S21: 10.40 dB at ss and 9.77 dB in the worst of
+its 20 mismatch samples, under the 10.5 dB target and 0.77 dB inside the
+locked 9 dB.
 
 20. Ports on the generators' metal
 ==================================

@@ -115,7 +115,9 @@ gives each node against half the source EMF.
 The headroom bench (`signoff sim crossings/lna.toml headroom --schematic`,
 schematic core) gives the least VDS - VDSAT over the corners as 105 mV
 (the tail reference cascode at sf); M2 keeps at least 880 mV.
-runs/crossings.csv holds `make crossings`. The design targets missed after
+runs/crossings.csv holds `make crossings` (extracted core, headroom on the
+schematic core): every row holds at the four crossings, and the pfet leg
+to nbf keeps 79 mV at ss with high passives. The design targets missed after
 three recorded attempts (NF of 4.5 dB at ss on the schematic, IIP3 of
 -7 dBm at every corner, 22 mW, S21 of 10.5 dB at ss with mismatch) are
 described in doc/failures.rst. doc/lna_core_layout.png shows the drawn
