@@ -105,11 +105,10 @@ The findings, their fixes and their coverage are listed below.
        transients, the model fault and the layout checks.
      - Budget set at 45 minutes of core time. The tone is off during pd and
        circuit faults aim at short benches.
-     - With lna_core extracted, ``signoff run signoff/lna.toml`` took 65
-       minutes of core time (21 minutes on 8 cores) and
-       ``signoff run signoff/lna_core.toml`` 1.5 minutes (25 s), over the
-       45-minute budget. Each function transient on the extracted core,
-       fingers merged, took 3.2 minutes alone; with one device a finger it
+     - The whole continuous-integration run of this revision (``bash
+       .ci/run`` on a clean clone, both configurations, lna_core extracted
+       with its fingers merged) took 4.5 minutes on 8 cores; its core time
+       was not measured. With one device a finger, each function transient
        ran past its 30-minute limit (doc/failures.rst, entry 30).
    * - R8
      - serious
@@ -167,8 +166,8 @@ The findings, their fixes and their coverage are listed below.
        between the rows, and each strip's met1 covers only the half where
        its via lands (entry 26).
      - noise bench at every corner on the extracted core in the sign-off
-       run: NF 5.25 dB at ss, over the 5.0 dB limit and listed in
-       signoff/pending; 3.89 dB at tt and 2.64 dB at ff. gate1 carries
+       run: NF 5.04 dB at ss, over the 5.0 dB limit and listed in
+       signoff/pending; 3.74 dB at tt and 2.54 dB at ff. gate1 carries
        about 90 fF of wiring, d2 about 72 fF besides Cf's plates.
    * - R12
      - minor
