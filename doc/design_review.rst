@@ -10,8 +10,9 @@ trishunt-front design review
 ========
 
 Findings R1 to R7 were raised against the architecture plan before
-design work began, and every one of them changed the plan; R9, R11, R12 and
-R13 come from the review of the first cut on transistors. The table in
+design work began, and every one of them changed the plan; R8 to R14 come
+from the review of the first cut on transistors, and case 1 from a second
+review of the plan. The table in
 section 2 gives each finding with the test or run that covers it in this
 revision, or the step in which that test comes. Figures are from the
 sign-off run ``signoff run signoff/lna.toml``, unless a hand run is named:
@@ -40,8 +41,8 @@ The findings, their fixes and their coverage are listed below.
        pd. The bench reference is a pfet mirror on vdd whose reference falls
        to zero with pd. power_mw and pd_current_ua both take the whole
        current of the bench vdd source.
-     - function bench at every corner: pd_current_ua at most 0.091 uA
-       (sf, second pd window), and iref_pd_max_v printed (at most vdd plus
+     - function bench at every corner: pd_current_ua at most 0.116 uA
+       (sf), and iref_pd_max_v printed (at most vdd plus
        13 mV, after the tone). A hand run at sf with the switch removed gave
        0.0053 uA, because the bench reference powers down too, so that slip
        cannot fail power_down here. The planted fault casgate_on_vdd (the
