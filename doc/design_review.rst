@@ -189,7 +189,7 @@ The findings, their fixes and their coverage are listed below.
        two pd windows. The first pd window runs in coarse steps; 5 ps steps
        start at release.
      - function bench at every corner (hand runs of ``signoff sim``):
-       pd_current_ua at most 0.091 uA (sf, second window), gain 0.5 us
+       pd_current_ua at most 0.116 uA (sf, in the CI run), gain 0.5 us
        after release within 0.03 dB of its final value.
    * - R14
      - minor
