@@ -20,11 +20,13 @@ xlna  rfin rfout vdd 0 iref pd lna
 * ----------------------------------------------------------------------------
 * Probes for the devices of lna_core
 * ----------------------------------------------------------------------------
-* The drawn core's extracted netlist renames its devices, so each device of
+* The drawn core's extracted netlist numbers its devices, so each device of
 * lna_core is read through a one-finger copy whose terminals follow the
 * core's nets, read as voltage probes, through ideal buffers. Same L,
 * finger width, VGS, VDS and VBS give the same VDSAT; the copy draws
-* nothing from the core.
+* nothing from the core. The nets carry the names that Magic gives them
+* (instance and net joined by an underscore), so the bench reads the
+* extracted core, which signoff/lna.toml simulates.
 
 .subckt hr_nfet d g s b l=0.15 w=2
 ed    dp   0    d    0    1
@@ -45,21 +47,21 @@ xdev  dp   gp   sp   bp   sky130_fd_pr__pfet_01v8 l={l} w={w} nf=1
 .ends hr_pfet
 
 * core nets, read as probes so that the extracted netlist's names serve
-bnet_nc     hr_nc     0 v=v(xlna.xcore.xgm.nc)
+bnet_nc     hr_nc     0 v=v(xlna.xcore.xgm_nc)
 bnet_gate1  hr_gate1  0 v=v(xlna.gate1)
 bnet_d2     hr_d2     0 v=v(xlna.d2)
 bnet_vcas   hr_vcas   0 v=v(xlna.vcas)
-bnet_nrc    hr_nrc    0 v=v(xlna.xcore.xbias.nrc)
-bnet_nref   hr_nref   0 v=v(xlna.xcore.xbias.nref)
-bnet_nleg   hr_nleg   0 v=v(xlna.xcore.xbias.nleg)
-bnet_npg    hr_npg    0 v=v(xlna.xcore.xbias.npg)
-bnet_npd    hr_npd    0 v=v(xlna.xcore.xbias.npd)
+bnet_nrc    hr_nrc    0 v=v(xlna.xcore.xbias_nrc)
+bnet_nref   hr_nref   0 v=v(xlna.xcore.xbias_nref)
+bnet_nleg   hr_nleg   0 v=v(xlna.xcore.xbias_nleg)
+bnet_npg    hr_npg    0 v=v(xlna.xcore.xbias_npg)
+bnet_npd    hr_npd    0 v=v(xlna.xcore.xbias_npd)
 bnet_ncas   hr_ncas   0 v=v(xlna.ncas)
-bnet_ntc    hr_ntc    0 v=v(xlna.xcore.xbias.ntc)
-bnet_ntr    hr_ntr    0 v=v(xlna.xcore.xbias.ntr)
-bnet_nbf    hr_nbf    0 v=v(xlna.xcore.xbias.nbf)
-bnet_ntd    hr_ntd    0 v=v(xlna.xcore.xbias.ntd)
-bnet_nfs    hr_nfs    0 v=v(xlna.xcore.xbias.nfs)
+bnet_ntc    hr_ntc    0 v=v(xlna.xcore.xbias_ntc)
+bnet_ntr    hr_ntr    0 v=v(xlna.xcore.xbias_ntr)
+bnet_nbf    hr_nbf    0 v=v(xlna.xcore.xbias_nbf)
+bnet_ntd    hr_ntd    0 v=v(xlna.xcore.xbias_ntd)
+bnet_nfs    hr_nfs    0 v=v(xlna.xcore.xbias_nfs)
 
 * signal path
 xm1     hr_nc    hr_gate1 0        0        hr_nfet l=0.15

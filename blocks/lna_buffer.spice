@@ -10,9 +10,13 @@ xcc   gate d2    sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 xrb   vbf  gate  vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 
 * follower, 25 fingers at about 210 uA each: well into strong inversion,
-* where its third-order term is far smaller than at the first cut's 40 uA
-xmf   vdd  gate  src  src  sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=25
-+     ad=7.54 as=7.54 pd=59.54 ps=59.54
+* where its third-order term is far smaller than at the first cut's 40 uA.
+* Many-finger devices here are one 2 um finger times m, the form in which
+* the drawn core is simulated: the kit's nf form takes its VTH corner
+* shift from the whole width and hangs every finger's junctions on one
+* finger's body resistance (doc/failures.rst, entry 31)
+xmf   vdd  gate  src  src  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++     ad=0.3016 as=0.3016 pd=2.382 ps=2.382 mult=25 m=25
 
 * isolated p-well of the follower, so its body sits on its source and
 * body effect neither costs gain nor adds distortion
@@ -22,8 +26,8 @@ xdnw  vss  vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=264 perim=68
 * tail, 220 fingers at 25 uA each, a copy of its two-finger reference:
 * the low density keeps VDSAT near 0.15 V, so the source can swing, and
 * L of 0.4 um holds the current over the supply range
-xmt   src  vbt   vss  vss  sky130_fd_pr__nfet_01v8 l=0.4 w=440 nf=220
-+     ad=63.8 as=64.38 pd=503.8 ps=508.38
+xmt   src  vbt   vss  vss  sky130_fd_pr__nfet_01v8 l=0.4 w=2 nf=1
++     ad=0.29 as=0.2926 pd=2.29 ps=2.311 mult=220 m=220
 
 * output held at vss under pd; floating, it leaves the p-well junction at
 * a few picoamperes, where ngspice needs 18 iterations a step

@@ -156,8 +156,6 @@ proc crossings::parse {bench case text code} {
 # run one bench at one case
 proc crossings::run {config bench case} {
     set cmd [list signoff sim $config $bench --corner $case --samples 0]
-    # the headroom probes read the core's nets on the schematic only
-    if {$bench eq "headroom"} { lappend cmd --schematic }
     if {[catch {open |[concat $cmd [list 2>@1]] r} fd]} {
         # could not start: recorded as a run that printed the reason
         return [parse $bench $case $fd -1]

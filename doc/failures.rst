@@ -452,3 +452,87 @@ single fingers (5.25 against 5.11 dB); on the schematic the same split
 gave 4.76 against 4.81 dB, so the kit's model reads a multi-finger device a
 little noisier than its fingers apart. The schematic and the benches keep
 the multi-finger form.
+
+31. The kit's multi-finger form is another circuit
+==================================================
+
+The merge of entry 30 wrote each device as the kit's nf form (one instance,
+width summed, nf fingers), and the core read 5.04 dB of NF at ss in the
+continuous-integration run against 4.92 dB on Magic's own netlist of one
+device a finger, and 0.36 dB less S21. The nfet_01v8 and pfet_01v8
+wrappers of the kit's continuous model set, read under $PDK_ROOT, explain
+it:
+
+- the corner shift of VTH is scaled by ``0.035*7/w + 0.965`` with w the
+  instance's width, so a 280 um nf-form device takes 0.966 of the shift
+  and each 2 um finger 1.088 of it. A copy and its reference of different
+  finger counts no longer share a VTH at the skewed corners;
+- the model has rbodymod 1, and its body resistances are one instance's,
+  so in the nf form every finger's junctions sit behind one finger's body
+  network. Its loss at 4.95 GHz shows at nc and d2.
+
+A noise run at ss on the merged netlist, one device at a time written back
+as its fingers, put the gap on M2 (0.30 dB of gain), M1 (its body
+resistance noise) and the tail reference beside the buffer's tail. The
+merge now writes one finger, its junction areas the average of the
+group's, with m (ngspice's instance multiplier) and mult (the kit's, which
+scales its mismatch) set to the finger count. On the core at ss it gives
+the same input and output noise as Magic's netlist to 3e-7; tests/fingers.test
+runs a four-finger stage both ways at ss (agreement within 1e-4) and in
+the nf form (2 % apart). lna_buffer, which stays a schematic, writes its
+follower and its tail the same way, so that the tail and its reference in
+the core are both 2 um fingers. The lna_core schematic keeps the nf form
+that LVS compares.
+
+Hand runs at ss (``signoff sim signoff/lna.toml noise --corner ss`` and
+``sparam``, extracted core): NF 5.04 dB with the nf-form merge, 4.92 dB with
+the core merged by m, 4.90 dB with the buffer written by m as well; S21
+10.40, 10.76 and 11.08 dB. Two-tone IIP3 at fs went from -8.95 to
+-8.91 dBm.
+
+32. Pfet leg to nbf on the extracted core
+=========================================
+
+With the headroom bench on the extracted core (its probes now read the
+nets by the names Magic gives them) and the devices written as fingers
+(entry 31), the pfet leg that feeds nbf sits 93 mV above VDSAT at ss and
+65 mV at the crossing ss with high passives (``make crossings``,
+runs/crossings.csv), against the 100 mV target; the schematic had given
+107 and 79 mV. The 2 um fingers of the replica and of the tail reference
+now take the kit's full corner shift of VTH, which lifts vbf at ss. Hand
+runs of the headroom and two-tone benches on the extracted core, with the
+trim shortened in the netlist and the schematic alike:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim length (um)
+     - Pfet leg at ss (mV)
+     - Tail at fs (mV)
+     - Least at sf (mV)
+     - Pfet leg, ss with high passives (mV)
+     - Two-tone IIP3 at fs (dBm)
+   * - 3.5
+     - 93
+     - 153
+     - 116
+     - 65
+     - -8.91
+   * - 3.0
+     - 103
+     - 140
+     - 126
+     -
+     - -9.22
+   * - 2.5
+     - 114
+     - 128
+     - 137
+     - 90
+     - -9.53
+
+A shorter trim buys the pfet leg its room from the tail, and the tail's
+room at fs is what holds the follower's intercept there, where the
+locked IIP3 row has the least margin. The 3.5 um trim is kept; the
+headroom target stays missed at ss by 7 mV and at that crossing by 35 mV,
+with every row of the specification held at both (runs/crossings.csv).

@@ -8,9 +8,17 @@
 # lna_core, against about 45 devices in the schematic, which makes the
 # transient benches some fifty times slower. Fingers of one model, length
 # and finger width on the same gate, bulk and pair of source and drain nets
-# become one device of summed width with nf fingers, as in the schematic,
-# its junction areas and perimeters summed on each net. Every other line,
-# the wiring capacitance included, is copied as it stands.
+# become one finger of that width, with its junction areas and perimeters
+# averaged on each net, repeated by m (ngspice's instance multiplier) and
+# mult (the kit's, which scales its mismatch). Every other line, the wiring
+# capacitance included, is copied as it stands.
+#
+# The kit's nf form (w summed, nf fingers) is not the same circuit: its
+# corner shift of VTH scales with the instance's whole width, and its body
+# resistances (rbodymod 1) are one finger's, with every finger's junctions
+# behind them. Magic's one device a finger and this form agree to six
+# digits in AC and noise; the nf form read 0.36 dB less S21 and 0.12 dB more
+# NF at ss (doc/failures.rst, entry 31).
 
 set usage "fingers.tcl IN.spice OUT.spice"
 set mos_re {^sky130_fd_pr__[np]fet_01v8$}
@@ -69,8 +77,10 @@ foreach line $lines {
     foreach key {w l ad as pd ps} {
         if {![dict exists $params $key]} { fail "$in:$n: $name has no $key" }
     }
-    if {[dict exists $params nf] && [dict get $params nf] != 1} {
-        fail "$in:$n: $name has nf already"
+    foreach key {nf m mult} {
+        if {[dict exists $params $key] && [dict get $params $key] != 1} {
+            fail "$in:$n: $name has $key already"
+        }
     }
     set pair [lsort [list $d $s]]
     set key  [list $model $g $b [dict get $params l] [dict get $params w] $pair]
@@ -119,12 +129,15 @@ foreach item $kept {
     lassign $value model g b l w pair
     set grp [dict get $groups $value]
     lassign $pair d s
+    set count [dict get $grp count]
     lassign [share $grp $d $s] ad pd
     lassign [share $grp $s $d] as ps
-    puts $fd [format "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g nf=%d" \
-        [dict get $grp name] $d $g $s $b $model $ad $pd $as $ps \
-        [dict get $grp w] $l [dict get $grp count]]
-    incr merged [dict get $grp count]
+    puts $fd [format "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g nf=1 mult=%d m=%d" \
+        [dict get $grp name] $d $g $s $b $model \
+        [expr {$ad / $count}] [expr {$pd / $count}] \
+        [expr {$as / $count}] [expr {$ps / $count}] \
+        [expr {[dict get $grp w] / $count}] $l $count $count]
+    incr merged $count
 }
 close $fd
 puts "fingers.tcl: $merged fingers into [dict size $groups] devices, $out"
