@@ -12,11 +12,11 @@ trishunt-front design review
 Findings R1 to R7 were raised against the architecture plan before
 design work began, and every one of them changed the plan; R8 to R14 come
 from the review of the first cut on transistors, and case 1 from a second
-review of the plan. The table in
-section 2 gives each finding with the test or run that covers it in this
-revision, or the step in which that test comes. Figures are from the
-sign-off run ``signoff run signoff/lna.toml``, unless a hand run is named:
-R7, R11 and R12 with lna_core extracted, the others on the schematic.
+review of the plan. The table in section 2 gives each finding with the
+test or run that covers it in this revision, or the step in which that
+test comes. Figures are from the sign-off run ``signoff run
+signoff/lna.toml``, which simulates lna_core extracted, unless a hand run
+is named; a hand run names its netlist.
 
 2. Findings
 ===========
@@ -76,10 +76,11 @@ The findings, their fixes and their coverage are listed below.
        high passives, sf hot with low passives). Headroom is sized at fs,
        1.62 V and -40 C.
      - sparam and noise benches pass at every corner in the sign-off run.
-       headroom bench (hand runs of ``signoff sim``) at every corner and
-       crossing: M1 at least 222 mV above VDSAT (fs) and the tail 119 mV
-       (ss, 1.62 V, -40 C). make crossings passes sparam, noise, supply and
-       headroom at the four crossings (runs/crossings.csv).
+       headroom bench on the extracted core (hand runs of ``signoff sim``)
+       at every corner and crossing: M1 at least 232 mV above VDSAT (fs)
+       and the tail 117 mV (ss, 1.62 V, -40 C). make crossings passes
+       sparam, noise and supply at the four crossings and records headroom
+       there (runs/crossings.csv).
    * - R5
      - serious
      - vcas taken as a fraction of vdd moves M1 and the tail by 12 to 14 %
@@ -87,19 +88,19 @@ The findings, their fixes and their coverage are listed below.
      - vcas comes from a replica stack fed by a mirror leg (lna_casgate),
        vss-referred. The tail has L = 0.5 um; the pfet legs have
        L = 0.5 um, with cascodes on the diode and the tail leg.
-     - supply bench at every corner (hand runs of ``signoff sim``):
-       s21_spread_db at most 0.455 dB (fs). M1 moves at most 2.0 % (ff) and
-       the tail 2.5 % (ss) to 4.5 % (ff) from 1.62 to 1.98 V, so the 3 %
-       budget is missed by the tail at tt, ff and fs (doc/failures.rst,
-       entry 9).
+     - supply bench at every corner in the sign-off run: s21_spread_db at
+       most 0.53 dB (fs). From earlier hand runs of the schematic: M1 moves
+       at most 2.0 % (ff) and the tail 2.5 % (ss) to 4.5 % (ff) from 1.62
+       to 1.98 V, so the 3 % budget is missed by the tail at tt, ff and fs
+       (doc/failures.rst, entry 9).
    * - R6
      - minor
      - A single high-pass in the follower path gives 27 to 29 dB of supply
        rejection at 100 MHz, under the 31 dB budget.
      - Cc of 2.2 pF with Rb of 430 ohm to the filtered vbf, then Cout of
        1.5 pF into 50 ohm.
-     - psr bench at every corner: rejection_db at least 31.8 dB (ff), worst
-       at 100 MHz.
+     - psr bench at every corner in the sign-off run: rejection_db at least
+       32.4 dB (ff), worst at 100 MHz.
    * - R7
      - minor
      - The CPU budget of 25 minutes of core time misses the extracted
@@ -108,7 +109,7 @@ The findings, their fixes and their coverage are listed below.
        circuit faults aim at short benches.
      - The whole continuous-integration run of this revision (``bash
        .ci/run`` on a clean clone, both configurations, lna_core extracted
-       with its fingers merged) took 3.8 minutes on 8 cores and 16.5
+       with its fingers merged) took 4.1 minutes on 8 cores and 16.6
        minutes of core time, inside the 45-minute budget. With one device a finger, each function transient
        ran past its 30-minute limit (doc/failures.rst, entry 30).
    * - R8
@@ -123,10 +124,11 @@ The findings, their fixes and their coverage are listed below.
        gm, gm2 and gm3.
      - meas/twotone.tcl with tests/twotone.test (a cubic with a known
        intercept, unequal products in both orders, bad files). make twotone
-       on the schematic at every corner (runs/twotone.csv): -5.9, -4.4,
-       -7.4, -9.6 and -3.0 dBm at tt, ss, ff, fs and sf at -30 dBm a tone.
+       on the schematic at every corner (runs/twotone.csv): -5.2, -4.0,
+       -6.2, -9.3 and -2.0 dBm at tt, ss, ff, fs and sf at -30 dBm a tone.
        The iip3_twotone row of signoff/lna.toml holds -10 dBm at every
-       corner on the extracted core. The -7 dBm target is missed at ff and
+       corner on the extracted core (worst -8.91 dBm at fs in the sign-off
+       run). The -7 dBm target is missed at ff and
        fs. The extracted run at tt beside the model is pending.
    * - R9
      - serious
@@ -139,14 +141,14 @@ The findings, their fixes and their coverage are listed below.
        triode (lna_casgate); both drops track VDSAT over the corners. The
        tail reference sits under a follower finger at the tail's drain
        voltage.
-     - headroom bench on the schematic core (``signoff sim
-       crossings/lna.toml headroom --schematic``) at every corner: every device at least
-       105 mV above VDSAT (tail reference cascode at sf, pfet leg to nbf at
-       ss 107 mV) and M2 at least 880 mV. make crossings
-       (runs/crossings.csv): the pfet leg to nbf has 79 mV at ss with high
-       passives, 21 mV short of the target (doc/failures.rst, entry 16).
-       The bench does not run on the extracted core and is listed in
-       signoff/pending.
+     - headroom bench on the extracted core, a bench of signoff/lna.toml
+       without a row (``signoff run`` notes it as not run), by hand runs of
+       ``signoff sim signoff/lna.toml headroom`` at every corner: every
+       device at least 93 mV above VDSAT (the pfet leg to nbf at ss, 7 mV
+       short of the target; 116 mV at sf, tail reference cascode) and M2
+       at least 905 mV. make crossings (runs/crossings.csv): the same leg
+       has 65 mV at ss with high passives, 35 mV short (doc/failures.rst,
+       entries 16 and 32).
    * - R10
      - serious
      - S21 spans 12.6 dB (ss) to 18.1 dB (ff) in the first cut; the matched
@@ -156,7 +158,7 @@ The findings, their fixes and their coverage are listed below.
        README.md section 3.
      - sparam at every corner on the extracted core in the sign-off run,
        and at the crossings by make crossings; the stage split at ss and ff
-       from a hand AC run of the schematic.
+       from a hand AC run of the sparam deck on the extracted core.
    * - R11
      - serious
      - NF at ss with 30 to 60 fF of extraction at g1, nc and d2 rises past
@@ -167,8 +169,10 @@ The findings, their fixes and their coverage are listed below.
        between the rows, and each strip's met1 covers only the half where
        its via lands (entry 26).
      - noise bench at every corner on the extracted core in the sign-off
-       run: NF 5.04 dB at ss, over the 5.0 dB limit and listed in
-       signoff/pending; 3.74 dB at tt and 2.54 dB at ff. gate1 carries
+       run: NF 4.90 dB at ss, 0.10 dB inside the limit; 3.61 dB at tt and
+       2.43 dB at ff. The fingers of the extracted core are simulated as
+       one finger repeated by m; the kit's nf form read 5.04 dB at ss
+       (doc/failures.rst, entry 31, and tests/fingers.test). gate1 carries
        about 90 fF of wiring, d2 about 72 fF besides Cf's plates.
    * - R12
      - minor
@@ -189,7 +193,7 @@ The findings, their fixes and their coverage are listed below.
        two pd windows. The first pd window runs in coarse steps; 5 ps steps
        start at release.
      - function bench at every corner (hand runs of ``signoff sim``):
-       pd_current_ua at most 0.116 uA (sf, in the CI run), gain 0.5 us
+       pd_current_ua at most 0.111 uA (sf, in the CI run), gain 0.5 us
        after release within 0.03 dB of its final value.
    * - R14
      - minor

@@ -55,37 +55,38 @@ The top-level subcircuit lna (blocks/lna.spice) has the ports below.
 The table below gives, for each row of the specification, the worst figure
 over the corners tt, ss, ff, fs and sf with its corner, the typical figure
 and the margin to the limit. lna_core is drawn and extracted (capacitance
-only, parallel fingers merged by layout/fingers.tcl), and lna_casgate and
-lna_buffer are on their schematics. Every figure comes from the
-continuous-integration run of this revision (`signoff run
-signoff/lna.toml`, called by `make test`), except where a row names a make
-target. The mismatch row takes 20 fixed-seed samples at each corner.
+only; layout/fingers.tcl writes each group of parallel fingers as one
+finger repeated by m, which gives the same AC and noise as Magic's netlist
+of one device a finger), and lna_casgate and lna_buffer are on their
+schematics. Every figure comes from the continuous-integration run of this
+revision (`signoff run signoff/lna.toml`, called by `make test`), except
+where a row names a make target. The mismatch row takes 20 fixed-seed
+samples at each corner.
 
 | Row                               | Limit            | Worst     | Corner | Typical   | Margin   |
 |-----------------------------------|------------------|-----------|--------|-----------|----------|
-| S21 at 4.95 GHz                   | at least 9 dB    | 10.40 dB  | ss     | 13.43 dB  | 1.40 dB  |
-| S21 with mismatch                 | at least 9 dB    | 9.77 dB   | ss     | 12.79 dB  | 0.77 dB  |
-| S21 change, 1.62 to 1.98 V        | at most 1 dB     | 0.60 dB   | fs     | 0.51 dB   | 0.40 dB  |
-| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -20.3 dB  | ff     | -35.6 dB  | 12.3 dB  |
-| Rollett K, 0.1 to 20 GHz          | above 1          | 7.37      | ff     | 8.70      | 6.37     |
+| S21 at 4.95 GHz                   | at least 9 dB    | 11.08 dB  | ss     | 13.98 dB  | 2.08 dB  |
+| S21 with mismatch                 | at least 9 dB    | 10.39 dB  | ss     | 13.26 dB  | 1.39 dB  |
+| S21 change, 1.62 to 1.98 V        | at most 1 dB     | 0.53 dB   | fs     | 0.45 dB   | 0.47 dB  |
+| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -18.5 dB  | ff     | -28.5 dB  | 10.5 dB  |
+| Rollett K, 0.1 to 20 GHz          | above 1          | 6.41      | ff     | 7.12      | 5.41     |
 | delta, 0.1 to 20 GHz              | below 1          | 0.994     | sf     | 0.992     | 0.006    |
-| NF at 4.95 GHz                    | at most 5 dB     | 5.04 dB   | ss     | 3.74 dB   | -0.04 dB |
-| NF at typical (stretch)           | at most 4 dB     |           |        | 3.74 dB   | 0.26 dB  |
-| Supply rejection, 1 to 100 MHz    | at least 25 dB   | 32.39 dB  | ff     | 33.93 dB  | 7.39 dB  |
-| Power, reference branch included  | at most 24 mW    |           |        | 23.28 mW  | 0.72 mW  |
-| Supply current under pd           | at most 5 uA     | 0.116 uA  | sf     | 0.059 uA  | 4.88 uA  |
-| Transient gain after pd release   | at least 9 dB    | 10.38 dB  | ss     | 13.40 dB  | 1.38 dB  |
-| Two-tone IIP3, -30 dBm a tone     | at least -10 dBm | -8.95 dBm | fs     | -5.59 dBm | 1.05 dB  |
+| NF at 4.95 GHz                    | at most 5 dB     | 4.90 dB   | ss     | 3.61 dB   | 0.10 dB  |
+| NF at typical (stretch)           | at most 4 dB     |           |        | 3.61 dB   | 0.39 dB  |
+| Supply rejection, 1 to 100 MHz    | at least 25 dB   | 32.41 dB  | ff     | 33.93 dB  | 7.41 dB  |
+| Power, reference branch included  | at most 24 mW    |           |        | 23.58 mW  | 0.42 mW  |
+| Supply current under pd           | at most 5 uA     | 0.111 uA  | sf     | 0.060 uA  | 4.89 uA  |
+| Transient gain after pd release   | at least 9 dB    | 11.05 dB  | ss     | 13.96 dB  | 2.05 dB  |
+| Two-tone IIP3, -30 dBm a tone     | at least -10 dBm | -8.91 dBm | fs     | -5.72 dBm | 1.09 dB  |
 | IIP3 at 4.95 GHz, model           | at least -10 dBm | not built |        |           |          |
 | Model S21 against the transistors | at most 0.5 dB   | not built |        |           |          |
 | Core area, coils excluded         | reported         |           |        | 15341 um2 |          |
 
-NF at ss misses its limit by 0.04 dB on the extracted core (4.84 dB on the
-schematic with its wire estimates, before the coils were retuned for the
-drawn core). The contacts of M1's gate at both ends of every finger and its
-feed put about 90 fF on gate1, and Lg and Ld of 2.6 and 5.0 nH recover
-0.2 dB of it (doc/failures.rst, entries 19 and 26). The row stands in
-signoff/pending with its figure. The two-tone row is the project's own
+NF at ss holds its limit by 0.10 dB on the extracted core. The netlist of
+the previous revision wrote each finger group in the kit's nf form, which
+hangs every finger's junctions on one finger's body resistance and scales
+the corner shift of VTH by the whole width; it read 5.04 dB there
+(doc/failures.rst, entry 31). The two-tone row is the project's own
 (iip3_twotone); runs/twotone.csv holds `make twotone` at -30 and -40 dBm.
 
 The table below gives the figures reported without a limit, from the same
@@ -93,35 +94,39 @@ run. S22 is the worst from 4.9 to 5.0 GHz.
 
 | Figure                 | tt       | ss       | ff       | fs       | sf       |
 |------------------------|----------|----------|----------|----------|----------|
-| S21 (dB)               | 13.43    | 10.40    | 16.19    | 14.79    | 12.03    |
-| S21 with mismatch, least (dB) | 12.79 | 9.77 | 15.62    | 14.03    | 11.46    |
-| S22 (dB)               | -7.84    | -6.85    | -8.11    | -7.47    | -7.96    |
-| NF (dB)                | 3.74     | 5.04     | 2.54     | 2.72     | 4.68     |
-| Two-tone IIP3 (dBm)    | -5.59    | -4.11    | -7.04    | -8.95    | -2.90    |
-| S21 change over supply (dB) | 0.51 | 0.52    | 0.54     | 0.60     | 0.42     |
+| S21 (dB)               | 13.98    | 11.08    | 16.62    | 15.47    | 12.48    |
+| S21 with mismatch, least (dB) | 13.26 | 10.39 | 15.97    | 14.62    | 11.84    |
+| S22 (dB)               | -8.17    | -7.03    | -8.43    | -7.91    | -8.19    |
+| NF (dB)                | 3.61     | 4.90     | 2.43     | 2.65     | 4.49     |
+| Two-tone IIP3 (dBm)    | -5.72    | -4.26    | -7.36    | -8.91    | -3.27    |
+| S21 change over supply (dB) | 0.45 | 0.46    | 0.50     | 0.53     | 0.39     |
 
-S21 spreads 5.8 dB untrimmed, from 10.40 dB at ss to 16.19 dB at ff. The
+S21 spreads 5.5 dB untrimmed, from 11.08 dB at ss to 16.62 dB at ff. The
 loop gain of the matched shunt-shunt stage stays below 1 and the follower
 lies outside the loop, so about half of a change of M1's gm reaches S21.
-The stage split below, from a hand AC run of the schematic at 4.95 GHz,
-gives each node against half the source EMF.
+The stage split below, from a hand AC run at 4.95 GHz of the sparam
+bench's deck on the extracted core, gives g1 against half the source EMF
+and each stage after it against the node before.
 
 | Stage                      | ss       | ff       |
 |----------------------------|----------|----------|
-| g1                         | +0.2 dB  | -1.0 dB  |
-| g1 to d2                   | 19.5 dB  | 23.8 dB  |
-| d2 to rfout (Cc, follower, Cout) | -9.2 dB | -6.7 dB |
+| g1                         | +1.2 dB  | -0.4 dB  |
+| g1 to d2                   | 18.7 dB  | 23.5 dB  |
+| d2 to rfout (Cc, follower, Cout) | -8.9 dB | -6.5 dB |
 
-The headroom bench (`signoff sim crossings/lna.toml headroom --schematic`,
-schematic core) gives the least VDS - VDSAT over the corners as 105 mV
-(the tail reference cascode at sf); M2 keeps at least 880 mV.
-runs/crossings.csv holds `make crossings` (extracted core, headroom on the
-schematic core): every row holds at the four crossings, and the pfet leg
-to nbf keeps 79 mV at ss with high passives. The design targets missed after
-three recorded attempts (NF of 4.5 dB at ss on the schematic, IIP3 of
--7 dBm at every corner, 22 mW, S21 of 10.5 dB at ss with mismatch) are
-described in doc/failures.rst. doc/lna_core_layout.png shows the drawn
-core, 107 by 144 um.
+The headroom bench reads VDS - VDSAT of every signal and bias device of the
+extracted core. It is a bench of signoff/lna.toml without a row, which
+`signoff run` notes as not run; its figures come from hand runs (`signoff
+sim signoff/lna.toml headroom --corner C`) and from `make crossings`. The
+least over the corners is 93 mV, the pfet leg to nbf at ss (116 mV at sf,
+153 mV at fs, 187 mV at tt, 220 mV at ff); M2 keeps at least 905 mV.
+runs/crossings.csv holds `make crossings` on the extracted core: every row
+holds at the four crossings, and the same pfet leg keeps 65 mV at ss with
+high passives. The design targets missed after three recorded attempts
+(NF of 4.5 dB at ss on the schematic, IIP3 of -7 dBm at every corner,
+22 mW, S21 of 10.5 dB at ss with mismatch, 100 mV of headroom at ss and at
+one crossing) are described in doc/failures.rst. doc/lna_core_layout.png
+shows the drawn core, 107 by 144 um.
 
 The LNA has no logic: pd is a level input that acts through transistor
 switches.
