@@ -18,14 +18,16 @@ LAYOUT_LOG  := build/layout/lna_core.log
 EXTRACTED   := build/layout/lna_core.spice
 LAYOUT_PNG  := doc/lna_core_layout.png
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MODEL_VA    := model/lna.va
+MODEL_OSDI  := build/model/lna.osdi
 
-.PHONY: all test deps meas-test signoff twotone crossings layout extracted layout-plot
+.PHONY: all test deps meas-test signoff twotone crossings layout extracted layout-plot model
 
 # ----------------------------------------------------------------------------
 # Every bench at the typical corner
 # ----------------------------------------------------------------------------
 
-all: deps
+all: deps model extracted
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -34,7 +36,7 @@ all: deps
 # Tests and the whole sign-off
 # ----------------------------------------------------------------------------
 
-test: deps meas-test extracted signoff
+test: deps meas-test model extracted signoff
 
 meas-test:
 	tclsh tests/all.tcl
@@ -44,6 +46,19 @@ signoff:
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Verilog-A model, loaded by every simulation through [spice] osdi
+# ----------------------------------------------------------------------------
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): $(MODEL_VA)
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH" >&2; exit 1; }
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	openvaf $(MODEL_VA) -o $@
+	@[ -s $@ ] || { echo "error: openvaf wrote no $@" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Layout of lna_core in Magic, and its picture
@@ -79,7 +94,7 @@ layout-plot: layout
 
 # A run that prints its figures is ok, even where iip3_twotone misses: the
 # row is judged by signoff run. One that prints none fails with the reason.
-twotone: deps extracted
+twotone: deps model extracted
 	@mkdir -p runs
 	@[ -s $(TWOTONE_CSV) ] || { \
 	    echo "date_utc,corner,netlist,pin_dbm,iip3_dbm,gain_db,status"; \
@@ -118,7 +133,7 @@ twotone: deps extracted
 # headroom once at each crossing, recorded in runs/crossings.csv
 # ----------------------------------------------------------------------------
 
-crossings: deps
+crossings: deps model extracted
 	signoff validate $(CROSSING)
 	@mkdir -p runs
 	tclsh crossings/crossings.tcl $(CROSSING) runs/crossings.csv

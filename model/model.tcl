@@ -1,0 +1,1053 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# model.tcl : model parameters from the transistors, model against them
+# ----------------------------------------------------------------------------
+# The model bench of signoff/lna.toml, run at each corner with
+# $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set by signoff, from
+# the project's root. Three ngspice runs:
+#
+#   1. the LNA on the signed-off netlist: operating point, S21, S11 and the
+#      stage split at 4.95 GHz, NF by .noise, the supply tone to the output;
+#   2. copies of M1, M2, the follower, the tail and each passive, every
+#      terminal held at its operating point by a source: DC sweeps for gm,
+#      gm2 and gm3 (and the tail's output terms), AC at 4.95 GHz for the
+#      capacitances and conductances, .noise for the channel-noise factors;
+#   3. model/lna.va with those parameters: S21, S11, NF and the supply tone.
+#
+# Wiring capacitances come from the netlist's capacitors, nets at AC ground
+# dropped. meas/volterra.tcl gives the IIP3 from the same parameters.
+# Prints "name = value" lines; exits 1 with one stderr line when a file is
+# missing or unread, or a simulation fails.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas wrdata.tcl]
+
+namespace eval model {
+    variable f0      4.95e9
+    variable pi      [expr {acos(-1)}]
+    variable kb      1.380649e-23
+    # DC sweeps: half-span and step about the operating point, and the
+    # degree of the fitted polynomial
+    variable span    0.03
+    variable step    0.002
+    variable degree  5
+    # nets at AC ground at 4.95 GHz
+    variable grounds {vss vdd vb vcas vbf vbt ncas iref pd 0}
+}
+
+proc model::fail {msg} {
+    return -code error -errorcode MEAS $msg
+}
+
+# ----------------------------------------------------------------------------
+# Netlist: subcircuits, flattened
+# ----------------------------------------------------------------------------
+
+# text with continuation lines joined, comments dropped
+proc model::lines {path} {
+    if {![file isfile $path]} { fail "no such file: $path" }
+    set fd [open $path r]
+    set text [read $fd]
+    close $fd
+    set out {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {![llength $out]} { fail "$path: continuation before any line" }
+            lset out end "[lindex $out end] [string range $line 1 end]"
+            continue
+        }
+        lappend out $line
+    }
+    return $out
+}
+
+# dict name -> {ports lines} of every .subckt in a list of lines
+proc model::subckts {lines where} {
+    set subs [dict create]
+    set name {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set key   [string tolower [lindex $words 0]]
+        if {$key eq ".subckt"} {
+            if {$name ne ""} { fail "$where: .subckt $name has no .ends" }
+            set name  [lindex $words 1]
+            set ports [lmap w [lrange $words 2 end] {
+                if {[string first = $w] >= 0} continue
+                set w
+            }]
+            set body {}
+        } elseif {$key eq ".ends"} {
+            if {$name eq ""} { fail "$where: .ends without .subckt" }
+            dict set subs $name [list $ports $body]
+            set name {}
+        } elseif {$name ne ""} {
+            lappend body $line
+        }
+    }
+    if {$name ne ""} { fail "$where: .subckt $name has no .ends (truncated?)" }
+    return $subs
+}
+
+# an instance line as {name nets model params}
+proc model::instance {line} {
+    set words  [regexp -all -inline {\S+} $line]
+    set params {}
+    set rest   {}
+    foreach w [lrange $words 1 end] {
+        if {[string first = $w] >= 0} { lappend params $w } else { lappend rest $w }
+    }
+    list [lindex $words 0] [lrange $rest 0 end-1] [lindex $rest end] $params
+}
+
+# Elements of a subcircuit with every child subcircuit of subs expanded:
+# list of {name nets model params kind}, names and inner nets in ngspice's
+# dotted form (inst.net), ports mapped to the caller's nets
+proc model::flatten {subs top {prefix ""} {map {}}} {
+    lassign [dict get $subs $top] ports body
+    set out {}
+    foreach line $body {
+        set first [string tolower [string index $line 0]]
+        if {$first eq "."} continue
+        if {$first eq "x"} {
+            lassign [instance $line] name nets model params
+        } elseif {$first in {c r l}} {
+            set words  [regexp -all -inline {\S+} $line]
+            set name   [lindex $words 0]
+            set nets   [lrange $words 1 2]
+            set model  $first
+            set params [list value=[lindex $words 3]]
+        } else {
+            fail "$top: element \"$line\" is not read by the model bench"
+        }
+        set mapped [lmap n $nets {
+            if {[dict exists $map $n]} { dict get $map $n } else { string cat $prefix $n }
+        }]
+        if {$first eq "x" && [dict exists $subs $model]} {
+            set inner [dict create]
+            foreach p [lindex [dict get $subs $model] 0] n $mapped {
+                if {$p eq "" || $n eq ""} { fail "$top: $name has the wrong number of nets for $model" }
+                dict set inner $p $n
+            }
+            lappend out {*}[flatten $subs $model "$prefix[string tolower $name]." $inner]
+        } else {
+            lappend out [list "$prefix$name" $mapped $model $params [kind $model]]
+        }
+    }
+    return $out
+}
+
+# device kind of a model name
+proc model::kind {model} {
+    switch -glob -- [string tolower $model] {
+        sky130_fd_pr__nfet_01v8* - sky130_fd_pr__pfet_01v8* { return mos }
+        sky130_fd_pr__res_*   { return res }
+        sky130_fd_pr__cap_*   { return cap }
+        *diode*               { return diode }
+        lna_coil              { return coil }
+        c                     { return c }
+        r                     { return r }
+        l                     { return l }
+        default               { return other }
+    }
+}
+
+# the one element that a test script accepts, or an error naming what;
+# vars is a dict of the caller's values that the test reads
+proc model::one {elements what test {vars {}}} {
+    dict with vars {}
+    set found {}
+    foreach e $elements {
+        lassign $e name nets model params kind
+        if $test { lappend found $e }
+    }
+    if {[llength $found] != 1} {
+        fail "$what: found [llength $found] candidates, expected one"
+    }
+    lindex $found 0
+}
+
+# SPICE value with a scale suffix
+proc model::value {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set t [string tolower $text]
+    if {[regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} $t -> num suf]} {
+        set v [expr {double($num)}]
+        if {$suf ne ""} { set v [expr {$v * [dict get $scale $suf]}] }
+        return $v
+    }
+    fail "\"$text\" is not a value"
+}
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+# run a deck in the work folder; fail with its first error line
+proc model::ngspice {dir deck} {
+    set log [file join $dir [file rootname $deck].log]
+    set back [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $deck >$log 2>@1} msg]
+    cd $back
+    set fd [open $log r]
+    set text [read $fd]
+    close $fd
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|fatal|singular matrix|timestep too small|no convergence} $line]} {
+            fail "ngspice on $deck: [string trim $line] (log $log)"
+        }
+    }
+    if {$rc} { fail "ngspice on $deck failed: $msg (log $log)" }
+    return $text
+}
+
+# "name = value" lines of a text as a dict, for the names wanted
+proc model::printed {text names where} {
+    set got [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> k v] && $k in $names} {
+            if {![wrdata::isnum $v]} { fail "$where: $k = $v is not a number" }
+            dict set got $k [expr {double($v)}]
+        }
+    }
+    foreach k $names {
+        if {![dict exists $got $k]} { fail "$where: no value printed for $k" }
+    }
+    return $got
+}
+
+# columns of a DC sweep written by wrdata, as a dict name -> list
+proc model::columns {path} {
+    if {![file isfile $path]} { fail "no such file: $path" }
+    set fd [open $path r]
+    set rows [split [string trim [read $fd]] \n]
+    close $fd
+    set header [regexp -all -inline {\S+} [lindex $rows 0]]
+    set cols [dict create]
+    foreach h $header { dict set cols $h {} }
+    foreach row [lrange $rows 1 end] {
+        set f [regexp -all -inline {\S+} $row]
+        if {[llength $f] != [llength $header]} { fail "$path: truncated row \"$row\"" }
+        foreach h $header v $f {
+            if {![wrdata::isnum $v]} { fail "$path: \"$v\" is not a number" }
+            dict lappend cols $h [expr {double($v)}]
+        }
+    }
+    return $cols
+}
+
+# ----------------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------------
+
+# least-squares polynomial of a degree through x, y: coefficients c0..cn
+proc model::polyfit {xs ys degree} {
+    set n [expr {$degree + 1}]
+    if {[llength $xs] < $n} { fail "polyfit: [llength $xs] points for degree $degree" }
+    set scale [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j <= $n} {incr j} { set a($i,$j) 0.0 }
+    }
+    foreach x $xs y $ys {
+        set u [expr {$x / $scale}]
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j 0} {$j < $n} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) + $u ** ($i + $j)}]
+            }
+            set a($i,$n) [expr {$a($i,$n) + $y * $u ** $i}]
+        }
+    }
+    # Gauss-Jordan with partial pivots
+    for {set c 0} {$c < $n} {incr c} {
+        set p $c
+        for {set r $c} {$r < $n} {incr r} {
+            if {abs($a($r,$c)) > abs($a($p,$c))} { set p $r }
+        }
+        if {$a($p,$c) == 0} { fail "polyfit: singular" }
+        for {set j 0} {$j <= $n} {incr j} {
+            lassign [list $a($c,$j) $a($p,$j)] t a($c,$j)
+            set a($p,$j) $t
+        }
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $c} continue
+            set k [expr {$a($r,$c) / $a($c,$c)}]
+            for {set j $c} {$j <= $n} {incr j} {
+                set a($r,$j) [expr {$a($r,$j) - $k * $a($c,$j)}]
+            }
+        }
+    }
+    set coef {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend coef [expr {$a($i,$n) / $a($i,$i) / $scale ** $i}]
+    }
+    return $coef
+}
+
+proc model::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} { fail "division by a zero admittance" }
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+proc model::cadd {args} {
+    set re 0.0
+    set im 0.0
+    foreach a $args {
+        set re [expr {$re + [lindex $a 0]}]
+        set im [expr {$im + [lindex $a 1]}]
+    }
+    list $re $im
+}
+
+# admittance of a capacitance at 4.95 GHz
+proc model::jwc {c} {
+    variable f0
+    variable pi
+    list 0.0 [expr {2 * $pi * $f0 * $c}]
+}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+# the lna top level of blocks/lna.spice, its cells left to the netlist
+proc model::top {netsubs} {
+    variable ::root
+    set path  [file join $::root blocks lna.spice]
+    set lines [lines $path]
+    set text {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".include"} {
+            set file [file join [file dirname $path] [string trim [lindex $words 1] {"'}]]
+            set defined [dict keys [subckts [lines $file] $file]]
+            set cells   [lmap d $defined { if {[dict exists $netsubs $d]} { set d } else continue }]
+            if {[llength $cells]} continue
+            append text ".include $file\n"
+            continue
+        }
+        append text "$line\n"
+    }
+    return $text
+}
+
+# the signed-off top level as one flat element list, for reading wiring
+proc model::elements {netsubs} {
+    variable ::root
+    set subs $netsubs
+    set path [file join $::root blocks lna.spice]
+    set lines [lines $path]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".include"} {
+            set file [file join [file dirname $path] [string trim [lindex $words 1] {"'}]]
+            # coils stay whole: the model takes each as L with its loss
+            dict for {name def} [subckts [lines $file] $file] {
+                if {$name ne "lna_coil" && ![dict exists $subs $name]} { dict set subs $name $def }
+            }
+        }
+    }
+    set subs [dict merge $subs [subckts $lines $path]]
+    if {![dict exists $subs lna]} { fail "$path: no .subckt lna" }
+    # the bench's nets for the ports, as in benches/sparam.sp
+    flatten $subs lna "xlna." [dict create rfin rfin rfout rfout vdd vdd vss 0 iref iref pd pd]
+}
+
+# common lines of the transistor decks
+proc model::head {title} {
+    return "* $title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
+}
+
+# ----------------------------------------------------------------------------
+# Circuit: which element is which
+# ----------------------------------------------------------------------------
+
+# Elements of the flat lna by their role, found by their nets, and the
+# nodes of the model: dict role -> element, node role -> net
+proc model::roles {flat} {
+    set r [dict create]
+    set n [dict create rfin rfin rfout rfout g1 xlna.g1 gate1 xlna.gate1 \
+                       d2 xlna.d2 vbt xlna.vbt vbf xlna.vbf pd pd vdd vdd]
+    set kinds {mos res cap diode}
+    set m1 [one $flat "M1 (MOS gated by gate1)" {
+        $kind eq "mos" && [lindex $nets 1] eq "xlna.gate1"}]
+    lassign [lindex $m1 1] d - s
+    dict set n nc [expr {$s eq "0" ? $d : $s}]
+    set nc [dict get $n nc]
+    set m2 [one $flat "M2 (MOS from nc to d2)" {
+        $kind eq "mos" && [lindex $nets 1] eq "xlna.vcas"
+        && [lsort [lrange $nets 0 2]] eq [lsort [list xlna.d2 xlna.vcas $nc]]} [list nc $nc]]
+    # Cf and Cc leave d2: Cc to a MOS gate, Cf to a resistor
+    set gates [lmap e $flat { if {[lindex $e 4] eq "mos"} { lindex $e 1 1 } else continue }]
+    set cf {}
+    set cc {}
+    foreach e $flat {
+        lassign $e name nets model params kind
+        if {$kind ne "cap" || "xlna.d2" ni $nets} continue
+        set other [lindex [lsearch -all -inline -not -exact $nets xlna.d2] 0]
+        if {$other in $gates} { lappend cc $e; dict set n fg $other } else { lappend cf $e; dict set n fb $other }
+    }
+    if {[llength $cf] != 1 || [llength $cc] != 1} {
+        fail "found [llength $cf] capacitors from d2 to Rf and [llength $cc] to a gate, expected one each"
+    }
+    dict set r cf [lindex $cf 0]
+    dict set r cc [lindex $cc 0]
+    set fg [dict get $n fg]
+    set fb [dict get $n fb]
+    dict set r m1 $m1
+    dict set r m2 $m2
+    dict set r cin [one $flat "Cin (capacitor from rfin to g1)" {
+        $kind eq "cap" && [lsort $nets] eq [lsort {rfin xlna.g1}]}]
+    # Rf: resistors in series from g1 to fb
+    set chain {}
+    set at xlna.g1
+    set mids {}
+    while {$at ne $fb} {
+        set next [one $flat "Rf segment at $at" {
+            $kind eq "res" && $at in [lrange $nets 0 1] && $e ni $chain} [list at $at chain $chain]]
+        lappend chain $next
+        set at [lindex [lsearch -all -inline -not -exact [lrange [lindex $next 1] 0 1] $at] 0]
+        if {$at ne $fb} { lappend mids $at }
+        if {[llength $chain] > 8} { fail "no resistor path from g1 to $fb" }
+    }
+    dict set r rf $chain
+    dict set n mids $mids
+    set mf [one $flat "follower (MOS gated from Cc)" {
+        $kind eq "mos" && [lindex $nets 1] eq $fg} [list fg $fg]]
+    dict set r mf $mf
+    lassign [lindex $mf 1] d - s
+    set src [expr {$d eq "vdd" ? $s : $d}]
+    dict set n src $src
+    dict set r mt [one $flat "tail (MOS from src gated by vbt)" {
+        $kind eq "mos" && [lindex $nets 1] eq "xlna.vbt" && $src in $nets} [list src $src]]
+    dict set r mpd [one $flat "output pull-down (MOS from src gated by pd)" {
+        $kind eq "mos" && [lindex $nets 1] eq "pd" && $src in $nets} [list src $src]]
+    dict set r rb [one $flat "Rb (resistor from the follower gate)" {
+        $kind eq "res" && $fg in [lrange $nets 0 1]} [list fg $fg]]
+    dict set r cout [one $flat "Cout (capacitor from src to rfout)" {
+        $kind eq "cap" && [lsort $nets] eq [lsort [list $src rfout]]} [list src $src]]
+    dict set r diodes [lmap e $flat {
+        if {[lindex $e 4] eq "diode" && $src in [lindex $e 1]} { set e } else continue
+    }]
+    dict set r lg [one $flat "Lg (coil at g1)" {$kind eq "coil" && "xlna.g1" in $nets}]
+    dict set r ld [one $flat "Ld (coil at d2)" {$kind eq "coil" && "xlna.d2" in $nets}]
+    dict set r rg [one $flat "gate resistance (resistor from g1 to gate1)" {
+        $kind eq "r" && [lsort $nets] eq [lsort {xlna.g1 xlna.gate1}]}]
+    # decoupling capacitors of the bias nets that end the signal path
+    set decaps {}
+    foreach e $flat {
+        lassign $e name nets model params kind
+        if {$kind eq "cap" && "0" in $nets
+                && [lsearch -all -inline -not -exact $nets 0] in {xlna.vb xlna.vcas xlna.vbf xlna.vbt}} {
+            lappend decaps $e
+        }
+    }
+    foreach net {xlna.vb xlna.vcas xlna.vbf xlna.vbt} {
+        set on [lmap e $decaps { if {$net in [lindex $e 1]} { set e } else continue }]
+        if {![llength $on]} { fail "no decoupling capacitor on $net" }
+    }
+    dict set r decaps $decaps
+
+    # every element on a signal net must have a role or be a wiring capacitor
+    set known [list $m1 $m2 $mf [dict get $r mt] [dict get $r mpd] [dict get $r cin] \
+        [dict get $r cf] [dict get $r cc] [dict get $r rb] [dict get $r cout] \
+        [dict get $r lg] [dict get $r ld] [dict get $r rg] {*}$chain {*}[dict get $r diodes] \
+        {*}$decaps]
+    set signal [list rfin rfout xlna.g1 xlna.gate1 $nc xlna.d2 $fb $fg $src {*}$mids]
+    foreach e $flat {
+        lassign $e name nets model params kind
+        if {$kind eq "c" || $e in $known} continue
+        foreach net $nets {
+            if {$net in $signal} { fail "$name ($model) on $net has no place in the model" }
+        }
+    }
+    dict set r nodes $n
+    dict set r signal $signal
+    return $r
+}
+
+# Wiring capacitance of the netlist's capacitors as a dict: node role ->
+# capacitance to ground, gn, nd, gd for the couplings that the model
+# keeps, and cin, cf for those across Cin and Cf (the plates' fringe). A
+# capacitor to an AC-ground net counts to ground; one between two
+# signal nets that the model does not couple counts to ground at both ends;
+# one across the gate resistance or Rf is left out; Rf's inner nets give
+# half to each end.
+proc model::wiring {flat roles} {
+    set n [dict get $roles nodes]
+    set role [dict create]
+    foreach k {rfin rfout g1 gate1 nc d2 fb fg src} { dict set role [dict get $n $k] $k }
+    foreach m [dict get $n mids] { dict set role $m mid }
+    foreach k {vb vcas vbf vbt} { dict set role xlna.$k $k }
+    set c [dict create]
+    foreach k {rfin rfout g1 gate1 nc d2 fb fg src gn nd gd cin cf vb vcas vbf vbt} { dict set c $k 0.0 }
+    foreach e $flat {
+        lassign $e name nets model params kind
+        if {$kind ne "c"} continue
+        set v [value [string range [lindex $params 0] 6 end]]
+        set ends [lmap net $nets { expr {[dict exists $role $net] ? [dict get $role $net] : "ground"} }]
+        set pair [lsort $ends]
+        switch -- $pair {
+            {gate1 nc} { dict set c gn [expr {[dict get $c gn] + $v}]; continue }
+            {d2 nc}    { dict set c nd [expr {[dict get $c nd] + $v}]; continue }
+            {d2 gate1} { dict set c gd [expr {[dict get $c gd] + $v}]; continue }
+            {g1 rfin}  { dict set c cin [expr {[dict get $c cin] + $v}]; continue }
+            {d2 fb}    { dict set c cf [expr {[dict get $c cf] + $v}]; continue }
+            {g1 gate1} - {fb mid} - {g1 mid} - {mid mid} - {ground ground} continue
+        }
+        foreach end $ends {
+            if {$end eq "ground"} continue
+            if {$end eq "mid"} {
+                dict set c g1 [expr {[dict get $c g1] + $v / 2}]
+                dict set c fb [expr {[dict get $c fb] + $v / 2}]
+            } else {
+                dict set c $end [expr {[dict get $c $end] + $v}]
+            }
+        }
+    }
+    return $c
+}
+
+# ----------------------------------------------------------------------------
+# Pass 1: the LNA
+# ----------------------------------------------------------------------------
+
+proc model::pass1 {dir top roles} {
+    variable f0
+    set nets {}
+    foreach key {m1 m2 mf mt mpd} {
+        lappend nets {*}[lindex [dict get $roles $key] 1]
+    }
+    foreach d [dict get $roles diodes] { lappend nets {*}[lindex $d 1] }
+    foreach key {cin cf cc cout rb lg ld} {
+        lappend nets {*}[lindex [dict get $roles $key] 1]
+    }
+    foreach e [concat [dict get $roles rf] [dict get $roles decaps]] { lappend nets {*}[lindex $e 1] }
+    set nets [lsort -unique [lsearch -all -inline -not -exact $nets 0]]
+    set deck [head "model bench: the LNA on the signed-off netlist"]
+    append deck $top
+    append deck ".include [file join $::root benches iref_source.spice]\n"
+    append deck [join {
+        "vdd   vdd  0    {vdd} ac 0"
+        "vpd   pdin 0    0"
+        "rpd   pdin pd   1k"
+        "xref  iref pd   vdd 0 lna_iref_source"
+        "vp1   s1   0    dc 0 ac 1"
+        "rp1   s1   rfin 50 noisy=0"
+        "rp2   rfout 0   50 noisy=0"
+        "xlna  rfin rfout vdd 0 iref pd lna"
+        "ivb   0 xlna.vb   dc 0 ac 0"
+        "ivcas 0 xlna.vcas dc 0 ac 0"
+        "ivbf  0 xlna.vbf  dc 0 ac 0"
+        "ivbt  0 xlna.vbt  dc 0 ac 0"
+        ".control"
+        "set wr_singlescale"
+        "set wr_vecnames"
+        "op"
+    } \n]
+    append deck "\n"
+    foreach net $nets { append deck "print v($net)\n" }
+    append deck [join [list \
+        "ac lin 1 $f0 $f0" \
+        "wrdata ac.txt v(rfin) v(rfout) v(xlna.g1) v(xlna.d2)" \
+        "noise v(rfout) vp1 lin 1 $f0 $f0" \
+        "setplot noise1" \
+        "let lna_inoise = inoise_spectrum" \
+        "print lna_inoise" \
+        "alter @vp1\[acmag\] = 0" \
+        "alter @vdd\[acmag\] = 1" \
+        "ac dec 20 1e6 100e6" \
+        "wrdata psr.txt v(vdd) v(rfout)" \
+        "alter @vdd\[acmag\] = 0"] \n]
+    append deck \n
+    # each bias net's resistance at 1 MHz, from a current into it
+    foreach k {vb vcas vbf vbt} {
+        append deck "alter @i$k\[acmag\] = 1\nac lin 1 1e6 1e6\nwrdata bias_$k.txt v(xlna.$k)\nalter @i$k\[acmag\] = 0\n"
+    }
+    append deck ".endc\n.end\n"
+    set fd [open [file join $dir lna.sp] w]
+    puts $fd $deck
+    close $fd
+    set log [ngspice $dir lna.sp]
+    set op [dict create 0 0.0]
+    foreach line [split $log \n] {
+        if {[regexp {^v\((\S+)\) = (\S+)$} $line -> net v] && [wrdata::isnum $v]} {
+            dict set op $net [expr {double($v)}]
+        }
+    }
+    foreach net $nets {
+        if {![dict exists $op $net]} { fail "lna.sp: no operating point printed for $net" }
+    }
+    set noise [printed $log lna_inoise lna.log]
+    list $op [dict get $noise lna_inoise]
+}
+
+# S21, S11, split and rejection from the files of a run
+proc model::figures {dir inoise {g1 v(xlna.g1)} {d2 v(xlna.d2)}} {
+    variable f0
+    variable kb
+    set ac  [wrdata::read [file join $dir ac.txt]]
+    set vin [lindex [wrdata::complex $ac v(rfin)] 0]
+    set vout [lindex [wrdata::complex $ac v(rfout)] 0]
+    set fig [dict create]
+    dict set fig s21 [wrdata::db [expr {2 * [wrdata::cabs $vout]}]]
+    dict set fig s11 [wrdata::db [wrdata::cabs [wrdata::cscale $vin 2 -1]]]
+    set g1 [lindex [wrdata::complex $ac $g1] 0]
+    set d2 [lindex [wrdata::complex $ac $d2] 0]
+    dict set fig split_g1 [wrdata::db [expr {2 * [wrdata::cabs $g1]}]]
+    dict set fig split_d2 [wrdata::db [expr {[wrdata::cabs $d2] / [wrdata::cabs $g1]}]]
+    dict set fig split_out [wrdata::db [expr {[wrdata::cabs $vout] / [wrdata::cabs $d2]}]]
+    # F = 1 + inoise^2 / (4 k 290 K 50 ohm), as the noise bench
+    dict set fig nf [expr {10 * log10(1 + $inoise ** 2 / (4 * $kb * 290.0 * 50.0))}]
+    set psr  [wrdata::read [file join $dir psr.txt]]
+    set worst Inf
+    foreach s [wrdata::complex $psr v(vdd)] o [wrdata::complex $psr v(rfout)] {
+        set rej [expr {-[wrdata::db [expr {[wrdata::cabs $o] / [wrdata::cabs $s]}]]}]
+        set worst [expr {min($worst, $rej)}]
+    }
+    dict set fig rejection $worst
+    return $fig
+}
+
+# ----------------------------------------------------------------------------
+# Pass 2: copies of the devices at their operating points
+# ----------------------------------------------------------------------------
+
+# A copy of an element, each of its nets but ground held by a source at its
+# operating point. Returns {lines sources} with sources a dict net -> name.
+# keep lists nets left free (Rf's inner nets).
+proc model::copy {tag element op {keep {}}} {
+    lassign $element name nets model params
+    set nodes {}
+    set sources [dict create]
+    set lines {}
+    set k 0
+    foreach net $nets {
+        if {$net eq "0"} { lappend nodes 0; continue }
+        if {$net in $keep} { lappend nodes "f_${tag}_[incr k]"; continue }
+        if {![dict exists $sources $net]} {
+            set node "r_${tag}_[incr k]"
+            set src  "v${tag}_$k"
+            dict set sources $net $src
+            lappend lines [format "%-10s %-10s 0 dc %.10g ac 0" $src $node [dict get $op $net]]
+            set node_of($net) $node
+        }
+        lappend nodes $node_of($net)
+    }
+    set line "x$tag [join $nodes] $model [join $params]"
+    list [linsert $lines 0 $line] $sources
+}
+
+proc model::pass2 {dir roles op} {
+    variable f0
+    variable span
+    variable step
+    set n [dict get $roles nodes]
+    set deck [head "model bench: the devices at their operating points"]
+    append deck ".include [file join $::root blocks lna_coil.spice]\n"
+    set src [dict create]
+    foreach tag {m1 m2 mf mt mpd cin cf cc cout rb lg ld} {
+        lassign [copy $tag [dict get $roles $tag] $op] lines s
+        append deck [join $lines \n] \n
+        dict set src $tag $s
+    }
+    set k 0
+    foreach d [dict get $roles diodes] {
+        lassign [copy d[incr k] $d $op] lines s
+        append deck [join $lines \n] \n
+        dict set src d$k $s
+    }
+    set decaps {}
+    set j 0
+    foreach d [dict get $roles decaps] {
+        lassign [copy c[incr j] $d $op] lines s
+        append deck [join $lines \n] \n
+        dict set src c$j $s
+        lappend decaps c$j [lsearch -all -inline -not -exact [lindex $d 1] 0]
+    }
+    # Rf's segments in series, their inner nets free
+    set i 0
+    foreach seg [dict get $roles rf] {
+        lassign $seg name nets model params
+        set mapped [lmap net $nets {
+            if {$net eq "0"} {
+                set net
+            } elseif {$net in [dict get $n mids]} {
+                string cat f_rf_ $net
+            } else {
+                string cat r_rf_ $net
+            }
+        }]
+        append deck "xrf[incr i] [join $mapped] $model [join $params]\n"
+    }
+    foreach net [list [dict get $n g1] [dict get $n fb]] {
+        append deck [format "vrf_%s r_rf_%s 0 dc %.10g ac 0\n" [incr i] $net [dict get $op $net]]
+        dict set src rf $net vrf_$i
+    }
+
+    # the drives of the two AC runs: a device's first port, then its second
+    set src_of {apply {{src tag net} { dict get $src $tag $net }}}
+    set first [list \
+        [{*}$src_of $src m1 [dict get $n gate1]] [{*}$src_of $src m2 [dict get $n nc]] \
+        [{*}$src_of $src mf [dict get $n fg]] [{*}$src_of $src mt xlna.vbt] \
+        [{*}$src_of $src cin [dict get $n g1]] [{*}$src_of $src cf [dict get $n d2]] \
+        [{*}$src_of $src cc [dict get $n d2]] [{*}$src_of $src cout [dict get $n src]] \
+        [{*}$src_of $src rb [dict get $n fg]] [{*}$src_of $src lg [dict get $n g1]] \
+        [{*}$src_of $src ld [dict get $n d2]] [{*}$src_of $src rf [dict get $n g1]]]
+    set second [list \
+        [{*}$src_of $src m1 [dict get $n nc]] [{*}$src_of $src m2 [dict get $n d2]] \
+        [{*}$src_of $src mf [dict get $n src]] [{*}$src_of $src mt [dict get $n src]] \
+        [{*}$src_of $src mpd [dict get $n src]]]
+    for {set j 1} {$j <= $k} {incr j} {
+        lappend second [{*}$src_of $src d$j [dict get $n src]]
+    }
+    foreach {tag net} $decaps { lappend first [{*}$src_of $src $tag $net] }
+    # third run: M2's gate
+    set third [list [{*}$src_of $src m2 xlna.vcas]]
+    set currents [lsort -unique [concat {*}[lmap {t s} $src { dict values $s }]]]
+    set ilist [join [lmap s $currents { string cat "i($s)" }]]
+
+    # DC sweeps about the operating point
+    set sweeps [list \
+        m1 [dict get $n gate1] [dict get $n nc] \
+        mf [dict get $n fg]    vdd \
+        mt [dict get $n src]   [dict get $n src]]
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    foreach {tag swept read} $sweeps {
+        set s  [dict get $src $tag $swept]
+        set v0 [dict get $op $swept]
+        append deck [format "dc %s %.10g %.10g %.10g\n" $s \
+            [expr {$v0 - $span}] [expr {$v0 + $span + $step / 2}] $step]
+        append deck "wrdata dc_$tag.txt i([dict get $src $tag $read])\n"
+    }
+    foreach s $first  { append deck "alter @$s\[acmag\] = 1\n" }
+    append deck "ac lin 1 $f0 $f0\nwrdata ac_first.txt $ilist\n"
+    foreach s $first  { append deck "alter @$s\[acmag\] = 0\n" }
+    foreach s $second { append deck "alter @$s\[acmag\] = 1\n" }
+    append deck "ac lin 1 $f0 $f0\nwrdata ac_second.txt $ilist\n"
+    foreach s $second { append deck "alter @$s\[acmag\] = 0\n" }
+    foreach s $third  { append deck "alter @$s\[acmag\] = 1\n" }
+    append deck "ac lin 1 $f0 $f0\nwrdata ac_third.txt $ilist\n"
+    foreach s $third  { append deck "alter @$s\[acmag\] = 0\n" }
+    # channel noise: each drain current through a 1 ohm transresistance
+    foreach {tag input} [list m1 [dict get $n gate1] m2 [dict get $n nc] mf [dict get $n fg] mt xlna.vbt] {
+        set s [dict get $src $tag $input]
+        append deck "noise v(nn_$tag) $s lin 1 $f0 $f0\n"
+        append deck "let noise_$tag = onoise_spectrum\nprint noise_$tag\n"
+    }
+    append deck ".endc\n"
+    foreach {tag drain} [list m1 [dict get $n nc] m2 [dict get $n d2] mf vdd mt [dict get $n src]] {
+        append deck "hn_$tag nn_$tag 0 [dict get $src $tag $drain] 1\n"
+    }
+    append deck ".end\n"
+    set fd [open [file join $dir devices.sp] w]
+    puts $fd $deck
+    close $fd
+    set log [ngspice $dir devices.sp]
+    set noise [printed $log {noise_m1 noise_m2 noise_mf noise_mt} devices.log]
+    list $src $noise $decaps
+}
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+# current into a copy at a net in an AC run, {re im} per volt of drive
+proc model::into {ac src tag net} {
+    set s [dict get $src $tag $net]
+    wrdata::cscale [lindex [wrdata::complex $ac "i($s)"] 0] -1.0
+}
+
+# Taylor coefficients c1 c2 c3 of the current into a copy at read, against
+# the swept net's deviation from its operating point
+proc model::taylor {dir src tag swept read op} {
+    variable degree
+    set cols [columns [file join $dir dc_$tag.txt]]
+    set name "i([dict get $src $tag $read])"
+    if {![dict exists $cols $name] || ![dict exists $cols v-sweep]} {
+        fail "dc_$tag.txt: no columns v-sweep and $name"
+    }
+    set v0 [dict get $op $swept]
+    set xs [lmap v [dict get $cols v-sweep] { expr {$v - $v0} }]
+    set ys [lmap i [dict get $cols $name] { expr {-$i} }]
+    lrange [polyfit $xs $ys $degree] 1 3
+}
+
+proc model::parameters {dir roles op src noise wires decaps} {
+    variable f0
+    variable pi
+    variable kb
+    set w  [expr {2 * $pi * $f0}]
+    set n  [dict get $roles nodes]
+    set a  [wrdata::read [file join $dir ac_first.txt]]
+    set b  [wrdata::read [file join $dir ac_second.txt]]
+    set c  [wrdata::read [file join $dir ac_third.txt]]
+    set im {apply {{y w} { expr {[lindex $y 1] / $w} }}}
+    set p  [dict create]
+    set t  [expr {$::env(SIGNOFF_TEMP) + 273.15}]
+    dict set p rs   50.0
+    dict set p f1   4.945e9
+    dict set p f2   4.955e9
+    dict set p temp $t
+    dict set p vdd0 [dict get $op vdd]
+
+    # M1: gate, then drain driven
+    set y11 [into $a $src m1 [dict get $n gate1]]
+    set y12 [into $b $src m1 [dict get $n gate1]]
+    set y22 [into $b $src m1 [dict get $n nc]]
+    lassign [taylor $dir $src m1 [dict get $n gate1] [dict get $n nc] $op] g1 g2 g3
+    set y21 [into $a $src m1 [dict get $n nc]]
+    set m1_gn   [expr {-[{*}$im $y12 $w]}]
+    set m1_gate [expr {[{*}$im $y11 $w] - $m1_gn}]
+    set m1_nc   [expr {[{*}$im $y22 $w] - $m1_gn}]
+    # the drain's transcapacitance beyond Cgd: Im(y21) = w (c_m1 - Cgd)
+    dict set p c_m1 [expr {[{*}$im $y21 $w] + $m1_gn}]
+    dict set p gm1 $g1
+    dict set p gm1_2 $g2
+    dict set p gm1_3 $g3
+    dict set p gds1 [lindex $y22 0]
+
+    # M2: source (nc), then drain (d2) driven
+    set y11 [into $a $src m2 [dict get $n nc]]
+    set y21 [into $a $src m2 [dict get $n d2]]
+    set y12 [into $b $src m2 [dict get $n nc]]
+    set y22 [into $b $src m2 [dict get $n d2]]
+    set m2_nd [expr {-[{*}$im $y12 $w]}]
+    set m2_d2 [expr {[{*}$im $y22 $w] - $m2_nd}]
+    # Im(y21) = w (c_m2 - Cds), Im(y11) = w (Cnc - c_m2 + Cds)
+    set c_m2  [expr {[{*}$im $y21 $w] + $m2_nd}]
+    set m2_nc [expr {[{*}$im $y11 $w] + $c_m2 - $m2_nd}]
+    dict set p c_m2 $c_m2
+    # its gate: Cgs and Cgd from the gate's current with nc, then d2,
+    # driven; gm and the transcapacitance with the gate driven
+    set c_gs2 [expr {-[{*}$im [into $a $src m2 xlna.vcas] $w]}]
+    set c_gd2 [expr {-[{*}$im [into $b $src m2 xlna.vcas] $w]}]
+    set ydg   [into $c $src m2 [dict get $n d2]]
+    set ygg   [into $c $src m2 xlna.vcas]
+    dict set p gm2g  [lindex $ydg 0]
+    dict set p c_m2g [expr {[{*}$im $ydg $w] + $c_gd2}]
+    dict set p c_gs2 $c_gs2
+    dict set p c_gd2 $c_gd2
+    set m2_nc [expr {$m2_nc - $c_gs2}]
+    set m2_d2 [expr {$m2_d2 - $c_gd2}]
+    set m2_gate [expr {[{*}$im $ygg $w] - $c_gs2 - $c_gd2}]
+    dict set p gds2 [lindex $y22 0]
+    dict set p gm2 [expr {-[lindex $y21 0] - [lindex $y22 0]}]
+
+    # follower: gate, then source driven; drain at vdd, body on source
+    set y11 [into $a $src mf [dict get $n fg]]
+    set y12 [into $b $src mf [dict get $n fg]]
+    set y22 [into $b $src mf [dict get $n src]]
+    lassign [taylor $dir $src mf [dict get $n fg] vdd $op] f1 f2 f3
+    set y21 [into $a $src mf [dict get $n src]]
+    set c_gsf [expr {-[{*}$im $y12 $w]}]
+    # Im(y21) = -w (c_mf + Cgs)
+    set c_mf  [expr {-[{*}$im $y21 $w] - $c_gsf}]
+    dict set p c_mf $c_mf
+    dict set p gmf $f1
+    dict set p gmf_2 $f2
+    dict set p gmf_3 $f3
+    dict set p gdsf [expr {max(0.0, [lindex $y22 0] - $f1)}]
+    dict set p c_gsf $c_gsf
+    dict set p c_gdf [expr {[{*}$im $y11 $w] - $c_gsf}]
+    set mf_src [expr {[{*}$im $y22 $w] - $c_gsf - $c_mf}]
+
+    # tail: gate driven for its gm, drain for the rest
+    set y21 [into $a $src mt [dict get $n src]]
+    set y22 [into $b $src mt [dict get $n src]]
+    set ygg [into $a $src mt xlna.vbt]
+    set c_gdt [expr {-[{*}$im [into $b $src mt xlna.vbt] $w]}]
+    lassign [taylor $dir $src mt [dict get $n src] [dict get $n src] $op] t1 t2 t3
+    dict set p gdst $t1
+    dict set p gdst_2 $t2
+    dict set p gdst_3 $t3
+    dict set p gmt [lindex $y21 0]
+    dict set p c_mt [expr {[{*}$im $y21 $w] + $c_gdt}]
+    dict set p c_gdt $c_gdt
+    set mt_src  [expr {[{*}$im $y22 $w] - $c_gdt}]
+    set mt_gate [expr {[{*}$im $ygg $w] - $c_gdt}]
+    set mpd_src [{*}$im [into $b $src mpd [dict get $n src]] $w]
+
+    # junctions on src: to vdd they are c_sv, to ground part of c_src
+    set c_sv 0.0
+    set d_src 0.0
+    set k 0
+    foreach d [dict get $roles diodes] {
+        set c [{*}$im [into $b $src d[incr k] [dict get $n src]] $w]
+        if {"vdd" in [lindex $d 1]} { set c_sv [expr {$c_sv + $c}] } else { set d_src [expr {$d_src + $c}] }
+    }
+
+    # passives: the admittance seen at their signal end
+    foreach {tag net} [list cin [dict get $n g1] cf [dict get $n d2] cc [dict get $n d2] cout [dict get $n src]] {
+        dict set p $tag [{*}$im [into $a $src $tag $net] $w]
+    }
+    dict set p cin [expr {[dict get $p cin] + [dict get $wires cin]}]
+    dict set p cf  [expr {[dict get $p cf] + [dict get $wires cf]}]
+    foreach {tag net l r} [list lg [dict get $n g1] lg rlg ld [dict get $n d2] ld rld] {
+        set z [cdiv {1.0 0.0} [into $a $src $tag $net]]
+        dict set p $l [expr {[lindex $z 1] / $w}]
+        dict set p $r [lindex $z 0]
+    }
+    # a resistor's through-conductance, and its own capacitance half at each end
+    set yin  [into $a $src rf [dict get $n g1]]
+    set yout [into $a $src rf [dict get $n fb]]
+    dict set p rf [expr {-1.0 / [lindex $yout 0]}]
+    set rf_c [{*}$im [cadd $yin $yout] $w]
+    set yin  [into $a $src rb [dict get $n fg]]
+    set yout [into $a $src rb xlna.vbf]
+    dict set p rb [expr {-1.0 / [lindex $yout 0]}]
+    set rb_c [{*}$im [cadd $yin $yout] $w]
+    dict set p rg [value [string range [lindex [dict get $roles rg] 3 0] 6 end]]
+
+    # node capacitances: wiring plus the devices'
+    dict set p c_rfin  [dict get $wires rfin]
+    dict set p c_g1    [expr {[dict get $wires g1] + $rf_c / 2}]
+    dict set p c_gate1 [expr {[dict get $wires gate1] + $m1_gate}]
+    dict set p c_gn    [expr {[dict get $wires gn] + $m1_gn}]
+    dict set p c_gd    [dict get $wires gd]
+    dict set p c_fb    [expr {[dict get $wires fb] + $rf_c / 2}]
+    dict set p c_nc    [expr {[dict get $wires nc] + $m1_nc + $m2_nc}]
+    dict set p c_nd    [expr {[dict get $wires nd] + $m2_nd}]
+    dict set p c_d2    [expr {[dict get $wires d2] + $m2_d2}]
+    dict set p c_fg    [expr {[dict get $wires fg] + $rb_c}]
+    dict set p c_src   [expr {[dict get $wires src] + $mf_src + $mt_src + $mpd_src + $d_src}]
+    dict set p c_sv    $c_sv
+    dict set p c_rfout [dict get $wires rfout]
+
+    # bias nets: their decoupling, wiring and the gates on them
+    foreach k {vb vcas vbf vbt} { set dec($k) 0.0 }
+    foreach {tag net} $decaps {
+        set k [string range $net 5 end]
+        set dec($k) [expr {$dec($k) + [{*}$im [into $a $src $tag $net] $w]}]
+    }
+    # the filters' resistance: the conductance of the net at 1 MHz
+    foreach k {vb vcas vbf vbt} {
+        set z [lindex [wrdata::complex [wrdata::read [file join $dir bias_$k.txt]] v(xlna.$k)] 0]
+        dict set p r_$k [expr {1.0 / [lindex [cdiv {1.0 0.0} $z] 0]}]
+    }
+    dict set p c_vb   [expr {$dec(vb) + [dict get $wires vb]}]
+    dict set p c_vcas [expr {$dec(vcas) + [dict get $wires vcas] + $m2_gate}]
+    dict set p c_vbf  [expr {$dec(vbf) + [dict get $wires vbf]}]
+    dict set p c_vbt  [expr {$dec(vbt) + [dict get $wires vbt] + $mt_gate}]
+
+    # channel-noise factors, S = 4 k T gamma g
+    foreach {tag g} {m1 gm1 m2 gm2 mf gmf mt gmt} name {gamma1 gamma2 gammaf gammat} {
+        set s [expr {[dict get $noise noise_$tag] ** 2}]
+        dict set p $name [expr {$s / (4 * $kb * $t * [dict get $p $g])}]
+    }
+    return $p
+}
+
+# the parameter file, one "name = value" a line
+proc model::write_params {path p} {
+    set fd [open $path w]
+    puts $fd "# model parameters at corner $::env(SIGNOFF_CORNER), written by model/model.tcl"
+    dict for {k v} $p { puts $fd [format "%s = %.10g" $k $v] }
+    close $fd
+}
+
+# ----------------------------------------------------------------------------
+# Pass 3: the model
+# ----------------------------------------------------------------------------
+
+proc model::pass3 {dir p} {
+    variable f0
+    set deck "* model bench: model/lna.va, loaded by the osdi line of \[spice\]\n"
+    append deck ".model lna_model lna"
+    dict for {k v} $p { append deck [format " %s=%.10g" $k $v] }
+    append deck "\n"
+    append deck [join [list \
+        [format "vdd   vdd  0    dc %.10g ac 0" [dict get $p vdd0]] \
+        "vp1   s1   0    dc 0 ac 1" \
+        "rp1   s1   rfin 50 noisy=0" \
+        "rp2   rfout 0   50 noisy=0" \
+        "nlna  rfin rfout vdd 0 lna_model" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "ac lin 1 $f0 $f0" \
+        "wrdata ac.txt v(rfin) v(rfout) v(nlna#g1) v(nlna#d2)" \
+        "noise v(rfout) vp1 lin 1 $f0 $f0" \
+        "setplot noise1" \
+        "let lna_inoise = inoise_spectrum" \
+        "print lna_inoise" \
+        "alter @vp1\[acmag\] = 0" \
+        "alter @vdd\[acmag\] = 1" \
+        "ac dec 20 1e6 100e6" \
+        "wrdata psr.txt v(vdd) v(rfout)" \
+        ".endc" ".end"] \n]
+    file mkdir [file join $dir model]
+    set fd [open [file join $dir model lna.sp] w]
+    puts $fd $deck
+    close $fd
+    set log [ngspice [file join $dir model] lna.sp]
+    dict get [printed $log lna_inoise model/lna.log] lna_inoise
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+# engineering units of the printed parameters: name suffix and scale
+namespace eval model {
+    variable units {
+        cin ff 1e15 c_rfin ff 1e15 lg nh 1e9 rlg ohm 1 c_g1 ff 1e15 rg ohm 1
+        c_gate1 ff 1e15 c_gn ff 1e15 c_gd ff 1e15 rf ohm 1 c_fb ff 1e15 cf ff 1e15
+        gm1 ms 1e3 gm1_2 ma_per_v2 1e3 gm1_3 ma_per_v3 1e3 gds1 ms 1e3
+        c_nc ff 1e15 c_nd ff 1e15 c_m1 ff 1e15 gm2 ms 1e3 gds2 ms 1e3 c_m2 ff 1e15
+        gm2g ms 1e3 c_m2g ff 1e15 c_gs2 ff 1e15 c_gd2 ff 1e15 c_vcas ff 1e15 c_vb ff 1e15
+        ld nh 1e9 rld ohm 1 c_d2 ff 1e15 cc ff 1e15 rb ohm 1 c_fg ff 1e15
+        gmf ms 1e3 gmf_2 ma_per_v2 1e3 gmf_3 ma_per_v3 1e3 gdsf ms 1e3
+        c_gsf ff 1e15 c_gdf ff 1e15 c_mf ff 1e15 gdst ms 1e3 gdst_2 ma_per_v2 1e3
+        gdst_3 ma_per_v3 1e3 c_src ff 1e15 c_sv ff 1e15 cout ff 1e15
+        c_rfout ff 1e15 gamma1 {} 1 gamma2 {} 1 gammaf {} 1 gammat {} 1
+        gmt ms 1e3 c_mt ff 1e15 c_gdt ff 1e15 c_vbt ff 1e15 c_vbf ff 1e15
+        r_vb ohm 1 r_vcas ohm 1 r_vbf ohm 1 r_vbt ohm 1
+    }
+}
+
+wrdata::main model {
+    foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_CORNER} {
+        if {![info exists ::env($var)]} { model::fail "$var is not set (run by signoff)" }
+    }
+    set dir $::env(SIGNOFF_DIR)
+    set netsubs [model::subckts [model::lines $::env(SIGNOFF_NETLIST)] $::env(SIGNOFF_NETLIST)]
+    set top     [model::top $netsubs]
+    set flat    [model::elements $netsubs]
+    set roles   [model::roles $flat]
+    set wires   [model::wiring $flat $roles]
+
+    lassign [model::pass1 $dir $top $roles] op ref_inoise
+    set ref [model::figures $dir $ref_inoise]
+    lassign [model::pass2 $dir $roles $op] src noise decaps
+    set p [model::parameters $dir $roles $op $src $noise $wires $decaps]
+    model::write_params [file join $dir params.txt] $p
+    set inoise [model::pass3 $dir $p]
+    set fig [model::figures [file join $dir model] $inoise v(nlna#g1) v(nlna#d2)]
+
+    set out [list \
+        s21_db           [dict get $fig s21] \
+        s21_ref_db       [dict get $ref s21] \
+        s21_error_db     [expr {abs([dict get $fig s21] - [dict get $ref s21])}] \
+        s11_db           [dict get $fig s11] \
+        s11_ref_db       [dict get $ref s11] \
+        nf_db            [dict get $fig nf] \
+        nf_ref_db        [dict get $ref nf] \
+        rejection_db     [dict get $fig rejection] \
+        rejection_ref_db [dict get $ref rejection] \
+        split_g1_db      [dict get $ref split_g1] \
+        split_d2_db      [dict get $ref split_d2] \
+        split_out_db     [dict get $ref split_out] \
+        model_split_g1_db  [dict get $fig split_g1] \
+        model_split_d2_db  [dict get $fig split_d2] \
+        model_split_out_db [dict get $fig split_out]]
+    foreach {name unit scale} $model::units {
+        set label [expr {$unit eq "" ? $name : "${name}_$unit"}]
+        lappend out $label [expr {[dict get $p $name] * $scale}]
+    }
+    set out
+}
