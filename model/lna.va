@@ -111,7 +111,7 @@ module lna(rfin, rfout, vdd, vss);
     parameter real gammat = 1       from [0:inf);
 
     // a stiff conductance holds vdds to vdd's deviation
-    parameter real gsense = 1e3     from (0:inf);
+    parameter real gsense = 1e6     from (0:inf);
 
     real kt4, x, u, w, tau;
 

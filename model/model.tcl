@@ -554,8 +554,9 @@ proc model::pass1 {dir top roles} {
     append deck [join [list \
         "ac lin 1 $f0 $f0" \
         "wrdata ac.txt v(rfin) v(rfout) v(xlna.g1) v(xlna.d2)" \
+        "ac lin 81 3e9 7e9" \
+        "wrdata sweep.txt v(xlna.g1) v(xlna.d2)" \
         "noise v(rfout) vp1 lin 1 $f0 $f0" \
-        "setplot noise1" \
         "let lna_inoise = inoise_spectrum" \
         "print lna_inoise" \
         "alter @vp1\[acmag\] = 0" \
@@ -971,8 +972,9 @@ proc model::pass3 {dir p} {
         "set wr_vecnames" \
         "ac lin 1 $f0 $f0" \
         "wrdata ac.txt v(rfin) v(rfout) v(nlna#g1) v(nlna#d2)" \
+        "ac lin 81 3e9 7e9" \
+        "wrdata sweep.txt v(nlna#g1) v(nlna#d2)" \
         "noise v(rfout) vp1 lin 1 $f0 $f0" \
-        "setplot noise1" \
         "let lna_inoise = inoise_spectrum" \
         "print lna_inoise" \
         "alter @vp1\[acmag\] = 0" \
@@ -986,6 +988,57 @@ proc model::pass3 {dir p} {
     close $fd
     set log [ngspice [file join $dir model] lna.sp]
     dict get [printed $log lna_inoise model/lna.log] lna_inoise
+}
+
+# IIP3 of the model from a two-tone transient, as benches/twotone.sp runs
+# the transistors, read by meas/twotone.tcl
+proc model::twotone {dir p} {
+    set deck "* model bench: two tones of -30 dBm into model/lna.va\n"
+    append deck ".model lna_model lna"
+    dict for {k v} $p { append deck [format " %s=%.10g" $k $v] }
+    append deck "\n"
+    append deck [join [list \
+        [format "vdd   vdd  0    dc %.10g" [dict get $p vdd0]] \
+        ".param emf=\{sqrt(8*50*1e-3*pwr(10, -30/10))\}" \
+        "vt1   src  mid  dc 0 sin(0 \{emf\} 4.945e9)" \
+        "vt2   mid  0    dc 0 sin(0 \{emf\} 4.955e9)" \
+        "rp1   src  rfin 50" \
+        "rp2   rfout 0   50" \
+        "nlna  rfin rfout vdd 0 lna_model" \
+        ".options reltol=1e-5 vntol=1e-9 abstol=1e-14 trtol=700" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save v(src) v(rfout)" \
+        "tran 5p 250n 49.9n 5p" \
+        "wrdata twotone.txt v(src) v(rfout)" \
+        ".endc" ".end"] \n]
+    set fd [open [file join $dir model twotone.sp] w]
+    puts $fd $deck
+    close $fd
+    ngspice [file join $dir model] twotone.sp
+    set tool [file join $::root meas twotone.tcl]
+    if {[catch {exec [info nameofexecutable] $tool [file join $dir model twotone.txt]} out]} {
+        fail "twotone.tcl on the model's run: [lindex [split $out \n] 0]"
+    }
+    dict get [printed $out iip3_dbm model/twotone.txt] iip3_dbm
+}
+
+# frequency of the peak of |d2 / g1| in a sweep, between its neighbours
+proc model::peak {path g1 d2} {
+    set data [wrdata::read $path]
+    set f    [dict get $data freq]
+    set gain [lmap a [wrdata::complex $data $g1] b [wrdata::complex $data $d2] {
+        expr {[wrdata::cabs $b] / [wrdata::cabs $a]}
+    }]
+    set i 0
+    for {set k 1} {$k < [llength $gain]} {incr k} {
+        if {[lindex $gain $k] > [lindex $gain $i]} { set i $k }
+    }
+    if {$i == 0 || $i == [llength $gain] - 1} { fail "$path: no peak of |d2/g1| inside the sweep" }
+    lassign [lrange $gain $i-1 $i+1] ya yb yc
+    set step [expr {[lindex $f $i+1] - [lindex $f $i]}]
+    expr {[lindex $f $i] + $step * 0.5 * ($ya - $yc) / ($ya - 2 * $yb + $yc)}
 }
 
 # ----------------------------------------------------------------------------
@@ -1028,6 +1081,9 @@ wrdata::main model {
     model::write_params [file join $dir params.txt] $p
     set inoise [model::pass3 $dir $p]
     set fig [model::figures [file join $dir model] $inoise v(nlna#g1) v(nlna#d2)]
+    set transient [model::twotone $dir $p]
+    set peak     [model::peak [file join $dir model sweep.txt] v(nlna#g1) v(nlna#d2)]
+    set peak_ref [model::peak [file join $dir sweep.txt] v(xlna.g1) v(xlna.d2)]
 
     set out [list \
         s21_db           [dict get $fig s21] \
@@ -1039,6 +1095,9 @@ wrdata::main model {
         nf_ref_db        [dict get $ref nf] \
         rejection_db     [dict get $fig rejection] \
         rejection_ref_db [dict get $ref rejection] \
+        iip3_transient_dbm $transient \
+        d2_peak_ghz      [expr {$peak / 1e9}] \
+        d2_peak_ref_ghz  [expr {$peak_ref / 1e9}] \
         split_g1_db      [dict get $ref split_g1] \
         split_d2_db      [dict get $ref split_d2] \
         split_out_db     [dict get $ref split_out] \

@@ -1,0 +1,224 @@
+# ----------------------------------------------------------------------------
+# model.test : Verilog-A model against its circuit, model bench bad input
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here    [file dirname [file normalize [info script]]]
+set root    [file dirname $here]
+set cases   [file join $here cases model]
+set tmp     [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $tmp trishunt-model-[pid]-[clock milliseconds]]
+file mkdir $scratch
+
+source [file join $here helpers.tcl]
+
+# parameters of a file as a dict
+proc params {path} {
+    set p [dict create]
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> k v]} { dict set p $k $v }
+    }
+    return $p
+}
+
+# ----------------------------------------------------------------------------
+# The model's circuit in plain SPICE elements
+# ----------------------------------------------------------------------------
+# Each line of model/lna.va as a linear element: conductances as resistors,
+# transconductances as G sources, a transcapacitance c dv/dt as a capacitor
+# fed by a copy of v whose current an F source repeats. Channel noise is a
+# noisy resistor of 1/(gamma g) beside a noiseless one of -1/(gamma g).
+
+proc equivalent {p} {
+    dict with p {}
+    set t [expr {$temp - 273.15}]
+    set lines [list "* lna.va as linear elements" ".temp $t"]
+    set n 0
+    # transcapacitance: current c d(v(a)-v(b))/dt from node x to node y
+    set trans {apply {{n c a b x y} {
+        list "etc$n tca$n 0 $a $b 1" "ctc$n tca$n tcb$n $c" "vtc$n tcb$n 0 0" "ftc$n $x $y vtc$n 1"
+    }}}
+    # channel noise 4 k T gamma g from x to y
+    set noise {apply {{n gamma g x y} {
+        set r [expr {1.0 / ($gamma * $g)}]
+        list "rnz$n $x $y $r" "rnc$n $x $y [expr {-$r}] noisy=0"
+    }}}
+    lappend lines \
+        "evs vdds0 0 vdd 0 1" "vvs vdds vdds0 dc [expr {-$vdd0}]" \
+        "c1 rfin g1 $cin" "c2 rfin 0 $c_rfin" \
+        "r1 g1 lgm $rlg" "l1 lgm vb $lg" "c3 vb 0 $c_vb" "r2 vb 0 $r_vb noisy=0" \
+        "c4 g1 0 $c_g1" "r3 g1 gate1 $rg" "c5 gate1 0 $c_gate1" \
+        "c6 gate1 nc $c_gn" "c7 gate1 d2 $c_gd" \
+        "r4 g1 fb $rf" "c8 fb 0 $c_fb" "c9 fb d2 $cf" \
+        "g1 nc 0 gate1 0 $gm1" "r5 nc 0 [expr {1.0 / $gds1}] noisy=0" \
+        "c10 nc 0 $c_nc" "c11 nc d2 $c_nd" \
+        "g2 d2 nc nc 0 [expr {-$gm2}]" "g3 d2 nc vcas 0 $gm2g" \
+        "r6 d2 nc [expr {1.0 / $gds2}] noisy=0" \
+        "c12 nc vcas $c_gs2" "c13 d2 vcas $c_gd2" "c14 vcas 0 $c_vcas" \
+        "r7 vcas 0 $r_vcas noisy=0" \
+        "r8 d2 ldm $rld" "l2 ldm vdds $ld" "c15 d2 0 $c_d2" \
+        "c16 d2 fg $cc" "r9 fg vbf $rb" "c17 vbf 0 $c_vbf" "r10 vbf 0 $r_vbf noisy=0" \
+        "c18 fg 0 $c_fg" \
+        "g4 vdds src fg src $gmf" "r11 src vdds [expr {1.0 / $gdsf}] noisy=0" \
+        "c19 fg src $c_gsf" "c20 fg vdds $c_gdf" \
+        "r12 src 0 [expr {1.0 / $gdst}] noisy=0" "g5 src 0 vbt 0 $gmt" \
+        "c21 src vbt $c_gdt" "c22 vbt 0 $c_vbt" "r13 vbt 0 $r_vbt noisy=0" \
+        "c23 src 0 $c_src" "c24 src vdds $c_sv" \
+        "c25 src rfout $cout" "c26 rfout 0 $c_rfout"
+    lappend lines {*}[{*}$trans 1 $c_m1 gate1 0 nc 0]
+    lappend lines {*}[{*}$trans 2 $c_m2 nc 0 d2 nc]
+    lappend lines {*}[{*}$trans 3 $c_m2g vcas 0 d2 nc]
+    lappend lines {*}[{*}$trans 4 $c_mf fg src vdds src]
+    lappend lines {*}[{*}$trans 5 $c_mt vbt 0 src 0]
+    lappend lines {*}[{*}$noise 1 $gamma1 $gm1 nc 0]
+    lappend lines {*}[{*}$noise 2 $gamma2 $gm2 d2 nc]
+    lappend lines {*}[{*}$noise 3 $gammaf $gmf vdds src]
+    lappend lines {*}[{*}$noise 4 $gammat $gmt src 0]
+    join $lines \n
+}
+
+# the model as an OSDI instance
+proc instance {p osdi} {
+    set line ".model lna_model lna"
+    dict for {k v} $p { append line " $k=$v" }
+    join [list "* lna.va" ".control" "pre_osdi $osdi" ".endc" $line \
+        "nlna rfin rfout vdd 0 lna_model"] \n
+}
+
+# a deck around a circuit: AC at three frequencies, noise at 4.95 GHz and
+# the supply tone at 10 MHz, printed as figures
+proc run {tag circuit vdd0} {
+    set dir [scratch $tag]
+    file mkdir $dir
+    spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n"
+    set deck [join [list $circuit \
+        "vdd vdd 0 dc $vdd0 ac 0" "vp1 s1 0 dc 0 ac 1" \
+        "rp1 s1 rfin 50 noisy=0" "rp2 rfout 0 50 noisy=0" \
+        ".control" \
+        "foreach f 1e9 4.95e9 10e9" \
+        "  ac lin 1 \$f \$f" \
+        "  let out_re = real(v(rfout))" "let out_im = imag(v(rfout))" \
+        "  let in_re = real(v(rfin))" "let in_im = imag(v(rfin))" \
+        "  print out_re out_im in_re in_im" \
+        "end" \
+        "noise v(rfout) vp1 lin 1 4.95e9 4.95e9" \
+        "let in_noise = inoise_spectrum" "print in_noise" \
+        "alter @vp1\[acmag\] = 0" "alter @vdd\[acmag\] = 1" \
+        "ac lin 1 10e6 10e6" \
+        "let psr_re = real(v(rfout))" "let psr_im = imag(v(rfout))" \
+        "print psr_re psr_im" \
+        ".endc" ".end"] \n]
+    spit [file join $dir deck.sp] $deck
+    set back [pwd]
+    cd $dir
+    set rc [catch {exec env SPICE_USERINIT_DIR=$dir ngspice -b deck.sp >ngspice.log 2>@1} msg]
+    cd $back
+    if {$rc} { error "ngspice failed on $tag: $msg (log in $dir)" }
+    set values {}
+    foreach line [split [slurp [file join $dir ngspice.log]] \n] {
+        if {[regexp {^(out_re|out_im|in_re|in_im|in_noise|psr_re|psr_im) = (\S+)$} $line -> k v]} {
+            lappend values $k $v
+        }
+    }
+    if {[llength $values] != 2 * 15} { error "$tag: [expr {[llength $values] / 2}] of 15 figures printed" }
+    return $values
+}
+
+# ----------------------------------------------------------------------------
+# Model against its circuit
+# ----------------------------------------------------------------------------
+
+test model-equations {lna.va agrees with its circuit in plain elements: S21, S11, noise, supply} -body {
+    set p [params [file join $cases params.txt]]
+    set osdi [scratch lna.osdi]
+    if {[catch {exec openvaf [file join $root model lna.va] -o $osdi} msg]
+            && ![file exists $osdi]} {
+        error "openvaf: $msg"
+    }
+    set a [run model [instance $p $osdi] [dict get $p vdd0]]
+    set b [run circuit [equivalent $p] [dict get $p vdd0]]
+    # each complex figure within 1e-6 of its magnitude
+    set bad {}
+    set pairs [dict create]
+    foreach {k x} $a {k2 y} $b {
+        if {$k ne $k2} { error "figures out of order: $k and $k2" }
+        lappend pairs [regsub {_(re|im)$} $k ""] [list $x $y]
+    }
+    set i 0
+    while {$i < [llength $pairs]} {
+        set name [lindex $pairs $i]
+        if {$name eq "in_noise"} {
+            lassign [lindex $pairs $i+1] x y
+            if {abs($x - $y) > 1e-6 * abs($x)} { lappend bad "in_noise: $x against $y" }
+            incr i 2
+            continue
+        }
+        lassign [lindex $pairs $i+1] xr yr
+        lassign [lindex $pairs $i+3] xi yi
+        set mag [expr {hypot($xr, $xi)}]
+        if {hypot($xr - $yr, $xi - $yi) > 1e-6 * $mag} {
+            lappend bad "$name: ($xr, $xi) against ($yr, $yi)"
+        }
+        incr i 4
+    }
+    join $bad "; "
+} -result ""
+
+# ----------------------------------------------------------------------------
+# Model bench: bad input
+# ----------------------------------------------------------------------------
+
+# run model/model.tcl with an environment; dict code out err
+proc bench {env} {
+    set tool [file join $::root model model.tcl]
+    set code 0
+    if {[catch {exec env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR \
+            {*}$env [info nameofexecutable] $tool >[scratch b.out] 2>[scratch b.err]} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} { error $msg }
+        set code [lindex $ec 2]
+    }
+    dict create code $code out [slurp [scratch b.out]] err [string trim [slurp [scratch b.err]]]
+}
+
+proc refused {env pattern} {
+    set run [bench $env]
+    if {[dict get $run code] == 0} { return "exit 0" }
+    if {[dict get $run out] ne ""} { return "figures printed: [dict get $run out]" }
+    set err [dict get $run err]
+    if {[llength [split $err \n]] != 1 || ![string match $pattern $err]} {
+        return "stderr not one line matching $pattern: $err"
+    }
+    return ""
+}
+
+test model-no-signoff {the bench run outside signoff fails} -body {
+    refused {} "model: error: SIGNOFF_HEADER is not set*"
+} -result ""
+
+test model-missing-netlist {a missing netlist fails} -body {
+    refused [list SIGNOFF_HEADER=[scratch h.spice] SIGNOFF_NETLIST=[scratch none.spice] \
+        SIGNOFF_DIR=$scratch SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt] \
+        "model: error: no such file: *none.spice"
+} -result ""
+
+test model-no-m1 {a netlist whose core has no device on gate1 fails} -body {
+    refused [list SIGNOFF_HEADER=[scratch h.spice] \
+        SIGNOFF_NETLIST=[file join $cases no_m1.spice] \
+        SIGNOFF_DIR=$scratch SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt] \
+        "model: error: M1 (MOS gated by gate1): found 0 candidates, expected one"
+} -result ""
+
+test model-truncated {a netlist cut inside a subcircuit fails} -body {
+    set text [slurp [file join $cases no_m1.spice]]
+    spit [scratch cut.spice] [string range $text 0 [string first ".ends lna_core" $text]-1]
+    refused [list SIGNOFF_HEADER=[scratch h.spice] SIGNOFF_NETLIST=[scratch cut.spice] \
+        SIGNOFF_DIR=$scratch SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt] \
+        "model: error: *has no .ends (truncated?)"
+} -result ""
+
+file delete -force $scratch
+cleanupTests
