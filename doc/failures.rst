@@ -536,3 +536,29 @@ room at fs is what holds the follower's intercept there, where the
 locked IIP3 row has the least margin. The 3.5 um trim is kept; the
 headroom target stays missed at ss by 7 mV and at that crossing by 35 mV,
 with every row of the specification held at both (runs/crossings.csv).
+
+33. A dead output from two transcapacitances
+============================================
+
+The first model with the transcapacitances of M1 and M2 written as
+``c * ddt(V(...))`` on their current branches gave an S21 of -98 dB at tt
+(``signoff sim signoff/lna.toml model --corner tt``) against 14.0 dB
+without them. Either line alone worked; the two together, both reaching
+the rows of nc, did not, with the coefficients set to zero as well. The
+OpenVAF on this machine compiles them wrong. Each transcapacitance now
+takes its current from a node whose voltage is tau dv/dt, and
+tests/model.test holds the model against the same circuit in plain SPICE
+elements (resistors, capacitors, G and F sources) to 1e-6 of each figure
+in AC, noise and supply tone.
+
+34. Model gain from the bias nets
+=================================
+
+With vcas, vbt, vbf and vb at AC ground the model read S21 0.59 dB above
+the transistors at tt: nc 1.2 dB low and the follower's output 0.25 dB
+high. The tail's gate sees its own Cgd and the 2 pF on vbt, about 16 ohm
+at 4.95 GHz, and its 47 mS of transconductance turns the ripple there into
+1.6 mS of extra load at the follower's source; vcas under M2's gate acts
+the same way on nc. The model keeps the four bias nets, each with its
+decoupling capacitors, the gates on it, its wiring and the resistance of
+its filter at 1 MHz. S21 then agrees within 0.025 dB at every corner.
