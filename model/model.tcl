@@ -943,6 +943,29 @@ proc model::parameters {dir roles op src noise wires decaps} {
     return $p
 }
 
+# The load at d2 at 4.95 GHz with the feedback branch left out: Ld with
+# its loss, d2's capacitance with M2's drain, and the buffer through Cc,
+# the follower's Cgs taken at its gain into its source load
+proc model::load {p} {
+    variable f0
+    variable pi
+    set w [expr {2 * $pi * $f0}]
+    dict with p {}
+    set yout [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} [jwc $cout]] \
+        [cdiv {1.0 0.0} [cadd [list [expr {1.0 / $rs}] 0.0] [jwc $c_rfout]]]]]
+    set num  [cadd [list $gmf 0.0] [jwc [expr {$c_gsf + $c_mf}]]]
+    set den  [cadd [list [expr {$gmf + $gdsf + $gdst}] 0.0] \
+        [jwc [expr {$c_gsf + $c_mf + $c_src + $c_sv + $c_gdt}]] $yout]
+    set gain [cdiv $num $den]
+    set miller [wrdata::cscale [wrdata::csub {1.0 0.0} $gain] $c_gsf]
+    set yfg  [cadd [list [expr {1.0 / $rb}] 0.0] [jwc [expr {$c_fg + $c_gdf}]] \
+        [list [expr {-$w * [lindex $miller 1]}] [expr {$w * [lindex $miller 0]}]]]
+    set ybuf [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} [jwc $cc]] [cdiv {1.0 0.0} $yfg]]]
+    set yld  [cdiv {1.0 0.0} [list $rld [expr {$w * $ld}]]]
+    set y    [cadd $yld [jwc [expr {$c_d2 + $c_gd2 + $c_nd}]] [list $gds2 0.0] $ybuf]
+    cdiv {1.0 0.0} $y
+}
+
 # the parameter file, one "name = value" a line
 proc model::write_params {path p} {
     set fd [open $path w]
@@ -1084,6 +1107,7 @@ wrdata::main model {
     set transient [model::twotone $dir $p]
     set peak     [model::peak [file join $dir model sweep.txt] v(nlna#g1) v(nlna#d2)]
     set peak_ref [model::peak [file join $dir sweep.txt] v(xlna.g1) v(xlna.d2)]
+    set zl       [model::load $p]
 
     set out [list \
         s21_db           [dict get $fig s21] \
@@ -1098,6 +1122,8 @@ wrdata::main model {
         iip3_transient_dbm $transient \
         d2_peak_ghz      [expr {$peak / 1e9}] \
         d2_peak_ref_ghz  [expr {$peak_ref / 1e9}] \
+        rl_ohm           [lindex $zl 0] \
+        xl_ohm           [lindex $zl 1] \
         split_g1_db      [dict get $ref split_g1] \
         split_d2_db      [dict get $ref split_d2] \
         split_out_db     [dict get $ref split_out] \
