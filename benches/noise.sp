@@ -1,4 +1,4 @@
-* noise.sp : noise figure at 4.95 GHz from .noise
+* noise.sp : noise figure from 4.0 to 6.0 GHz from .noise
 * ----------------------------------------------------------------------------
 
 .include ../blocks/lna.spice
@@ -32,7 +32,8 @@ set wr_singlescale
 set wr_vecnames
 
 * No save list here: with one, .noise finds nothing to write and aborts.
-noise v(rfout) vp1 lin 1 4.95e9 4.95e9 1
+* 50 MHz steps put a point on 4.95 GHz, where meas/noise.tcl reads nf_db.
+noise v(rfout) vp1 lin 41 4.0e9 6.0e9 1
 setplot noise1
 wrdata noise.txt inoise_spectrum
 

@@ -227,6 +227,20 @@ proc wrdata::at {data values f0} {
     }
 }
 
+# value at the row of f0 itself, with no interpolation
+proc wrdata::exact {data values f0} {
+    set freq [dict get $data freq]
+    set tol  1e-9
+    foreach f $freq v $values {
+        if {abs($f - $f0) <= $tol * abs($f0)} { return $v }
+    }
+    if {$f0 < [lindex $freq 0] || $f0 > [lindex $freq end]} {
+        fail "[dict get $data file]: f0 = [hz $f0] is outside the data\
+              ([hz [lindex $freq 0]] to [hz [lindex $freq end]])"
+    }
+    fail "[dict get $data file]: no row at f0 = [hz $f0]"
+}
+
 # ----------------------------------------------------------------------------
 # Complex arithmetic on {re im}
 # ----------------------------------------------------------------------------

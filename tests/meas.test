@@ -456,12 +456,14 @@ proc inoise {nf} {
     expr {sqrt(($nf - 1) * 4 * 1.380649e-23 * 290 * 50)}
 }
 
-test noise-1.4 {F interpolated between points: F 2 and 4 give 3} {
+test noise-1.4 {F read at its own row, never between rows: F 2 and 4} {
     set file [spit [scratch noise-two.txt] [join [list \
         " frequency  inoise_spectrum\n" \
         [row 4.9e9 [inoise 2]] [row 5.0e9 [inoise 4]]] ""]]
-    compare [figures [meas noise $file]] [list nf_db [expr {10 * log10(3)}] 1e-4]
-} {}
+    list [compare [figures [meas noise -f0 4.9e9 $file]] {nf_db 3.0103 1e-4}] \
+         [compare [figures [meas noise -f0 5.0e9 $file]] {nf_db 6.0206 1e-4}] \
+         [fails "*no row at f0 = 4.95e+09 Hz" noise $file]
+} {{} {} {}}
 
 test noise-1.5 {-rs and -column options} {
     set file [spit [scratch noise-rs.txt] [join [list \
@@ -471,6 +473,37 @@ test noise-1.5 {-rs and -column options} {
          [compare [figures [meas noise -rs 100 $file]] {nf_db 1.7609 1e-4}] \
          [fails "*no column zz*" noise -column zz $file]
 } {{} {} {}}
+
+# The bench's sweep, 4.0 to 6.0 GHz in 41 points, with F = 1 + (i + 1) / 20
+# at point i: every row differs, so a neighbour or a value between two
+# rows is caught. 4.95 GHz is point 19, F 2.
+proc sweep {name {drop {}}} {
+    set text " frequency  inoise_spectrum\n"
+    for {set i 0} {$i < 41} {incr i} {
+        set f [expr {4.0e9 + $i * 50e6}]
+        if {$f == $drop} continue
+        append text [row $f [inoise [expr {1 + ($i + 1) / 20.0}]]]
+    }
+    spit [scratch $name] $text
+}
+
+test noise-1.6 {41-point sweep: the 4.95 GHz row, and other rows by -f0} {
+    set file [sweep noise-sweep.txt]
+    set d    [spice pipad_noise.sp noise85-sweep {
+        ".temp 27" ".temp 85"
+        "lin 1 4.95e9 4.95e9 1" "lin 41 4.0e9 6.0e9 1"
+    }]
+    lassign [net::pads 150 37.5 150] - s21
+    list [compare [figures [meas noise $file]]            {nf_db 3.0103 1e-4}] \
+         [compare [figures [meas noise -f0 4.0e9 $file]]  {nf_db 0.2119 1e-4}] \
+         [compare [figures [meas noise -f0 6.0e9 $file]]  {nf_db 4.8430 1e-4}] \
+         [compare [figures [meas noise $d/noise.txt]] [list nf_db [nf_pad $s21 85] 0.005]] \
+         [llength [split [string trim [slurp $d/noise.txt]] \n]]
+} {{} {} {} {} 42}
+
+test noise-1.7 {sweep without its 4.95 GHz row fails} {
+    fails "*no row at f0 = 4.95e+09 Hz" noise [sweep noise-gap.txt 4.95e9]
+} {}
 
 test noise-2.1 {bad input: missing, empty, cut, garbled, off f0} {
     set d [spice pipad_noise.sp noise85 {".temp 27" ".temp 85"}]
