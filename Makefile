@@ -6,7 +6,7 @@ CONFIG   := signoff/lna.toml
 BENCHES  := sparam supply noise psr function twotone
 CROSSING := crossings/lna.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-APT      := tcl tcllib patch
+APT      := tcl tcllib patch gnuplot-nox
 CORNERS  := tt ss ff fs sf
 
 TWOTONE_CSV    := runs/twotone.csv
@@ -19,7 +19,11 @@ EXTRACTED   := build/layout/lna_core.spice
 LAYOUT_PNG  := doc/lna_core_layout.png
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test deps meas-test signoff twotone crossings layout extracted layout-plot
+DATASHEET   := doc/datasheet.md
+SIGNOFF_OUT := build/signoff
+
+.PHONY: all test deps meas-test signoff twotone crossings layout extracted layout-plot \
+        datasheet
 
 # ----------------------------------------------------------------------------
 # Every bench at the typical corner
@@ -124,6 +128,16 @@ crossings: deps
 	tclsh crossings/crossings.tcl $(CROSSING) runs/crossings.csv
 
 # ----------------------------------------------------------------------------
+# Datasheet from the sign-off run that make test leaves, and the records
+# ----------------------------------------------------------------------------
+
+# Runs no simulation: it reads $(SIGNOFF_OUT) and runs/ as they stand, and
+# fails on a plot of 100 kB or more
+datasheet: deps
+	tclsh doc/datasheet.tcl -signoff $(SIGNOFF_OUT) -runs runs \
+	    -layout $(LAYOUT_PNG) -plots doc/plots -data build/datasheet $(DATASHEET)
+
+# ----------------------------------------------------------------------------
 # Tools
 # ----------------------------------------------------------------------------
 
@@ -135,8 +149,8 @@ deps:
 	if [ -n "$$missing" ]; then \
 	    echo "installing$$missing"; \
 	    DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
-	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing; \
 	fi
-	@for tool in tclsh ngspice signoff; do \
+	@for tool in tclsh ngspice signoff gnuplot; do \
 	    command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
 	done

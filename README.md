@@ -14,7 +14,8 @@ stage, feedback network and bias) is drawn in Magic from the kit's device
 generators, clean in DRC and LVS, and every sign-off bench simulates its extracted
 netlist; lna_casgate and lna_buffer stay schematic with estimated wire
 loads, and the M1 gate resistance is a labelled estimate. The Verilog-A
-model and the datasheet are not built yet (see section 5).
+model is not built yet, so the datasheet, whose generator reads the model's
+figures, is not generated yet (see section 5).
 
 ## 1. Block diagram
 
@@ -147,6 +148,7 @@ make extracted    # the core's extracted netlist, fingers merged, for the benche
 make layout-plot  # doc/lna_core_layout.png
 make twotone      # two-tone IIP3 at every corner, -30 and -40 dBm a tone
 make crossings    # sparam, noise, supply, headroom at each crossing, outside CI
+make datasheet    # doc/datasheet.md and doc/plots/*.png from build/signoff and runs/
 ```
 
 The targets install the Debian packages they need when these are missing.
@@ -165,7 +167,7 @@ gain and status) and exits non-zero if a run failed.
 | tests/      | tcltest cases, their decks and the planted fault patches       |
 | signoff/    | sign-off configuration, locked limits and the pending list     |
 | crossings/  | configuration of the crossings and the script that runs them   |
-| doc/        | design review, design failures, picture of the layout          |
+| doc/        | review, failures, datasheet generator, plots, layout picture   |
 | runs/       | records of runs outside CI: twotone.csv, crossings.csv         |
 
 signoff/pending lists every row that is not met yet and every part of the
