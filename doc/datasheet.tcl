@@ -447,7 +447,9 @@ proc datasheet::rows {config values values_csv report spec_dir path} {
             if {[dict exists $spec samples]} { set samples [dict get $spec samples] }
             set pairs   {}
             foreach corner $corners {
-                if {$corner ni $all} { fail "row $name names corner $corner, which the configuration lacks" }
+                if {$corner ni $all} {
+                    fail "row $name names corner $corner, which the configuration lacks"
+                }
                 set wheres [list $corner]
                 if {$samples} {
                     set wheres {}
@@ -772,7 +774,8 @@ proc datasheet::main {argv} {
         if {[dict get $record corner] ne "tt"} continue
         switch -- [dict get $record netlist] {
             extracted {
-                set pin [number [dict get $record pin_dbm] "$twotone_csv line [dict get $record line]"]
+                set where "$twotone_csv line [dict get $record line]"
+                set pin   [number [dict get $record pin_dbm] $where]
                 dict set extracted_points $pin $record
             }
             model { set model_line $record }
@@ -1095,21 +1098,37 @@ before it." "" \
         set rin  [expr {($rf + $rl) / (1 + $gm * $rl)}]
         set gamma [expr {abs(($rin - $rs) / ($rin + $rs))}]
         set ratio [expr {20 * log10(abs($rf / $rs - 1))}]
-        set full  [expr {20 * log10(abs(2 * $rin / ($rs + $rin) * (1 - $gm * $rf) * $rl / ($rf + $rl)))}]
+        set full  [expr {20 * log10(abs(2 * $rin / ($rs + $rin)
+                                        * (1 - $gm * $rf) * $rl / ($rf + $rl)))}]
         set d2    [expr {[dict get $model($c) split_g1_db] + [dict get $model($c) split_d2_db]}]
         set outdb [dict get $model($c) split_out_db]
-        set fb($c) [dict create rin $rin ratio $ratio d2 $d2 dev [expr {$d2 - $ratio}] out $outdb]
+        set fb($c) [dict create rin $rin ratio $ratio d2 $d2 out $outdb]
         lappend deviation [list $c [expr {$d2 - $ratio}]]
         lappend fb_rows [list $c [fmt [dict get $model($c) gm1_ms] mS] [fmt $rf ohm] \
             [fmt $rl ohm] [fmt $rin ohm] [fmt [wrdata::db $gamma] dB] \
             [fmt [dict get $runs $c s11_f0] dB] [fmt $ratio dB] [fmt $full dB] \
             [fmt $d2 dB] [fmt [expr {$ratio + $outdb}] dB] [fmt $s21($c) dB]]
     }
+    # within 1 dB of the ratio, or not
     set follows {}
     set departs {}
     foreach pair $deviation {
         lassign $pair c dev
-        if {abs($dev) <= 1.0} { lappend follows $c } else { lappend departs "$c ([fmt $dev dB] dB)" }
+        if {abs($dev) <= 1.0} {
+            lappend follows $c
+        } else {
+            lappend departs "$c ([fmt $dev dB] dB)"
+        }
+    }
+    if {[llength $follows]} {
+        set verdict_text "Gain at d2 follows the ratio within 1 dB at [series $follows]"
+    } else {
+        set verdict_text "Gain at d2 follows the ratio within 1 dB at no corner"
+    }
+    if {[llength $departs]} {
+        append verdict_text ", and departs from it at [series $departs]."
+    } else {
+        append verdict_text .
     }
     set rins  [lmap c $corners {dict get $fb($c) rin}]
     set ratios [lmap c $corners {dict get $fb($c) ratio}]
@@ -1136,7 +1155,7 @@ bench's stage split of the transistors. The full expression gain is\
             $fb_rows] "" \
         "Over the corners the expression puts Rin at [span $rins ohm] ohm. The\
 ratio gives [span $ratios dB] dB at d2 and the transistors give [span $d2s dB] dB.\
-[expr {[llength $follows] ? "Gain at d2 follows the ratio within 1 dB at [series $follows]" : "Gain at d2 follows the ratio within 1 dB at no corner"}][expr {[llength $departs] ? ", and departs from it at [series $departs]." : "."}]\
+$verdict_text\
 The output stage adds [span $outs dB] dB, a spread of [fmt $out_spread dB] dB that\
 no resistor ratio sets." ""
 
