@@ -130,6 +130,11 @@ The findings, their fixes and their coverage are listed below.
        corner on the extracted core (worst -8.91 dBm at fs in the sign-off
        run). The -7 dBm target is missed at ff and
        fs. The extracted run at tt beside the model is pending.
+       meas/volterra.tcl computes the IIP3 from the model's parameters
+       with the follower's and the tail's terms, and prints M1's and the
+       buffer's intercepts apart (iip3_m1_dbm, iip3_buffer_dbm);
+       tests/volterra.test holds it to closed forms and, with every
+       element in place, to a two-tone transient of the same circuit.
    * - R9
      - serious
      - Each bias leg ran from a long device gated by the reference node into
@@ -209,5 +214,7 @@ The findings, their fixes and their coverage are listed below.
      - The follower was made more linear (R8), and a two-tone row on the
        transistors holds the whole chain in continuous integration.
      - iip3_twotone in signoff/lna.toml (twotone bench, -30 dBm a tone)
-       at every corner on the extracted core. The model's own follower
-       terms come with the model and stand in signoff/pending.
+       at every corner on the extracted core. meas/volterra.tcl reads the
+       follower's and the tail's gm2 and gm3 beside M1's and prints
+       iip3_buffer_dbm (tests/volterra.test); the model that measures
+       them comes later and stands in signoff/pending.

@@ -237,8 +237,27 @@ proc wrdata::cmul {a b} {
     list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
 }
 
+proc wrdata::cadd {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
 proc wrdata::csub {a b} {
     list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+# a / b, scaled by the larger part of b so that |b|^2 cannot overflow
+proc wrdata::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    if {abs($br) >= abs($bi)} {
+        set r [expr {$bi / $br}]
+        set d [expr {$br + $bi * $r}]
+        list [expr {($ar + $ai * $r) / $d}] [expr {($ai - $ar * $r) / $d}]
+    } else {
+        set r [expr {$br / $bi}]
+        set d [expr {$bi + $br * $r}]
+        list [expr {($ar * $r + $ai) / $d}] [expr {($ai * $r - $ar) / $d}]
+    }
 }
 
 # a * k + c for real k and c

@@ -154,6 +154,11 @@ The targets install the Debian packages they need when these are missing.
 one line a run to runs/twotone.csv (date, corner, netlist, level, IIP3,
 gain and status) and exits non-zero if a run failed.
 
+`tclsh meas/volterra.tcl PARAMS` prints the Volterra IIP3 of a parameter
+file of the model bench: the whole LNA on each side and the worse of the
+two, the gain, and the intercepts of M1 and of the buffer apart. It needs
+no simulator.
+
 ## 5. Files and open items
 
 | Folder      | Contents                                                       |
@@ -161,7 +166,7 @@ gain and status) and exits non-zero if a run failed.
 | blocks/     | one subcircuit a file, and the top level lna                   |
 | layout/     | Magic script of lna_core, finger merge of its netlist, picture |
 | benches/    | ngspice decks sparam, supply, noise, psr, function, twotone, headroom |
-| meas/       | Tcl that turns AC, noise and transient output into figures    |
+| meas/       | Tcl that turns runs into figures, and the Volterra IIP3        |
 | tests/      | tcltest cases, their decks and the planted fault patches       |
 | signoff/    | sign-off configuration, locked limits and the pending list     |
 | crossings/  | configuration of the crossings and the script that runs them   |
