@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] wrdata.tcl]
 set usage "volterra.tcl PARAMS"
 
 # The method of nonlinear currents on the nodal admittance matrix Y(w) of
-# the model's nine-node small-signal circuit, after "5 GHz CMOS
+# the model's thirteen-node small-signal circuit, after "5 GHz CMOS
 # LNA/Receiver Design for Wireless Local Area Networks" (J. S. Fairbanks,
 # 2003), sections IV.2 Grounded-Source Nonlinear Transfer Function, IV.2.3
 # Third-Order Intermodulation Distortion in Volterra Transfer Form and IV.3
@@ -29,7 +29,10 @@ set usage "volterra.tcl PARAMS"
 
 namespace eval volterra {
     variable pi    [expr {acos(-1)}]
-    variable nodes {rfin g1 gate1 fb nc d2 fg src rfout}
+    # bias nets first: each on its own decoupling, they are eliminated
+    # before the signal nodes, so that an open written as 1e18 ohm to one of
+    # them leaves no pivot of its own among the signal nodes
+    variable nodes {vb vcas vbf vbt rfin g1 gate1 fb nc d2 fg src rfout}
 
     # parameter and its range
     variable ranges {
@@ -41,7 +44,13 @@ namespace eval volterra {
         rf      positive    c_fb    nonnegative cf      nonnegative
         gm1     positive    gm1_2   any         gm1_3   any
         gds1    nonnegative c_nc    nonnegative c_nd    nonnegative
-        gm2     positive    gds2    nonnegative
+        gm2     positive    gds2    nonnegative c_m1    any
+        c_m2    any         gm2g    nonnegative c_m2g   any
+        c_gs2   nonnegative c_gd2   nonnegative c_vcas  nonnegative
+        r_vcas  positive    c_vb    nonnegative r_vb    positive
+        c_vbf   nonnegative r_vbf   positive    c_mf    any
+        c_mt    any         c_gdt   nonnegative c_vbt   nonnegative
+        r_vbt   positive
         ld      nonnegative rld     positive    c_d2    nonnegative
         cc      nonnegative rb      positive    c_fg    nonnegative
         gmf     positive    gmf_2   any         gmf_3   any
@@ -169,12 +178,15 @@ proc volterra::branch {var a b y} {
     add m $j $i $minus
 }
 
-# current g (V(p) - V(n)) through an element from node a to node b
+# current g (V(p) - V(n)) through an element from node a to node b; g
+# real or {re im}
 proc volterra::controlled {var a b p n g} {
     upvar 1 $var m
-    foreach {row k} [list [index $a] $g [index $b] [expr {-$g}]] {
-        add m $row [index $p] [list $k 0.0]
-        add m $row [index $n] [list [expr {-$k}] 0.0]
+    if {[llength $g] == 1} { set g [list $g 0.0] }
+    set minus [wrdata::cscale $g -1.0]
+    foreach {row k} [list [index $a] $g [index $b] $minus] {
+        add m $row [index $p] $k
+        add m $row [index $n] [wrdata::cscale $k -1.0]
     }
 }
 
@@ -184,14 +196,20 @@ proc volterra::matrix {p w} {
     foreach {kind a b name} {
         c  rfin  0     c_rfin      r  rfin  0     rs
         c  rfin  g1    cin         c  g1    0     c_g1
-        l  g1    0     {rlg lg}    r  g1    gate1 rg
+        l  g1    vb    {rlg lg}    r  g1    gate1 rg
+        c  vb    0     c_vb        r  vb    0     r_vb
         c  gate1 0     c_gate1     c  gate1 nc    c_gn
         c  gate1 d2    c_gd        r  g1    fb    rf
         c  fb    0     c_fb        c  fb    d2    cf
         g  nc    0     gds1        c  nc    0     c_nc
         c  nc    d2    c_nd        g  d2    nc    gds2
         l  d2    0     {rld ld}    c  d2    0     c_d2
-        c  d2    fg    cc          r  fg    0     rb
+        c  d2    fg    cc          r  fg    vbf   rb
+        c  vbf   0     c_vbf       r  vbf   0     r_vbf
+        c  nc    vcas  c_gs2       c  d2    vcas  c_gd2
+        c  vcas  0     c_vcas      r  vcas  0     r_vcas
+        c  src   vbt   c_gdt       c  vbt   0     c_vbt
+        r  vbt   0     r_vbt
         c  fg    0     c_fg        g  src   0     gdsf
         c  fg    src   c_gsf       c  fg    0     c_gdf
         c  src   0     c_src       c  src   0     c_sv
@@ -210,11 +228,22 @@ proc volterra::matrix {p w} {
         }
         branch m $a $b $y
     }
-    # M1, M2 (-gm2 V(nc) from d2 to nc), follower, tail
+    # M1, M2 (-gm2 V(nc) + gm2g V(vcas) from d2 to nc), follower, tail
+    # (its output conductance and gmt V(vbt)), each with the
+    # transcapacitance that its current takes from its control voltage
     controlled m nc  0   gate1 0   [dict get $p gm1]
     controlled m d2  nc  nc    0   [expr {-[dict get $p gm2]}]
+    controlled m d2  nc  vcas  0   [dict get $p gm2g]
     controlled m 0   src fg    src [dict get $p gmf]
     controlled m src 0   src   0   [dict get $p gdst]
+    controlled m src 0   vbt   0   [dict get $p gmt]
+    foreach {a b pos neg name} {
+        nc  0   gate1 0   c_m1    d2  nc  nc    0   c_m2
+        d2  nc  vcas  0   c_m2g   0   src fg    src c_mf
+        src 0   vbt   0   c_mt
+    } {
+        controlled m $a $b $pos $neg [list 0.0 [expr {$w * [dict get $p $name]}]]
+    }
     return $m
 }
 

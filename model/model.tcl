@@ -15,7 +15,8 @@
 #   3. model/lna.va with those parameters: S21, S11, NF and the supply tone.
 #
 # Wiring capacitances come from the netlist's capacitors, nets at AC ground
-# dropped. meas/volterra.tcl gives the IIP3 from the same parameters.
+# dropped. meas/volterra.tcl gives the IIP3 from the same parameters; a
+# two-tone transient of the model stands beside it.
 # Prints "name = value" lines; exits 1 with one stderr line when a file is
 # missing or unread, or a simulation fails.
 
@@ -1104,12 +1105,20 @@ wrdata::main model {
     model::write_params [file join $dir params.txt] $p
     set inoise [model::pass3 $dir $p]
     set fig [model::figures [file join $dir model] $inoise v(nlna#g1) v(nlna#d2)]
+    set tool [file join $::root meas volterra.tcl]
+    if {[catch {exec [info nameofexecutable] $tool [file join $dir params.txt]} out]} {
+        model::fail "volterra.tcl: [lindex [split $out \n] 0]"
+    }
+    set volterra [model::printed $out {iip3_dbm iip3_m1_dbm iip3_buffer_dbm gain_db} params.txt]
     set transient [model::twotone $dir $p]
     set peak     [model::peak [file join $dir model sweep.txt] v(nlna#g1) v(nlna#d2)]
     set peak_ref [model::peak [file join $dir sweep.txt] v(xlna.g1) v(xlna.d2)]
     set zl       [model::load $p]
 
     set out [list \
+        iip3_dbm         [dict get $volterra iip3_dbm] \
+        iip3_m1_dbm      [dict get $volterra iip3_m1_dbm] \
+        iip3_buffer_dbm  [dict get $volterra iip3_buffer_dbm] \
         s21_db           [dict get $fig s21] \
         s21_ref_db       [dict get $ref s21] \
         s21_error_db     [expr {abs([dict get $fig s21] - [dict get $ref s21])}] \

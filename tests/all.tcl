@@ -38,6 +38,7 @@ proc misses {path} {
 set listed   [misses [file join $here misses]]
 set passed   0
 set failed   0
+set misses_failed 0
 set skipped  0
 set bad      0
 set passes   {}
@@ -74,6 +75,7 @@ foreach file [testfiles $here] {
         set end  "==== $t FAILED"
         set to   [string first "$end\n" $out $from]
         if {$t in $listed} {
+            incr misses_failed
             puts "listed miss (fails as listed): $t"
         } else {
             incr bad
@@ -102,5 +104,6 @@ if {$skipped} {
     puts "$skipped skipped, which fails the run"
     incr bad
 }
-puts "$passed passed, $failed failed"
+# listed misses fail as listed and do not fail the run
+puts "$passed passed, [expr {$failed - $misses_failed}] failed, $misses_failed listed misses"
 exit [expr {$bad > 0}]

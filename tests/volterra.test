@@ -431,7 +431,7 @@ test volterra-6.5 {unknown parameter} {
 } {}
 
 test volterra-6.6 {repeated parameter} {
-    refused "*line 72: rf repeated (first on line 27)" \
+    refused "*line 91: rf repeated (first on line 27)" \
         [rewrite polynomial repeated {} {"rf = 500"}]
 } {}
 
