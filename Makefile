@@ -127,6 +127,20 @@ twotone: deps model extracted
 	            | tee -a $(TWOTONE_CSV); \
 	    done; \
 	done; \
+	date=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	log=build/signoff/lna.sim.model/spec/model/tt/command.log; \
+	signoff sim $(CONFIG) model --corner tt >/dev/null 2>&1; \
+	iip3=$$(sed -n 's/^iip3_dbm = //p' $$log 2>/dev/null); \
+	gain=$$(sed -n 's/^s21_db = //p' $$log 2>/dev/null); \
+	ref=$$(grep ",tt,extracted,-30," $(TWOTONE_CSV) | tail -n 1 | cut -d, -f5); \
+	if [ -n "$$iip3" ] && [ -n "$$gain" ] && [ -n "$$ref" ]; then \
+	    status="ok; Volterra on the model parameters, $$(awk -v m=$$iip3 -v r=$$ref \
+	        'BEGIN { printf "%+.2f dB from the extracted two-tone at -30 dBm", m - r }')"; \
+	else \
+	    status="failed: no iip3_dbm or s21_db in $$log, or no extracted run at tt"; \
+	    failed=$$((failed + 1)); \
+	fi; \
+	echo "$$date,tt,model,,$$iip3,$$gain,$$status" | tee -a $(TWOTONE_CSV); \
 	if [ $$failed -ne 0 ]; then \
 	    echo "error: $$failed two-tone run(s) failed, see $(TWOTONE_CSV)" >&2; \
 	    exit 1; \
