@@ -134,7 +134,7 @@ twotone: deps model extracted
 	gain=$$(sed -n 's/^s21_db = //p' $$log 2>/dev/null); \
 	ref=$$(grep ",tt,extracted,-30," $(TWOTONE_CSV) | tail -n 1 | cut -d, -f5); \
 	if [ -n "$$iip3" ] && [ -n "$$gain" ] && [ -n "$$ref" ]; then \
-	    status="ok; Volterra on the model parameters, $$(awk -v m=$$iip3 -v r=$$ref \
+	    status="ok; Volterra on the model parameters; $$(awk -v m=$$iip3 -v r=$$ref \
 	        'BEGIN { printf "%+.2f dB from the extracted two-tone at -30 dBm", m - r }')"; \
 	else \
 	    status="failed: no iip3_dbm or s21_db in $$log, or no extracted run at tt"; \

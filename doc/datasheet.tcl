@@ -561,7 +561,7 @@ proc datasheet::corner_runs {spec_dir corners} {
         dict set runs $corner twotone [post \
             [file join [dict get $dir twotone] post.log] [dict get $needs twotone]]
         dict set runs $corner model [logged \
-            [file join [dict get $dir model] run.log] [dict get $needs model]]
+            [file join [dict get $dir model] command.log] [dict get $needs model]]
     }
     return $runs
 }
@@ -785,7 +785,7 @@ proc datasheet::main {argv} {
     if {$model_line eq {}} { fail "$twotone_csv: no model line at tt" }
     foreach record [concat [dict values $extracted_points] [list $model_line]] {
         set where "$twotone_csv line [dict get $record line]"
-        if {[dict get $record status] ne "ok"} {
+        if {![string match "ok*" [dict get $record status]]} {
             fail "$where: the latest run of its kind failed: [dict get $record status]"
         }
         number [dict get $record iip3_dbm] $where

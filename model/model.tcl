@@ -471,6 +471,16 @@ proc model::roles {flat} {
     return $r
 }
 
+# ports of lna_buffer in the netlist, which must be the top level's
+proc model::bufports {netsubs} {
+    if {![dict exists $netsubs lna_buffer]} { fail "the netlist has no lna_buffer" }
+    set ports [lindex [dict get $netsubs lna_buffer] 0]
+    if {[lsort $ports] ne [lsort {d2 rfout vbf vbt pd vdd vss}]} {
+        fail "lna_buffer has ports $ports, not d2 rfout vbf vbt pd vdd vss"
+    }
+    return $ports
+}
+
 # Wiring capacitance of the netlist's capacitors as a dict: node role ->
 # capacitance to ground, gn, nd, gd for the couplings that the model
 # keeps, and cin, cf for those across Cin and Cf (the plates' fringe). A
@@ -671,6 +681,21 @@ proc model::pass2 {dir roles op} {
         dict set src c$j $s
         lappend decaps c$j [lsearch -all -inline -not -exact [lindex $d 1] 0]
     }
+    # lna_buffer whole, its ports but rfout held, rfout into 50 ohm
+    set ports {}
+    foreach port [dict get $roles bufports] {
+        switch -- $port {
+            vss     { lappend ports 0 }
+            rfout   { lappend ports r_bout }
+            default {
+                lappend ports r_b$port
+                set net [expr {$port in {pd vdd} ? $port : "xlna.$port"}]
+                append deck [format "vbuf_%s r_b%s 0 dc %.10g ac 0\n" $port $port [dict get $op $net]]
+            }
+        }
+    }
+    append deck "xbuf [join $ports] lna_buffer\nrbuf_out r_bout 0 50\n"
+
     # Rf's segments in series, their inner nets free
     set i 0
     foreach seg [dict get $roles rf] {
@@ -708,10 +733,12 @@ proc model::pass2 {dir roles op} {
         lappend second [{*}$src_of $src d$j [dict get $n src]]
     }
     foreach {tag net} $decaps { lappend first [{*}$src_of $src $tag $net] }
+    lappend first vbuf_d2
     # third run: M2's gate
     set third [list [{*}$src_of $src m2 xlna.vcas]]
     set currents [lsort -unique [concat {*}[lmap {t s} $src { dict values $s }]]]
     set ilist [join [lmap s $currents { string cat "i($s)" }]]
+    append ilist " i(vbuf_d2) v(r_bout)"
 
     # DC sweeps about the operating point
     set sweeps [list \
@@ -944,24 +971,39 @@ proc model::parameters {dir roles op src noise wires decaps} {
     return $p
 }
 
+# The buffer at 4.95 GHz with vbf and vbt held, as the model has it:
+# {gain yin}, gain the voltage from d2 to rfout into rs and yin the
+# admittance into Cc, the follower's Cgs taken at its gain
+proc model::buffer {p} {
+    variable f0
+    variable pi
+    set w [expr {2 * $pi * $f0}]
+    dict with p {}
+    set ycout [jwc $cout]
+    set yrs   [cadd [list [expr {1.0 / $rs}] 0.0] [jwc $c_rfout]]
+    set yout  [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} $ycout] [cdiv {1.0 0.0} $yrs]]]
+    set num   [cadd [list $gmf 0.0] [jwc [expr {$c_gsf + $c_mf}]]]
+    set den   [cadd [list [expr {$gmf + $gdsf + $gdst}] 0.0] \
+        [jwc [expr {$c_gsf + $c_mf + $c_src + $c_sv + $c_gdt}]] $yout]
+    set follow [cdiv $num $den]
+    set miller [wrdata::cscale [wrdata::csub {1.0 0.0} $follow] $c_gsf]
+    set yfg   [cadd [list [expr {1.0 / $rb}] 0.0] [jwc [expr {$c_fg + $c_gdf}]] \
+        [list [expr {-$w * [lindex $miller 1]}] [expr {$w * [lindex $miller 0]}]]]
+    set ycc   [jwc $cc]
+    set yin   [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} $ycc] [cdiv {1.0 0.0} $yfg]]]
+    set fg    [cdiv $ycc [cadd $ycc $yfg]]
+    set out   [cdiv $ycout [cadd $ycout $yrs]]
+    list [wrdata::cmul [wrdata::cmul $fg $follow] $out] $yin
+}
+
 # The load at d2 at 4.95 GHz with the feedback branch left out: Ld with
-# its loss, d2's capacitance with M2's drain, and the buffer through Cc,
-# the follower's Cgs taken at its gain into its source load
+# its loss, d2's capacitance with M2's drain, and the buffer
 proc model::load {p} {
     variable f0
     variable pi
     set w [expr {2 * $pi * $f0}]
     dict with p {}
-    set yout [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} [jwc $cout]] \
-        [cdiv {1.0 0.0} [cadd [list [expr {1.0 / $rs}] 0.0] [jwc $c_rfout]]]]]
-    set num  [cadd [list $gmf 0.0] [jwc [expr {$c_gsf + $c_mf}]]]
-    set den  [cadd [list [expr {$gmf + $gdsf + $gdst}] 0.0] \
-        [jwc [expr {$c_gsf + $c_mf + $c_src + $c_sv + $c_gdt}]] $yout]
-    set gain [cdiv $num $den]
-    set miller [wrdata::cscale [wrdata::csub {1.0 0.0} $gain] $c_gsf]
-    set yfg  [cadd [list [expr {1.0 / $rb}] 0.0] [jwc [expr {$c_fg + $c_gdf}]] \
-        [list [expr {-$w * [lindex $miller 1]}] [expr {$w * [lindex $miller 0]}]]]
-    set ybuf [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} [jwc $cc]] [cdiv {1.0 0.0} $yfg]]]
+    set ybuf [lindex [buffer $p] 1]
     set yld  [cdiv {1.0 0.0} [list $rld [expr {$w * $ld}]]]
     set y    [cadd $yld [jwc [expr {$c_d2 + $c_gd2 + $c_nd}]] [list $gds2 0.0] $ybuf]
     cdiv {1.0 0.0} $y
@@ -1096,6 +1138,7 @@ wrdata::main model {
     set top     [model::top $netsubs]
     set flat    [model::elements $netsubs]
     set roles   [model::roles $flat]
+    dict set roles bufports [model::bufports $netsubs]
     set wires   [model::wiring $flat $roles]
 
     lassign [model::pass1 $dir $top $roles] op ref_inoise
@@ -1114,6 +1157,12 @@ wrdata::main model {
     set peak     [model::peak [file join $dir model sweep.txt] v(nlna#g1) v(nlna#d2)]
     set peak_ref [model::peak [file join $dir sweep.txt] v(xlna.g1) v(xlna.d2)]
     set zl       [model::load $p]
+    # the block is run with rfout into 50 ohm alone, so its pad stays out
+    lassign [model::buffer [dict replace $p c_rfout 0.0]] bgain byin
+    set ac [wrdata::read [file join $dir ac_first.txt]]
+    set bgain_ref [lindex [wrdata::complex $ac v(r_bout)] 0]
+    set byin_ref  [wrdata::cscale [lindex [wrdata::complex $ac i(vbuf_d2)] 0] -1.0]
+    set w [expr {2 * $model::pi * $model::f0}]
 
     set out [list \
         iip3_dbm         [dict get $volterra iip3_dbm] \
@@ -1131,6 +1180,12 @@ wrdata::main model {
         iip3_transient_dbm $transient \
         d2_peak_ghz      [expr {$peak / 1e9}] \
         d2_peak_ref_ghz  [expr {$peak_ref / 1e9}] \
+        buffer_gain_db     [wrdata::db [wrdata::cabs $bgain]] \
+        buffer_gain_ref_db [wrdata::db [wrdata::cabs $bgain_ref]] \
+        buffer_g_ms        [expr {1e3 * [lindex $byin 0]}] \
+        buffer_g_ref_ms    [expr {1e3 * [lindex $byin_ref 0]}] \
+        buffer_c_ff        [expr {1e15 * [lindex $byin 1] / $w}] \
+        buffer_c_ref_ff    [expr {1e15 * [lindex $byin_ref 1] / $w}] \
         rl_ohm           [lindex $zl 0] \
         xl_ohm           [lindex $zl 1] \
         split_g1_db      [dict get $ref split_g1] \
