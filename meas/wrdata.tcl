@@ -206,17 +206,23 @@ proc wrdata::covers {data lo hi tol what} {
     }
 }
 
-# value at f0, linear between neighbours; values are numbers or {re im}
-proc wrdata::at {data values f0} {
+# index of the row at f0, or -1 between rows; f0 outside the data fails
+proc wrdata::row {data f0} {
     set freq [dict get $data freq]
     set tol  1e-9
-    foreach f $freq v $values {
-        if {abs($f - $f0) <= $tol * abs($f0)} { return $v }
-    }
-    if {$f0 < [lindex $freq 0] || $f0 > [lindex $freq end]} {
+    set i    [lsearch -exact [lmap f $freq { expr {abs($f - $f0) <= $tol * abs($f0)} }] 1]
+    if {$i < 0 && ($f0 < [lindex $freq 0] || $f0 > [lindex $freq end])} {
         fail "[dict get $data file]: f0 = [hz $f0] is outside the data\
               ([hz [lindex $freq 0]] to [hz [lindex $freq end]])"
     }
+    return $i
+}
+
+# value at f0, linear between neighbours; values are numbers or {re im}
+proc wrdata::at {data values f0} {
+    set i [row $data $f0]
+    if {$i >= 0} { return [lindex $values $i] }
+    set freq [dict get $data freq]
     set i 0
     while {[lindex $freq $i+1] < $f0} { incr i }
     set fa [lindex $freq $i]
@@ -229,16 +235,9 @@ proc wrdata::at {data values f0} {
 
 # value at the row of f0 itself, with no interpolation
 proc wrdata::exact {data values f0} {
-    set freq [dict get $data freq]
-    set tol  1e-9
-    foreach f $freq v $values {
-        if {abs($f - $f0) <= $tol * abs($f0)} { return $v }
-    }
-    if {$f0 < [lindex $freq 0] || $f0 > [lindex $freq end]} {
-        fail "[dict get $data file]: f0 = [hz $f0] is outside the data\
-              ([hz [lindex $freq 0]] to [hz [lindex $freq end]])"
-    }
-    fail "[dict get $data file]: no row at f0 = [hz $f0]"
+    set i [row $data $f0]
+    if {$i < 0} { fail "[dict get $data file]: no row at f0 = [hz $f0]" }
+    lindex $values $i
 }
 
 # ----------------------------------------------------------------------------
@@ -251,8 +250,14 @@ proc wrdata::cmul {a b} {
     list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
 }
 
-proc wrdata::cadd {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+proc wrdata::cadd {args} {
+    set re 0.0
+    set im 0.0
+    foreach a $args {
+        set re [expr {$re + [lindex $a 0]}]
+        set im [expr {$im + [lindex $a 1]}]
+    }
+    list $re $im
 }
 
 proc wrdata::csub {a b} {
@@ -263,6 +268,7 @@ proc wrdata::csub {a b} {
 proc wrdata::cdiv {a b} {
     lassign $a ar ai
     lassign $b br bi
+    if {$br == 0 && $bi == 0} { fail "division by a complex zero" }
     if {abs($br) >= abs($bi)} {
         set r [expr {$bi / $br}]
         set d [expr {$br + $bi * $r}]

@@ -286,24 +286,6 @@ proc model::polyfit {xs ys degree} {
     return $coef
 }
 
-proc model::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0} { fail "division by a zero admittance" }
-    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
-}
-
-proc model::cadd {args} {
-    set re 0.0
-    set im 0.0
-    foreach a $args {
-        set re [expr {$re + [lindex $a 0]}]
-        set im [expr {$im + [lindex $a 1]}]
-    }
-    list $re $im
-}
-
 # admittance of a capacitance at 4.95 GHz
 proc model::jwc {c} {
     variable f0
@@ -527,6 +509,24 @@ proc model::wiring {flat roles} {
 # Pass 1: the LNA
 # ----------------------------------------------------------------------------
 
+# control lines that the LNA and the model share, port 1 driven: AC at
+# 4.95 GHz and from 3 to 7 GHz, noise, then the tone on vdd
+proc model::analyses {g1 d2} {
+    variable f0
+    list \
+        "ac lin 1 $f0 $f0" \
+        "wrdata ac.txt v(rfin) v(rfout) $g1 $d2" \
+        "ac lin 81 3e9 7e9" \
+        "wrdata sweep.txt $g1 $d2" \
+        "noise v(rfout) vp1 lin 1 $f0 $f0" \
+        "let lna_inoise = inoise_spectrum" \
+        "print lna_inoise" \
+        "alter @vp1\[acmag\] = 0" \
+        "alter @vdd\[acmag\] = 1" \
+        "ac dec 20 1e6 100e6" \
+        "wrdata psr.txt v(vdd) v(rfout)"
+}
+
 proc model::pass1 {dir top roles} {
     variable f0
     set nets {}
@@ -562,20 +562,8 @@ proc model::pass1 {dir top roles} {
     } \n]
     append deck "\n"
     foreach net $nets { append deck "print v($net)\n" }
-    append deck [join [list \
-        "ac lin 1 $f0 $f0" \
-        "wrdata ac.txt v(rfin) v(rfout) v(xlna.g1) v(xlna.d2)" \
-        "ac lin 81 3e9 7e9" \
-        "wrdata sweep.txt v(xlna.g1) v(xlna.d2)" \
-        "noise v(rfout) vp1 lin 1 $f0 $f0" \
-        "let lna_inoise = inoise_spectrum" \
-        "print lna_inoise" \
-        "alter @vp1\[acmag\] = 0" \
-        "alter @vdd\[acmag\] = 1" \
-        "ac dec 20 1e6 100e6" \
-        "wrdata psr.txt v(vdd) v(rfout)" \
-        "alter @vdd\[acmag\] = 0"] \n]
-    append deck \n
+    append deck [join [analyses v(xlna.g1) v(xlna.d2)] \n]
+    append deck "\nalter @vdd\[acmag\] = 0\n"
     # each bias net's resistance at 1 MHz, from a current into it
     foreach k {vb vcas vbf vbt} {
         append deck "alter @i$k\[acmag\] = 1\nac lin 1 1e6 1e6\nwrdata bias_$k.txt v(xlna.$k)\nalter @i$k\[acmag\] = 0\n"
@@ -917,7 +905,7 @@ proc model::parameters {dir roles op src noise wires decaps} {
     dict set p cin [expr {[dict get $p cin] + [dict get $wires cin]}]
     dict set p cf  [expr {[dict get $p cf] + [dict get $wires cf]}]
     foreach {tag net l r} [list lg [dict get $n g1] lg rlg ld [dict get $n d2] ld rld] {
-        set z [cdiv {1.0 0.0} [into $a $src $tag $net]]
+        set z [wrdata::cdiv {1.0 0.0} [into $a $src $tag $net]]
         dict set p $l [expr {[lindex $z 1] / $w}]
         dict set p $r [lindex $z 0]
     }
@@ -925,11 +913,11 @@ proc model::parameters {dir roles op src noise wires decaps} {
     set yin  [into $a $src rf [dict get $n g1]]
     set yout [into $a $src rf [dict get $n fb]]
     dict set p rf [expr {-1.0 / [lindex $yout 0]}]
-    set rf_c [{*}$im [cadd $yin $yout] $w]
+    set rf_c [{*}$im [wrdata::cadd $yin $yout] $w]
     set yin  [into $a $src rb [dict get $n fg]]
     set yout [into $a $src rb xlna.vbf]
     dict set p rb [expr {-1.0 / [lindex $yout 0]}]
-    set rb_c [{*}$im [cadd $yin $yout] $w]
+    set rb_c [{*}$im [wrdata::cadd $yin $yout] $w]
     dict set p rg [value [string range [lindex [dict get $roles rg] 3 0] 6 end]]
 
     # node capacitances: wiring plus the devices'
@@ -956,7 +944,7 @@ proc model::parameters {dir roles op src noise wires decaps} {
     # the filters' resistance: the conductance of the net at 1 MHz
     foreach k {vb vcas vbf vbt} {
         set z [lindex [wrdata::complex [wrdata::read [file join $dir bias_$k.txt]] v(xlna.$k)] 0]
-        dict set p r_$k [expr {1.0 / [lindex [cdiv {1.0 0.0} $z] 0]}]
+        dict set p r_$k [expr {1.0 / [lindex [wrdata::cdiv {1.0 0.0} $z] 0]}]
     }
     dict set p c_vb   [expr {$dec(vb) + [dict get $wires vb]}]
     dict set p c_vcas [expr {$dec(vcas) + [dict get $wires vcas] + $m2_gate}]
@@ -980,19 +968,19 @@ proc model::buffer {p} {
     set w [expr {2 * $pi * $f0}]
     dict with p {}
     set ycout [jwc $cout]
-    set yrs   [cadd [list [expr {1.0 / $rs}] 0.0] [jwc $c_rfout]]
-    set yout  [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} $ycout] [cdiv {1.0 0.0} $yrs]]]
-    set num   [cadd [list $gmf 0.0] [jwc [expr {$c_gsf + $c_mf}]]]
-    set den   [cadd [list [expr {$gmf + $gdsf + $gdst}] 0.0] \
+    set yrs   [wrdata::cadd [list [expr {1.0 / $rs}] 0.0] [jwc $c_rfout]]
+    set yout  [wrdata::cdiv {1.0 0.0} [wrdata::cadd [wrdata::cdiv {1.0 0.0} $ycout] [wrdata::cdiv {1.0 0.0} $yrs]]]
+    set num   [wrdata::cadd [list $gmf 0.0] [jwc [expr {$c_gsf + $c_mf}]]]
+    set den   [wrdata::cadd [list [expr {$gmf + $gdsf + $gdst}] 0.0] \
         [jwc [expr {$c_gsf + $c_mf + $c_src + $c_sv + $c_gdt}]] $yout]
-    set follow [cdiv $num $den]
+    set follow [wrdata::cdiv $num $den]
     set miller [wrdata::cscale [wrdata::csub {1.0 0.0} $follow] $c_gsf]
-    set yfg   [cadd [list [expr {1.0 / $rb}] 0.0] [jwc [expr {$c_fg + $c_gdf}]] \
+    set yfg   [wrdata::cadd [list [expr {1.0 / $rb}] 0.0] [jwc [expr {$c_fg + $c_gdf}]] \
         [list [expr {-$w * [lindex $miller 1]}] [expr {$w * [lindex $miller 0]}]]]
     set ycc   [jwc $cc]
-    set yin   [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} $ycc] [cdiv {1.0 0.0} $yfg]]]
-    set fg    [cdiv $ycc [cadd $ycc $yfg]]
-    set out   [cdiv $ycout [cadd $ycout $yrs]]
+    set yin   [wrdata::cdiv {1.0 0.0} [wrdata::cadd [wrdata::cdiv {1.0 0.0} $ycc] [wrdata::cdiv {1.0 0.0} $yfg]]]
+    set fg    [wrdata::cdiv $ycc [wrdata::cadd $ycc $yfg]]
+    set out   [wrdata::cdiv $ycout [wrdata::cadd $ycout $yrs]]
     list [wrdata::cmul [wrdata::cmul $fg $follow] $out] $yin
 }
 
@@ -1004,9 +992,9 @@ proc model::load {p} {
     set w [expr {2 * $pi * $f0}]
     dict with p {}
     set ybuf [lindex [buffer $p] 1]
-    set yld  [cdiv {1.0 0.0} [list $rld [expr {$w * $ld}]]]
-    set y    [cadd $yld [jwc [expr {$c_d2 + $c_gd2 + $c_nd}]] [list $gds2 0.0] $ybuf]
-    cdiv {1.0 0.0} $y
+    set yld  [wrdata::cdiv {1.0 0.0} [list $rld [expr {$w * $ld}]]]
+    set y    [wrdata::cadd $yld [jwc [expr {$c_d2 + $c_gd2 + $c_nd}]] [list $gds2 0.0] $ybuf]
+    wrdata::cdiv {1.0 0.0} $y
 }
 
 # the parameter file, one "name = value" a line
@@ -1021,13 +1009,22 @@ proc model::write_params {path p} {
 # Pass 3: the model
 # ----------------------------------------------------------------------------
 
+# run a deck of model/lna.va in the model folder: the .model line of the
+# parameters, then the lines given; returns its log
+proc model::simulate {dir p name title lines} {
+    set deck "* model bench: $title\n.model lna_model lna"
+    dict for {k v} $p { append deck [format " %s=%.10g" $k $v] }
+    append deck "\n[join $lines \n]\n"
+    file mkdir [file join $dir model]
+    set fd [open [file join $dir model $name] w]
+    puts $fd $deck
+    close $fd
+    ngspice [file join $dir model] $name
+}
+
 proc model::pass3 {dir p} {
     variable f0
-    set deck "* model bench: model/lna.va, loaded by the osdi line of \[spice\]\n"
-    append deck ".model lna_model lna"
-    dict for {k v} $p { append deck [format " %s=%.10g" $k $v] }
-    append deck "\n"
-    append deck [join [list \
+    set log [simulate $dir $p lna.sp "model/lna.va, loaded by the osdi line of \[spice\]" [list \
         [format "vdd   vdd  0    dc %.10g ac 0" [dict get $p vdd0]] \
         "vp1   s1   0    dc 0 ac 1" \
         "rp1   s1   rfin 50 noisy=0" \
@@ -1036,34 +1033,15 @@ proc model::pass3 {dir p} {
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "ac lin 1 $f0 $f0" \
-        "wrdata ac.txt v(rfin) v(rfout) v(nlna#g1) v(nlna#d2)" \
-        "ac lin 81 3e9 7e9" \
-        "wrdata sweep.txt v(nlna#g1) v(nlna#d2)" \
-        "noise v(rfout) vp1 lin 1 $f0 $f0" \
-        "let lna_inoise = inoise_spectrum" \
-        "print lna_inoise" \
-        "alter @vp1\[acmag\] = 0" \
-        "alter @vdd\[acmag\] = 1" \
-        "ac dec 20 1e6 100e6" \
-        "wrdata psr.txt v(vdd) v(rfout)" \
-        ".endc" ".end"] \n]
-    file mkdir [file join $dir model]
-    set fd [open [file join $dir model lna.sp] w]
-    puts $fd $deck
-    close $fd
-    set log [ngspice [file join $dir model] lna.sp]
+        {*}[analyses v(nlna#g1) v(nlna#d2)] \
+        ".endc" ".end"]]
     dict get [printed $log lna_inoise model/lna.log] lna_inoise
 }
 
 # IIP3 of the model from a two-tone transient, as benches/twotone.sp runs
 # the transistors, read by meas/twotone.tcl
 proc model::twotone {dir p} {
-    set deck "* model bench: two tones of -30 dBm into model/lna.va\n"
-    append deck ".model lna_model lna"
-    dict for {k v} $p { append deck [format " %s=%.10g" $k $v] }
-    append deck "\n"
-    append deck [join [list \
+    simulate $dir $p twotone.sp "two tones of -30 dBm into model/lna.va" [list \
         [format "vdd   vdd  0    dc %.10g" [dict get $p vdd0]] \
         ".param emf=\{sqrt(8*50*1e-3*pwr(10, -30/10))\}" \
         "vt1   src  mid  dc 0 sin(0 \{emf\} 4.945e9)" \
@@ -1078,11 +1056,7 @@ proc model::twotone {dir p} {
         "save v(src) v(rfout)" \
         "tran 5p 250n 49.9n 5p" \
         "wrdata twotone.txt v(src) v(rfout)" \
-        ".endc" ".end"] \n]
-    set fd [open [file join $dir model twotone.sp] w]
-    puts $fd $deck
-    close $fd
-    ngspice [file join $dir model] twotone.sp
+        ".endc" ".end"]
     set tool [file join $::root meas twotone.tcl]
     if {[catch {exec [info nameofexecutable] $tool [file join $dir model twotone.txt]} out]} {
         fail "twotone.tcl on the model's run: [lindex [split $out \n] 0]"
