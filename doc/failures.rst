@@ -562,3 +562,24 @@ at 4.95 GHz, and its 47 mS of transconductance turns the ripple there into
 the same way on nc. The model keeps the four bias nets, each with its
 decoupling capacitors, the gates on it, its wiring and the resistance of
 its filter at 1 MHz. S21 then agrees within 0.025 dB at every corner.
+
+35. Model intercept above the transistors'
+==========================================
+
+The model's Volterra IIP3 reads above the two-tone transient of the
+extracted core at every corner: -4.83 against -5.72 dBm at tt (0.89 dB,
+``make twotone``), and up to 1.46 dB at fs (the model bench and the twotone
+bench of the sign-off run). Its own two-tone transient at -30 dBm a tone
+lies within 0.3 dB of the Volterra figure, so the gap is in the circuit the
+model keeps, not in the series. Hand runs at tt with the internal nodes
+saved put the third-order product at d2 3.5 dB higher on the transistors
+(-62.9 against -66.4 dBc) and at the follower's source 1.5 dB higher
+(-48.5 against -50.1 dBc): the core, which the model holds as a cubic of
+M1's gate voltage alone, is the larger part. A sweep of M1's copy gave its
+transconductance 33 mA/V^2 of slope against its drain voltage, while nc
+swings about 0.8 of the gate; M2's own curvature reaches the current
+through nc's 0.5 pF, and the junctions at nc, d2 and the follower's source
+are nonlinear. The architecture's model leaves these out. The iip3 row
+holds with 2.55 dB of margin on the model, and the two-tone row on the
+transistors (iip3_twotone) holds -10 dBm at every corner with 1.09 dB of
+margin, so the design does not rest on the model's optimism.
