@@ -66,8 +66,16 @@ The findings, their fixes and their coverage are listed below.
        and its S21 0.6 to 0.9 dB below the transistors.
      - The model takes the node capacitances from the operating point and
        the follower as a two-port from an AC run of lna_buffer.
-     - Comes with the model in a later step (model bench, model_s21 at
-       every corner). Listed in signoff/pending.
+     - model bench (model/model.tcl, a command bench of signoff/lna.toml)
+       at every corner on the extracted core: the peak of |d2/g1| from 3
+       to 7 GHz lies at 4.324 GHz in the model and 4.322 GHz on the
+       transistors at tt (within 0.1 %, d2_peak_ghz), and model_s21 holds
+       0.024 dB at worst (ss). The bench also runs lna_buffer whole in AC:
+       its gain into 50 ohm agrees with the model's buffer within
+       0.01 dB at tt (buffer_gain_db). The model keeps the four bias nets
+       on their decoupling and each device's transcapacitance
+       (doc/failures.rst, entries 33 and 34); tests/model.test holds
+       model/lna.va to the same circuit in plain SPICE elements.
    * - R4
      - serious
      - Headroom sized at the fast-nfet corner leaves M1 and the tail 10 to
@@ -109,8 +117,9 @@ The findings, their fixes and their coverage are listed below.
        circuit faults aim at short benches.
      - The whole continuous-integration run of this revision (``bash
        .ci/run`` on a clean clone, both configurations, lna_core extracted
-       with its fingers merged) took 4.1 minutes on 8 cores and 16.6
-       minutes of core time, inside the 45-minute budget. With one device a finger, each function transient
+       with its fingers merged, the model bench at every corner and both
+       circuit faults) took 5.9 minutes on 8 cores and 19.9 minutes of
+       core time, inside the 45-minute budget. With one device a finger, each function transient
        ran past its 30-minute limit (doc/failures.rst, entry 30).
    * - R8
      - serious
@@ -120,16 +129,19 @@ The findings, their fixes and their coverage are listed below.
      - The follower has its body on its source in an isolated p-well
        (pw2dn and ps2dn junctions at their estimated areas), 25 fingers at
        about 210 uA each over a 5.3 mA tail (doc/failures.rst, entries 7
-       to 9 and 15). The model, still to come, takes the follower's own
-       gm, gm2 and gm3.
+       to 9 and 15). The model takes the follower's own gm, gm2 and gm3
+       and the tail's output terms from DC sweeps of their copies.
      - meas/twotone.tcl with tests/twotone.test (a cubic with a known
        intercept, unequal products in both orders, bad files). make twotone
        on the schematic at every corner (runs/twotone.csv): -5.2, -4.0,
        -6.2, -9.3 and -2.0 dBm at tt, ss, ff, fs and sf at -30 dBm a tone.
        The iip3_twotone row of signoff/lna.toml holds -10 dBm at every
        corner on the extracted core (worst -8.91 dBm at fs in the sign-off
-       run). The -7 dBm target is missed at ff and
-       fs. The extracted run at tt beside the model is pending.
+       run). The -7 dBm target is missed at ff and fs. make twotone
+       records the model's IIP3 at tt beside the extracted two-tone:
+       -4.83 against -5.72 dBm, 0.89 dB apart (doc/failures.rst, entry 35
+       gives the terms the model leaves out). A planted fault, the tail
+       with half its fingers, fails iip3 on the model (tests/faults).
        meas/volterra.tcl computes the IIP3 from the model's parameters
        with the follower's and the tail's terms, and prints M1's and the
        buffer's intercepts apart (iip3_m1_dbm, iip3_buffer_dbm);
@@ -216,5 +228,7 @@ The findings, their fixes and their coverage are listed below.
      - iip3_twotone in signoff/lna.toml (twotone bench, -30 dBm a tone)
        at every corner on the extracted core. meas/volterra.tcl reads the
        follower's and the tail's gm2 and gm3 beside M1's and prints
-       iip3_buffer_dbm (tests/volterra.test); the model that measures
-       them comes later and stands in signoff/pending.
+       iip3_buffer_dbm (tests/volterra.test); the model bench measures
+       them at every corner, and the buffer sets the model's intercept
+       (-4.30 dBm for the buffer alone against 5.85 dBm for M1 at tt).
+       Line on the case: fixed.

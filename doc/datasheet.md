@@ -61,7 +61,7 @@ Sign-off runs every bench at the corners below, each at its own supply and tempe
 
 ## 4. Electrical characteristics
 
-Every row of the specification is listed below at each corner, with its limit, the worst figure over the corners and the margin to the limit. All come from the sign-off run (`signoff run signoff/lna.toml`, called by make test) whose report was written on 2026-12-24 04:26 UTC, with the verdict PASS. Source names what the row's runs simulated: extracted core is lna_core drawn and extracted with lna_casgate and lna_buffer on their schematics, model is the Verilog-A model bench, and layout is the drawn core itself. A row with mismatch takes 20 fixed-seed samples at each corner and shows the least at each corner. A dash marks a corner at which the specification does not set the row.
+Every row of the specification is listed below at each corner, with its limit, the worst figure over the corners and the margin to the limit. All come from the sign-off run (`signoff run signoff/lna.toml`, called by make test) whose report was written on 2026-12-24 04:40 UTC, with the verdict PASS. Source names what the row's runs simulated: extracted core is lna_core drawn and extracted with lna_casgate and lna_buffer on their schematics, model is the Verilog-A model bench, and layout is the drawn core itself. A row with mismatch takes 20 fixed-seed samples at each corner and shows the least at each corner. A dash marks a corner at which the specification does not set the row.
 
 | Row                                                           | Limit            | tt     | ss     | ff     | fs     | sf     | Worst                                    | Margin   | Status          | Source         |
 |---------------------------------------------------------------|------------------|--------|--------|--------|--------|--------|------------------------------------------|----------|-----------------|----------------|
@@ -226,6 +226,6 @@ Beyond the sign-off corners, the shortest benches run once at the crossings of p
 
 ## 13. Layout
 
-lna_core is drawn in Magic from the kit's device generators. Its bounding box measures 15341 um2, coils excluded. The layout sign-off (`signoff run signoff/lna_core.toml`, report written on 2026-12-24 04:26 UTC) finds DRC pass (no violation) and LVS pass (41 devices and 13 ports match).
+lna_core is drawn in Magic from the kit's device generators. Its bounding box measures 15341 um2, coils excluded. The layout sign-off (`signoff run signoff/lna_core.toml`, report written on 2026-12-24 04:41 UTC) finds DRC pass (no violation) and LVS pass (41 devices and 13 ports match).
 
 ![Layout of lna_core](lna_core_layout.png)
