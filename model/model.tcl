@@ -12,7 +12,9 @@
 #      terminal held at its operating point by a source: DC sweeps for gm,
 #      gm2 and gm3 (and the tail's output terms), AC at 4.95 GHz for the
 #      capacitances and conductances, .noise for the channel-noise factors;
-#   3. model/lna.va with those parameters: S21, S11, NF and the supply tone.
+#      and lna_buffer whole, for its gain against the model's buffer;
+#   3. model/lna.va with those parameters: S21, S11, NF and the supply
+#      tone, then two tones of -30 dBm.
 #
 # Wiring capacitances come from the netlist's capacitors, nets at AC ground
 # dropped. meas/volterra.tcl gives the IIP3 from the same parameters; a
@@ -32,8 +34,6 @@ namespace eval model {
     variable span    0.03
     variable step    0.002
     variable degree  5
-    # nets at AC ground at 4.95 GHz
-    variable grounds {vss vdd vb vcas vbf vbt ncas iref pd 0}
 }
 
 proc model::fail {msg} {
@@ -619,8 +619,7 @@ proc model::figures {dir inoise {g1 v(xlna.g1)} {d2 v(xlna.d2)}} {
 
 # A copy of an element, each of its nets but ground held by a source at its
 # operating point. Returns {lines sources} with sources a dict net -> name.
-# keep lists nets left free (Rf's inner nets).
-proc model::copy {tag element op {keep {}}} {
+proc model::copy {tag element op} {
     lassign $element name nets model params
     set nodes {}
     set sources [dict create]
@@ -628,7 +627,6 @@ proc model::copy {tag element op {keep {}}} {
     set k 0
     foreach net $nets {
         if {$net eq "0"} { lappend nodes 0; continue }
-        if {$net in $keep} { lappend nodes "f_${tag}_[incr k]"; continue }
         if {![dict exists $sources $net]} {
             set node "r_${tag}_[incr k]"
             set src  "v${tag}_$k"
