@@ -140,7 +140,7 @@ model's own two-tone transient at -30 dBm a tone stands beside it.
 | IIP3 of M1 / the buffer alone, model (dBm) | 5.85 / -4.30 | 5.64 / -2.55 | 6.03 / -5.98 | 4.20 / -7.02 | 7.16 / -2.13 |
 | Peak of d2/g1, model / transistors (GHz) | 4.324 / 4.322 | 4.185 / 4.183 | 4.481 / 4.479 | 4.167 / 4.163 | 4.508 / 4.508 |
 
-The model reads the IIP3 0.9 to 1.5 dB above the transistors' two-tone: it
+The model reads the IIP3 0.5 to 1.5 dB above the transistors' two-tone: it
 keeps M1 as a cubic of its gate voltage alone, while on the transistors
 M1's transconductance moves with its drain voltage and M2 and the
 junctions add their own curvature (doc/failures.rst, entry 35). The
