@@ -204,6 +204,14 @@ proc model::ngspice {dir deck} {
     return $text
 }
 
+# write a deck into the work folder and run it; returns its log
+proc model::run {dir name deck} {
+    set fd [open [file join $dir $name] w]
+    puts $fd $deck
+    close $fd
+    ngspice $dir $name
+}
+
 # "name = value" lines of a text as a dict, for the names wanted
 proc model::printed {text names where} {
     set got [dict create]
@@ -569,10 +577,7 @@ proc model::pass1 {dir top roles} {
         append deck "alter @i$k\[acmag\] = 1\nac lin 1 1e6 1e6\nwrdata bias_$k.txt v(xlna.$k)\nalter @i$k\[acmag\] = 0\n"
     }
     append deck ".endc\n.end\n"
-    set fd [open [file join $dir lna.sp] w]
-    puts $fd $deck
-    close $fd
-    set log [ngspice $dir lna.sp]
+    set log [run $dir lna.sp $deck]
     set op [dict create 0 0.0]
     foreach line [split $log \n] {
         if {[regexp {^v\((\S+)\) = (\S+)$} $line -> net v] && [wrdata::isnum $v]} {
@@ -759,10 +764,7 @@ proc model::pass2 {dir roles op} {
         append deck "hn_$tag nn_$tag 0 [dict get $src $tag $drain] 1\n"
     }
     append deck ".end\n"
-    set fd [open [file join $dir devices.sp] w]
-    puts $fd $deck
-    close $fd
-    set log [ngspice $dir devices.sp]
+    set log [run $dir devices.sp $deck]
     set noise [printed $log {noise_m1 noise_m2 noise_mf noise_mt} devices.log]
     list $src $noise $decaps
 }
@@ -1014,10 +1016,7 @@ proc model::simulate {dir p name title lines} {
     dict for {k v} $p { append deck [format " %s=%.10g" $k $v] }
     append deck "\n[join $lines \n]\n"
     file mkdir [file join $dir model]
-    set fd [open [file join $dir model $name] w]
-    puts $fd $deck
-    close $fd
-    ngspice [file join $dir model] $name
+    run [file join $dir model] $name $deck
 }
 
 proc model::pass3 {dir p} {

@@ -63,7 +63,9 @@ finger repeated by m, which gives the same AC and noise as Magic's netlist
 of one device a finger), and lna_casgate and lna_buffer are on their
 schematics. Every figure comes from the continuous-integration run of this
 revision (`signoff run signoff/lna.toml`, called by `make test`), except
-where a row names a make target. The mismatch row takes 20 fixed-seed
+where a row names a make target. The rows marked model come from the
+model bench of that run (model/lna.va with its parameters measured on the
+extracted core); every other row simulates the extracted core. The mismatch row takes 20 fixed-seed
 samples at each corner.
 
 | Row                               | Limit            | Worst     | Corner | Typical   | Margin   |
