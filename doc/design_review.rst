@@ -118,7 +118,7 @@ The findings, their fixes and their coverage are listed below.
      - The whole continuous-integration run of this revision (``bash
        .ci/run`` on a clean clone, both configurations, lna_core extracted
        with its fingers merged, the model bench at every corner and both
-       circuit faults) took 6.4 minutes on 8 cores and 20.0 minutes of
+       circuit faults) took 6.5 minutes on 8 cores and 21.2 minutes of
        core time, inside the 45-minute budget. With one device a finger, each function transient
        ran past its 30-minute limit (doc/failures.rst, entry 30).
    * - R8
