@@ -14,14 +14,18 @@
 .subckt lna rfin rfout vdd vss iref pd
 
 * core, coils outside it
-xcore  rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd vdd vss lna_core
+xcore  rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd vdd vss m1src refgnd
++      lna_core
 xlg    g1   vb                                            lna_coil l=2.6n
-xld    vdd  d2                                            lna_coil l=5.0n
+xld    vddld d2                                           lna_coil l=5.0n
 
 * cascode gate and output buffer
 xcas   ncas vcas vss                                      lna_casgate
-xbuf   d2   rfout vbf vbt pd vdd vss                      lna_buffer
+xbuf   d2   rfout vbf vbt pd vddbuf vss                   lna_buffer
 
-xwires rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd rfout vss lna_wires
+* wire loads, and the drawing's resistances: gate network, source return,
+* Kelvin tap and vdd feeds
+xwires rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd rfout
++      m1src refgnd vdd vddld vddbuf vss                  lna_wires
 
 .ends lna

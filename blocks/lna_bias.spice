@@ -2,7 +2,7 @@
 * lna_bias.spice : reference mirror, replica legs, filters, pd switches
 * ----------------------------------------------------------------------------
 
-.subckt lna_bias iref pd vcas vb vbt vbf ncas vdd vss
+.subckt lna_bias iref pd vcas vb vbt vbf ncas refgnd vdd vss
 
 * pd inverter
 xmpi    pdb   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 l=0.15 w=2   nf=1
@@ -16,11 +16,15 @@ xmni    pdb   pd    vss   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=1   nf=1
 xmsw    nref  pd    iref  iref  sky130_fd_pr__pfet_01v8 l=0.15 w=20  nf=10
 +       ad=2.9   as=3.48  pd=22.9   ps=27.48
 
-* M1 reference: two fingers of M1 under two of M2, so both see the same VDS
+* M1 reference: two fingers of M1 under two of M2, so both see the same
+* VDS. Its one source stripe serves both fingers, as each inner stripe of
+* M1 does, so its contacts drop what M1's do. Its ground, refgnd, is
+* M1's plate at the mean drop of M1's sources (a Kelvin tap in the top
+* level's estimates), and the leg below sits on it too.
 xm2r    nref  vcas  nrc   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=4   nf=2
 +       ad=0.58  as=1.16  pd=4.58   ps=9.16
-xm1r    nrc   nref  vss   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=4   nf=2
-+       ad=0.58  as=1.16  pd=4.58   ps=9.16
+xm1r    nrc   nref  refgnd vss  sky130_fd_pr__nfet_01v8 l=0.15 w=4   nf=2
++       ad=1.16  as=0.58  pd=9.16   ps=4.58
 
 * vb filter, 5 kohm and 5 pF: still 60 dB down on reference noise at
 * 4.95 GHz, and fast enough for wake-up within 0.5 us
@@ -30,7 +34,7 @@ xcvb    vb    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * leg: one finger of the reference column, iref/2 into the pfet diode
 xm2leg  npg   vcas  nleg  vss   sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
 +       ad=0.58  as=0.58  pd=4.58   ps=4.58
-xm1leg  nleg  nref  vss   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
+xm1leg  nleg  nref  refgnd vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
 +       ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * Start-up. With vcas at vss the reference column and the leg are off,
@@ -94,9 +98,13 @@ xrvbf   nbf   vbf   vss   sky130_fd_pr__res_high_po w=0.69 l=9.5
 xcvbf   vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * vcas filter, opened by pd while a pull-up holds vcas at vdd, so that
-* the reference column conducts as soon as pd falls
+* the reference column conducts as soon as pd falls. The switch is a
+* transmission gate: the pfet alone, its gate at pd = 0, hardly conducts
+* while the supply ramps, and at fs cold vcas then came up 14 us late.
 xrvcas  ncas  ncf   vss   sky130_fd_pr__res_high_po w=0.69 l=9.5
 xmcs    vcas  pd    ncf   vdd   sky130_fd_pr__pfet_01v8 l=0.15 w=2   nf=1
++       ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmcsn   vcas  pdb   ncf   vss   sky130_fd_pr__nfet_01v8 l=0.15 w=2   nf=1
 +       ad=0.58  as=0.58  pd=4.58   ps=4.58
 xmcu    vcas  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 l=0.15 w=2   nf=1
 +       ad=0.58  as=0.58  pd=4.58   ps=4.58
