@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] wrdata.tcl]
 set usage "volterra.tcl PARAMS"
 
 # The method of nonlinear currents on the nodal admittance matrix Y(w) of
-# the model's thirteen-node small-signal circuit, after "5 GHz CMOS
+# the model's fourteen-node small-signal circuit, after "5 GHz CMOS
 # LNA/Receiver Design for Wireless Local Area Networks" (J. S. Fairbanks,
 # 2003), sections IV.2 Grounded-Source Nonlinear Transfer Function, IV.2.3
 # Third-Order Intermodulation Distortion in Volterra Transfer Form and IV.3
@@ -32,7 +32,7 @@ namespace eval volterra {
     # bias nets first: each on its own decoupling, they are eliminated
     # before the signal nodes, so that an open written as 1e18 ohm to one of
     # them leaves no pivot of its own among the signal nodes
-    variable nodes {vb vcas vbf vbt rfin g1 gate1 fb nc d2 fg src rfout}
+    variable nodes {vb vcas vbf vbt rfin g1 gate1 s1 fb nc d2 fg src rfout}
 
     # parameter and its range
     variable ranges {
@@ -40,6 +40,7 @@ namespace eval volterra {
         temp    positive    vdd0    positive
         cin     nonnegative c_rfin  nonnegative lg      nonnegative
         rlg     positive    c_g1    nonnegative rg      positive
+        rs1     nonnegative
         c_gate1 nonnegative c_gn    nonnegative c_gd    nonnegative
         rf      positive    c_fb    nonnegative cf      nonnegative
         gm1     positive    gm1_2   any         gm1_3   any
@@ -64,7 +65,7 @@ namespace eval volterra {
 
     # nonlinear element: current from, to; control + and -; k2, k3
     variable elements {
-        m1          {nc   0    gate1  0    gm1_2   gm1_3}
+        m1          {nc   s1   gate1  s1   gm1_2   gm1_3}
         follower    {0    src  fg     src  gmf_2   gmf_3}
         tail        {src  0    src    0    gdst_2  gdst_3}
     }
@@ -149,10 +150,10 @@ proc volterra::params {path} {
 # A matrix is a dict of {row col} to {value scale}, scale being the sum of
 # the magnitudes stamped there, against which a pivot is judged.
 
-# node index; ground is -1
+# node index; ground is -1, and so is M1's source when rs1 is 0
 proc volterra::index {node} {
     variable nodes
-    if {$node eq "0"} { return -1 }
+    if {$node eq "0" || ($node eq "s1" && "s1" ni $nodes)} { return -1 }
     lsearch -exact $nodes $node
 }
 
@@ -201,7 +202,7 @@ proc volterra::matrix {p w} {
         c  gate1 0     c_gate1     c  gate1 nc    c_gn
         c  gate1 d2    c_gd        r  g1    fb    rf
         c  fb    0     c_fb        c  fb    d2    cf
-        g  nc    0     gds1        c  nc    0     c_nc
+        g  nc    s1    gds1        c  nc    0     c_nc
         c  nc    d2    c_nd        g  d2    nc    gds2
         l  d2    0     {rld ld}    c  d2    0     c_d2
         c  d2    fg    cc          r  fg    vbf   rb
@@ -228,17 +229,21 @@ proc volterra::matrix {p w} {
         }
         branch m $a $b $y
     }
+    # M1's source return, a short when rs1 is 0
+    if {[dict get $p rs1] > 0} {
+        branch m s1 0 [list [expr {1.0 / [dict get $p rs1]}] 0.0]
+    }
     # M1, M2 (-gm2 V(nc) + gm2g V(vcas) from d2 to nc), follower, tail
     # (its output conductance and gmt V(vbt)), each with the
     # transcapacitance that its current takes from its control voltage
-    controlled m nc  0   gate1 0   [dict get $p gm1]
+    controlled m nc  s1  gate1 s1  [dict get $p gm1]
     controlled m d2  nc  nc    0   [expr {-[dict get $p gm2]}]
     controlled m d2  nc  vcas  0   [dict get $p gm2g]
     controlled m 0   src fg    src [dict get $p gmf]
     controlled m src 0   src   0   [dict get $p gdst]
     controlled m src 0   vbt   0   [dict get $p gmt]
     foreach {a b pos neg name} {
-        nc  0   gate1 0   c_m1    d2  nc  nc    0   c_m2
+        nc  0   gate1 s1  c_m1    d2  nc  nc    0   c_m2
         d2  nc  vcas  0   c_m2g   0   src fg    src c_mf
         src 0   vbt   0   c_mt
     } {
@@ -447,6 +452,9 @@ proc volterra::intercept {p kept figure fa fb} {
 proc volterra::figures {p} {
     variable pi
     variable groups
+    variable nodes
+
+    if {[dict get $p rs1] == 0} { set nodes [lsearch -all -inline -not -exact $nodes s1] }
 
     set f1 [dict get $p f1]
     set f2 [dict get $p f2]

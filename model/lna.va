@@ -19,7 +19,7 @@ module lna(rfin, rfout, vdd, vss);
     electrical rfin, rfout, vdd, vss;
 
     // internal nodes of the circuit
-    electrical g1, gate1, fb, nc, d2, fg, src;
+    electrical g1, gate1, s1, fb, nc, d2, fg, src;
     // bias nets, each on its decoupling capacitance and the resistance of
     // the filter that feeds it (noiseless: the filters' noise is not kept)
     electrical vb, vcas, vbf, vbt;
@@ -52,7 +52,8 @@ module lna(rfin, rfout, vdd, vss);
     parameter real c_fb   = 0       from [0:inf);
     parameter real cf     = 1.8e-12 from [0:inf);
 
-    // M1, grounded source
+    // M1, its source returned to vss through the drawing's plate
+    parameter real rs1    = 0.5     from (0:inf);
     parameter real gm1    = 50e-3   from (0:inf);
     parameter real gm1_2  = 0;
     parameter real gm1_3  = 0;
@@ -121,7 +122,7 @@ module lna(rfin, rfout, vdd, vss);
         // voltage is tau dv/dt: OpenVAF 23.5 gave a dead output when ddt
         // terms of two devices met on nc (doc/failures.rst, entry 33)
         tau = 1e-10;
-        I(rg1) <+ V(rg1) - tau * ddt(V(gate1, vss));
+        I(rg1) <+ V(rg1) - tau * ddt(V(gate1, s1));
         I(rnc) <+ V(rnc) - tau * ddt(V(nc, vss));
         I(rcas) <+ V(rcas) - tau * ddt(V(vcas, vss));
         I(rbt) <+ V(rbt) - tau * ddt(V(vbt, vss));
@@ -151,12 +152,18 @@ module lna(rfin, rfout, vdd, vss);
         I(fb, vss)    <+ c_fb * ddt(V(fb, vss));
         I(fb, d2)     <+ cf * ddt(V(fb, d2));
 
-        // M1: cubic transconductor from its gate, drain at nc
-        x = V(gate1, vss);
-        I(nc, vss)    <+ gm1 * x + gm1_2 * x * x + gm1_3 * x * x * x;
+        // M1: cubic transconductor from its gate to its source, drain at
+        // nc, source on the return to vss
+        x = V(gate1, s1);
+        I(nc, s1)     <+ gm1 * x + gm1_2 * x * x + gm1_3 * x * x * x;
+        // its transcapacitance returns to vss, as its capacitances do: s1
+        // holds no capacitance, and c_m1 (negative) into s1 would put a
+        // pole at (1 + gm1 rs1) / (rs1 c_m1), in the right half plane
         I(nc, vss)    <+ c_m1 / tau * V(rg1);
-        I(nc, vss)    <+ gds1 * V(nc, vss);
-        I(nc, vss)    <+ white_noise(kt4 * gamma1 * gm1, "m1");
+        I(nc, s1)     <+ gds1 * V(nc, s1);
+        I(nc, s1)     <+ white_noise(kt4 * gamma1 * gm1, "m1");
+        I(s1, vss)    <+ V(s1, vss) / rs1;
+        I(s1, vss)    <+ white_noise(kt4 / rs1, "rs1");
         I(nc, vss)    <+ c_nc * ddt(V(nc, vss));
         I(nc, d2)     <+ c_nd * ddt(V(nc, d2));
 

@@ -169,6 +169,33 @@ proc model::one {elements what test {vars {}}} {
     lindex $found 0
 }
 
+# The resistors (kind r) in series from net a to net b, by a search through
+# nets that no other element of the path uses: the estimates' chains of
+# blocks/lna_wires.spice
+proc model::chain {elements a b what} {
+    set paths [list [list $a {}]]
+    set found {}
+    while {[llength $paths]} {
+        set next {}
+        foreach path $paths {
+            lassign $path at used
+            foreach e $elements {
+                lassign $e name nets model params kind
+                if {$kind ne "r" || $at ni $nets || $e in $used} continue
+                set other [lindex [lsearch -all -inline -not -exact $nets $at] 0]
+                if {$other eq $b} { lappend found [concat $used [list $e]]; continue }
+                if {[string match xlna.xwires.* $other]} { lappend next [list $other [concat $used [list $e]]] }
+            }
+        }
+        set paths $next
+        if {[llength $paths] > 64} { fail "$what: too many resistor paths from $a" }
+    }
+    if {[llength $found] != 1} {
+        fail "$what: found [llength $found] resistor paths from $a to $b, expected one"
+    }
+    lindex $found 0
+}
+
 # SPICE value with a scale suffix
 proc model::value {text} {
     set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
@@ -366,8 +393,11 @@ proc model::roles {flat} {
     set kinds {mos res cap diode}
     set m1 [one $flat "M1 (MOS gated by gate1)" {
         $kind eq "mos" && [lindex $nets 1] eq "xlna.gate1"}]
+    # its source is vss or m1src, the plate that the top level returns to vss
     lassign [lindex $m1 1] d - s
-    dict set n nc [expr {$s eq "0" ? $d : $s}]
+    if {$d in {0 xlna.m1src}} { lassign [list $s $d] d s }
+    dict set n nc $d
+    dict set n s1 $s
     set nc [dict get $n nc]
     set m2 [one $flat "M2 (MOS from nc to d2)" {
         $kind eq "mos" && [lindex $nets 1] eq "xlna.vcas"
@@ -410,9 +440,13 @@ proc model::roles {flat} {
     set mf [one $flat "follower (MOS gated from Cc)" {
         $kind eq "mos" && [lindex $nets 1] eq $fg} [list fg $fg]]
     dict set r mf $mf
+    # its drain on vdd, or on vddbuf behind the top level's feed estimate
     lassign [lindex $mf 1] d - s
-    set src [expr {$d eq "vdd" ? $s : $d}]
+    if {$s in {vdd xlna.vddbuf}} { lassign [list $s $d] d s }
+    if {$d ni {vdd xlna.vddbuf}} { fail "follower's drain on $d, not on vdd or vddbuf" }
+    set src $s
     dict set n src $src
+    dict set n fd $d
     dict set r mt [one $flat "tail (MOS from src gated by vbt)" {
         $kind eq "mos" && [lindex $nets 1] eq "xlna.vbt" && $src in $nets} [list src $src]]
     dict set r mpd [one $flat "output pull-down (MOS from src gated by pd)" {
@@ -426,8 +460,14 @@ proc model::roles {flat} {
     }]
     dict set r lg [one $flat "Lg (coil at g1)" {$kind eq "coil" && "xlna.g1" in $nets}]
     dict set r ld [one $flat "Ld (coil at d2)" {$kind eq "coil" && "xlna.d2" in $nets}]
-    dict set r rg [one $flat "gate resistance (resistor from g1 to gate1)" {
-        $kind eq "r" && [lsort $nets] eq [lsort {xlna.g1 xlna.gate1}]}]
+    # resistance estimates of the top level: the gate network, the source
+    # return and the vdd feed of Ld, each a chain of resistors
+    dict set r rg [chain $flat xlna.g1 xlna.gate1 "gate network"]
+    set s1 [dict get $n s1]
+    dict set r rs1 [expr {$s1 eq "0" ? {} : [chain $flat $s1 0 "M1's source return"]}]
+    set top [lsearch -all -inline -not -exact [lindex [dict get $r ld] 1] xlna.d2]
+    dict set r feed [expr {$top eq "vdd" ? {} : [chain $flat vdd $top "vdd feed of Ld"]}]
+    dict set n ldtop $top
     # decoupling capacitors of the bias nets that end the signal path
     set decaps {}
     foreach e $flat {
@@ -446,7 +486,7 @@ proc model::roles {flat} {
     # every element on a signal net must have a role or be a wiring capacitor
     set known [list $m1 $m2 $mf [dict get $r mt] [dict get $r mpd] [dict get $r cin] \
         [dict get $r cf] [dict get $r cc] [dict get $r rb] [dict get $r cout] \
-        [dict get $r lg] [dict get $r ld] [dict get $r rg] {*}$chain {*}[dict get $r diodes] \
+        [dict get $r lg] [dict get $r ld] {*}[dict get $r rg] {*}$chain {*}[dict get $r diodes] \
         {*}$decaps]
     set signal [list rfin rfout xlna.g1 xlna.gate1 $nc xlna.d2 $fb $fg $src {*}$mids]
     foreach e $flat {
@@ -542,6 +582,8 @@ proc model::pass1 {dir top roles} {
         lappend nets {*}[lindex [dict get $roles $key] 1]
     }
     foreach d [dict get $roles diodes] { lappend nets {*}[lindex $d 1] }
+    # the supply, which the follower's drain reaches only through its feed
+    lappend nets vdd
     foreach key {cin cf cc cout rb lg ld} {
         lappend nets {*}[lindex [dict get $roles $key] 1]
     }
@@ -619,6 +661,45 @@ proc model::figures {dir inoise {g1 v(xlna.g1)} {d2 v(xlna.d2)}} {
 }
 
 # ----------------------------------------------------------------------------
+# The drawing's resistance estimates at the corner
+# ----------------------------------------------------------------------------
+
+# lna_wires alone, each estimate driven by 1 A at one end with the other
+# held: dict rg rs1 feed_ld feed_buf in ohm. Its values are expressions of
+# the corner's r+c parameters and contact models, so ngspice evaluates them.
+proc model::estimates {dir} {
+    set path [file join $::root blocks lna_wires.spice]
+    set subs [subckts [lines $path] $path]
+    if {![dict exists $subs lna_wires]} { fail "$path: no .subckt lna_wires" }
+    set ports [lindex [dict get $subs lna_wires] 0]
+    foreach port {g1 gate1 m1src vss vdd vddld vddbuf} {
+        if {$port ni $ports} { fail "lna_wires has no port $port" }
+    }
+    set deck [head "model bench: the drawing's resistance estimates"]
+    append deck ".include $path\n"
+    append deck "xw [join [lmap port $ports { string cat w_ $port }]] lna_wires\n"
+    foreach port $ports {
+        switch -- $port {
+            gate1 - vss - vdd           { append deck "vh_$port w_$port 0 dc 0\n" }
+            g1 - m1src - vddld - vddbuf { append deck "ih_$port 0 w_$port dc 1\n" }
+            default                     { append deck "rh_$port w_$port 0 1e12\n" }
+        }
+    }
+    set keys {rg g1 rs1 m1src feed_ld vddld feed_buf vddbuf}
+    append deck ".control\nop\n"
+    foreach {key port} $keys { append deck "let ohm_$key = v(w_$port)\nprint ohm_$key\n" }
+    append deck ".endc\n.end\n"
+    set log [run $dir estimates.sp $deck]
+    set out [dict create]
+    foreach {key port} $keys {
+        set v [dict get [printed $log ohm_$key estimates.log] ohm_$key]
+        if {$v <= 0} { fail "estimates.sp: $key of $v ohm" }
+        dict set out $key $v
+    }
+    return $out
+}
+
+# ----------------------------------------------------------------------------
 # Pass 2: copies of the devices at their operating points
 # ----------------------------------------------------------------------------
 
@@ -680,7 +761,7 @@ proc model::pass2 {dir roles op} {
             rfout   { lappend ports r_bout }
             default {
                 lappend ports r_b$port
-                set net [expr {$port in {pd vdd} ? $port : "xlna.$port"}]
+                set net [expr {$port eq "pd" ? $port : $port eq "vdd" ? [dict get $n fd] : "xlna.$port"}]
                 append deck [format "vbuf_%s r_b%s 0 dc %.10g ac 0\n" $port $port [dict get $op $net]]
             }
         }
@@ -734,7 +815,7 @@ proc model::pass2 {dir roles op} {
     # DC sweeps about the operating point
     set sweeps [list \
         m1 [dict get $n gate1] [dict get $n nc] \
-        mf [dict get $n fg]    vdd \
+        mf [dict get $n fg]    [dict get $n fd] \
         mt [dict get $n src]   [dict get $n src]]
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
     foreach {tag swept read} $sweeps {
@@ -760,7 +841,7 @@ proc model::pass2 {dir roles op} {
         append deck "let noise_$tag = onoise_spectrum\nprint noise_$tag\n"
     }
     append deck ".endc\n"
-    foreach {tag drain} [list m1 [dict get $n nc] m2 [dict get $n d2] mf vdd mt [dict get $n src]] {
+    foreach {tag drain} [list m1 [dict get $n nc] m2 [dict get $n d2] mf [dict get $n fd] mt [dict get $n src]] {
         append deck "hn_$tag nn_$tag 0 [dict get $src $tag $drain] 1\n"
     }
     append deck ".end\n"
@@ -794,7 +875,7 @@ proc model::taylor {dir src tag swept read op} {
     lrange [polyfit $xs $ys $degree] 1 3
 }
 
-proc model::parameters {dir roles op src noise wires decaps} {
+proc model::parameters {dir roles op src noise wires decaps ohms} {
     variable f0
     variable pi
     variable kb
@@ -859,7 +940,7 @@ proc model::parameters {dir roles op src noise wires decaps} {
     set y11 [into $a $src mf [dict get $n fg]]
     set y12 [into $b $src mf [dict get $n fg]]
     set y22 [into $b $src mf [dict get $n src]]
-    lassign [taylor $dir $src mf [dict get $n fg] vdd $op] f1 f2 f3
+    lassign [taylor $dir $src mf [dict get $n fg] [dict get $n fd] $op] f1 f2 f3
     set y21 [into $a $src mf [dict get $n src]]
     set c_gsf [expr {-[{*}$im $y12 $w]}]
     # Im(y21) = -w (c_mf + Cgs)
@@ -895,7 +976,7 @@ proc model::parameters {dir roles op src noise wires decaps} {
     set k 0
     foreach d [dict get $roles diodes] {
         set c [{*}$im [into $b $src d[incr k] [dict get $n src]] $w]
-        if {"vdd" in [lindex $d 1]} { set c_sv [expr {$c_sv + $c}] } else { set d_src [expr {$d_src + $c}] }
+        if {[dict get $n fd] in [lindex $d 1]} { set c_sv [expr {$c_sv + $c}] } else { set d_src [expr {$d_src + $c}] }
     }
 
     # passives: the admittance seen at their signal end
@@ -918,7 +999,12 @@ proc model::parameters {dir roles op src noise wires decaps} {
     set yout [into $a $src rb xlna.vbf]
     dict set p rb [expr {-1.0 / [lindex $yout 0]}]
     set rb_c [{*}$im [wrdata::cadd $yin $yout] $w]
-    dict set p rg [value [string range [lindex [dict get $roles rg] 3 0] 6 end]]
+    dict set p rg  [dict get $ohms rg]
+    dict set p rs1 [dict get $ohms rs1]
+    # the feed of Ld sits in series with the coil's loss
+    if {[llength [dict get $roles feed]]} {
+        dict set p rld [expr {[dict get $p rld] + [dict get $ohms feed_ld]}]
+    }
 
     # node capacitances: wiring plus the devices'
     dict set p c_rfin  [dict get $wires rfin]
@@ -1085,7 +1171,7 @@ proc model::peak {path g1 d2} {
 # engineering units of the printed parameters: name suffix and scale
 namespace eval model {
     variable units {
-        cin ff 1e15 c_rfin ff 1e15 lg nh 1e9 rlg ohm 1 c_g1 ff 1e15 rg ohm 1
+        cin ff 1e15 c_rfin ff 1e15 lg nh 1e9 rlg ohm 1 c_g1 ff 1e15 rg ohm 1 rs1 ohm 1
         c_gate1 ff 1e15 c_gn ff 1e15 c_gd ff 1e15 rf ohm 1 c_fb ff 1e15 cf ff 1e15
         gm1 ms 1e3 gm1_2 ma_per_v2 1e3 gm1_3 ma_per_v3 1e3 gds1 ms 1e3
         c_nc ff 1e15 c_nd ff 1e15 c_m1 ff 1e15 gm2 ms 1e3 gds2 ms 1e3 c_m2 ff 1e15
@@ -1115,7 +1201,8 @@ wrdata::main model {
     lassign [model::pass1 $dir $top $roles] op ref_inoise
     set ref [model::figures $dir $ref_inoise]
     lassign [model::pass2 $dir $roles $op] src noise decaps
-    set p [model::parameters $dir $roles $op $src $noise $wires $decaps]
+    set ohms [model::estimates $dir]
+    set p [model::parameters $dir $roles $op $src $noise $wires $decaps $ohms]
     model::write_params [file join $dir params.txt] $p
     set inoise [model::pass3 $dir $p]
     set fig [model::figures [file join $dir model] $inoise v(nlna#g1) v(nlna#d2)]

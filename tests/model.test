@@ -32,6 +32,7 @@ proc params {path} {
 # fed by a copy of v whose current an F source repeats. Channel noise is a
 # noisy resistor of 1/(gamma g) beside a noiseless one of -1/(gamma g).
 
+# M1's source node is ns1: the deck names its source node s1
 proc equivalent {p} {
     dict with p {}
     set t [expr {$temp - 273.15}]
@@ -53,7 +54,8 @@ proc equivalent {p} {
         "c4 g1 0 $c_g1" "r3 g1 gate1 $rg" "c5 gate1 0 $c_gate1" \
         "c6 gate1 nc $c_gn" "c7 gate1 d2 $c_gd" \
         "r4 g1 fb $rf" "c8 fb 0 $c_fb" "c9 fb d2 $cf" \
-        "g1 nc 0 gate1 0 $gm1" "r5 nc 0 [expr {1.0 / $gds1}] noisy=0" \
+        "r27 ns1 0 $rs1" \
+        "g1 nc ns1 gate1 ns1 $gm1" "r5 nc ns1 [expr {1.0 / $gds1}] noisy=0" \
         "c10 nc 0 $c_nc" "c11 nc d2 $c_nd" \
         "g2 d2 nc nc 0 [expr {-$gm2}]" "g3 d2 nc vcas 0 $gm2g" \
         "r6 d2 nc [expr {1.0 / $gds2}] noisy=0" \
@@ -68,12 +70,12 @@ proc equivalent {p} {
         "c21 src vbt $c_gdt" "c22 vbt 0 $c_vbt" "r13 vbt 0 $r_vbt noisy=0" \
         "c23 src 0 $c_src" "c24 src vdds $c_sv" \
         "c25 src rfout $cout" "c26 rfout 0 $c_rfout"
-    lappend lines {*}[{*}$trans 1 $c_m1 gate1 0 nc 0]
+    lappend lines {*}[{*}$trans 1 $c_m1 gate1 ns1 nc 0]
     lappend lines {*}[{*}$trans 2 $c_m2 nc 0 d2 nc]
     lappend lines {*}[{*}$trans 3 $c_m2g vcas 0 d2 nc]
     lappend lines {*}[{*}$trans 4 $c_mf fg src vdds src]
     lappend lines {*}[{*}$trans 5 $c_mt vbt 0 src 0]
-    lappend lines {*}[{*}$noise 1 $gamma1 $gm1 nc 0]
+    lappend lines {*}[{*}$noise 1 $gamma1 $gm1 nc ns1]
     lappend lines {*}[{*}$noise 2 $gamma2 $gm2 d2 nc]
     lappend lines {*}[{*}$noise 3 $gammaf $gmf vdds src]
     lappend lines {*}[{*}$noise 4 $gammat $gmt src 0]

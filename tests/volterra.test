@@ -181,6 +181,56 @@ test volterra-1.4 {tones in either order: the same figures} {
 } {}
 
 # ----------------------------------------------------------------------------
+# Source degeneration: M1's return resistance rs1
+# ----------------------------------------------------------------------------
+#
+# polynomial.params with rs1 = R between M1's source and ground. M1's
+# current i = g1 u + g2 u^2 + g3 u^3 with u = x - R i, as a series in x
+# (k = 1 + g1 R):
+#   a1 = g1 / k,  a2 = g2 / k^3,  a3 = (g3 k - 2 g2^2 R) / k^5
+# Gf = 0, so x = e and v = -R_D i. With g2 = 0, R = 10 ohm (k = 1.5):
+#   M1's intercept rises 30 log10 k = 5.2827 dB to 4.4909 dBm, the gain
+#   falls 20 log10 k = 3.5218 dB to 16.4782 dB, and the buffer's intercept
+#   rises by the same 3.5218 dB to 8.7506 dBm (it sees gamma^2 less).
+#   gamma = -200 / 30 = -6.6667, v3 = -200 * 0.2 / 1.5^4 = -7.9012
+#   H1 = -3.3333, H3 = -3.9506 + 1.4815 = -2.4691, A^2 = 1.8  6.5321 dBm
+# With g2 = 0.1 A/V^2 the square's current through R subtracts
+# 2 g2^2 R = 0.2 from g3 k = 0.3.
+
+proc closed::degenerated {g2 g3 r} {
+    set gm    0.05
+    set rd    200.0
+    set k     [expr {1 + $gm * $r}]
+    set a1    [expr {$gm / $k}]
+    set a3    [expr {($g3 * $k - 2 * $g2**2 * $r) / $k**5}]
+    set b1    0.5
+    set b3    -0.005
+    set gamma [expr {-$rd * $a1}]
+    set h1    [expr {$b1 * $gamma}]
+    set m1    [expr {$b1 * -$rd * $a3}]
+    set buf   [expr {$b3 * $gamma**3}]
+    set all   [dbm $h1 [expr {$m1 + $buf}]]
+    dict create iip3_dbm $all iip3_lower_dbm $all iip3_upper_dbm $all \
+                gain_db [expr {20 * log10(2 * abs($h1))}] \
+                iip3_m1_dbm [dbm $h1 $m1] iip3_buffer_dbm [dbm $h1 $buf]
+}
+
+test volterra-1.5 {rs1 of 10 ohm: M1 4.4909 dBm, buffer 8.7506, whole 6.5321, 16.4782 dB} {
+    compare [volterra [derive polynomial degenerated {rs1 10}]] {
+        iip3_dbm        6.5321  0.001  iip3_lower_dbm  6.5321  0.001
+        iip3_upper_dbm  6.5321  0.001  gain_db         16.4782 0.001
+        iip3_m1_dbm     4.4909  0.001  iip3_buffer_dbm 8.7506  0.001
+    }
+} {}
+
+test volterra-1.6 {rs1 with a square term: the closed form at 0.01 dB} {
+    list [compare [volterra [derive polynomial degsquare {rs1 10 gm1_2 0.1}]] \
+              [within [closed::degenerated 0.1 0.2 10] 0.01]] \
+         [compare [volterra [derive polynomial degsmall {rs1 0.5 gm1_2 0.1}]] \
+              [within [closed::degenerated 0.1 0.2 0.5] 0.01]]
+} {{} {}}
+
+# ----------------------------------------------------------------------------
 # Shunt feedback with a closed form
 # ----------------------------------------------------------------------------
 #
@@ -411,7 +461,7 @@ test volterra-6.1 {missing file, empty file} {
 } {{} {}}
 
 test volterra-6.2 {garbled value} {
-    refused "*garbled.params line 30: gm1 is not a finite number: \"0.O5\"" \
+    refused "*garbled.params line 31: gm1 is not a finite number: \"0.O5\"" \
         [case garbled]
 } {}
 
@@ -427,11 +477,11 @@ test volterra-6.4 {missing parameter} {
 } {}
 
 test volterra-6.5 {unknown parameter} {
-    refused "*unknown.params line 33: unknown parameter gm3" [case unknown]
+    refused "*unknown.params line 34: unknown parameter gm3" [case unknown]
 } {}
 
 test volterra-6.6 {repeated parameter} {
-    refused "*line 91: rf repeated (first on line 27)" \
+    refused "*line 92: rf repeated (first on line 28)" \
         [rewrite polynomial repeated {} {"rf = 500"}]
 } {}
 
@@ -443,11 +493,11 @@ test volterra-6.7 {values that are not finite numbers} {
 } {{} {} {} {}}
 
 test volterra-6.8 {lines not of the form name = value} {
-    list [refused "*line 32: not \"name = value\": \"gm1 0.05\"" \
+    list [refused "*line 33: not \"name = value\": \"gm1 0.05\"" \
                 [rewrite polynomial noequals {gm1 "gm1 0.05"}]] \
-         [refused "*line 32: not \"name = value\": \"gm1 = 0.05 S\"" \
+         [refused "*line 33: not \"name = value\": \"gm1 = 0.05 S\"" \
                 [derive polynomial unit {gm1 "0.05 S"}]] \
-         [refused "*line 32: not \"name = value\": \"gm1 = 0.05 # M1\"" \
+         [refused "*line 33: not \"name = value\": \"gm1 = 0.05 # M1\"" \
                 [derive polynomial comment {gm1 "0.05 # M1"}]]
 } {{} {} {}}
 
