@@ -9,19 +9,23 @@
 xcc   gate d2    sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 xrb   vbf  gate  vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 
-* follower, 25 fingers at about 210 uA each: well into strong inversion,
+* follower, 32 fingers at about 165 uA each: well into strong inversion,
 * where its third-order term is far smaller than at the first cut's 40 uA.
+* 32 rather than 25: its gm (23 against 19 mS at ss) divides the tail's
+* noise, 15 % of the output noise at ss, and NF at ss falls 0.15 dB; the
+* gain rises 0.9 dB at fs, and IIP3 there falls as much (doc/failures.rst)
 * Many-finger devices here are one 2 um finger times m, the form in which
 * the drawn core is simulated: the kit's nf form takes its VTH corner
 * shift from the whole width and hangs every finger's junctions on one
 * finger's body resistance (doc/failures.rst, entry 31)
 xmf   vdd  gate  src  src  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
-+     ad=0.3016 as=0.3016 pd=2.382 ps=2.382 mult=25 m=25
++     ad=0.3016 as=0.3016 pd=2.382 ps=2.382 mult=32 m=32
 
 * isolated p-well of the follower, so its body sits on its source and
 * body effect neither costs gain nor adds distortion
-xdpw  src  vdd   sky130_fd_pr__model__parasitic__diode_pw2dn area=96 perim=44
-xdnw  vss  vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=264 perim=68
+* p-well and deep n-well estimated for 32 fingers until the buffer is drawn
+xdpw  src  vdd   sky130_fd_pr__model__parasitic__diode_pw2dn area=123 perim=50
+xdnw  vss  vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=338 perim=75
 
 * tail, 220 fingers at 25 uA each, a copy of its two-finger reference:
 * the low density keeps VDSAT near 0.15 V, so the source can swing, and
