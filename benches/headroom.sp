@@ -133,5 +133,14 @@ print hr_pfet_tail_leg_mv hr_pfet_tail_cascode_mv hr_pfet_follower_leg_mv
 print hr_tail_reference_mv hr_tail_reference_cascode_mv hr_follower_replica_mv
 print hr_cascode_replica_mv
 print hr_min_mv
+
+* DC currents in mA, for the current density of the drawn plates: M1's
+* sources and the reference's ground through their estimates in lna_wires
+* (rs_plate carries both to vss, rk_strap the reference's alone), and the
+* follower tail
+let i_ref_ma  = 1e3*@r.xlna.xwires.rk_strap[i]
+let i_m1_ma   = 1e3*@r.xlna.xwires.rs_plate[i] - i_ref_ma
+let i_tail_ma = 1e3*abs(@m.{$buf}.xmt.{$n}[id])
+print i_m1_ma i_ref_ma i_tail_ma
 .endc
 .end
