@@ -40,9 +40,12 @@ all: deps model extracted
 # Tests and the whole sign-off
 # ----------------------------------------------------------------------------
 
-test: deps meas-test model extracted signoff
+# The tests read the built layout (tests/layout.test), and its current
+# density takes the operating point of the extracted core from the headroom
+# bench, so the netlist is extracted before the tests run
+test: deps model extracted meas-test signoff
 
-meas-test:
+meas-test: layout model
 	tclsh tests/all.tcl
 
 # SIGNOFF FAIL exits 1 and ERROR 2, so either stops make

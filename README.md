@@ -177,7 +177,7 @@ failed item stands in signoff/pending.
 
 ```
 make              # every bench at the typical corner, through signoff sim
-make test         # the tests, the core's layout and netlist, then signoff run on each configuration
+make test         # the core's layout and netlist, the tests, then signoff run on each configuration
 make layout       # build/layout/lna_core.gds from layout/lna_core.tcl in Magic
 make extracted    # the core's extracted netlist, fingers merged, for the benches
 make layout-plot  # doc/lna_core_layout.png
@@ -202,7 +202,7 @@ no simulator.
 | Folder      | Contents                                                       |
 |-------------|----------------------------------------------------------------|
 | blocks/     | one subcircuit a file, and the top level lna                   |
-| layout/     | Magic script of lna_core, finger merge of its netlist, picture |
+| layout/     | Magic script of lna_core, finger merge of its netlist, picture, counts of the drawing |
 | benches/    | ngspice decks sparam, supply, noise, psr, function, twotone, headroom |
 | meas/       | Tcl that turns runs into figures, and the Volterra IIP3        |
 | model/      | Verilog-A model of the LNA and the model bench                 |
