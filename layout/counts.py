@@ -61,6 +61,7 @@ CONDUCTORS = {"poly": 66, "li": 67, "met1": 68, "met2": 69, "met3": 70,
               "met4": 71, "met5": 72}
 CUTS = [("mcon", (67, 44)), ("via1", (68, 44)), ("via2", (69, 44)),
         ("via3", (70, 44)), ("via4", (71, 44))]
+FLAT = {"diff": (65, 20), "nwell": (64, 20), "psdm": (94, 20)}
 METAL_NAMES = {"met1": "met1", "m1": "met1", "metal1": "met1",
                "met2": "met2", "m2": "met2", "metal2": "met2",
                "met3": "met3", "m3": "met3", "metal3": "met3",
@@ -236,12 +237,9 @@ class Trace:
         poly = layer(66, 20, "poly")
         poly_res = layer(66, 13, "poly_res")
         licon = layer(66, 44, "licon")
-        nwell = layer(64, 20, "nwell")
-        psdm = layer(94, 20, "psdm")
         capm = layer(89, 44, "capm")
         capm2 = layer(97, 44, "capm2")
-        self.raw = {"diff": diff, "tap": tap, "poly": poly, "licon": licon,
-                    "nwell": nwell, "psdm": psdm}
+        self.raw = {"diff": diff, "tap": tap, "poly": poly, "licon": licon}
 
         poly_con = poly - poly_res
         sd = diff - poly - tap
@@ -322,15 +320,13 @@ class Trace:
         return (poly & self.flat("diff")).merged(), poly
 
     def flat(self, which):
+        # a drawn layer of the whole cell, flat and merged
         key = ("flat", which)
         if key not in self.cache:
-            if which in self.raw:
-                region = db.Region(self.top.begin_shapes_rec(
-                    self.layout.layer(*{"diff": (65, 20), "tap": (65, 44),
-                                        "poly": (66, 20), "licon": (66, 44),
-                                        "nwell": (64, 20), "psdm": (94, 20)}[which])))
-            else:
+            if which not in FLAT:
                 raise Bad(f"internal: no flat layer {which}")
+            region = db.Region(self.top.begin_shapes_rec(
+                self.layout.layer(*FLAT[which])))
             region.merge()
             self.cache[key] = region
         return self.cache[key]
