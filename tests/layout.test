@@ -475,6 +475,20 @@ test layout-2.8 {a plates current that is not one of the three fails} -body {
     string match "*current \"i_m2\" is not*" $msg
 } -result 1
 
+test layout-2.9 {a GDS with a garbled record header in the middle fails} -body {
+    set whole [slurp_bin [structure]]
+    # walk the records to the first one past the middle, give it length 2
+    set pos 0
+    while {$pos < [string length $whole] / 2} {
+        binary scan [string range $whole $pos [expr {$pos + 1}]] Su len
+        if {$len < 4} { error "structure.gds: record of length $len at $pos" }
+        incr pos $len
+    }
+    set bad [string replace $whole $pos [expr {$pos + 3}] [binary format Su2 {2 65535}]]
+    refused "counts.py: error: *garbled.gds is not a readable GDS file: *" \
+        [spit_bin [scratch garbled.gds] $bad] structure --net gate1
+} -result ""
+
 # ----------------------------------------------------------------------------
 # The drawn core against blocks/lna_wires.spice
 # ----------------------------------------------------------------------------
