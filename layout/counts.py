@@ -612,3 +612,5 @@ if __name__ == "__main__":
         fail(str(err))
     except RuntimeError as err:
         fail(f"KLayout: {str(err).splitlines()[0]}")
+    except BrokenPipeError:
+        sys.exit(1)
