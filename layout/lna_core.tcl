@@ -72,7 +72,7 @@ proc device {name type x y orient params} {
 # devices over their tap rail, the wiring channel, the pfet array, the
 # input stack, and Cin, Rf and Cf at the top. Values are centre lines in um.
 
-set tracks {vdd nbf ntr ncas npg vcas nref pdb pd iref ncf vb vbt vbf}
+set tracks {vdd nbf ntr ncas npg vcas nref refgnd pdb pd iref ncf vb vbt vbf}
 
 set ybot   0.6                                    ;# substrate ring, bottom side
 set ybar   [expr {$ybot + 1.4}]                   ;# capacitor bottom plates, met4
@@ -85,9 +85,9 @@ set ya     [expr {$yrail + 2.4}]                  ;# bias devices
 set ychan  [expr {$ya + 3.0 + 0.6 * [llength $tracks]}]  ;# first channel track
 set yr8    [expr {$ychan + 3.2}]                  ;# lowest pfet row
 set yr1    [expr {$yr8 + 22.4}]                   ;# highest pfet row
-set ym1    [expr {$yr1 + 5.8}]                    ;# M1 row
-set ym2    [expr {$ym1 + 2.8}]                    ;# M2 row
-set ymim   [expr {$ym2 + 2.6 + 15.2}]             ;# Cin and Cf centre
+set ym1    [expr {$yr1 + 14.0}]                   ;# M1 row, 10 um over the n-well
+set ym2    [expr {$ym1 + 4.0}]                    ;# M2 row
+set ymim   [expr {$ym2 + 19.6}]                   ;# Cin and Cf centre
 set ytop   [expr {$ymim + 15.2 + 1.3}]            ;# substrate ring, top side
 
 set xcvb   [expr {2.5 + 27.46}]                   ;# capacitor arrays
@@ -113,127 +113,244 @@ foreach {x1 y1 x2 y2} [list 0.6 $ybot $xright $ybot 0.6 $ytop $xright $ytop \
 }
 
 # ----------------------------------------------------------------------------
-# Input stack: M1 row under the M2 row, references at the right end
+# Input stack: M1 row under the M2 row, the mirror reference at the right end
 # ----------------------------------------------------------------------------
-# One M1 row of 148 fingers of 2 um: dummy pair, M1 (140), dummy pair,
-# xm1r (2), dummy pair. Strips k = 0..148; even ones and the dummy strips
-# are vss, odd ones in M1 are nc, strip 145 is nrc. The M2 row above has
-# M2 (140) over M1's fingers and xm2r (2) over xm1r's. Gate contacts are
-# bars of mcon over the generator's poly pads: M1 and xm1r at both ends,
-# M2 and xm2r at the top only.
+# The M1 row is one generator cell of 144 fingers of 2 um: a dummy pair, M1
+# (140) and a dummy pair, strips k = 0..144. Even strips and the two dummy
+# middles (k = 1, 143) are m1src, the other odd strips nc; the dummies'
+# gates sit on m1src. The generator draws the diffusion, the poly and one
+# column of six licon a strip; every other contact is drawn here.
+#
+# Gate: each finger ends in a poly head at both ends, 0.27 um wide, with
+# two licon cuts stacked along the finger and two mcon over them, on an li
+# bar along the row. The bar is under a met1 and met2 bus (1.6 um) joined
+# by a via1 array along its whole length; at the row's ends two met1 and
+# met2 verticals close the buses into a ring, so the top bus is fed from
+# both sides. Under the bottom bus a via2 array climbs to a gate1 plate on
+# met3 and met4 (3.6 um) joined by a via3 array: it runs the whole row and
+# carries pin gate1 at its middle, with g1 beside it.
+#
+# Sources: six mcon a strip, via1 on the lower half to a met2 strip along
+# the row, a via2 array to a met3 strip, a via3 array to the m1src plate on
+# met4 over the row (3.9 um), which carries pin m1src at both ends.
+# Drains: six mcon, via1 on the upper half to a met2 strip, a via2 array to
+# the nc plate on met3, which reaches over the top gate bus to the M2
+# sources. M2 (140 fingers over M1's) has its gate contacts at the top only,
+# on vcas; its drains climb through a via2 array to the d2 plate on met3.
+#
+# The reference xm1r (2 fingers, drain, source, drain) stands apart from
+# the row's right end under xm2r; its one source strip serves both
+# fingers, as each inner strip of M1 does. Its source, refgnd, climbs on
+# met3 to a met4 strap that ends in pin refgnd beside the m1src plate.
+# The plate is fed along its whole length and tapped at both ends, so its
+# drop along it is v(x) = i r x (L - x) / 2 for a current i a unit length
+# and r a unit length; its mean is i r L^2 / 12, which v(x) equals at
+# x / L = (1 - sqrt(1/3)) / 2 = 0.211. Pin refgnd stands there, 21 % of
+# the plate's length from its right end, where the top level joins it to
+# the plate's mean drop through its estimate. No metal joins m1src, refgnd
+# and vss in the cell, and neither m1src nor refgnd has a substrate tap.
+#
+# A p-tap ring on vss encloses M1, M2 and the reference, tied along its
+# whole length by mcon to a met1 ring and by via1 to a met2 ring.
 
 set pitch  0.54
-set xs     46.0
+set xs     46.0                                   ;# M1 row centre, strip 72
 
-proc sx {k} { global xs pitch; expr {$xs + ($k - 74) * $pitch} }
-proc gx {i} { global xs pitch; expr {$xs + ($i - 73.5) * $pitch} }
+proc sx {k} { global xs pitch; expr {$xs + ($k - 72) * $pitch} }
+proc gx {i} { global xs pitch; expr {$xs + ($i - 71.5) * $pitch} }
 
-# Strip met1 only on the half where its via lands (even strips low, odd
-# ones high), so that neighbouring strips do not face each other on met1
-set rowfet {w 2 l 0.15 guard 0 min_allc 0 min_effl 0.25 viagate 0 viadrn +45 viasrc -45}
-device xm1   sky130_fd_pr__nfet_01v8 $xs $ym1 0 [concat $rowfet {nf 148}]
-# top-only gate contacts lower the diffusion 0.155 um off the cell origin
-device xm2   sky130_fd_pr__nfet_01v8 [expr {[gx 71.5]}] [expr {$ym2 + 0.155}] 0 \
-    [concat $rowfet {nf 140 botc 0}]
-device xm2r  sky130_fd_pr__nfet_01v8 [expr {[gx 144.5]}] [expr {$ym2 + 0.155}] 0 \
-    [concat $rowfet {nf 2 botc 0}]
-
-# gate bars
-foreach {from to y} [list \
-        2   141 [expr {$ym1 + 1.19}] \
-        2   141 [expr {$ym1 - 1.36}] \
-        144 145 [expr {$ym1 + 1.19}] \
-        144 145 [expr {$ym1 - 1.36}] \
-        2   145 [expr {$ym2 + 1.19}]] {
-    mcon [expr {[gx $from] - 0.165}] $y [expr {[gx $to] + 0.165}] [expr {$y + 0.17}]
-}
-
-# dummy pairs: both gates tied by li to the strip between them
-foreach i {0 142 146} {
-    set k [expr {$i + 1}]
-    foreach y [list [expr {$ym1 + 1.19}] [expr {$ym1 - 1.36}]] {
-        rect li [expr {[gx $i] - 0.165}] $y [expr {[gx $k] + 0.165}] [expr {$y + 0.17}]
+# contact areas: the kit's cut arrays fill the area, the metals above and
+# below enclose it by 0.06 um on every side
+proc area {cut lo hi x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $cut
+    foreach layer [list $lo $hi] {
+        if {$layer eq ""} continue
+        rect $layer [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
     }
-    rect li [expr {[sx $k] - 0.085}] [expr {$ym1 - 1.19}] [expr {[sx $k] + 0.085}] [expr {$ym1 + 1.19}]
-    mcon [expr {[sx $k] - 0.085}] [expr {$ym1 - 0.85}] [expr {[sx $k] + 0.085}] [expr {$ym1 - 0.31}]
 }
+proc amcon {x1 y1 x2 y2} { area mcon ""  m1 $x1 $y1 $x2 $y2 }
+proc avia1 {x1 y1 x2 y2} { area via1 m1  m2 $x1 $y1 $x2 $y2 }
+proc avia2 {x1 y1 x2 y2} { area via2 m2  m3 $x1 $y1 $x2 $y2 }
+proc avia3 {x1 y1 x2 y2} { area via3 m3  m4 $x1 $y1 $x2 $y2 }
 
-# strip vias: lower half of a row (low) or upper half (high)
-proc stripvia {k y half} {
-    if {$half eq "low"} { set y1 [expr {$y - 0.85}] } else { set y1 [expr {$y + 0.25}] }
-    via1 [expr {[sx $k] - 0.13}] $y1 [expr {[sx $k] + 0.13}] [expr {$y1 + 0.6}]
+set xm0    [sx 0]
+set xm144  [sx 144]
+set rowfet {w 2 l 0.15 guard 0 min_allc 0 min_effl 0.25 viagate 0 viadrn 0 viasrc 0}
+device xm1 sky130_fd_pr__nfet_01v8 $xs $ym1 0 [concat $rowfet {nf 144 topc 0 botc 0}]
+
+# strip contacts: six mcon over the li strip, via1 on one half
+proc m1net {k} {
+    if {$k % 2 == 0 || $k == 1 || $k == 143} { return m1src }
+    return nc
 }
-for {set k 0} {$k <= 148} {incr k} {
-    if {$k >= 3 && $k <= 141 && $k % 2} {
-        stripvia $k $ym1 high                     ;# M1 drain, nc
-        stripvia $k $ym2 high                     ;# M2 drain, d2
-    } elseif {$k == 145} {
-        stripvia $k $ym1 high                     ;# xm1r drain, nrc
-        stripvia $k $ym2 high                     ;# xm2r drain, nref
+for {set k 0} {$k <= 144} {incr k} {
+    set x [sx $k]
+    amcon [expr {$x - 0.085}] [expr {$ym1 - 1.0}] [expr {$x + 0.085}] [expr {$ym1 + 1.0}]
+    if {[m1net $k] eq "m1src"} {
+        avia1 [expr {$x - 0.13}] [expr {$ym1 - 1.0}] [expr {$x + 0.13}] [expr {$ym1 - 0.13}]
     } else {
-        stripvia $k $ym1 low                      ;# vss
-    }
-    if {($k >= 2 && $k <= 142 && $k % 2 == 0) || $k == 144 || $k == 146} {
-        stripvia $k $ym2 low                      ;# M2 and xm2r sources
+        avia1 [expr {$x - 0.13}] [expr {$ym1 + 0.13}] [expr {$x + 0.13}] [expr {$ym1 + 1.0}]
     }
 }
 
-# met2 plates
-rect m2 [expr {[sx 0] - 0.2}]   [expr {$ym1 - 1.0}]  [expr {[sx 148] + 0.2}] [expr {$ym1 - 0.07}]   ;# vss
-rect m2 [expr {[sx 2] - 0.2}]   [expr {$ym1 + 0.07}] [expr {[sx 142] + 0.2}] [expr {$ym2 - 0.07}]   ;# nc
-rect m2 [expr {[sx 144] - 0.2}] [expr {$ym1 + 0.07}] [expr {[sx 146] + 0.2}] [expr {$ym2 - 0.07}]   ;# nrc
-rect m2 [expr {[sx 3] - 0.2}]   [expr {$ym2 + 0.07}] [expr {[sx 141] + 0.2}] [expr {$ym2 + 1.0}]    ;# d2
-rect m2 [expr {[sx 145] - 0.2}] [expr {$ym2 + 0.07}] [expr {[sx 148] + 0.75}] [expr {$ym2 + 0.9}]   ;# nref
-
-# substrate tap under the stack, vss plate down onto it
-set ytap [expr {$ym1 - 2.3}]
-at 4.5 [expr {$ytap - 0.13}] 87.0 [expr {$ytap + 0.13}]
-sky130::subconn_draw
-mcon 4.5 [expr {$ytap - 0.13}] 87.0 [expr {$ytap + 0.13}]
-rect m2 0.45 [expr {$ytap - 0.2}] [expr {[sx 148] + 0.2}] [expr {$ym1 - 0.07}]
-via1 [expr {[sx 0]}] [expr {$ytap - 0.13}] [expr {[sx 148]}] [expr {$ytap + 0.13}]
-via1 0.47 [expr {$ytap - 0.13}] 0.73 [expr {$ym1 - 0.2}]                 ;# to the ring
-
-# gate1: both bars to a strap at the left end
-set xg1 [expr {[sx 0] - 0.6}]
-rect m1 [expr {$xg1 - 0.15}] [expr {$ym1 - 1.39}] [expr {[gx 2]}] [expr {$ym1 - 1.16}]
-rect m1 [expr {$xg1 - 0.15}] [expr {$ym1 + 1.16}] [expr {[gx 2]}] [expr {$ym1 + 1.39}]
-rect m1 [expr {$xg1 - 0.15}] [expr {$ym1 - 1.39}] [expr {$xg1 + 0.15}] [expr {$ym1 + 1.39}]
-
-# gate1 feed: a met4 bus over the lower (vss) half of the M1 row drops onto
-# both bars in the middle of every group of 16 fingers, through holes in
-# the met2 plates. The bars then add about 0.04 ohm and the bus, fed at
-# its middle, about 0.2 ohm to the gate resistance that the top level
-# estimates from the poly alone; over the vss half it does not load gate1
-# with Miller capacitance to nc.
-rect m4 [expr {$xg1 - 0.3}] [expr {$ym1 - 1.5}] [expr {[gx 137] + 0.4}] [expr {$ym1 - 0.1}]
-for {set i 9} {$i <= 137} {incr i 16} {
-    set x [gx $i]
-    rect m4 [expr {$x - 0.3}] [expr {$ym1 - 1.5}] [expr {$x + 0.3}] [expr {$ym1 + 1.5}]
-    foreach y [list [expr {$ym1 - 1.275}] [expr {$ym1 + 1.275}]] {
-        at [expr {$x - 0.29}] [expr {$y - 0.34}] [expr {$x + 0.29}] [expr {$y + 0.34}]
-        erase m2
-        via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-        rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+# gate heads, both ends of every finger; side +1 top, -1 bottom
+foreach side {1 -1} {
+    set ya1 [expr {$ym1 + $side * 1.23}]
+    set ya2 [expr {$ym1 + $side * 1.76}]
+    set yp1 [expr {$ym1 + $side * 1.11}]
+    set yp2 [expr {$ym1 + $side * 1.84}]
+    for {set i 0} {$i < 144} {incr i} {
+        set x [gx $i]
+        rect poly [expr {$x - 0.135}] [expr {min($yp1, $yp2)}] [expr {$x + 0.135}] [expr {max($yp1, $yp2)}]
+        at [expr {$x - 0.085}] [expr {min($ya1, $ya2)}] [expr {$x + 0.085}] [expr {max($ya1, $ya2)}]
+        paint pc
+        if {$i >= 2 && $i <= 141} { paint mcon }
     }
+    # li bars: M1's on gate1; each dummy pair's tied to its middle strip
+    rect li [expr {[gx 2] - 0.165}] [expr {min($ya1, $ya2)}] [expr {[gx 141] + 0.165}] [expr {max($ya1, $ya2)}]
+    foreach {i k} {0 1 142 143} {
+        rect li [expr {[gx $i] - 0.165}] [expr {min($ya1, $ya2)}] [expr {[gx [expr {$i + 1}]] + 0.165}] [expr {max($ya1, $ya2)}]
+        rect li [expr {[sx $k] - 0.085}] [expr {min($ym1 + $side * 0.9, $ya1)}] [expr {[sx $k] + 0.085}] [expr {max($ym1 + $side * 0.9, $ya1)}]
+    }
+    # met1 and met2 bus, with a via1 array along it
+    set yb1 [expr {$ym1 + $side * 1.20}]
+    set yb2 [expr {$ym1 + $side * 2.80}]
+    avia1 [expr {$xm0 - 1.84}] [expr {min($yb1, $yb2) + 0.06}] [expr {$xm144 + 1.84}] [expr {max($yb1, $yb2) - 0.06}]
+}
+# ring sides: met1 and met2 verticals at both ends of the row
+foreach {ax bx} [list [expr {$xm0 - 1.84}] [expr {$xm0 - 0.46}] [expr {$xm144 + 0.46}] [expr {$xm144 + 1.84}]] {
+    avia1 $ax [expr {$ym1 - 2.74}] $bx [expr {$ym1 + 2.74}]
 }
 
-# nref: xm1r's bars to a strap at the right end, xm2r's drain down onto it,
-# then down on met3
-set xnref [expr {[sx 148] + 0.6}]
-rect m1 [expr {[gx 145]}] [expr {$ym1 - 1.39}] [expr {$xnref + 0.15}] [expr {$ym1 - 1.16}]
-rect m1 [expr {[gx 145]}] [expr {$ym1 + 1.16}] [expr {$xnref + 0.15}] [expr {$ym1 + 1.39}]
+# gate1 plate under the bottom bus: via2 array from the bus, met3 and met4
+# joined by a via3 array
+set xg1a [expr {$xm0 - 1.9}]
+set xg1b [expr {$xm144 + 1.9}]
+set yg1a [expr {$ym1 - 5.0}]
+set yg1b [expr {$ym1 - 1.46}]
+avia2 [expr {$xg1a + 0.06}] [expr {$ym1 - 2.74}] [expr {$xg1b - 0.06}] [expr {$yg1b - 0.06}]
+rect m3 $xg1a $yg1a $xg1b $yg1b
+avia3 [expr {$xg1a + 0.06}] [expr {$yg1a + 0.06}] [expr {$xg1b - 0.06}] [expr {$yg1b - 0.06}]
+
+# m1src: met2 strip, via2 array to a met3 strip, via3 array to the met4
+# plate
+rect m2 [expr {$xm0 - 0.25}] [expr {$ym1 - 1.06}] [expr {$xm144 + 0.25}] [expr {$ym1 - 0.07}]
+avia2 [expr {$xm0 - 0.19}] [expr {$ym1 - 1.0}] [expr {$xm144 + 0.19}] [expr {$ym1 - 0.21}]
+avia3 [expr {$xm0 - 0.19}] [expr {$ym1 - 1.0}] [expr {$xm144 + 0.19}] [expr {$ym1 - 0.21}]
+set xsa [expr {$xm0 - 0.6}]
+set xsb [expr {$xm144 + 0.6}]
+set ysa [expr {$ym1 - 1.06}]
+set ysb [expr {$ym1 + 2.80}]
+rect m4 $xsa $ysa $xsb $ysb
+
+# nc: M1's drain strip on met2, via2 array up to the nc plate on met3
+rect m2 [expr {[sx 3] - 0.25}] [expr {$ym1 + 0.07}] [expr {[sx 141] + 0.25}] [expr {$ym1 + 1.06}]
+avia2 [expr {[sx 3] - 0.19}] [expr {$ym1 + 0.31}] [expr {[sx 141] + 0.19}] [expr {$ym1 + 1.0}]
+
+# M2 row, 140 fingers over M1's; top-only gate contacts lower the diffusion
+# 0.155 um off the cell origin. M2's strip j is M1's strip j + 2.
+set m2fet {w 2 l 0.15 guard 0 min_allc 0 min_effl 0.25 viagate 0 viadrn 0 viasrc 0 botc 0}
+device xm2 sky130_fd_pr__nfet_01v8 [gx 71.5] [expr {$ym2 + 0.155}] 0 [concat $m2fet {nf 140}]
+for {set k 2} {$k <= 142} {incr k} {
+    set x [sx $k]
+    amcon [expr {$x - 0.085}] [expr {$ym2 - 1.0}] [expr {$x + 0.085}] [expr {$ym2 + 0.9}]
+    if {$k % 2 == 0} {
+        avia1 [expr {$x - 0.13}] [expr {$ym2 - 1.0}] [expr {$x + 0.13}] [expr {$ym2 - 0.13}]
+    } else {
+        avia1 [expr {$x - 0.13}] [expr {$ym2 + 0.13}] [expr {$x + 0.13}] [expr {$ym2 + 0.9}]
+    }
+}
+# nc: M2's source strip, via2 array, and the nc plate on met3 from M1's
+# drains over the top gate bus
+rect m2 [expr {[sx 2] - 0.25}] [expr {$ym2 - 1.06}] [expr {[sx 142] + 0.25}] [expr {$ym2 - 0.07}]
+avia2 [expr {[sx 2] - 0.19}] [expr {$ym2 - 1.0}] [expr {[sx 142] + 0.19}] [expr {$ym2 - 0.31}]
+set xnca [expr {[sx 2] - 0.25}]
+set xncb [expr {[sx 142] + 0.25}]
+rect m3 $xnca [expr {$ym1 + 0.25}] $xncb [expr {$ym2 - 0.25}]
+# d2: M2's drain strip, via2 array, and the d2 plate on met3 (below)
+rect m2 [expr {[sx 3] - 0.25}] [expr {$ym2 + 0.07}] [expr {[sx 141] + 0.25}] [expr {$ym2 + 0.96}]
+avia2 [expr {[sx 3] - 0.19}] [expr {$ym2 + 0.21}] [expr {[sx 141] + 0.19}] [expr {$ym2 + 0.90}]
+
+# Reference: xm1r under xm2r, 3.3 um off the row's last strip
+set xr0  [expr {$xm144 + 3.3}]
+set refs {w 2 l 0.15 guard 0 min_allc 0 min_effl 0.25 viagate 0 viadrn 0 viasrc 0 nf 2}
+device xm1r sky130_fd_pr__nfet_01v8 $xr0 $ym1 0 $refs
+device xm2r sky130_fd_pr__nfet_01v8 $xr0 [expr {$ym2 + 0.155}] 0 [concat $refs {botc 0}]
+foreach j {-1 0 1} {
+    set x [expr {$xr0 + $j * $pitch}]
+    amcon [expr {$x - 0.085}] [expr {$ym1 - 0.9}] [expr {$x + 0.085}] [expr {$ym1 + 0.9}]
+    amcon [expr {$x - 0.085}] [expr {$ym2 - 1.0}] [expr {$x + 0.085}] [expr {$ym2 + 0.9}]
+    if {$j == 0} {
+        avia1 [expr {$x - 0.13}] [expr {$ym1 - 0.9}] [expr {$x + 0.13}] [expr {$ym1 - 0.13}]   ;# refgnd
+        avia1 [expr {$x - 0.13}] [expr {$ym2 + 0.13}] [expr {$x + 0.13}] [expr {$ym2 + 0.9}]   ;# nref
+    } else {
+        avia1 [expr {$x - 0.13}] [expr {$ym1 + 0.13}] [expr {$x + 0.13}] [expr {$ym1 + 0.9}]   ;# nrc
+        avia1 [expr {$x - 0.13}] [expr {$ym2 - 1.0}] [expr {$x + 0.13}] [expr {$ym2 - 0.13}]   ;# nrc
+    }
+}
+# nrc: one met2 plate between the two
+rect m2 [expr {$xr0 - $pitch - 0.25}] [expr {$ym1 + 0.07}] [expr {$xr0 + $pitch + 0.25}] [expr {$ym2 - 0.07}]
+
+# nref: xm1r's gate bars at both ends to a met1 strap on the right, xm2r's
+# drain down onto it on met2, then on met3 to its channel stub
+set xnref [expr {$xr0 + 1.3}]
+foreach y [list [expr {$ym1 + 1.19}] [expr {$ym1 - 1.36}]] {
+    mcon [expr {$xr0 - 0.435}] $y [expr {$xr0 + 0.435}] [expr {$y + 0.17}]
+    rect m1 [expr {$xr0 - 0.4}] [expr {$y - 0.03}] [expr {$xnref + 0.15}] [expr {$y + 0.2}]
+}
 rect m1 [expr {$xnref - 0.15}] [expr {$ym1 - 1.45}] [expr {$xnref + 0.15}] [expr {$ym1 + 1.39}]
-rect m2 [expr {$xnref - 0.15}] [expr {$ym1 + 1.1}] [expr {$xnref + 0.15}] [expr {$ym2 + 0.9}]
+rect m2 [expr {$xr0 - 0.2}] [expr {$ym2 + 0.07}] [expr {$xnref + 0.15}] [expr {$ym2 + 0.96}]
+rect m2 [expr {$xnref - 0.15}] [expr {$ym1 + 1.1}] [expr {$xnref + 0.15}] [expr {$ym2 + 0.96}]
 via1 [expr {$xnref - 0.15}] [expr {$ym1 + 1.125}] [expr {$xnref + 0.15}] [expr {$ym1 + 1.425}]
 up13 $xnref [expr {$ym1 - 1.275}]
+set xnrefs 93.9                                   ;# its channel stub
+rect m3 [expr {$xnref - 0.15}] [expr {$ym1 - 1.425}] [expr {$xnrefs + 0.15}] [expr {$ym1 - 1.125}]
 
-# vcas: M2's bar to the right, up to met3 and down
-set xvcas [expr {$xnref + 0.9}]
-rect m1 [expr {[gx 145]}] [expr {$ym2 + 1.16}] [expr {$xvcas + 0.2}] [expr {$ym2 + 1.39}]
-up13 $xvcas [expr {$ym2 + 1.275}]
+# vcas: M2's and xm2r's gate bar to the right, up to met3 and across to its
+# channel stub
+set xvi   [expr {$xnref + 0.8}]
+set xvcas 94.8
+mcon [expr {[gx 2] - 0.165}] [expr {$ym2 + 1.19}] [expr {$xr0 + 0.435}] [expr {$ym2 + 1.36}]
+rect m1 [expr {[gx 2] - 0.2}] [expr {$ym2 + 1.16}] [expr {$xvi + 0.15}] [expr {$ym2 + 1.39}]
+up13 $xvi [expr {$ym2 + 1.275}]
+rect m3 [expr {$xvi - 0.15}] [expr {$ym2 + 1.125}] [expr {$xvcas + 0.15}] [expr {$ym2 + 1.425}]
+
+# refgnd: the source strip through via2 to a met3 riser, up to the met4
+# strap and down to its channel stub
+set xrefs 93.0
+rect m2 [expr {$xr0 - 0.2}] [expr {$ym1 - 0.96}] [expr {$xr0 + 0.2}] [expr {$ym1 - 0.07}]
+avia2 [expr {$xr0 - 0.14}] [expr {$ym1 - 0.9}] [expr {$xr0 + 0.14}] [expr {$ym1 - 0.3}]
+rect m3 [expr {$xr0 - 0.2}] [expr {$ym1 - 2.35}] [expr {$xr0 + 0.2}] [expr {$ym1 + 4.4}]
+rect m3 [expr {$xr0 - 0.2}] [expr {$ym1 - 2.35}] [expr {$xrefs + 0.15}] [expr {$ym1 - 2.05}]
+set yrs1  [expr {$ym1 + 3.2}]
+set yrs2  [expr {$ym1 + 4.4}]
+set xrpin [expr {$xsb - 0.2113 * ($xsb - $xsa)}]  ;# the plate's mean drop
+avia3 [expr {$xr0 - 0.16}] [expr {$yrs1 + 0.2}] [expr {$xr0 + 0.16}] [expr {$yrs2 - 0.2}]
+rect m4 [expr {$xrpin - 0.5}] $yrs1 [expr {$xr0 + 0.3}] $yrs2
+
+# p-tap guard ring on vss around the stack: li and p+ tap under mcon strips
+# along every side, a met1 ring over them, via1 strips to a met2 ring
+set grx1 [expr {$xm0 - 3.0}]
+set grx2 [expr {$xvi + 1.0}]
+set gry1 [expr {$ym1 - 7.0}]
+set gry2 [expr {$ym2 + 2.2}]
+foreach {ax ay bx by} [list $grx1 $gry1 $grx2 $gry1  $grx1 $gry2 $grx2 $gry2 \
+        $grx1 $gry1 $grx1 $gry2  $grx2 $gry1 $grx2 $gry2] {
+    # tap strip, 0.17 um wide along the side
+    set h [expr {$ay == $by}]
+    at [expr {$ax - 0.085}] [expr {$ay - 0.085}] [expr {$bx + 0.085}] [expr {$by + 0.085}]
+    paint li
+    at [expr {$ax - ($h ? -0.3 : 0.085)}] [expr {$ay - ($h ? 0.085 : -0.3)}] \
+       [expr {$bx + ($h ? -0.3 : 0.085)}] [expr {$by + ($h ? 0.085 : -0.3)}]
+    paint psc
+    at [expr {$ax - 0.205}] [expr {$ay - 0.205}] [expr {$bx + 0.205}] [expr {$by + 0.205}]
+    paint psd
+    amcon [expr {$ax - ($h ? -0.3 : 0.085)}] [expr {$ay - ($h ? 0.085 : -0.3)}] \
+          [expr {$bx + ($h ? -0.3 : 0.085)}] [expr {$by + ($h ? 0.085 : -0.3)}]
+    rect m1 [expr {$ax - 0.4}] [expr {$ay - 0.4}] [expr {$bx + 0.4}] [expr {$by + 0.4}]
+    avia1 [expr {$ax - 0.34}] [expr {$ay - 0.34}] [expr {$bx + 0.34}] [expr {$by + 0.34}]
+}
 
 # ----------------------------------------------------------------------------
 # Feedback network and input DC block above the stack
@@ -269,11 +386,27 @@ foreach {x plate} [list [head $xrf2 -1] [expr {$xcin + 14.0}] [head $xrf1 1] [ex
     rect m4 [expr {min($x, $plate) - 0.7}] $hy1 [expr {max($x, $plate) + 0.7}] $hy2
 }
 
-# d2: met3 tab from Cf's bottom plate down over the M2 drain bar
+# d2: a met3 plate over the M2 drains (2.85 um, for the drains left of the
+# tab), a tab from it up to Cf's bottom plate, and a met4 pad on a via3
+# array right of Cf for the pin, so that the core current reaches the
+# bottom plate through many cuts
 set tab1 [expr {$xcf - 15.0}]
-set tab2 [expr {[sx 141] - 0.2}]
-rect m3  $tab1 [expr {$ym2 + 0.2}] $tab2 [expr {$ymim - 15.0}]
-via2 $tab1 [expr {$ym2 + 0.35}] $tab2 [expr {$ym2 + 0.75}]
+set tab2 [expr {[sx 141] + 0.25}]
+set yd2a [expr {$ym2 + 0.15}]
+set yd2b [expr {$ym2 + 3.0}]
+rect m3 [expr {[sx 3] - 0.25}] $yd2a $tab2 $yd2b
+rect m3 $tab1 $yd2a $tab2 [expr {$ymim - 15.0}]
+set xd2a [expr {$xcf + 16.0}]
+set xd2b [expr {$xcf + 19.6}]
+rect m3 [expr {$xcf + 15.5}] [expr {$ymim - 10.0}] $xd2b [expr {$ymim + 10.0}]
+avia3 [expr {$xd2a + 0.06}] [expr {$ymim - 9.94}] [expr {$xd2b - 0.06}] [expr {$ymim + 9.94}]
+rect m4 [expr {$xcf + 15.5}] [expr {$ymim - 10.0}] $xd2b [expr {$ymim + 10.0}]
+
+# g1: from Cin's top plate down the left side on met4 and along under the
+# gate1 plate to its middle, where pin g1 stands beside pin gate1
+set xg1r 3.6
+rect m4 $xg1r [expr {$ym1 - 6.1}] [expr {$xg1r + 1.0}] [expr {$ymim - 14.0}]
+rect m4 $xg1r [expr {$ym1 - 6.1}] [expr {$xs + 0.8}] [expr {$ym1 - 5.4}]
 
 # ----------------------------------------------------------------------------
 # Pfet mirror array under the stack
@@ -365,11 +498,28 @@ foreach {net top bottom} [list \
     rect m3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
 }
 
-# nwell and its tap ring, tied to vdd at the second row's source bar
-at 5.6 [expr {$yr8 - 2.0}] 85.3 [expr {$yr1 + 2.0}]
+# nwell and its n-tap ring: mcon strips along every side under a met1
+# ring, tied by via1 to each vdd source bar where it crosses the ring
+set nwx1 5.6
+set nwx2 85.3
+set nwy1 [expr {$yr8 - 2.0}]
+set nwy2 [expr {$yr1 + 2.0}]
+at $nwx1 $nwy1 $nwx2 $nwy2
 sky130::nwell_draw
-mcon 85.215 [expr {$yr1 - $rowpitch - 0.75}] 85.385 [expr {$yr1 - $rowpitch - 0.25}]
-via1 85.15 [expr {$yr1 - $rowpitch - 0.8}] 85.45 [expr {$yr1 - $rowpitch - 0.2}]
+foreach {ax ay bx by} [list $nwx1 $nwy1 $nwx2 $nwy1  $nwx1 $nwy2 $nwx2 $nwy2 \
+        $nwx1 $nwy1 $nwx1 $nwy2  $nwx2 $nwy1 $nwx2 $nwy2] {
+    set h [expr {$ay == $by}]
+    amcon [expr {$ax - ($h ? -0.3 : 0.085)}] [expr {$ay - ($h ? 0.085 : -0.3)}] \
+          [expr {$bx + ($h ? -0.3 : 0.085)}] [expr {$by + ($h ? 0.085 : -0.3)}]
+    rect m1 [expr {$ax - 0.145}] [expr {$ay - 0.145}] [expr {$bx + 0.145}] [expr {$by + 0.145}]
+}
+foreach {r l nf src drn split} $rows {
+    if {$src ne "vdd"} continue
+    set y [expr {$yr1 - ($r - 1) * $rowpitch}]
+    foreach x [list $nwx1 $nwx2] {
+        avia1 [expr {$x - 0.13}] [expr {$y - 0.9}] [expr {$x + 0.13}] [expr {$y - 0.2}]
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Wiring channel under the array
@@ -410,9 +560,11 @@ foreach {net top} [list \
     set track [expr {$net eq "vddr" ? "vdd" : $net}]
     stub $track [dict get $xspine $net] $top m3
 }
-stub npg  $xnpg  [expr {$yr8 - 1.3}] m1
-stub nref $xnref [expr {$ym1 - 1.275}] m3
-stub vcas $xvcas [expr {$ym2 + 1.275}] m3
+up13 $xnpg [expr {$yr8 - 1.5}]
+stub npg    $xnpg   [expr {$yr8 - 1.5}] m3
+stub nref   $xnrefs [expr {$ym1 - 1.275}] m3
+stub vcas   $xvcas  [expr {$ym2 + 1.275}] m3
+stub refgnd $xrefs  [expr {$ym1 - 2.2}] m3
 
 # ----------------------------------------------------------------------------
 # Bias devices in one row under the channel
@@ -431,7 +583,7 @@ set fets {
     xtail    n  12.0  2   0.5   3   nfs   tail3 nbf
     xmtc     n  16.8  2   0.15  1   ntr   ntd   nbf
     xmtr     n  21.0  2   0.4   2   vss   ntd   ntr
-    xm1leg   n  25.0  2   0.15  1   vss   nleg  nref
+    xm1leg   n  25.0  2   0.15  1   refgnd nleg nref
     xm2leg   n  28.6  2   0.15  1   nleg  npg   vcas
     xstart   n  32.4  2   0.15  1   ncas  vdd   nref
     xmpdr    n  36.2  1   0.15  1   vss   nref  pd
@@ -443,7 +595,8 @@ set fets {
     xmcu     p  59.6  2   0.15  1   vdd   vcas  pdb
     xmpu     p  63.2  1   0.15  1   vdd   npg   pdb
     xmcs     p  66.8  2   0.15  1   ncf   vcas  pd
-    xmsw     p  74.0  2   0.15  10  iref  nref  pd
+    xmcsn    n  70.6  2   0.15  1   ncf   vcas  pdb
+    xmsw     p  77.0  2   0.15  10  iref  nref  pd
 }
 
 foreach {name t x w l nf a b g} $fets {
@@ -506,6 +659,10 @@ proc at_fet {name} { global fets; set i [lsearch $fets $name]; lindex $fets [exp
 rect m2 [expr {[at_fet xfollow] + 1.5}] [expr {$ya - 1.0}] [expr {[at_fet xtail] - 2.0}] [expr {$ya + 1.0}]  ;# nfs
 rect m2 [expr {[at_fet xmtc] + 1.0}] [expr {$ya + 0.07}] [expr {[at_fet xmtr] + 0.2}] [expr {$ya + 1.0}]       ;# ntd
 rect m2 [expr {[at_fet xm1leg] + 1.07}] [expr {$ya - 1.0}] [expr {[at_fet xm2leg] - 1.07}] [expr {$ya + 1.0}]  ;# nleg
+
+# substrate tap beside xmcsn, which stands apart from the vss rail
+at [expr {[at_fet xmcsn] - 0.5}] [expr {$yrail - 0.13}] [expr {[at_fet xmcsn] + 0.5}] [expr {$yrail + 0.13}]
+sky130::subconn_draw
 
 # tap rings of xfollow (its p-well, nfs) and xmsw (its n-well, iref)
 foreach {name side} {xfollow 1 xmsw -1} {
@@ -611,8 +768,11 @@ foreach net $tracks {
     if {$net in $ports} { pin $net metal2 [expr {$xright - 1.0}] $y }
 }
 
-# vss links to the ring: stack tap, row rail, capacitor bottom plates
-rect m1 0.6 [expr {$ytap - 0.2}] 4.6 [expr {$ytap + 0.2}]
+# vss links to the ring: the stack's guard ring, row rail, capacitor
+# bottom plates
+set yvss [expr {$ym1 - 3.0}]
+rect m2 0.45 [expr {$yvss - 0.3}] [expr {$grx1 + 0.4}] [expr {$yvss + 0.3}]
+avia1 0.47 [expr {$yvss - 0.24}] 0.73 [expr {$yvss + 0.24}]
 set xrl [expr {[at_fet xtail] - 1.5}]
 via1 [expr {$xrl - 0.15}] [expr {$yrail - 0.15}] [expr {$xrl + 0.15}] [expr {$yrail + 0.15}]
 rect m2 0.45 [expr {$yrail - 0.15}] [expr {$xrl + 0.15}] [expr {$yrail + 0.15}]
@@ -625,13 +785,16 @@ foreach x [list 35.0 55.0 75.0 100.0] {
 
 # ports of the signal path
 pin rfin  metal4 [expr {$xcin - 15.67}] $ymim
-# gate1 fed at the middle of its bus, where g1 meets it through the top
-# level's gate-resistance estimate: a quarter of the bus resistance of a
-# feed at the end
-pin g1    metal4 [expr {$xcin + 13.0}]  [expr {$ymim - 13.5}]
-pin gate1 metal4 [gx 73] [expr {$ym1 - 0.8}]
-pin d2    metal4 [expr {$xcf + 15.67}]  $ymim
-pin vss   metal2 1.0 [expr {$ym1 - 1.2}]
+# gate1 at the middle of its plate, g1 beside it: the top level joins them
+# through the gate network's estimate
+pin gate1 metal4 $xs [expr {$ym1 - 4.6}]
+pin g1    metal4 $xs [expr {$ym1 - 5.75}]
+pin d2    metal4 [expr {($xd2a + $xd2b) / 2}] $ymim
+pin vss   metal2 2.0 $yvss
+# m1src at both ends of its plate, refgnd beside it at the mean drop
+pin m1src  metal4 [expr {$xsa + 0.4}] [expr {$ym1 + 0.9}]
+pin m1src  metal4 [expr {$xsb - 0.4}] [expr {$ym1 + 0.9}]
+pin refgnd metal4 $xrpin [expr {($yrs1 + $yrs2) / 2}]
 
 select top cell
 gds write $outdir/lna_core.gds
