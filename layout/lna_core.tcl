@@ -188,18 +188,18 @@ for {set k 0} {$k <= 144} {incr k} {
     set x [sx $k]
     amcon [expr {$x - 0.085}] [expr {$ym1 - 1.0}] [expr {$x + 0.085}] [expr {$ym1 + 1.0}]
     if {[m1net $k] eq "m1src"} {
-        avia1 [expr {$x - 0.13}] [expr {$ym1 - 1.0}] [expr {$x + 0.13}] [expr {$ym1 - 0.13}]
+        avia1 [expr {$x - 0.13}] [expr {$ym1 - 1.03}] [expr {$x + 0.13}] [expr {$ym1 - 0.13}]
     } else {
-        avia1 [expr {$x - 0.13}] [expr {$ym1 + 0.13}] [expr {$x + 0.13}] [expr {$ym1 + 1.0}]
+        avia1 [expr {$x - 0.13}] [expr {$ym1 + 0.13}] [expr {$x + 0.13}] [expr {$ym1 + 1.03}]
     }
 }
 
 # gate heads, both ends of every finger; side +1 top, -1 bottom
 foreach side {1 -1} {
-    set ya1 [expr {$ym1 + $side * 1.23}]
-    set ya2 [expr {$ym1 + $side * 1.76}]
+    set ya1 [expr {$ym1 + $side * 1.27}]
+    set ya2 [expr {$ym1 + $side * 1.80}]
     set yp1 [expr {$ym1 + $side * 1.11}]
-    set yp2 [expr {$ym1 + $side * 1.84}]
+    set yp2 [expr {$ym1 + $side * 1.88}]
     for {set i 0} {$i < 144} {incr i} {
         set x [gx $i]
         rect poly [expr {$x - 0.135}] [expr {min($yp1, $yp2)}] [expr {$x + 0.135}] [expr {max($yp1, $yp2)}]
@@ -214,7 +214,7 @@ foreach side {1 -1} {
         rect li [expr {[sx $k] - 0.085}] [expr {min($ym1 + $side * 0.9, $ya1)}] [expr {[sx $k] + 0.085}] [expr {max($ym1 + $side * 0.9, $ya1)}]
     }
     # met1 and met2 bus, with a via1 array along it
-    set yb1 [expr {$ym1 + $side * 1.20}]
+    set yb1 [expr {$ym1 + $side * 1.24}]
     set yb2 [expr {$ym1 + $side * 2.80}]
     avia1 [expr {$xm0 - 1.84}] [expr {min($yb1, $yb2) + 0.06}] [expr {$xm144 + 1.84}] [expr {max($yb1, $yb2) - 0.06}]
 }
@@ -235,7 +235,7 @@ avia3 [expr {$xg1a + 0.06}] [expr {$yg1a + 0.06}] [expr {$xg1b - 0.06}] [expr {$
 
 # m1src: met2 strip, via2 array to a met3 strip, via3 array to the met4
 # plate
-rect m2 [expr {$xm0 - 0.25}] [expr {$ym1 - 1.06}] [expr {$xm144 + 0.25}] [expr {$ym1 - 0.07}]
+rect m2 [expr {$xm0 - 0.25}] [expr {$ym1 - 1.09}] [expr {$xm144 + 0.25}] [expr {$ym1 - 0.07}]
 avia2 [expr {$xm0 - 0.19}] [expr {$ym1 - 1.0}] [expr {$xm144 + 0.19}] [expr {$ym1 - 0.21}]
 avia3 [expr {$xm0 - 0.19}] [expr {$ym1 - 1.0}] [expr {$xm144 + 0.19}] [expr {$ym1 - 0.21}]
 set xsa [expr {$xm0 - 0.6}]
@@ -245,7 +245,7 @@ set ysb [expr {$ym1 + 2.80}]
 rect m4 $xsa $ysa $xsb $ysb
 
 # nc: M1's drain strip on met2, via2 array up to the nc plate on met3
-rect m2 [expr {[sx 3] - 0.25}] [expr {$ym1 + 0.07}] [expr {[sx 141] + 0.25}] [expr {$ym1 + 1.06}]
+rect m2 [expr {[sx 3] - 0.25}] [expr {$ym1 + 0.07}] [expr {[sx 141] + 0.25}] [expr {$ym1 + 1.09}]
 avia2 [expr {[sx 3] - 0.19}] [expr {$ym1 + 0.31}] [expr {[sx 141] + 0.19}] [expr {$ym1 + 1.0}]
 
 # M2 row, 140 fingers over M1's; top-only gate contacts lower the diffusion
@@ -320,7 +320,7 @@ rect m3 [expr {$xvi - 0.15}] [expr {$ym2 + 1.125}] [expr {$xvcas + 0.15}] [expr 
 # strap and down to its channel stub
 set xrefs 93.0
 rect m2 [expr {$xr0 - 0.2}] [expr {$ym1 - 0.96}] [expr {$xr0 + 0.2}] [expr {$ym1 - 0.07}]
-avia2 [expr {$xr0 - 0.14}] [expr {$ym1 - 0.9}] [expr {$xr0 + 0.14}] [expr {$ym1 - 0.3}]
+avia2 [expr {$xr0 - 0.14}] [expr {$ym1 - 0.9}] [expr {$xr0 + 0.14}] [expr {$ym1 - 0.13}]
 rect m3 [expr {$xr0 - 0.2}] [expr {$ym1 - 2.35}] [expr {$xr0 + 0.2}] [expr {$ym1 + 4.4}]
 rect m3 [expr {$xr0 - 0.2}] [expr {$ym1 - 2.35}] [expr {$xrefs + 0.15}] [expr {$ym1 - 2.05}]
 set yrs1  [expr {$ym1 + 3.2}]
