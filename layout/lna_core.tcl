@@ -412,27 +412,49 @@ rect m4 $xg1r [expr {$ym1 - 6.1}] [expr {$xs + 0.8}] [expr {$ym1 - 5.4}]
 # Pfet mirror array under the stack
 # ----------------------------------------------------------------------------
 # Eight rows in one nwell on vdd, all gates on npg. Each row is one
-# generator cell; its even strips are sources, joined on a met2 bar over
-# the lower half, its odd strips drains, on a bar over the upper half. Bars
-# end on met3 spines at the array's sides. npg runs on met1 between the
-# rows, down a strap at the left end. Mixed rows split their drain bar at
-# the middle strip.
+# generator cell. The cascodes xmp1c and xmp3c take the top and bottom
+# rows; between them the four legs xmp1 (npd), xmp3 (ntc), xmp4 (nbf) and
+# xmp2 (ncas), L = 0.5 um, lie interleaved in six rows of four segments
+# with a common centroid: the segment of a leg in row b and quarter c has
+# its twin in row 7 - b, quarter 5 - c. Each leg has six segments of 24
+# fingers, xmp2 two of 21 at the ends of the outer rows. Sources join on a
+# met2 bar over the lower half of a row, from the vdd spine at the left to
+# the one at the right; a segment's drains on a met2 piece over the upper
+# half. Over each quarter a met3 line for each leg drops a via2 onto that
+# leg's pieces and climbs over the n-tap ring to the leg's met2 collector
+# above the array, which reaches its spine. npg runs on met1 between the
+# rows, down a strap at the left end.
 
 set xa       46.0                                 ;# array centre
 set rowpitch 3.2
 set xnpg     6.75                                 ;# npg strap
 set xspine   [dict create vdd 2.2 npd 3.2 nbf 4.2 vddr 88.5 ntc 89.5 ntr 90.5 ncas 91.5]
 
-#        row  L     nf   source drain  split drain
+#        row  L     nf   source drain
 set rows {
-    1    0.15  144  npd    npg    {}
-    2    0.5   96   vdd    npd    {}
-    3    0.5   96   vdd    npd    ntc
-    4    0.5   96   vdd    ntc    {}
-    5    0.15  144  ntc    ntr    {}
-    6    0.5   96   vdd    nbf    {}
-    7    0.5   96   vdd    nbf    ncas
-    8    0.5   90   vdd    ncas   {}
+    1    0.15  144  npd    npg
+    8    0.15  144  ntc    ntr
+}
+
+#        row  segments (leg, fingers), left to right          offset
+set legs {
+    2    {npd 24 ntc 24 nbf 24 ncas 21}                       0
+    3    {nbf 24 ncas 24 npd 24 ntc 24}                       0
+    4    {ntc 24 npd 24 ncas 24 nbf 24}                       0
+    5    {nbf 24 ncas 24 npd 24 ntc 24}                       0
+    6    {ntc 24 npd 24 ncas 24 nbf 24}                       0
+    7    {ncas 21 nbf 24 ntc 24 npd 24}                       3
+}
+set legidx [dict create npd 0 ntc 1 nbf 2 ncas 3]
+set plegs  0.79
+set xlegs  [expr {$xa - 48 * $plegs}]             ;# strip 0 of a full row
+proc legline {leg c} {
+    global xlegs plegs legidx
+    expr {$xlegs + 24 * $c * $plegs + 3.0 + 4.0 * [dict get $legidx $leg]}
+}
+proc collector {leg} {
+    global yr1 legidx
+    expr {$yr1 + 2.8 + 0.6 * [dict get $legidx $leg]}
 }
 
 # bar end on its spine (or on the npg strap)
@@ -447,55 +469,91 @@ proc barend {net y} {
     return $x
 }
 
-foreach {r l nf src drn split} $rows {
-    set y  [expr {$yr1 - ($r - 1) * $rowpitch}]
-    set p  [expr {$l > 0.2 ? 0.79 : 0.48}]
-    set x0 [expr {$xa - $nf / 2.0 * $p}]            ;# strip 0
-    set x1 [expr {$xa + $nf / 2.0 * $p}]            ;# last strip
-    device xp$r sky130_fd_pr__pfet_01v8 $xa $y 0 [list w 2 l $l nf $nf guard 0]
+# npg band over a row's top pads up to the next row, and its strip vias:
+# sources (parity par) on the lower half, drains on the upper
+proc rowmetal {r y x0 nf p par} {
+    global xnpg rowpitch
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x0 + $k * $p}]
-        if {$k % 2} { set y1 [expr {$y + 0.2}] } else { set y1 [expr {$y - 0.85}] }
+        if {$k % 2 != $par} { set y1 [expr {$y + 0.2}] } else { set y1 [expr {$y - 0.85}] }
         via1 [expr {$xk - 0.13}] $y1 [expr {$xk + 0.13}] [expr {$y1 + 0.65}]
     }
-    # source bar, to both sides when on vdd
-    set yv [expr {$y - 0.5}]
-    if {$src eq "vdd"} {
-        set xl [barend vdd $yv]
-        set xr [barend vddr $yv]
-    } else {
-        set xe [barend $src $yv]
-        set xl [expr {min($xe, $x0)}]
-        set xr [expr {max($xe, $x1)}]
-    }
-    rect m2 [expr {$xl - 0.2}] [expr {$y - 1.0}] [expr {$xr + 0.2}] [expr {$y - 0.07}]
-    # drain bar, split at the middle strip where two devices share the row
-    set yv [expr {$y + 0.5}]
-    if {$split eq ""} {
-        set xe [barend $drn $yv]
-        set xl [expr {min($xe, $x0)}]
-        set xr [expr {max($xe, $x1)}]
-        rect m2 [expr {$xl - 0.2}] [expr {$y + 0.07}] [expr {$xr + 0.2}] [expr {$y + 1.0}]
-    } else {
-        set xm [expr {$xa}]
-        set xe [barend $drn $yv]
-        rect m2 [expr {$xe - 0.2}] [expr {$y + 0.07}] [expr {$xm - $p + 0.2}] [expr {$y + 1.0}]
-        set xe [barend $split $yv]
-        rect m2 [expr {$xm + $p - 0.2}] [expr {$y + 0.07}] [expr {$xe + 0.2}] [expr {$y + 1.0}]
-    }
-    # npg band over the top pads, and between rows
+    set x1 [expr {$x0 + $nf * $p}]
     set top [expr {$r == 1 ? $y + 1.435 : $y + $rowpitch - 1.205}]
     rect m1 [expr {$xnpg - 0.15}] [expr {$y + 1.205}] $x1 $top
     if {$r == 8} { rect m1 [expr {$xnpg - 0.15}] [expr {$y - 1.435}] $x1 [expr {$y - 1.205}] }
 }
-rect m1 [expr {$xnpg - 0.15}] [expr {$yr8 - 1.435}] [expr {$xnpg + 0.15}] [expr {$yr1 + 1.435}]
 
-# spines
-foreach {net top bottom} [list \
-        npd  [expr {$yr1 - 0.5}] [expr {$yr1 - 2 * $rowpitch + 0.5}] \
-        ntc  [expr {$yr1 - 2 * $rowpitch + 0.5}] [expr {$yr1 - 4 * $rowpitch - 0.5}]] {
-    set x [dict get $xspine $net]
-    rect m3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
+# cascode rows
+foreach {r l nf src drn} $rows {
+    set y  [expr {$yr1 - ($r - 1) * $rowpitch}]
+    set p  0.48
+    set x0 [expr {$xa - $nf / 2.0 * $p}]            ;# strip 0
+    set x1 [expr {$xa + $nf / 2.0 * $p}]            ;# last strip
+    device xp$r sky130_fd_pr__pfet_01v8 $xa $y 0 [list w 2 l $l nf $nf guard 0]
+    rowmetal $r $y $x0 $nf $p 0
+    set xe [barend $src [expr {$y - 0.5}]]
+    rect m2 [expr {min($xe, $x0) - 0.2}] [expr {$y - 1.0}] [expr {max($xe, $x1) + 0.2}] [expr {$y - 0.07}]
+    set xe [barend $drn [expr {$y + 0.5}]]
+    rect m2 [expr {min($xe, $x0) - 0.2}] [expr {$y + 0.07}] [expr {max($xe, $x1) + 0.2}] [expr {$y + 1.0}]
+}
+
+# leg rows
+set lows [dict create]
+foreach {r segs off} $legs {
+    set y  [expr {$yr1 - ($r - 1) * $rowpitch}]
+    set p  $plegs
+    set nf 0
+    foreach {leg n} $segs { incr nf $n }
+    set x0 [expr {$xlegs + $off * $p}]
+    device xp$r sky130_fd_pr__pfet_01v8 [expr {$x0 + $nf / 2.0 * $p}] $y 0 \
+        [list w 2 l 0.5 nf $nf guard 0]
+    # a segment boundary is a source strip
+    set par [expr {[lindex $segs 1] % 2}]
+    rowmetal $r $y $x0 $nf $p $par
+    set xl [barend vdd  [expr {$y - 0.5}]]
+    set xr [barend vddr [expr {$y - 0.5}]]
+    rect m2 [expr {$xl - 0.2}] [expr {$y - 1.0}] [expr {$xr + 0.2}] [expr {$y - 0.07}]
+    set k0 0
+    set c  0
+    foreach {leg n} $segs {
+        set k1 [expr {$k0 + $n}]
+        set d0 [expr {$k0 % 2 == $par ? $k0 + 1 : $k0}]
+        set d1 [expr {$k1 % 2 == $par ? $k1 - 1 : $k1}]
+        rect m2 [expr {$x0 + $d0 * $p - 0.2}] [expr {$y + 0.07}] [expr {$x0 + $d1 * $p + 0.2}] [expr {$y + 1.0}]
+        set xv [legline $leg $c]
+        via2 [expr {$xv - 0.15}] [expr {$y + 0.4}] [expr {$xv + 0.15}] [expr {$y + 0.7}]
+        set key "$leg $c"
+        if {![dict exists $lows $key] || [dict get $lows $key] > $y} { dict set lows $key $y }
+        set k0 $k1
+        incr c
+    }
+}
+rect m1 [expr {$xnpg - 0.15}] [expr {$yr8 - 1.65}] [expr {$xnpg + 0.15}] [expr {$yr1 + 1.435}]
+
+# leg lines up to the collectors, and the collectors to their spines:
+# npd and ntc on to the cascode rows' source bars, nbf and ncas down to
+# the channel
+dict for {key ylow} $lows {
+    lassign $key leg c
+    set xv [legline $leg $c]
+    set yc [collector $leg]
+    rect m3 [expr {$xv - 0.2}] [expr {$ylow + 0.3}] [expr {$xv + 0.2}] [expr {$yc + 0.2}]
+    via2 [expr {$xv - 0.15}] [expr {$yc - 0.15}] [expr {$xv + 0.15}] [expr {$yc + 0.15}]
+}
+foreach leg {npd ntc nbf ncas} {
+    set yc [collector $leg]
+    set xsp [dict get $xspine $leg]
+    set xls {}
+    for {set c 0} {$c < 4} {incr c} { lappend xls [legline $leg $c] }
+    lappend xls $xsp
+    rect m2 [expr {[tcl::mathfunc::min {*}$xls] - 0.2}] [expr {$yc - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xls] + 0.2}] [expr {$yc + 0.15}]
+    via2 [expr {$xsp - 0.15}] [expr {$yc - 0.15}] [expr {$xsp + 0.15}] [expr {$yc + 0.15}]
+}
+foreach {leg bottom} [list npd [expr {$yr1 - 0.5}] ntc [expr {$yr8 - 0.5}]] {
+    set x [dict get $xspine $leg]
+    rect m3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {[collector $leg] + 0.2}]
 }
 
 # nwell and its n-tap ring: mcon strips along every side under a met1
@@ -513,8 +571,7 @@ foreach {ax ay bx by} [list $nwx1 $nwy1 $nwx2 $nwy1  $nwx1 $nwy2 $nwx2 $nwy2 \
           [expr {$bx + ($h ? -0.3 : 0.085)}] [expr {$by + ($h ? 0.085 : -0.3)}]
     rect m1 [expr {$ax - 0.145}] [expr {$ay - 0.145}] [expr {$bx + 0.145}] [expr {$by + 0.145}]
 }
-foreach {r l nf src drn split} $rows {
-    if {$src ne "vdd"} continue
+foreach {r segs off} $legs {
     set y [expr {$yr1 - ($r - 1) * $rowpitch}]
     foreach x [list $nwx1 $nwx2] {
         avia1 [expr {$x - 0.13}] [expr {$y - 0.9}] [expr {$x + 0.13}] [expr {$y - 0.2}]
@@ -554,9 +611,9 @@ proc stub {net x y {layer m1}} {
 foreach {net top} [list \
         vdd  [expr {$yr1 - $rowpitch - 0.5}] \
         vddr [expr {$yr1 - $rowpitch - 0.5}] \
-        nbf  [expr {$yr8 + 2 * $rowpitch + 0.5}] \
-        ntr  [expr {$yr8 + 3 * $rowpitch + 0.5}] \
-        ncas [expr {$yr8 + $rowpitch + 0.5}]] {
+        nbf  [collector nbf] \
+        ntr  [expr {$yr8 + 0.5}] \
+        ncas [collector ncas]] {
     set track [expr {$net eq "vddr" ? "vdd" : $net}]
     stub $track [dict get $xspine $net] $top m3
 }
