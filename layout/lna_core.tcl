@@ -6,7 +6,43 @@
 # Writes build/layout/lna_core.gds. Every device comes from the kit's
 # generators; wires are boxes at explicit coordinates, in um, with the core's
 # lower left corner at 0 0. Between the blocks horizontal wires run on
-# met2 and vertical ones on met1 or met3.
+# met2 and vertical ones on met1 or met3. It also writes
+# build/layout/lna_core.plates, the DC plates for the layout test.
+#
+# Counts that the drawing is meant to give, for the resistance estimates
+# of the top level (cuts as the kit's cut arrays fill the drawn areas):
+#   M1 gate network, net gate1
+#     gate fingers                 140 of 2 um, L 0.15, contacted at both
+#                                  ends (4 dummies more, on m1src)
+#     licon cuts a finger end      2, stacked along the finger in a head of
+#                                  0.27 um: 560 in all. The second cut lies
+#                                  behind about 0.3 um of head poly (some
+#                                  40 to 60 ohm), so a pair acts as about
+#                                  1.8 cuts.
+#     mcon                         560, two over each finger end
+#     via1                         2104: 1024 along each bus, 28 in each
+#                                  side of the ring
+#     via2                         609, bottom bus to the gate1 plate
+#     via3                         1624, gate1 plate met3 to met4
+#     bus and plate                gate1 plate 81.6 by 3.54 um of met3 and
+#                                  met4 (23 squares), fed at its middle;
+#                                  top bus 81.6 by 1.56 um of met1 and met2
+#                                  (52 squares), fed from both ends through
+#                                  the ring's sides. Referred to the whole
+#                                  gate current about 1 square of met1.
+#   M1 sources, net m1src
+#     licon                        426, six on each of 71 source strips
+#     mcon                         426
+#     via1                         213, three a strip on its lower half
+#     via2                         390, met2 strip to met3 strip
+#     via3                         390, met3 strip to the met4 plate
+#     plate                        met4, 78.96 by 3.86 um, 20.5 squares
+#                                  end to end, pin m1src at both ends
+#   Reference ground, net refgnd (xm1r's one source strip, two fingers)
+#     licon 6, mcon 5, via1 2, via2 2, via3 3
+#     strap                        met3 riser 4.5 um of 0.6 um (7.5 squares)
+#                                  and met4 strap 19.4 um of 1.6 um (12.1
+#                                  squares) to pin refgnd: 19.6 squares
 
 set outdir build/layout
 file mkdir $outdir
@@ -85,7 +121,7 @@ set ya     [expr {$yrail + 2.4}]                  ;# bias devices
 set ychan  [expr {$ya + 3.0 + 0.6 * [llength $tracks]}]  ;# first channel track
 set yr8    [expr {$ychan + 3.2}]                  ;# lowest pfet row
 set yr1    [expr {$yr8 + 22.4}]                   ;# highest pfet row
-set ym1    [expr {$yr1 + 14.0}]                   ;# M1 row, 10 um over the n-well
+set ym1    [expr {$yr1 + 14.36}]                  ;# M1 row, 10 um over the n-well
 set ym2    [expr {$ym1 + 4.0}]                    ;# M2 row
 set ymim   [expr {$ym2 + 19.6}]                   ;# Cin and Cf centre
 set ytop   [expr {$ymim + 15.2 + 1.3}]            ;# substrate ring, top side
@@ -321,13 +357,13 @@ rect m3 [expr {$xvi - 0.15}] [expr {$ym2 + 1.125}] [expr {$xvcas + 0.15}] [expr 
 set xrefs 93.0
 rect m2 [expr {$xr0 - 0.2}] [expr {$ym1 - 0.96}] [expr {$xr0 + 0.2}] [expr {$ym1 - 0.07}]
 avia2 [expr {$xr0 - 0.14}] [expr {$ym1 - 0.9}] [expr {$xr0 + 0.14}] [expr {$ym1 - 0.13}]
-rect m3 [expr {$xr0 - 0.2}] [expr {$ym1 - 2.35}] [expr {$xr0 + 0.2}] [expr {$ym1 + 4.4}]
+rect m3 [expr {$xr0 - 0.3}] [expr {$ym1 - 2.35}] [expr {$xr0 + 0.3}] [expr {$ym1 + 4.8}]
 rect m3 [expr {$xr0 - 0.2}] [expr {$ym1 - 2.35}] [expr {$xrefs + 0.15}] [expr {$ym1 - 2.05}]
 set yrs1  [expr {$ym1 + 3.2}]
-set yrs2  [expr {$ym1 + 4.4}]
+set yrs2  [expr {$ym1 + 4.8}]
 set xrpin [expr {$xsb - 0.2113 * ($xsb - $xsa)}]  ;# the plate's mean drop
-avia3 [expr {$xr0 - 0.16}] [expr {$yrs1 + 0.2}] [expr {$xr0 + 0.16}] [expr {$yrs2 - 0.2}]
-rect m4 [expr {$xrpin - 0.5}] $yrs1 [expr {$xr0 + 0.3}] $yrs2
+avia3 [expr {$xr0 - 0.24}] [expr {$yrs1 + 0.2}] [expr {$xr0 + 0.24}] [expr {$yrs2 - 0.2}]
+rect m4 [expr {$xrpin - 0.5}] $yrs1 [expr {$xr0 + 0.4}] $yrs2
 
 # p-tap guard ring on vss around the stack: li and p+ tap under mcon strips
 # along every side, a met1 ring over them, via1 strips to a met2 ring
@@ -852,6 +888,43 @@ pin vss   metal2 2.0 $yvss
 pin m1src  metal4 [expr {$xsa + 0.4}] [expr {$ym1 + 0.9}]
 pin m1src  metal4 [expr {$xsb - 0.4}] [expr {$ym1 + 0.9}]
 pin refgnd metal4 $xrpin [expr {($yrs1 + $yrs2) / 2}]
+
+# ----------------------------------------------------------------------------
+# DC plates, for the layout test
+# ----------------------------------------------------------------------------
+# One line a plate that carries a bias or core current: a box inside the
+# drawn metal, the axis across which its width is measured and the current
+# it carries. The d2 plate over M2 carries, at the tab's left edge, the
+# drains left of it.
+
+proc track_box {net} {
+    global ytrack reach ports xright
+    set y  [dict get $ytrack $net]
+    set x1 [tcl::mathfunc::min {*}[dict get $reach $net]]
+    set x2 [tcl::mathfunc::max {*}[dict get $reach $net]]
+    if {$net in $ports} { set x2 [expr {$xright - 0.8}] }
+    list $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+set d2left [expr {double(int(($tab1 - [sx 3]) / (2 * $pitch)) + 1) / 70}]
+set plates [list \
+    m1src_left   m1src  met4 [list $xsa $ysa [expr {$xsa + 1.0}] $ysb] y 0.5*i_m1 \
+    m1src_right  m1src  met4 [list [expr {$xsb - 1.0}] $ysa $xsb $ysb] y 0.5*i_m1 \
+    nc_plate     nc     met3 [list $xnca [expr {$ym1 + 0.25}] $xncb [expr {$ym2 - 0.25}]] x i_m1 \
+    d2_strip     d2     met3 [list [expr {[sx 3] - 0.25}] $yd2a $tab1 $yd2b] y [format %.2f*i_m1 $d2left] \
+    d2_tab       d2     met3 [list $tab1 $yd2b $tab2 [expr {$ymim - 15.0}]] x i_m1 \
+    d2_pad       d2     met4 [list [expr {$xcf + 15.5}] [expr {$ymim - 10.0}] $xd2b [expr {$ymim + 10.0}]] x i_m1 \
+    refgnd_riser refgnd met3 [list [expr {$xr0 - 0.3}] $ym1 [expr {$xr0 + 0.3}] [expr {$ym1 + 3.2}]] x 1.5*i_ref \
+    refgnd_strap refgnd met4 [list [expr {$xrpin - 0.5}] $yrs1 [expr {$xr0 + 0.4}] $yrs2] y 1.5*i_ref \
+    refgnd_track refgnd met2 [track_box refgnd] y 0.5*i_ref \
+    vdd_track    vdd    met2 [track_box vdd] y 2*i_ref \
+    vdd_spine    vdd    met3 [list 2.0 [dict get $ytrack vdd] 2.4 [expr {$yr1 - $rowpitch - 0.5}]] x 2*i_ref]
+set fd [open $outdir/lna_core.plates w]
+puts $fd "# written by layout/lna_core.tcl: NAME NET LAYER X1 Y1 X2 Y2 WIDTH_AXIS CURRENT, um"
+foreach {name net layer box axis current} $plates {
+    puts $fd [format "%-13s %-7s %s %s %s %s" $name $net $layer \
+        [join [lmap v $box {format %.3f $v}] " "] $axis $current]
+}
+close $fd
 
 select top cell
 gds write $outdir/lna_core.gds
