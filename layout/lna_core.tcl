@@ -210,6 +210,20 @@ proc avia1 {x1 y1 x2 y2} { area via1 m1  m2 $x1 $y1 $x2 $y2 }
 proc avia2 {x1 y1 x2 y2} { area via2 m2  m3 $x1 $y1 $x2 $y2 }
 proc avia3 {x1 y1 x2 y2} { area via3 m3  m4 $x1 $y1 $x2 $y2 }
 
+# strip contacts, with met1 kept narrow (0.26 um) so that it stays clear of
+# the gate poly beside it: met1 encloses along the strip only
+proc smcon {x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint mcon
+    rect m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]
+}
+proc svia1 {x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint via1
+    rect m1 $x1 [expr {$y1 - 0.06}] $x2 [expr {$y2 + 0.06}]
+    rect m2 [expr {$x1 - 0.06}] $y1 [expr {$x2 + 0.06}] $y2
+}
+
 set xm0    [sx 0]
 set xm144  [sx 144]
 set rowfet {w 2 l 0.15 guard 0 min_allc 0 min_effl 0.25 viagate 0 viadrn 0 viasrc 0}
@@ -222,11 +236,12 @@ proc m1net {k} {
 }
 for {set k 0} {$k <= 144} {incr k} {
     set x [sx $k]
-    amcon [expr {$x - 0.085}] [expr {$ym1 - 1.0}] [expr {$x + 0.085}] [expr {$ym1 + 1.0}]
     if {[m1net $k] eq "m1src"} {
-        avia1 [expr {$x - 0.13}] [expr {$ym1 - 1.03}] [expr {$x + 0.13}] [expr {$ym1 - 0.13}]
+        smcon [expr {$x - 0.085}] [expr {$ym1 - 1.0}] [expr {$x + 0.085}] [expr {$ym1 - 0.08}]
+        svia1 [expr {$x - 0.13}] [expr {$ym1 - 1.03}] [expr {$x + 0.13}] [expr {$ym1 - 0.13}]
     } else {
-        avia1 [expr {$x - 0.13}] [expr {$ym1 + 0.13}] [expr {$x + 0.13}] [expr {$ym1 + 1.03}]
+        smcon [expr {$x - 0.085}] [expr {$ym1 + 0.08}] [expr {$x + 0.085}] [expr {$ym1 + 1.0}]
+        svia1 [expr {$x - 0.13}] [expr {$ym1 + 0.13}] [expr {$x + 0.13}] [expr {$ym1 + 1.03}]
     }
 }
 
@@ -249,23 +264,29 @@ foreach side {1 -1} {
         rect li [expr {[gx $i] - 0.165}] [expr {min($ya1, $ya2)}] [expr {[gx [expr {$i + 1}]] + 0.165}] [expr {max($ya1, $ya2)}]
         rect li [expr {[sx $k] - 0.085}] [expr {min($ym1 + $side * 0.9, $ya1)}] [expr {[sx $k] + 0.085}] [expr {max($ym1 + $side * 0.9, $ya1)}]
     }
-    # met1 and met2 bus, with a via1 array along it
+    # met1 bus over the heads, a met2 bus over its outer half kept clear of
+    # the strips' met2, a via1 array along their overlap
     set yb1 [expr {$ym1 + $side * 1.24}]
-    set yb2 [expr {$ym1 + $side * 2.80}]
-    avia1 [expr {$xm0 - 1.84}] [expr {min($yb1, $yb2) + 0.06}] [expr {$xm144 + 1.84}] [expr {max($yb1, $yb2) - 0.06}]
+    set yb2 [expr {$ym1 + $side * 2.04}]
+    set yb3 [expr {$ym1 + $side * 1.60}]
+    rect m1 [expr {$xm0 - 1.9}] [expr {min($yb1, $yb2)}] [expr {$xm144 + 1.9}] [expr {max($yb1, $yb2)}]
+    avia1 [expr {$xm0 - 1.84}] [expr {min($yb3, $yb2) + 0.06}] [expr {$xm144 + 1.84}] [expr {max($yb3, $yb2) - 0.06}]
 }
 # ring sides: met1 and met2 verticals at both ends of the row
 foreach {ax bx} [list [expr {$xm0 - 1.84}] [expr {$xm0 - 0.46}] [expr {$xm144 + 0.46}] [expr {$xm144 + 1.84}]] {
-    avia1 $ax [expr {$ym1 - 2.74}] $bx [expr {$ym1 + 2.74}]
+    avia1 $ax [expr {$ym1 - 1.98}] $bx [expr {$ym1 + 1.98}]
 }
+
+# the bottom met2 bus reaches down to the gate1 plate's via2 array
+rect m2 [expr {$xm0 - 1.9}] [expr {$ym1 - 2.60}] [expr {$xm144 + 1.9}] [expr {$ym1 - 1.60}]
 
 # gate1 plate under the bottom bus: via2 array from the bus, met3 and met4
 # joined by a via3 array
 set xg1a [expr {$xm0 - 1.9}]
 set xg1b [expr {$xm144 + 1.9}]
-set yg1a [expr {$ym1 - 5.0}]
-set yg1b [expr {$ym1 - 1.46}]
-avia2 [expr {$xg1a + 0.06}] [expr {$ym1 - 2.74}] [expr {$xg1b - 0.06}] [expr {$yg1b - 0.06}]
+set yg1a [expr {$ym1 - 4.0}]
+set yg1b [expr {$ym1 - 2.0}]
+avia2 [expr {$xg1a + 0.06}] [expr {$ym1 - 2.54}] [expr {$xg1b - 0.06}] [expr {$yg1b - 0.06}]
 rect m3 $xg1a $yg1a $xg1b $yg1b
 avia3 [expr {$xg1a + 0.06}] [expr {$yg1a + 0.06}] [expr {$xg1b - 0.06}] [expr {$yg1b - 0.06}]
 
@@ -277,7 +298,7 @@ avia3 [expr {$xm0 - 0.19}] [expr {$ym1 - 1.0}] [expr {$xm144 + 0.19}] [expr {$ym
 set xsa [expr {$xm0 - 0.6}]
 set xsb [expr {$xm144 + 0.6}]
 set ysa [expr {$ym1 - 1.06}]
-set ysb [expr {$ym1 + 2.80}]
+set ysb [expr {$ym1 + 1.2}]
 rect m4 $xsa $ysa $xsb $ysb
 
 # nc: M1's drain strip on met2, via2 array up to the nc plate on met3
@@ -290,11 +311,12 @@ set m2fet {w 2 l 0.15 guard 0 min_allc 0 min_effl 0.25 viagate 0 viadrn 0 viasrc
 device xm2 sky130_fd_pr__nfet_01v8 [gx 71.5] [expr {$ym2 + 0.155}] 0 [concat $m2fet {nf 140}]
 for {set k 2} {$k <= 142} {incr k} {
     set x [sx $k]
-    amcon [expr {$x - 0.085}] [expr {$ym2 - 1.0}] [expr {$x + 0.085}] [expr {$ym2 + 0.9}]
     if {$k % 2 == 0} {
-        avia1 [expr {$x - 0.13}] [expr {$ym2 - 1.0}] [expr {$x + 0.13}] [expr {$ym2 - 0.13}]
+        smcon [expr {$x - 0.085}] [expr {$ym2 - 1.0}] [expr {$x + 0.085}] [expr {$ym2 - 0.08}]
+        svia1 [expr {$x - 0.13}] [expr {$ym2 - 1.0}] [expr {$x + 0.13}] [expr {$ym2 - 0.13}]
     } else {
-        avia1 [expr {$x - 0.13}] [expr {$ym2 + 0.13}] [expr {$x + 0.13}] [expr {$ym2 + 0.9}]
+        smcon [expr {$x - 0.085}] [expr {$ym2 + 0.08}] [expr {$x + 0.085}] [expr {$ym2 + 0.9}]
+        svia1 [expr {$x - 0.13}] [expr {$ym2 + 0.13}] [expr {$x + 0.13}] [expr {$ym2 + 0.9}]
     }
 }
 # nc: M2's source strip, via2 array, and the nc plate on met3 from M1's
@@ -303,7 +325,11 @@ rect m2 [expr {[sx 2] - 0.25}] [expr {$ym2 - 1.06}] [expr {[sx 142] + 0.25}] [ex
 avia2 [expr {[sx 2] - 0.19}] [expr {$ym2 - 1.0}] [expr {[sx 142] + 0.19}] [expr {$ym2 - 0.31}]
 set xnca [expr {[sx 2] - 0.25}]
 set xncb [expr {[sx 142] + 0.25}]
-rect m3 $xnca [expr {$ym1 + 0.25}] $xncb [expr {$ym2 - 0.25}]
+rect m3 $xnca [expr {$ym1 + 0.25}] $xncb [expr {$ym1 + 1.15}]
+rect m3 $xnca [expr {$ym2 - 1.15}] $xncb [expr {$ym2 - 0.25}]
+for {set k 3} {$k <= 141} {incr k 8} {
+    rect m3 [expr {[sx $k] - 0.5}] [expr {$ym1 + 1.15}] [expr {[sx $k] + 0.5}] [expr {$ym2 - 1.15}]
+}
 # d2: M2's drain strip, via2 array, and the d2 plate on met3 (below)
 rect m2 [expr {[sx 3] - 0.25}] [expr {$ym2 + 0.07}] [expr {[sx 141] + 0.25}] [expr {$ym2 + 0.96}]
 avia2 [expr {[sx 3] - 0.19}] [expr {$ym2 + 0.21}] [expr {[sx 141] + 0.19}] [expr {$ym2 + 0.90}]
@@ -441,8 +467,8 @@ rect m4 [expr {$xcf + 15.5}] [expr {$ymim - 10.0}] $xd2b [expr {$ymim + 10.0}]
 # g1: from Cin's top plate down the left side on met4 and along under the
 # gate1 plate to its middle, where pin g1 stands beside pin gate1
 set xg1r 3.6
-rect m4 $xg1r [expr {$ym1 - 6.1}] [expr {$xg1r + 1.0}] [expr {$ymim - 14.0}]
-rect m4 $xg1r [expr {$ym1 - 6.1}] [expr {$xs + 0.8}] [expr {$ym1 - 5.4}]
+rect m4 $xg1r [expr {$ym1 - 5.0}] [expr {$xg1r + 1.0}] [expr {$ymim - 14.0}]
+rect m4 $xg1r [expr {$ym1 - 5.0}] [expr {$xs + 0.8}] [expr {$ym1 - 4.4}]
 
 # ----------------------------------------------------------------------------
 # Pfet mirror array under the stack
@@ -880,8 +906,8 @@ foreach x [list 35.0 55.0 75.0 100.0] {
 pin rfin  metal4 [expr {$xcin - 15.67}] $ymim
 # gate1 at the middle of its plate, g1 beside it: the top level joins them
 # through the gate network's estimate
-pin gate1 metal4 $xs [expr {$ym1 - 4.6}]
-pin g1    metal4 $xs [expr {$ym1 - 5.75}]
+pin gate1 metal4 $xs [expr {$ym1 - 3.0}]
+pin g1    metal4 $xs [expr {$ym1 - 4.7}]
 pin d2    metal4 [expr {($xd2a + $xd2b) / 2}] $ymim
 pin vss   metal2 2.0 $yvss
 # m1src at both ends of its plate, refgnd beside it at the mean drop
@@ -909,7 +935,7 @@ set d2left [expr {double(int(($tab1 - [sx 3]) / (2 * $pitch)) + 1) / 70}]
 set plates [list \
     m1src_left   m1src  met4 [list $xsa $ysa [expr {$xsa + 1.0}] $ysb] y 0.5*i_m1 \
     m1src_right  m1src  met4 [list [expr {$xsb - 1.0}] $ysa $xsb $ysb] y 0.5*i_m1 \
-    nc_plate     nc     met3 [list $xnca [expr {$ym1 + 0.25}] $xncb [expr {$ym2 - 0.25}]] x i_m1 \
+    nc_drains    nc     met3 [list $xnca [expr {$ym1 + 0.25}] $xncb [expr {$ym1 + 1.15}]] y 0.03*i_m1 \
     d2_strip     d2     met3 [list [expr {[sx 3] - 0.25}] $yd2a $tab1 $yd2b] y [format %.2f*i_m1 $d2left] \
     d2_tab       d2     met3 [list $tab1 $yd2b $tab2 [expr {$ymim - 15.0}]] x i_m1 \
     d2_pad       d2     met4 [list [expr {$xcf + 15.5}] [expr {$ymim - 10.0}] $xd2b [expr {$ymim + 10.0}]] x i_m1 \
@@ -918,6 +944,12 @@ set plates [list \
     refgnd_track refgnd met2 [track_box refgnd] y 0.5*i_ref \
     vdd_track    vdd    met2 [track_box vdd] y 2*i_ref \
     vdd_spine    vdd    met3 [list 2.0 [dict get $ytrack vdd] 2.4 [expr {$yr1 - $rowpitch - 0.5}]] x 2*i_ref]
+set nstraps [expr {(141 - 3) / 8 + 1}]
+for {set k 3} {$k <= 141} {incr k 8} {
+    lappend plates nc_strap_$k nc met3 \
+        [list [expr {[sx $k] - 0.5}] [expr {$ym1 + 1.15}] [expr {[sx $k] + 0.5}] [expr {$ym2 - 1.15}]] \
+        x [format %.4f*i_m1 [expr {1.0 / $nstraps}]]
+}
 set fd [open $outdir/lna_core.plates w]
 puts $fd "# written by layout/lna_core.tcl: NAME NET LAYER X1 Y1 X2 Y2 WIDTH_AXIS CURRENT, um"
 foreach {name net layer box axis current} $plates {
