@@ -237,11 +237,11 @@ proc m1net {k} {
 for {set k 0} {$k <= 144} {incr k} {
     set x [sx $k]
     if {[m1net $k] eq "m1src"} {
-        smcon [expr {$x - 0.085}] [expr {$ym1 - 1.0}] [expr {$x + 0.085}] [expr {$ym1 - 0.08}]
-        svia1 [expr {$x - 0.13}] [expr {$ym1 - 1.03}] [expr {$x + 0.13}] [expr {$ym1 - 0.13}]
+        smcon [expr {$x - 0.085}] [expr {$ym1 - 0.98}] [expr {$x + 0.085}] [expr {$ym1 - 0.08}]
+        svia1 [expr {$x - 0.13}] [expr {$ym1 - 0.82}] [expr {$x + 0.13}] [expr {$ym1 - 0.13}]
     } else {
-        smcon [expr {$x - 0.085}] [expr {$ym1 + 0.08}] [expr {$x + 0.085}] [expr {$ym1 + 1.0}]
-        svia1 [expr {$x - 0.13}] [expr {$ym1 + 0.13}] [expr {$x + 0.13}] [expr {$ym1 + 1.03}]
+        smcon [expr {$x - 0.085}] [expr {$ym1 + 0.08}] [expr {$x + 0.085}] [expr {$ym1 + 0.98}]
+        svia1 [expr {$x - 0.13}] [expr {$ym1 + 0.13}] [expr {$x + 0.13}] [expr {$ym1 + 0.82}]
     }
 }
 
@@ -292,18 +292,18 @@ avia3 [expr {$xg1a + 0.06}] [expr {$yg1a + 0.06}] [expr {$xg1b - 0.06}] [expr {$
 
 # m1src: met2 strip, via2 array to a met3 strip, via3 array to the met4
 # plate
-rect m2 [expr {$xm0 - 0.25}] [expr {$ym1 - 1.09}] [expr {$xm144 + 0.25}] [expr {$ym1 - 0.07}]
-avia2 [expr {$xm0 - 0.19}] [expr {$ym1 - 1.0}] [expr {$xm144 + 0.19}] [expr {$ym1 - 0.21}]
-avia3 [expr {$xm0 - 0.19}] [expr {$ym1 - 1.0}] [expr {$xm144 + 0.19}] [expr {$ym1 - 0.21}]
+rect m2 [expr {$xm0 - 0.25}] [expr {$ym1 - 0.88}] [expr {$xm144 + 0.25}] [expr {$ym1 - 0.07}]
+avia2 [expr {$xm0 - 0.19}] [expr {$ym1 - 0.82}] [expr {$xm144 + 0.19}] [expr {$ym1 - 0.21}]
+avia3 [expr {$xm0 - 0.19}] [expr {$ym1 - 0.82}] [expr {$xm144 + 0.19}] [expr {$ym1 - 0.21}]
 set xsa [expr {$xm0 - 0.6}]
 set xsb [expr {$xm144 + 0.6}]
-set ysa [expr {$ym1 - 1.06}]
-set ysb [expr {$ym1 + 1.2}]
+set ysa [expr {$ym1 - 0.88}]
+set ysb [expr {$ym1 + 1.8}]
 rect m4 $xsa $ysa $xsb $ysb
 
 # nc: M1's drain strip on met2, via2 array up to the nc plate on met3
-rect m2 [expr {[sx 3] - 0.25}] [expr {$ym1 + 0.07}] [expr {[sx 141] + 0.25}] [expr {$ym1 + 1.09}]
-avia2 [expr {[sx 3] - 0.19}] [expr {$ym1 + 0.31}] [expr {[sx 141] + 0.19}] [expr {$ym1 + 1.0}]
+rect m2 [expr {[sx 3] - 0.25}] [expr {$ym1 + 0.07}] [expr {[sx 141] + 0.25}] [expr {$ym1 + 0.88}]
+avia2 [expr {[sx 3] - 0.19}] [expr {$ym1 + 0.31}] [expr {[sx 141] + 0.19}] [expr {$ym1 + 0.82}]
 
 # M2 row, 140 fingers over M1's; top-only gate contacts lower the diffusion
 # 0.155 um off the cell origin. M2's strip j is M1's strip j + 2.
@@ -325,10 +325,10 @@ rect m2 [expr {[sx 2] - 0.25}] [expr {$ym2 - 1.06}] [expr {[sx 142] + 0.25}] [ex
 avia2 [expr {[sx 2] - 0.19}] [expr {$ym2 - 1.0}] [expr {[sx 142] + 0.19}] [expr {$ym2 - 0.31}]
 set xnca [expr {[sx 2] - 0.25}]
 set xncb [expr {[sx 142] + 0.25}]
-rect m3 $xnca [expr {$ym1 + 0.25}] $xncb [expr {$ym1 + 1.15}]
+rect m3 $xnca [expr {$ym1 + 0.25}] $xncb [expr {$ym1 + 0.88}]
 rect m3 $xnca [expr {$ym2 - 1.15}] $xncb [expr {$ym2 - 0.25}]
 for {set k 3} {$k <= 141} {incr k 8} {
-    rect m3 [expr {[sx $k] - 0.5}] [expr {$ym1 + 1.15}] [expr {[sx $k] + 0.5}] [expr {$ym2 - 1.15}]
+    rect m3 [expr {[sx $k] - 0.5}] [expr {$ym1 + 0.88}] [expr {[sx $k] + 0.5}] [expr {$ym2 - 1.15}]
 }
 # d2: M2's drain strip, via2 array, and the d2 plate on met3 (below)
 rect m2 [expr {[sx 3] - 0.25}] [expr {$ym2 + 0.07}] [expr {[sx 141] + 0.25}] [expr {$ym2 + 0.96}]
@@ -935,7 +935,7 @@ set d2left [expr {double(int(($tab1 - [sx 3]) / (2 * $pitch)) + 1) / 70}]
 set plates [list \
     m1src_left   m1src  met4 [list $xsa $ysa [expr {$xsa + 1.0}] $ysb] y 0.5*i_m1 \
     m1src_right  m1src  met4 [list [expr {$xsb - 1.0}] $ysa $xsb $ysb] y 0.5*i_m1 \
-    nc_drains    nc     met3 [list $xnca [expr {$ym1 + 0.25}] $xncb [expr {$ym1 + 1.15}]] y 0.03*i_m1 \
+    nc_drains    nc     met3 [list $xnca [expr {$ym1 + 0.25}] $xncb [expr {$ym1 + 0.88}]] y 0.03*i_m1 \
     d2_strip     d2     met3 [list [expr {[sx 3] - 0.25}] $yd2a $tab1 $yd2b] y [format %.2f*i_m1 $d2left] \
     d2_tab       d2     met3 [list $tab1 $yd2b $tab2 [expr {$ymim - 15.0}]] x i_m1 \
     d2_pad       d2     met4 [list [expr {$xcf + 15.5}] [expr {$ymim - 10.0}] $xd2b [expr {$ymim + 10.0}]] x i_m1 \
@@ -947,7 +947,7 @@ set plates [list \
 set nstraps [expr {(141 - 3) / 8 + 1}]
 for {set k 3} {$k <= 141} {incr k 8} {
     lappend plates nc_strap_$k nc met3 \
-        [list [expr {[sx $k] - 0.5}] [expr {$ym1 + 1.15}] [expr {[sx $k] + 0.5}] [expr {$ym2 - 1.15}]] \
+        [list [expr {[sx $k] - 0.5}] [expr {$ym1 + 0.88}] [expr {[sx $k] + 0.5}] [expr {$ym2 - 1.15}]] \
         x [format %.4f*i_m1 [expr {1.0 / $nstraps}]]
 }
 set fd [open $outdir/lna_core.plates w]
