@@ -259,7 +259,9 @@ foreach side {1 -1} {
         if {$i >= 2 && $i <= 141} { paint mcon }
     }
     # li bars: M1's on gate1; each dummy pair's tied to its middle strip
-    rect li [expr {[gx 2] - 0.165}] [expr {min($ya1, $ya2)}] [expr {[gx 141] + 0.165}] [expr {max($ya1, $ya2)}]
+    for {set i 2} {$i <= 141} {incr i} {
+        rect li [expr {[gx $i] - 0.085}] [expr {min($ya1, $ya2) - 0.08}] [expr {[gx $i] + 0.085}] [expr {max($ya1, $ya2) + 0.08}]
+    }
     foreach {i k} {0 1 142 143} {
         rect li [expr {[gx $i] - 0.165}] [expr {min($ya1, $ya2)}] [expr {[gx [expr {$i + 1}]] + 0.165}] [expr {max($ya1, $ya2)}]
         rect li [expr {[sx $k] - 0.085}] [expr {min($ym1 + $side * 0.9, $ya1)}] [expr {[sx $k] + 0.085}] [expr {max($ym1 + $side * 0.9, $ya1)}]
@@ -267,18 +269,18 @@ foreach side {1 -1} {
     # met1 bus over the heads, a met2 bus over its outer half kept clear of
     # the strips' met2, a via1 array along their overlap
     set yb1 [expr {$ym1 + $side * 1.24}]
-    set yb2 [expr {$ym1 + $side * 2.04}]
-    set yb3 [expr {$ym1 + $side * 1.60}]
+    set yb2 [expr {$ym1 + $side * 1.86}]
+    set yb3 [expr {$ym1 + $side * 1.46}]
     rect m1 [expr {$xm0 - 1.9}] [expr {min($yb1, $yb2)}] [expr {$xm144 + 1.9}] [expr {max($yb1, $yb2)}]
     avia1 [expr {$xm0 - 1.84}] [expr {min($yb3, $yb2) + 0.06}] [expr {$xm144 + 1.84}] [expr {max($yb3, $yb2) - 0.06}]
 }
 # ring sides: met1 and met2 verticals at both ends of the row
 foreach {ax bx} [list [expr {$xm0 - 1.84}] [expr {$xm0 - 0.46}] [expr {$xm144 + 0.46}] [expr {$xm144 + 1.84}]] {
-    avia1 $ax [expr {$ym1 - 1.98}] $bx [expr {$ym1 + 1.98}]
+    avia1 $ax [expr {$ym1 - 1.80}] $bx [expr {$ym1 + 1.80}]
 }
 
 # the bottom met2 bus reaches down to the gate1 plate's via2 array
-rect m2 [expr {$xm0 - 1.9}] [expr {$ym1 - 2.60}] [expr {$xm144 + 1.9}] [expr {$ym1 - 1.60}]
+rect m2 [expr {$xm0 - 1.9}] [expr {$ym1 - 2.60}] [expr {$xm144 + 1.9}] [expr {$ym1 - 1.46}]
 
 # gate1 plate under the bottom bus: via2 array from the bus, met3 and met4
 # joined by a via3 array
