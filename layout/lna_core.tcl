@@ -296,12 +296,23 @@ avia3 [expr {$xg1a + 0.06}] [expr {$yg1a + 0.06}] [expr {$xg1b - 0.06}] [expr {$
 # plate
 rect m2 [expr {$xm0 - 0.25}] [expr {$ym1 - 0.88}] [expr {$xm144 + 0.25}] [expr {$ym1 - 0.07}]
 avia2 [expr {$xm0 - 0.19}] [expr {$ym1 - 0.82}] [expr {$xm144 + 0.19}] [expr {$ym1 - 0.21}]
-avia3 [expr {$xm0 - 0.19}] [expr {$ym1 - 0.82}] [expr {$xm144 + 0.19}] [expr {$ym1 - 0.21}]
 set xsa [expr {$xm0 - 0.6}]
 set xsb [expr {$xm144 + 0.6}]
 set ysa [expr {$ym1 - 0.88}]
 set ysb [expr {$ym1 + 1.8}]
-rect m4 $xsa $ysa $xsb $ysb
+# The plate leaves a gap at the row's middle, where no source current
+# crosses it, for a met4 strap of gate1 from the gate1 plate to the top
+# bus: the top bus is then fed at its middle as well as at its ends. The
+# met3 strip below joins the two halves.
+set xgs1 [expr {$xs - 1.6}]
+set xgs2 [expr {$xs + 0.5}]
+rect m4 $xsa $ysa [expr {$xgs1 - 0.3}] $ysb
+rect m4 [expr {$xgs2 + 0.3}] $ysa $xsb $ysb
+avia3 [expr {$xm0 - 0.19}] [expr {$ym1 - 0.82}] [expr {$xgs1 - 0.36}] [expr {$ym1 - 0.21}]
+avia3 [expr {$xgs2 + 0.36}] [expr {$ym1 - 0.82}] [expr {$xm144 + 0.19}] [expr {$ym1 - 0.21}]
+rect m4 $xgs1 [expr {$ym1 - 2.1}] $xgs2 [expr {$ym1 + 1.92}]
+avia2 [expr {$xgs1 + 0.06}] [expr {$ym1 + 1.52}] [expr {$xgs2 - 0.06}] [expr {$ym1 + 1.80}]
+avia3 [expr {$xgs1 + 0.06}] [expr {$ym1 + 1.50}] [expr {$xgs2 - 0.06}] [expr {$ym1 + 1.82}]
 
 # nc: M1's drain strip on met2, via2 array up to the nc plate on met3
 rect m2 [expr {[sx 3] - 0.25}] [expr {$ym1 + 0.07}] [expr {[sx 141] + 0.25}] [expr {$ym1 + 0.88}]
