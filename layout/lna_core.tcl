@@ -20,23 +20,27 @@
 #                                  40 to 60 ohm), so a pair acts as about
 #                                  1.8 cuts.
 #     mcon                         560, two over each finger end
-#     via1                         2104: 1024 along each bus, 28 in each
-#                                  side of the ring
-#     via2                         609, bottom bus to the gate1 plate
-#     via3                         1624, gate1 plate met3 to met4
-#     bus and plate                gate1 plate 81.6 by 3.54 um of met3 and
-#                                  met4 (23 squares), fed at its middle;
-#                                  top bus 81.6 by 1.56 um of met1 and met2
-#                                  (52 squares), fed from both ends through
-#                                  the ring's sides. Referred to the whole
-#                                  gate current about 1 square of met1.
+#     via1                         578: 261 along each bus, 28 in each side
+#                                  of the ring
+#     via2                         208: 203 from the bottom bus to the
+#                                  gate1 plate, 5 at the middle strap
+#     via3                         817: 812 in the gate1 plate, 5 at the
+#                                  middle strap
+#     bus and plate                gate1 plate of met3 and met4, 81.56 by
+#                                  2.0 um (40.8 squares), fed at its
+#                                  middle; top bus of met1 (0.62 um) and
+#                                  met2 (0.40 um), 81.56 um long, fed at
+#                                  both ends and its middle. Referred to
+#                                  the whole gate current about 1 square
+#                                  of met1 (0.08 ohm in the plate, 0.21
+#                                  ohm in the top bus for the top ends).
 #   M1 sources, net m1src
 #     licon                        426, six on each of 71 source strips
-#     mcon                         426
-#     via1                         213, three a strip on its lower half
-#     via2                         390, met2 strip to met3 strip
-#     via3                         390, met3 strip to the met4 plate
-#     plate                        met4, 78.96 by 3.86 um, 20.5 squares
+#     mcon                         213, three a strip
+#     via1                         142, two a strip
+#     via2                         195, met2 strip to met3 strip
+#     via3                         187, met3 strip to the met4 plate
+#     plate                        met4, 78.96 by 2.68 um, 29.5 squares
 #                                  end to end, pin m1src at both ends
 #   Reference ground, net refgnd (xm1r's one source strip, two fingers)
 #     licon 6, mcon 5, via1 2, via2 2, via3 3
@@ -158,21 +162,28 @@ foreach {x1 y1 x2 y2} [list 0.6 $ybot $xright $ybot 0.6 $ytop $xright $ytop \
 # column of six licon a strip; every other contact is drawn here.
 #
 # Gate: each finger ends in a poly head at both ends, 0.27 um wide, with
-# two licon cuts stacked along the finger and two mcon over them, on an li
-# bar along the row. The bar is under a met1 and met2 bus (1.6 um) joined
-# by a via1 array along its whole length; at the row's ends two met1 and
-# met2 verticals close the buses into a ring, so the top bus is fed from
-# both sides. Under the bottom bus a via2 array climbs to a gate1 plate on
-# met3 and met4 (3.6 um) joined by a via3 array: it runs the whole row and
-# carries pin gate1 at its middle, with g1 beside it.
+# two licon cuts stacked along the finger, an li pad and two mcon over
+# them. A met1 bus (0.62 um) runs over each row of heads, a narrower met2
+# bus beside it is kept 0.58 um off the strips' met2, and a via1 array
+# joins them along the whole row; at the row's ends met1 and met2 verticals
+# close the buses into a ring. The bottom met2 bus reaches down to a via2
+# array under a gate1 plate of met3 and met4 (2 um) joined by a via3
+# array, which runs the whole row 1.1 um below the source plate and carries
+# pin gate1 at its middle, g1 beside it. From the plate a met4 strap climbs
+# at the row's middle, through a gap in the source plate, to the top bus,
+# which is thus fed at both ends and at its middle.
 #
-# Sources: six mcon a strip, via1 on the lower half to a met2 strip along
-# the row, a via2 array to a met3 strip, a via3 array to the m1src plate on
-# met4 over the row (3.9 um), which carries pin m1src at both ends.
-# Drains: six mcon, via1 on the upper half to a met2 strip, a via2 array to
-# the nc plate on met3, which reaches over the top gate bus to the M2
-# sources. M2 (140 fingers over M1's) has its gate contacts at the top only,
-# on vcas; its drains climb through a via2 array to the d2 plate on met3.
+# Sources: three mcon and two via1 a strip on its lower half, with the
+# strip's met1 narrow and only there, so that it stays clear of the gate
+# poly beside it; a met2 strip along the row, a via2 array to a met3 strip,
+# a via3 array to the m1src plate on met4 (2.68 um, over the row), which
+# carries pin m1src at both ends. Its gap at the middle carries no current:
+# each half returns to its own end.
+# Drains: the same on the upper half, to a met2 strip and a via2 array to
+# a met3 strip, which meets the M2 sources' met3 strip through eighteen
+# met3 straps over the top gate bus. M2 (140 fingers over M1's) has its
+# gate contacts at the top only, on vcas; its drains climb through a via2
+# array to the d2 plate on met3.
 #
 # The reference xm1r (2 fingers, drain, source, drain) stands apart from
 # the row's right end under xm2r; its one source strip serves both
@@ -900,6 +911,10 @@ foreach net $tracks {
     if {$net in $ports} { pin $net metal2 [expr {$xright - 1.0}] $y }
 }
 
+# the vdd track, which feeds the pfet legs, widened to 0.6 um
+set yv [dict get $ytrack vdd]
+rect m2 [tcl::mathfunc::min {*}[dict get $reach vdd]] $yv [expr {$xright - 0.8}] [expr {$yv + 0.45}]
+
 # vss links to the ring: the stack's guard ring, row rail, capacitor
 # bottom plates
 set yvss [expr {$ym1 - 3.0}]
@@ -942,7 +957,7 @@ proc track_box {net} {
     set x1 [tcl::mathfunc::min {*}[dict get $reach $net]]
     set x2 [tcl::mathfunc::max {*}[dict get $reach $net]]
     if {$net in $ports} { set x2 [expr {$xright - 0.8}] }
-    list $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    list $x1 [expr {$y - 0.15}] $x2 [expr {$y + ($net eq "vdd" ? 0.45 : 0.15)}]
 }
 set d2left [expr {double(int(($tab1 - [sx 3]) / (2 * $pitch)) + 1) / 70}]
 set plates [list \
@@ -957,6 +972,15 @@ set plates [list \
     refgnd_track refgnd met2 [track_box refgnd] y 0.5*i_ref \
     vdd_track    vdd    met2 [track_box vdd] y 2*i_ref \
     vdd_spine    vdd    met3 [list 2.0 [dict get $ytrack vdd] 2.4 [expr {$yr1 - $rowpitch - 0.5}]] x 2*i_ref]
+foreach leg {npd ntc nbf ncas} {
+    set xls {}
+    for {set c 0} {$c < 4} {incr c} { lappend xls [legline $leg $c] }
+    lappend xls [dict get $xspine $leg]
+    set yc [collector $leg]
+    lappend plates collector_$leg $leg met2 \
+        [list [tcl::mathfunc::min {*}$xls] [expr {$yc - 0.15}] [tcl::mathfunc::max {*}$xls] [expr {$yc + 0.15}]] \
+        y 0.5*i_ref
+}
 set nstraps [expr {(141 - 3) / 8 + 1}]
 for {set k 3} {$k <= 141} {incr k 8} {
     lappend plates nc_strap_$k nc met3 \
