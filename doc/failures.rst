@@ -583,3 +583,38 @@ are nonlinear. The architecture's model leaves these out. The iip3 row
 holds with 2.55 dB of margin on the model, and the two-tone row on the
 transistors (iip3_twotone) holds -10 dBm at every corner with 1.09 dB of
 margin, so the design does not rest on the model's optimism.
+
+36. Gate capacitance of the redrawn input stage
+===============================================
+
+The core redrawn for its resistances (two licon a finger end, met1 and
+met2 gate buses along both ends of M1, a gate1 plate, a source plate on
+met4, met1 over the whole of each strip) put 144 fF on gate1 in Magic's
+netlist: 45 fF to the substrate, 43 fF to m1src and 43 fF to nc, against
+89 fF (51 fF to vss with the sources, 28 fF to nc) in a hand extraction of
+the previous drawing's GDS with the same Magic commands. With the
+estimates of lna_wires as they stood, ``signoff sim signoff/lna.toml noise
+--corner ss`` on the extracted core read 5.17 dB, against 4.82 dB with
+``--schematic``. Drawings with one part at a time taken out, extracted the
+same way, put 17 fF of gate1 to nc on the top bus and the met2 and met1
+edges that ran 0.15 um from it along the whole row, and 20 fF on the
+gate1 plate's sides 0.4 um from the source plate's. The drawing now keeps
+each strip's met1 narrow (0.26 um) and only on the half where its via
+lands, holds the strips' met2 0.58 um off the buses' met2, draws an li pad
+a finger end instead of an li bar, narrows the buses to 0.62 um of met1,
+and puts the gate1 plate 1.1 um below the source plate, with nc crossing
+the top bus on eighteen met3 straps rather than a plate. gate1 then
+carries 103 fF (42 to the substrate, 29 to m1src, 24 to nc) and NF at ss
+reads 5.007 dB on the extracted core with the same estimates. A single
+stack of met1 to met4 on the bottom bus's footprint, 0.3 um from the
+source plate, gave more (121 fF, 5.06 dB) and was dropped. The rest of the
+margin at ss is the circuit's.
+
+37. Corner cuts of the core's substrate ring
+============================================
+
+The kit's guard ring around the whole core put mcon cuts of two sides
+0.17 um apart at its corners (ct.2, mcon.2) for some heights of the core:
+the cuts of each side are spaced from the side's ends, not from the
+corner. Raising the input stack by 0.36 um, the cut pitch, keeps the
+height at one that the first drawing had, and DRC is clean there.
