@@ -614,7 +614,8 @@ margin at ss is the circuit's.
 ============================================
 
 The kit's guard ring around the whole core put mcon cuts of two sides
-0.17 um apart at its corners (ct.2, mcon.2) for some heights of the core:
-the cuts of each side are spaced from the side's ends, not from the
-corner. Raising the input stack by 0.36 um, the cut pitch, keeps the
-height at one that the first drawing had, and DRC is clean there.
+closer than 0.19 um at its top corners (ct.2 in KLayout, mcon.2 in Magic)
+for some heights of the core: of four trial heights 0.12 to 0.36 um apart,
+two failed and two passed. The top margin of the core was set to one that
+passes (1.3 um over Cin and Cf, as in the first drawing), and the DRC of
+every sign-off run checks it again.
