@@ -596,9 +596,10 @@ the previous drawing's GDS with the same Magic commands. With the
 estimates of lna_wires as they stood, ``signoff sim signoff/lna.toml noise
 --corner ss`` on the extracted core read 5.17 dB, against 4.82 dB with
 ``--schematic``. Drawings with one part at a time taken out, extracted the
-same way, put 17 fF of gate1 to nc on the top bus and the met2 and met1
-edges that ran 0.15 um from it along the whole row, and 20 fF on the
-gate1 plate's sides 0.4 um from the source plate's. The drawing now keeps
+same way, put 17 fF of gate1 to nc on the top bus (its met1, met2 and
+via1), whose edges ran 0.15 um from the drains' met1 and met2 along the
+whole row, and 20 fF on the gate1 plate, 8 fF of them to m1src, whose
+plate ran 0.4 um beside it. The drawing now keeps
 each strip's met1 narrow (0.26 um) and only on the half where its via
 lands, holds the strips' met2 0.58 um off the buses' met2, draws an li pad
 a finger end instead of an li bar, narrows the buses to 0.62 um of met1,
