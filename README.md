@@ -162,7 +162,7 @@ high passives. The design targets missed after three recorded attempts
 (NF of 4.5 dB at ss on the schematic, IIP3 of -7 dBm at every corner,
 22 mW, S21 of 10.5 dB at ss with mismatch, 100 mV of headroom at ss and at
 one crossing) are described in doc/failures.rst. doc/lna_core_layout.png
-shows the drawn core, 107 by 144 um.
+shows the drawn core, 107 by 156 um.
 
 The LNA has no logic: pd is a level input that acts through transistor
 switches.
