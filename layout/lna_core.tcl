@@ -971,7 +971,7 @@ set plates [list \
     refgnd_strap refgnd met4 [list [expr {$xrpin - 0.5}] $yrs1 [expr {$xr0 + 0.4}] $yrs2] y 1.5*i_ref \
     refgnd_track refgnd met2 [track_box refgnd] y 0.5*i_ref \
     vdd_track    vdd    met2 [track_box vdd] y 2*i_ref \
-    vdd_spine    vdd    met3 [list 2.0 [dict get $ytrack vdd] 2.4 [expr {$yr1 - $rowpitch - 0.5}]] x 2*i_ref]
+    vdd_spine    vdd    met3 [list 2.05 [dict get $ytrack vdd] 2.35 [expr {$yr1 - $rowpitch - 0.5}]] x 2*i_ref]
 foreach leg {npd ntc nbf ncas} {
     set xls {}
     for {set c 0} {$c < 4} {incr c} { lappend xls [legline $leg $c] }
