@@ -4,30 +4,49 @@
 
 .subckt lna_wires rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd rfout
 + m1src refgnd vdd vddld vddbuf vss
-+ gate_fingers=140 gate_w=2 gate_l=0.15 gate_end_cuts=2
-+ gate_mcon=400 gate_via1=200 gate_via2=100 gate_via3=50 gate_bus_sq=0.5
-+ src_licon=426 src_mcon=426 src_via1=284 src_via2=142 src_plate_sq=5
-+ ref_licon=12 ref_mcon=8 ref_via1=8 ref_via2=4 ref_strap_sq=20
++ gate_fingers=140 gate_w=2 gate_l=0.15 gate_end_cuts=2 gate_head_sq=1.3
++ gate_mcon=560 gate_via1=578 gate_via2=208 gate_via3=812
++ gate_bus_sq=40.5 gate_plate_sq=10.6
++ src_licon=426 src_mcon=213 src_via1=142 src_via2=195 src_via3=187
++ src_plate_sq=30
++ ref_licon=12 ref_mcon=10 ref_via1=6 ref_via2=3 ref_via3=3 ref_strap_sq=20
 + feed_sq=4 feed_via4=40
 
 * Extraction is capacitance only, so these resistances of the drawing are
 * estimates from its counts and squares on the kit's r+c parameters and
 * contact models, each at the corner's values and temperature. The counts
-* above are what the drawing must give at least (squares at most);
-* tests/layout.test recounts them on the built GDS.
+* above are what the drawing of layout/lna_core.tcl gives at least
+* (squares at most); tests/layout.test recounts them on the built GDS.
 
 * ----------------------------------------------------------------------------
 * M1 gate network, g1 to the fingers
 * ----------------------------------------------------------------------------
-* Both ends of every finger contacted; a finger's distributed poly is
-* rp1 w / (12 l), the two ends' cuts in parallel.
+* Pin gate1 stands at the middle of a met3 and met4 plate (via3 between
+* them) under the bottom gate bus, which a via2 array feeds along its
+* length: each half of the plate carries half the gate current, drawn
+* evenly, so it acts as a third of its squares and the two halves in
+* parallel as a sixth. The met1 and met2 top bus is fed at its ends and
+* its middle; its two segments (gate_bus_sq each, end feed to middle feed)
+* carry the top ends' half of the current, drawn evenly and fed at both
+* ends (a twelfth), a quarter of the current each: a 48th of a segment's
+* squares, referred to the whole current. Every finger end has
+* gate_end_cuts licon cuts stacked along it; the first lies at the
+* finger, each further one behind at most gate_head_sq squares of head
+* poly. A finger's distributed poly, contacted at both ends, is
+* rp1 w / (12 l). The li pad and the via stacks' short runs are left out
+* (under a milliohm).
 
-rg_via3  g1    ng3   mrcvia3 m={gate_via3}
+rg_plate g1    ng4   {rm3*gate_plate_sq/6}
++        tc1={tc1sky130_fd_pr__res_generic_m3}
+rg_via3  ng4   ng3   mrcvia3 m={gate_via3}
 rg_via2  ng3   ng2   mrcvia2 m={gate_via2}
 rg_via1  ng2   ng1   mrcvia  m={gate_via1}
-rg_bus   ng1   ngm   {rm1*gate_bus_sq} tc1={tc1sky130_fd_pr__res_generic_m1}
+rg_bus   ng1   ngm   {rm1*gate_bus_sq/48} tc1={tc1sky130_fd_pr__res_generic_m1}
 rg_mcon  ngm   ngl   mrcl1   m={gate_mcon}
-rg_licon ngl   ngp   mrcp1   m={2*gate_end_cuts*gate_fingers}
+rg_lic1  ngl   ngp   mrcp1   m={2*gate_fingers}
+rg_lic2  ngl   ngh   mrcp1   m={2*gate_fingers*(gate_end_cuts-1)}
+rg_head  ngh   ngp   {rp1*gate_head_sq/(2*gate_fingers*(gate_end_cuts-1))}
++        tc1={tc1sky130_fd_pr__res_generic_pobody}
 rg_poly  ngp   gate1 {rp1*gate_w/(12*gate_l)/gate_fingers}
 +        tc1={tc1sky130_fd_pr__res_generic_pobody}
 
@@ -35,32 +54,40 @@ rg_poly  ngp   gate1 {rp1*gate_w/(12*gate_l)/gate_fingers}
 * M1 sources to the vss pin, and the Kelvin tap of the reference
 * ----------------------------------------------------------------------------
 * The kit's nfet carries rsh nrs of diffusion (about 34 ohm a 2 um finger)
-* but no contact, so the stripe contacts are counted here. The plate is
-* fed by the stripes along its length and reaches vss at both ends: its
+* but no contact, so the stripe contacts are counted here: six licon, three
+* mcon and two via1 on each of M1's 71 source strips (the dummies' strips,
+* also on m1src, are not counted), then via2 and via3 arrays up to the met4
+* plate. The plate is fed along its length and reaches the m1src pins at
+* both ends, with a gap at its middle that no source current crosses: its
 * mean drop is a twelfth of its end-to-end resistance. The reference's
 * ground, refgnd, joins the plate at that mean drop through its own cuts
-* and strap.
+* and strap (a met3 riser and a met4 strap in series, at equal sheet
+* resistance). Its cuts carry xm1r's and xm1leg's current as one, so
+* xm1r's own strip, with two thirds of the current through half of the
+* licon cuts, lies about 1 mV above this figure at typical.
 
 rs_licon m1src ns1   mrcn    m={src_licon}
 rs_mcon  ns1   ns2   mrcl1   m={src_mcon}
 rs_via1  ns2   ns3   mrcvia  m={src_via1}
-rs_via2  ns3   ntap  mrcvia2 m={src_via2}
-rs_plate ntap  vss   {rm3*src_plate_sq/12} tc1={tc1sky130_fd_pr__res_generic_m3}
+rs_via2  ns3   ns4   mrcvia2 m={src_via2}
+rs_via3  ns4   ntap  mrcvia3 m={src_via3}
+rs_plate ntap  vss   {rm4*src_plate_sq/12} tc1={tc1sky130_fd_pr__res_generic_m4}
 
 rk_licon refgnd nk1  mrcn    m={ref_licon}
 rk_mcon  nk1   nk2   mrcl1   m={ref_mcon}
 rk_via1  nk2   nk3   mrcvia  m={ref_via1}
 rk_via2  nk3   nk4   mrcvia2 m={ref_via2}
-rk_strap nk4   ntap  {rm3*ref_strap_sq} tc1={tc1sky130_fd_pr__res_generic_m3}
+rk_via3  nk4   nk5   mrcvia3 m={ref_via3}
+rk_strap nk5   ntap  {rm3*ref_strap_sq} tc1={tc1sky130_fd_pr__res_generic_m3}
 
 * ----------------------------------------------------------------------------
 * vdd feeds of Ld and of the follower drain
 * ----------------------------------------------------------------------------
 * Planned met4 runs of the top level, which is not drawn
 
-rf_ld    vdd   nfl   mrcvia3 m={feed_via4}
+rf_ld    vdd   nfl   mrcvia4 m={feed_via4}
 rf_ldm   nfl   vddld {rm4*feed_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
-rf_buf   vdd   nfb   mrcvia3 m={feed_via4}
+rf_buf   vdd   nfb   mrcvia4 m={feed_via4}
 rf_bufm  nfb   vddbuf {rm4*feed_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
 
 * ----------------------------------------------------------------------------

@@ -43,7 +43,10 @@
 #   widest finger (finger_w_max), the shortest length (finger_l_min), the
 #   number of finger ends without a cut (gate_ends_open) and the fewest
 #   cuts an end (gate_end_cuts_min; an end shared by several fingers, as
-#   on a poly comb, counts its cuts divided by its fingers)
+#   on a poly comb, counts its cuts divided by its fingers), and the most
+#   poly squares between the first and the last cut of a one-finger end
+#   (gate_head_sq_max: centres' distance along the finger over the end's
+#   width)
 # - plate width: the metal of the net is cut across the axis at every
 #   coordinate where its outline turns inside the box, and the narrowest
 #   cut is the width; squares are the box's length along the other axis
@@ -344,13 +347,30 @@ def cut_count(region):
     return region.merged().count()
 
 
+def head_squares(gate, end, cuts):
+    # poly squares of a finger end between its cut nearest the gate and its
+    # farthest: the centres' distance along the finger over the end's width
+    # across it (the finger runs along y where the end lies above or below
+    # the gate)
+    along_y = end.bottom >= gate.top or end.top <= gate.bottom
+    centres = []
+    for cut in cuts.each():
+        c = cut.bbox().center()
+        centres.append(c.y if along_y else c.x)
+    width = end.width() if along_y else end.height()
+    if width <= 0:
+        return math.inf
+    return (max(centres) - min(centres)) / width
+
+
 def finger_figures(trace, name):
     gates, poly = trace.gates(name)
     out = {"fingers": gates.count()}
     if gates.is_empty():
         out.update({"finger_w_max": 0.0, "finger_l_min": 0.0,
                     "gate_ends": 0, "gate_ends_open": 0,
-                    "gate_end_cuts_min": 0, "licon_gate_end": 0})
+                    "gate_end_cuts_min": 0, "licon_gate_end": 0,
+                    "gate_head_sq_max": 0.0})
         return out
     poly_edges = poly.merged().edges()
     w_max, l_min = 0.0, math.inf
@@ -369,21 +389,26 @@ def finger_figures(trace, name):
     n_ends = n_open = 0
     cuts_total = 0
     cuts_min = math.inf
+    head_max = 0.0
     for piece in ends.each():
         p = db.Region(piece)
         touching = gates.interacting(p).count()
         if touching == 0:
             continue
-        cuts = licon.overlapping(p).count()
+        on_end = licon.overlapping(p)
+        cuts = on_end.count()
         n_ends += touching
         cuts_total += cuts
         if cuts == 0:
             n_open += touching
         cuts_min = min(cuts_min, cuts // touching)
+        if touching == 1 and cuts >= 2:
+            head_max = max(head_max, head_squares(gates.interacting(p).bbox(),
+                                                  p.bbox(), on_end))
     out.update({"finger_w_max": w_max, "finger_l_min": l_min,
                 "gate_ends": n_ends, "gate_ends_open": n_open,
                 "gate_end_cuts_min": 0 if cuts_min is math.inf else int(cuts_min),
-                "licon_gate_end": cuts_total})
+                "licon_gate_end": cuts_total, "gate_head_sq_max": head_max})
     return out
 
 

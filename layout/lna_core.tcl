@@ -981,16 +981,44 @@ foreach leg {npd ntc nbf ncas} {
         [list [tcl::mathfunc::min {*}$xls] [expr {$yc - 0.15}] [tcl::mathfunc::max {*}$xls] [expr {$yc + 0.15}]] \
         y 0.5*i_ref
 }
+# plates behind the squares of the resistance estimates (no DC current):
+# the left half of the gate1 plate, met3 and met4 in parallel; the left
+# segment of the top gate bus, met1 and met2 in parallel, from the ring
+# to the middle strap; the two halves of the m1src plate in series; the
+# reference's met3 riser and met4 strap in series
+set xgmid [expr {($xg1a + $xg1b) / 2}]
+lappend plates \
+    gate_plate      gate1 met3 [list $xg1a $yg1a $xgmid $yg1b] y 0 \
+    gate_plate.m4   gate1 met4 [list [expr {$xg1a + 0.06}] [expr {$yg1a + 0.06}] $xgmid [expr {$yg1b - 0.06}]] y 0 \
+    gate_bus        gate1 met1 [list [expr {$xm0 - 1.9}] [expr {$ym1 + 1.24}] $xgs1 [expr {$ym1 + 1.86}]] y 0 \
+    gate_bus.m2     gate1 met2 [list [expr {$xm0 - 1.84}] [expr {$ym1 + 1.46}] $xgs1 [expr {$ym1 + 1.86}]] y 0 \
+    src_plate+left  m1src met4 [list $xsa $ysa [expr {$xgs1 - 0.3}] $ysb] y 0 \
+    src_plate+right m1src met4 [list [expr {$xgs2 + 0.3}] $ysa $xsb $ysb] y 0 \
+    ref_strap+riser refgnd met3 [list [expr {$xr0 - 0.3}] [expr {$ym1 - 0.5}] [expr {$xr0 + 0.3}] [expr {$ym1 + 4.0}]] x 0 \
+    ref_strap+strap refgnd met4 [list $xrpin $yrs1 $xr0 $yrs2] y 0
 set nstraps [expr {(141 - 3) / 8 + 1}]
 for {set k 3} {$k <= 141} {incr k 8} {
     lappend plates nc_strap_$k nc met3 \
         [list [expr {[sx $k] - 0.5}] [expr {$ym1 + 0.88}] [expr {[sx $k] + 0.5}] [expr {$ym2 - 1.15}]] \
         x [format %.4f*i_m1 [expr {1.0 / $nstraps}]]
 }
+# a label, not a port, on each internal net that a plate names, at the
+# first such plate's centre, so that the layout test can trace the net
+set labelled {rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd vdd vss m1src refgnd}
+foreach {name net layer box axis current} $plates {
+    if {$net in $labelled} continue
+    lassign $box x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2}]
+    set yc [expr {($y1 + $y2) / 2}]
+    at $xc $yc $xc $yc
+    label $net c [string map {met metal} $layer]
+    lappend labelled $net
+}
+
 set fd [open $outdir/lna_core.plates w]
 puts $fd "# written by layout/lna_core.tcl: NAME NET LAYER X1 Y1 X2 Y2 WIDTH_AXIS CURRENT, um"
 foreach {name net layer box axis current} $plates {
-    puts $fd [format "%-13s %-7s %s %s %s %s" $name $net $layer \
+    puts $fd [format "%-15s %-7s %s %s %s %s" $name $net $layer \
         [join [lmap v $box {format %.3f $v}] " "] $axis $current]
 }
 close $fd

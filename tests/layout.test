@@ -17,8 +17,9 @@
 # the plate's width lies (x or y; the current runs along the other), and
 # CURRENT i_m1, i_ref or i_tail, optionally with a factor (0.5*i_m1), or
 # 0 for a plate that carries no DC current. The plates named gate_bus,
-# src_plate and ref_strap (or NAME.PART for parallel pieces) give the
-# squares behind gate_bus_sq, src_plate_sq and ref_strap_sq.
+# gate_plate, src_plate and ref_strap (or NAME.PART for parallel pieces,
+# NAME+PART for pieces in series) give the squares behind gate_bus_sq,
+# gate_plate_sq, src_plate_sq and ref_strap_sq.
 #
 # The currents come from the headroom bench at ss and sf on the extracted
 # core (signoff sim, one corner at a time), which prints them.
@@ -179,6 +180,7 @@ set rules {
     gate_w        gate finger_w_max       max
     gate_l        gate finger_l_min       min
     gate_end_cuts gate gate_end_cuts_min  min
+    gate_head_sq  gate gate_head_sq_max   max
     gate_mcon     gate mcon               min
     gate_via1     gate via1               min
     gate_via2     gate via2               min
@@ -187,15 +189,18 @@ set rules {
     src_mcon      src  mcon               min
     src_via1      src  via1               min
     src_via2      src  via2               min
+    src_via3      src  via3               min
     ref_licon     ref  licon_diff         min
     ref_mcon      ref  mcon               min
     ref_via1      ref  via1               min
     ref_via2      ref  via2               min
+    ref_via3      ref  via3               min
 }
 # squares: parameter, plate name, metal of the parameter's sheet resistance
 set square_rules {
     gate_bus_sq   gate_bus   met1
-    src_plate_sq  src_plate  met3
+    gate_plate_sq gate_plate met3
+    src_plate_sq  src_plate  met4
     ref_strap_sq  ref_strap  met3
 }
 # parameters of runs that the core does not draw: the vdd feeds are met4
@@ -258,20 +263,32 @@ proc shortfalls {role net figs params pfigs platelist} {
         if {![string match ${role}_* $param]} continue
         if {![dict exists $params $param]} { lappend bad "no parameter $param"; continue }
         if {[llength $pfigs] == 1} { lappend bad "$param not checked: [lindex $pfigs 0]"; continue }
-        # parallel pieces add as conductances, each at its metal's sheet
-        # resistance against the parameter's
+        # parallel pieces (NAME.PART) add as conductances, pieces in series
+        # (NAME+PART) as squares, each at its metal's sheet resistance
+        # against the parameter's; the two kinds are not mixed
         set g 0.0
+        set r 0.0
         set pieces {}
+        set kinds {}
         foreach p $platelist {
             set pn [dict get $p name]
-            if {$pn ne $name && ![string match $name.* $pn]} continue
+            if {$pn eq $name} {
+                lappend kinds .
+            } elseif {[string match $name.* $pn]} {
+                lappend kinds .
+            } elseif {[string match $name+* $pn]} {
+                lappend kinds +
+            } else continue
             set sq [fig $pfigs plate.$pn.squares]
             set ratio [expr {[dict get $::sheet [dict get $p layer]] / [dict get $::sheet $metal]}]
             set g [expr {$g + 1.0 / ($sq * $ratio)}]
+            set r [expr {$r + $sq * $ratio}]
             lappend pieces $pn
         }
         if {$pieces eq {}} { lappend bad "no plate $name in the plates file for $param"; continue }
-        set sq [expr {1.0 / $g}]
+        set kinds [lsort -unique $kinds]
+        if {[llength $kinds] > 1} { lappend bad "plate $name has pieces both in parallel and in series"; continue }
+        set sq [expr {$kinds eq "+" ? $r : 1.0 / $g}]
         set want [dict get $params $param]
         if {$sq > $want} {
             lappend bad "$name [format %.4g $sq] squares of $metal against $param = $want"
@@ -353,6 +370,7 @@ test layout-1.1 {counts.py counts the structure's cuts, fingers, n-well spacing 
         gate1.licon_gate_end 16  gate1.mcon 6  gate1.via1 2  gate1.via2 1  gate1.via3 0
         gate1.fingers 4  gate1.finger_w_max 1  gate1.finger_l_min 0.15
         gate1.gate_ends 8  gate1.gate_ends_open 0  gate1.gate_end_cuts_min 2
+        gate1.gate_head_sq_max 0.7
         src.licon_diff 6  src.licon_poly 0  src.mcon 3  src.via1 3  src.via2 2  src.fingers 0
         drn.licon_diff 2  drn.mcon 1  drn.via1 0
         nwell_gate1_um 10.3
@@ -398,6 +416,7 @@ test layout-1.5 {estimates that assume more than the structure gives fail, named
     set path [spit [scratch tight_wires.spice] [string map {
         gate_end_cuts=2 gate_end_cuts=3  gate_w=1 gate_w=0.9
         src_via2=2 src_via2=3  src_plate_sq=1.5 src_plate_sq=1.2  ref_mcon=1 ref_mcon=2
+        gate_head_sq=0.7 gate_head_sq=0.6  ref_strap_sq=11 ref_strap_sq=10
     } $text]]
     set params [wires_params $path]
     set platelist [read_plates [file join $cases structure.plates]]
@@ -408,9 +427,11 @@ test layout-1.5 {estimates that assume more than the structure gives fail, named
                  [shortfalls ref drn $kv $params $pfigs $platelist]] \n
 } -result {gate1 finger_w_max = 1 against gate_w = 0.9
 gate1 gate_end_cuts_min = 2 against gate_end_cuts = 3
+gate1 gate_head_sq_max = 0.7 against gate_head_sq = 0.6
 src via2 = 2 against src_via2 = 3
-src_plate 1.333 squares of met3 against src_plate_sq = 1.2
-drn mcon = 1 against ref_mcon = 2}
+src_plate 1.333 squares of met4 against src_plate_sq = 1.2
+drn mcon = 1 against ref_mcon = 2
+ref_strap 10.64 squares of met3 against ref_strap_sq = 10}
 
 test layout-1.6 {density of the structure's plates from given currents} -body {
     set platelist [read_plates [file join $cases structure.plates]]
@@ -418,7 +439,7 @@ test layout-1.6 {density of the structure's plates from given currents} -body {
     lassign [densities $platelist $pfigs {i_m1_ma 7.0 i_ref_ma 0.15 i_tail_ma 5.0} case] lines bad
     list [join $lines \n] $bad
 } -result {{case src_plate: 3.500 mA over 1.200 um of met3, 2.917 mA/um (limit 3.40)
-case ref_strap: 0.150 mA over 0.200 um of met1, 0.750 mA/um (limit 1.40)} {}}
+case ref_strap+a: 0.150 mA over 0.200 um of met1, 0.750 mA/um (limit 1.40)} {}}
 
 test layout-1.7 {a plate over its notch and a narrow bar with the tail current fail} -body {
     set path [file join $cases structure_hot.plates]

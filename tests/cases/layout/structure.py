@@ -8,7 +8,9 @@
 # and needs not be: it only has to carry a count known by construction.
 #
 # - four nfet fingers, W 1 um and L 0.15 um, on net gate1 (label on met1,
-#   purpose 5), each finger end a poly pad with 2 licon: 16 licon on poly,
+#   purpose 5), each finger end a poly pad with 2 licon: 16 licon on poly;
+#   the lower pads hold theirs side by side, the upper pads (0.5 um wide)
+#   along the finger, 0.35 um apart: 0.7 squares of head poly between them;
 #   a li and met1 bar along each end with 3 mcon each (6), 2 via1 onto a
 #   met2 pad and 1 via2 onto a met3 pad. With "open-end", the upper pad of
 #   the first finger has no cut: 14 licon, one end open.
@@ -63,12 +65,13 @@ def main(argv):
     box("diff", 0.3, 0.0, 4.7, 1.0)
     box("nsdm", 0.2, -0.1, 4.8, 1.1)
     for i, c in enumerate([1.0, 2.0, 3.0, 4.0]):
-        box("poly", c - 0.075, -0.6, c + 0.075, 1.6)
-        box("poly", c - 0.3, 1.15, c + 0.3, 1.6)      # upper pad
+        box("poly", c - 0.075, -0.6, c + 0.075, 1.85)
+        box("poly", c - 0.25, 1.15, c + 0.25, 1.85)   # upper pad
         box("poly", c - 0.3, -0.6, c + 0.3, -0.15)    # lower pad
-        for dx in (-0.165, 0.165):
+        for dy in (1.335, 1.685):
             if not (open_end and i == 0):
-                cut("licon", c + dx, 1.335, 0.17)
+                cut("licon", c, dy, 0.17)
+        for dx in (-0.165, 0.165):
             cut("licon", c + dx, -0.415, 0.17)
     for y1, y2 in ((1.2, 1.5), (-0.55, -0.25)):
         box("li", 0.5, y1, 4.5, y2)
