@@ -34,6 +34,13 @@ xmt   src  vbt   vss  vss  sky130_fd_pr__nfet_01v8 l=0.4 w=2 nf=1
 xmpd  src  pd    vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* about 20 kohm to vss, 20 uA in operation. Until the tail starts in a
+* supply ramp nothing else holds the source and its p-well. At sf the
+* kit's p-well diode then drives current into the well at small forward
+* bias, the well rose above vdd and the transient stalled; 100 kohm did
+* not hold it.
+xrsrc src  vss   vss  sky130_fd_pr__res_high_po w=0.35 l=24
+
 * output DC block, bottom plate on the 50 ohm side
 xcout src  rfout sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
