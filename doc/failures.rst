@@ -583,3 +583,89 @@ are nonlinear. The architecture's model leaves these out. The iip3 row
 holds with 2.55 dB of margin on the model, and the two-tone row on the
 transistors (iip3_twotone) holds -10 dBm at every corner with 1.09 dB of
 margin, so the design does not rest on the model's optimism.
+
+36. Cascode gate charged only through the pd pfet
+=================================================
+
+The startup bench ramps vdd from 0 to the corner's supply in 10 us with pd
+held low, and times the bias from the end of the ramp until the supply
+current is within 5 % and vcas, vb, vbt and vbf within 10 mV of the
+operating point. With vcas charged from ncf only through the pfet switch
+xmcs, the bias came up 14.66 us after the ramp at fs. The gate of xmcs sits
+at pd = 0, so it conducts only once ncf stands a pfet threshold above vss.
+At -40 C the follower xstart, which lifts ncas from nref, held ncf at about
+0.81 V at the end of the ramp, under that threshold, and vcas crept up
+through the pfet's subthreshold current. The other corners started late in
+the ramp, at tt only at 1.80 V.
+
+An nfet, xmcsn, now sits beside xmcs with its gate on pdb, so the switch is
+a transmission gate. Its gate follows vdd while pd is low, and at fs it
+passes vcas up to about a threshold below vdd from vdd of about 0.8 V. The
+figures below come from hand runs of ``signoff sim signoff/lna.toml startup
+--corner CORNER --schematic``, with xmcsn removed (the planted fault
+vcas_pd_switch_only) and in place. The supply at start is vdd where the
+supply current first reaches half of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - fs
+     - sf
+   * - Start-up without xmcsn (us)
+     - 0.40
+     - 0.87
+     - 0.17
+     - 14.66
+     - 0
+   * - Supply at start without xmcsn (V)
+     - 1.80
+     - 1.62
+     - 1.91
+     - 1.62
+     - 1.66
+   * - Start-up with xmcsn (us)
+     - 0
+     - 0
+     - 0
+     - 0.76
+     - 0
+   * - Supply at start with xmcsn (V)
+     - 1.47
+     - 1.41
+     - 1.53
+     - 1.62
+     - 1.29
+
+At fs the bias still starts only at the top of the ramp. The nfet passes
+vcas to about vdd less 0.84 V there, and the reference column starts near
+0.76 V on vcas, so only as vdd reaches 1.62 V. The other nodes with a large
+capacitor charge through resistors and coils from nodes that the bias
+drives (g1 and Cf's plate from vb, the follower's gate from vbf) and settle
+within 0.8 us of the ramp's end. The row holds there with 1.24 us of
+margin.
+
+37. Floating follower well in a supply ramp
+===========================================
+
+At sf the ramp of the startup bench stalled just past 2.93 us, with vdd at
+0.58 V, and ran for over ten minutes of CPU without going on. Until vbt
+comes up the tail is off, and with pd low so is xmpd, so nothing held the
+follower's source and its isolated p-well. The well rose above vdd, to
+0.92 V at 0.58 V, and the time step collapsed. The kit's p-well to deep n-well
+diode drives it: in a hand run with 102 kohm on the source, at 1 us, it
+carried 18 nA into the well at 34 mV of forward bias. Hand runs of the ramp
+at sf ran through with that diode taken out or with an ideal 100 kohm from
+the source to vss, but stalled again with the kit resistor of 102 kohm and
+with an ideal 1 Mohm.
+
+xrsrc, about 20 kohm of res_high_po (0.35 by 24 um), now ties the source to
+vss. The well stays within 0.14 V of vss until the bias starts, and the
+whole ramp at sf takes 0.4 s. It carries 15 to 20 uA in operation. In hand
+runs of ``signoff sim signoff/lna.toml function --corner tt --schematic``
+power went from 23.239 to 23.246 mW and the gain from 13.497 to 13.490 dB.
+lna_buffer is not drawn yet, so the resistor joins its drawing with the
+block.
