@@ -646,7 +646,12 @@ vcas to about vdd less 0.84 V there, and the reference column starts near
 capacitor charge through resistors and coils from nodes that the bias
 drives (g1 and Cf's plate from vb, the follower's gate from vbf) and settle
 within 0.8 us of the ramp's end. The row holds there with 1.24 us of
-margin.
+margin. Operating points of the same schematic at fs with vdd held at 1.2,
+1.3, 1.4 and 1.5 V all find the bias running (11.0 mA at 1.2 V, vcas
+1.16 V), so the ramp follows a second, idle state from 1.2 V up to 1.62 V. A
+start-up path that lifts vcas without losing a threshold would remove that
+state. None is built yet, and no run has tested a ramp that stops short of
+1.62 V.
 
 37. Floating follower well in a supply ramp
 ===========================================
