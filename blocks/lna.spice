@@ -13,11 +13,13 @@
 
 .subckt lna rfin rfout vdd vss iref pd
 
-* core, coils outside it
+* core, coils outside it. Ld of 4.2 nH tunes d2 with the drawn core's
+* 90 fF more than its schematic: with 5.0 nH the peak of d2 over g1 lay at
+* 4.15 GHz on the extracted core against 4.81 on the schematic at tt
 xcore  rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd vdd vss m1src refgnd
 +      lna_core
 xlg    g1   vb                                            lna_coil l=2.6n
-xld    vddld d2                                           lna_coil l=5.0n
+xld    vddld d2                                           lna_coil l=4.2n
 
 * cascode gate and output buffer
 xcas   ncas vcas vss                                      lna_casgate

@@ -169,31 +169,39 @@ proc model::one {elements what test {vars {}}} {
     lindex $found 0
 }
 
-# The resistors (kind r) in series from net a to net b, by a search through
-# nets that no other element of the path uses: the estimates' chains of
-# blocks/lna_wires.spice
+# The resistors (kind r) on the simple paths from net a to net b through
+# nets inside lna_wires: the network of one estimate of
+# blocks/lna_wires.spice, in series or with branches in parallel. The
+# estimate's value comes from model::estimates; this finds its elements.
 proc model::chain {elements a b what} {
-    set paths [list [list $a {}]]
+    set paths [list [list $a {} [list $a]]]
     set found {}
+    set count 0
     while {[llength $paths]} {
         set next {}
         foreach path $paths {
-            lassign $path at used
+            lassign $path at used seen
             foreach e $elements {
                 lassign $e name nets model params kind
                 if {$kind ne "r" || $at ni $nets || $e in $used} continue
                 set other [lindex [lsearch -all -inline -not -exact $nets $at] 0]
-                if {$other eq $b} { lappend found [concat $used [list $e]]; continue }
-                if {[string match xlna.xwires.* $other]} { lappend next [list $other [concat $used [list $e]]] }
+                if {$other eq $b} {
+                    incr count
+                    foreach u [concat $used [list $e]] { if {$u ni $found} { lappend found $u } }
+                    continue
+                }
+                if {[string match xlna.xwires.* $other] && $other ni $seen} {
+                    lappend next [list $other [concat $used [list $e]] [concat $seen [list $other]]]
+                }
             }
         }
         set paths $next
         if {[llength $paths] > 64} { fail "$what: too many resistor paths from $a" }
     }
-    if {[llength $found] != 1} {
-        fail "$what: found [llength $found] resistor paths from $a to $b, expected one"
+    if {$count == 0} {
+        fail "$what: found no resistor path from $a to $b"
     }
-    lindex $found 0
+    return $found
 }
 
 # SPICE value with a scale suffix
@@ -458,6 +466,12 @@ proc model::roles {flat} {
     dict set r diodes [lmap e $flat {
         if {[lindex $e 4] eq "diode" && $src in [lindex $e 1]} { set e } else continue
     }]
+    # resistors from src to ground (a leak that holds the follower's source
+    # and well while the bias is off): linear loads beside the tail
+    dict set r loads [lmap e $flat {
+        lassign $e name nets model params kind
+        if {$kind eq "res" && [lsort [lrange $nets 0 1]] eq [lsort [list $src 0]]} { set e } else continue
+    }]
     dict set r lg [one $flat "Lg (coil at g1)" {$kind eq "coil" && "xlna.g1" in $nets}]
     dict set r ld [one $flat "Ld (coil at d2)" {$kind eq "coil" && "xlna.d2" in $nets}]
     # resistance estimates of the top level: the gate network, the source
@@ -487,6 +501,7 @@ proc model::roles {flat} {
     set known [list $m1 $m2 $mf [dict get $r mt] [dict get $r mpd] [dict get $r cin] \
         [dict get $r cf] [dict get $r cc] [dict get $r rb] [dict get $r cout] \
         [dict get $r lg] [dict get $r ld] {*}[dict get $r rg] {*}$chain {*}[dict get $r diodes] \
+        {*}[dict get $r loads] \
         {*}$decaps]
     set signal [list rfin rfout xlna.g1 xlna.gate1 $nc xlna.d2 $fb $fg $src {*}$mids]
     foreach e $flat {
@@ -581,7 +596,7 @@ proc model::pass1 {dir top roles} {
     foreach key {m1 m2 mf mt mpd} {
         lappend nets {*}[lindex [dict get $roles $key] 1]
     }
-    foreach d [dict get $roles diodes] { lappend nets {*}[lindex $d 1] }
+    foreach d [concat [dict get $roles diodes] [dict get $roles loads]] { lappend nets {*}[lindex $d 1] }
     # the supply, which the follower's drain reaches only through its feed
     lappend nets vdd
     foreach key {cin cf cc cout rb lg ld} {
@@ -745,6 +760,12 @@ proc model::pass2 {dir roles op} {
         append deck [join $lines \n] \n
         dict set src d$k $s
     }
+    set q 0
+    foreach d [dict get $roles loads] {
+        lassign [copy l[incr q] $d $op] lines s
+        append deck [join $lines \n] \n
+        dict set src l$q $s
+    }
     set decaps {}
     set j 0
     foreach d [dict get $roles decaps] {
@@ -803,6 +824,9 @@ proc model::pass2 {dir roles op} {
         [{*}$src_of $src mpd [dict get $n src]]]
     for {set j 1} {$j <= $k} {incr j} {
         lappend second [{*}$src_of $src d$j [dict get $n src]]
+    }
+    for {set j 1} {$j <= $q} {incr j} {
+        lappend second [{*}$src_of $src l$j [dict get $n src]]
     }
     foreach {tag net} $decaps { lappend first [{*}$src_of $src $tag $net] }
     lappend first vbuf_d2
@@ -977,6 +1001,14 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
     foreach d [dict get $roles diodes] {
         set c [{*}$im [into $b $src d[incr k] [dict get $n src]] $w]
         if {[dict get $n fd] in [lindex $d 1]} { set c_sv [expr {$c_sv + $c}] } else { set d_src [expr {$d_src + $c}] }
+    }
+    # linear loads from src to ground: conductance beside the tail's,
+    # capacitance into c_src
+    set k 0
+    foreach d [dict get $roles loads] {
+        set y [into $b $src l[incr k] [dict get $n src]]
+        dict set p gdst [expr {[dict get $p gdst] + [lindex $y 0]}]
+        set d_src [expr {$d_src + [{*}$im $y $w]}]
     }
 
     # passives: the admittance seen at their signal end

@@ -38,7 +38,7 @@ The signal runs from left to right. Lg and Ld are lumped coils with a Q of
 ```
                                           vdd
                                            |
-                                        Ld 5.0 nH
+                                        Ld 4.2 nH
                                            | d2
  rfin --||-- g1 --[Rg]-- M1 --- M2 --------+--||--+-- follower --||-- rfout
         Cin  |                  | vcas     |  Cc  |   + tail     Cout
