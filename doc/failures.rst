@@ -537,6 +537,15 @@ locked IIP3 row has the least margin. The 3.5 um trim is kept; the
 headroom target stays missed at ss by 7 mV and at that crossing by 35 mV,
 with every row of the specification held at both (runs/crossings.csv).
 
+On the redrawn core, with the follower of 32 fingers and the tail of 214
+(entry 41), hand runs of ``signoff sim signoff/lna.toml headroom`` at every
+corner read the same leg at 93.5 mV at ss, and ``make crossings`` 65.0 mV
+at ss with high passives (runs/crossings.csv); every other device holds
+at least 116 mV (the tail reference's cascode at sf). The wider follower
+lifts its source and so the tail, but not nbf. A trim of 2.5 um on the
+schematic of the same revision put the two-tone IIP3 at fs at -9.80 dBm
+against -9.48 with 3.5 um, so the trim stays at 3.5 um.
+
 33. A dead output from two transcapacitances
 ============================================
 
@@ -711,3 +720,173 @@ runs of ``signoff sim signoff/lna.toml function --corner tt --schematic``
 power went from 23.239 to 23.246 mW and the gain from 13.497 to 13.490 dB.
 lna_buffer is not drawn yet, so the resistor joins its drawing with the
 block.
+
+40. The drawing's resistances in the figures
+============================================
+
+Extraction is capacitance only, so the resistances of the drawn core stand
+in blocks/lna_wires.spice as estimates between pins that the drawing keeps
+apart (g1 and gate1, m1src, refgnd and vss), each a network of the kit's
+contact models and sheet resistances at the corner times the counts and
+squares of layout/lna_core.tcl, which tests/layout.test recounts on the
+built GDS. The estimates at each corner, from an operating point of
+lna_wires alone with the corner's r+c parameters (1 A into each path; the
+Kelvin figure with 7 mA into m1src and 0.15 mA into refgnd):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - Counts and squares
+     - tt (ohm)
+     - ss and sf (ohm)
+     - ff and fs (ohm)
+   * - M1's gate network, g1 to gate1
+     - 140 fingers of 2 um, 2 licon a finger end (the second behind 1.26
+       squares of head poly), 560 mcon, 578 via1, 208 via2, 812 via3, a
+       top bus segment of 38.4 squares of met1, half a gate plate of 10.5
+       squares of met3
+     - 0.92
+     - 0.73
+     - 1.05
+   * - M1's sources to vss
+     - 426 licon, 213 mcon, 142 via1, 195 via2, 187 via3, a met4 plate of
+       28.5 squares end to end, pins at both ends
+     - 0.66
+     - 0.42
+     - 1.00
+   * - refgnd above m1src
+     - 12 licon, 10 mcon, 6 via1, 3 via2, 3 via3, 19.6 squares of strap
+     - -0.76 mV
+     - -0.37 mV
+     - -1.45 mV
+   * - vdd to Ld, vdd to the follower drain
+     - 40 via4 and 4 squares of met4 each, planned top-level runs
+     - 0.20
+     - 0.20
+     - 0.18
+
+Hand runs of ``signoff sim signoff/lna.toml noise --corner ss``, ``sparam
+--corner ss`` and ``function --corner tt`` on the extracted core, with one
+estimate at a time shorted by a 1 micro-ohm resistor in a copy of
+lna_wires, show that each estimate reaches the extracted runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimates
+     - NF at ss (dB)
+     - S21 at ss (dB)
+     - Power at tt (mW)
+   * - all at their values
+     - 4.889
+     - 12.104
+     - 23.235
+   * - gate network at zero
+     - 4.828
+     - 12.128
+     - 23.237
+   * - source return at zero
+     - 4.788
+     - 12.296
+     - 23.797
+   * - Kelvin tap at zero (refgnd on the plate's mean drop)
+     - 4.913
+     - 12.070
+     - 22.839
+   * - vdd feeds at zero
+     - 4.887
+     - 12.118
+     - 23.239
+   * - all at zero
+     - 4.749
+     - 12.301
+     - 23.385
+
+The gate network costs 0.06 dB of NF at ss and the source return 0.10 dB
+with its change of M1's current. The source return and the Kelvin tap act
+against each other on the power: M1's contacts drop about as much as the
+reference's, so with both in place power is within 0.15 mW of both at
+zero. The gate network is over its budget of 0.6 ohm (entry 42).
+
+41. NF at ss against its design target
+======================================
+
+With the drawing's resistances in the figures, NF at ss on the extracted
+core reads 4.889 dB against the locked 5.0 dB, and misses the design
+target of 4.85 dB by 0.04 dB. The noise at ss (a hand .noise run at
+4.95 GHz of the noise bench's deck on the extracted core, with every
+device's contribution) is 49 % M1's channel, 13 % Rf, 11 % the follower's
+tail, 8 % the loss of Lg, 4.5 % M2, 3.5 % the follower and 2.6 % the
+estimates. The redrawn core adds 0.21 dB over its schematic (4.70 dB),
+most of it the 103 fF of wiring on gate1 (entry 36). Attempts, each from
+hand runs of the noise, twotone and function benches on the extracted
+core unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - NF at ss (dB)
+     - Two-tone IIP3 at fs (dBm)
+     - Power at tt (mW)
+     - Kept
+   * - follower of 25 fingers, as drawn before (schematic: 4.820 dB),
+       with the estimates' earlier counts
+     - 5.007
+     - -8.81 (schematic)
+     - 23.24 (schematic)
+     - no
+   * - follower of 32 fingers: its gm divides the tail's noise
+       (schematic: 4.667 dB)
+     - 4.909
+     - -8.86
+     - 23.49
+     - yes
+   * - Lg of 2.4 and 2.2 nH against 2.6 nH, to retune the input with
+       gate1's wiring
+     - 4.897 and 4.901
+     - not run
+     - not run
+     - no: S11 at ss -15.4 and -14.6 dB
+   * - tail and its reference at L of 0.6 um, for less gm at the same
+       current
+     - 4.853
+     - -9.53
+     - 23.73
+     - no
+   * - tail of 216 and 214 fingers against 220, for the power target
+     - 4.907 and 4.906
+     - -8.94 and -8.98
+     - 23.31 and 23.22
+     - 214
+   * - Ld of 4.2 nH against 5.0 nH, to retune d2 with the drawing's
+       90 fF (its peak had fallen to 4.15 GHz at tt)
+     - 4.889
+     - -8.97
+     - 23.24
+     - yes
+
+Every remaining lever raises the gain at fs or the current: a wider
+follower or a larger Rf costs intercept at fs, where the two-tone IIP3
+stands 0.03 dB inside its -9 dBm target, and more current in M1 costs
+power, which stands 0.07 mW inside its 23.3 mW target. NF at ss keeps
+0.11 dB of margin to the locked row. The target stays missed.
+
+42. Gate network over its budget
+================================
+
+The budget of 0.6 ohm for M1's gate network cannot be met with fingers of
+2 um: their distributed poly, contacted at both ends, is rp1 w / (12 l)
+over 140 fingers, 0.38 ohm at typical, and the licon cuts of the finger
+ends add 0.31 ohm with two cuts an end. The drawing before this one had
+one cut an end and a bus fed at nine points (1.58 ohm as a floor from its
+counts). Two cuts an end fit only stacked along the finger, the second
+behind 1.26 squares of head poly, and the estimate with the buses and the
+gate plate reads 0.92 ohm at typical, 0.73 at ss and 1.05 at the res-high
+corners. Fingers of 1 um would bring the poly to 0.10 ohm, but on the
+schematic they gave 6 % less gm at ss (55.3 against 59.0 mS) and 0.19 dB
+more NF there, three times what the whole gate network costs (0.06 dB,
+entry 40). The budget stays missed; the source return holds its 0.7 ohm
+at typical (0.66) and reaches 1.00 ohm at the res-high corners, which
+are cold and have the least NF.
