@@ -12,7 +12,9 @@ trishunt-front design review
 Findings R1 to R7 were raised against the architecture plan before
 design work began, and every one of them changed the plan; R8 to R14 come
 from the review of the first cut on transistors, and case 1 from a second
-review of the plan. The table in section 2 gives each finding with the
+review of the plan. R15 to R23 come from the review of the drawn and
+extracted core, R24 to R31 from the review of the plan revised for its
+redraw. The table in section 2 gives each finding with the
 test or run that covers it in this revision, or the step in which that
 test comes. Figures are from the sign-off run ``signoff run
 signoff/lna.toml``, which simulates lna_core extracted, unless a hand run
@@ -68,9 +70,9 @@ The findings, their fixes and their coverage are listed below.
        the follower as a two-port from an AC run of lna_buffer.
      - model bench (model/model.tcl, a command bench of signoff/lna.toml)
        at every corner on the extracted core: the peak of |d2/g1| from 3
-       to 7 GHz lies at 4.324 GHz in the model and 4.322 GHz on the
+       to 7 GHz lies at 4.514 GHz in the model and 4.512 GHz on the
        transistors at tt (within 0.1 %, d2_peak_ghz), and model_s21 holds
-       0.024 dB at worst (ss). The bench also runs lna_buffer whole in AC:
+       0.053 dB at worst (fs). The bench also runs lna_buffer whole in AC:
        its gain into 50 ohm agrees with the model's buffer within
        0.01 dB at tt (buffer_gain_db). The model keeps the four bias nets
        on their decoupling and each device's transcapacitance
@@ -108,7 +110,7 @@ The findings, their fixes and their coverage are listed below.
      - Cc of 2.2 pF with Rb of 430 ohm to the filtered vbf, then Cout of
        1.5 pF into 50 ohm.
      - psr bench at every corner in the sign-off run: rejection_db at least
-       32.4 dB (ff), worst at 100 MHz.
+       31.8 dB (ff), worst at 100 MHz.
    * - R7
      - minor
      - The CPU budget of 25 minutes of core time misses the extracted
@@ -127,20 +129,20 @@ The findings, their fixes and their coverage are listed below.
        -11.4 dBm at ff; the follower, with body effect and in moderate
        inversion, set it, so a model of M1 alone would read about -3 dBm.
      - The follower has its body on its source in an isolated p-well
-       (pw2dn and ps2dn junctions at their estimated areas), 25 fingers at
-       about 210 uA each over a 5.3 mA tail (doc/failures.rst, entries 7
-       to 9 and 15). The model takes the follower's own gm, gm2 and gm3
+       (pw2dn and ps2dn junctions at their estimated areas), 32 fingers at
+       about 165 uA each over a 5.3 mA tail of 214 fingers
+       (doc/failures.rst, entries 7 to 9, 15 and 41). The model takes the follower's own gm, gm2 and gm3
        and the tail's output terms from DC sweeps of their copies.
      - meas/twotone.tcl with tests/twotone.test (a cubic with a known
        intercept, unequal products in both orders, bad files). make twotone
        on the schematic at every corner (runs/twotone.csv): -5.2, -4.0,
        -6.2, -9.3 and -2.0 dBm at tt, ss, ff, fs and sf at -30 dBm a tone.
        The iip3_twotone row of signoff/lna.toml holds -10 dBm at every
-       corner on the extracted core (worst -8.91 dBm at fs in the sign-off
-       run). The -7 dBm target is missed at ff and fs. make twotone
-       records the model's IIP3 at tt beside the extracted two-tone:
-       -4.83 against -5.72 dBm, 0.89 dB apart (doc/failures.rst, entry 35
-       gives the terms the model leaves out). A planted fault, the tail
+       corner on the extracted core (worst -8.97 dBm at fs in the sign-off
+       run). The -7 dBm target is missed at ff and fs. In the same run the
+       model reads -5.84 dBm at tt against -6.53 dBm on the transistors,
+       0.69 dB apart (doc/failures.rst, entry 35 gives the terms the model
+       leaves out; make twotone records an earlier revision). A planted fault, the tail
        with half its fingers, fails iip3 on the model (tests/faults).
        meas/volterra.tcl computes the IIP3 from the model's parameters
        with the follower's and the tail's terms, and prints M1's and the
@@ -161,9 +163,8 @@ The findings, their fixes and their coverage are listed below.
      - headroom bench on the extracted core, a bench of signoff/lna.toml
        without a row (``signoff run`` notes it as not run), by hand runs of
        ``signoff sim signoff/lna.toml headroom`` at every corner: every
-       device at least 93 mV above VDSAT (the pfet leg to nbf at ss, 7 mV
-       short of the target; 116 mV at sf, tail reference cascode) and M2
-       at least 905 mV. make crossings (runs/crossings.csv): the same leg
+       device at least 93.5 mV above VDSAT (the pfet leg to nbf at ss,
+       6.5 mV short of the target; 116 mV at sf, tail reference cascode). make crossings (runs/crossings.csv): the same leg
        has 65 mV at ss with high passives, 35 mV short (doc/failures.rst,
        entries 16 and 32).
    * - R10
@@ -186,11 +187,12 @@ The findings, their fixes and their coverage are listed below.
        between the rows, and each strip's met1 covers only the half where
        its via lands (entry 26).
      - noise bench at every corner on the extracted core in the sign-off
-       run: NF 4.90 dB at ss, 0.10 dB inside the limit; 3.61 dB at tt and
-       2.43 dB at ff. The fingers of the extracted core are simulated as
+       run, with the drawing's resistances: NF 4.89 dB at ss, 0.11 dB
+       inside the limit; 3.70 dB at tt and 2.59 dB at ff. The fingers of the extracted core are simulated as
        one finger repeated by m; the kit's nf form read 5.04 dB at ss
        (doc/failures.rst, entry 31, and tests/fingers.test). gate1 carries
-       about 90 fF of wiring, d2 about 72 fF besides Cf's plates.
+       103 fF of wiring in the redrawn core (doc/failures.rst, entry 36),
+       and d2 about 90 fF besides Cf's plates, for which Ld is 4.2 nH.
    * - R12
      - minor
      - The kit's cap_mim_m3_1 has no bottom-plate parasitic; about 36 fF
@@ -230,5 +232,188 @@ The findings, their fixes and their coverage are listed below.
        follower's and the tail's gm2 and gm3 beside M1's and prints
        iip3_buffer_dbm (tests/volterra.test); the model bench measures
        them at every corner, and the buffer sets the model's intercept
-       (-4.30 dBm for the buffer alone against 5.85 dBm for M1 at tt).
+       (-5.45 dBm for the buffer alone against 6.15 dBm for M1 at tt).
        Line on the case: fixed.
+   * - R15
+     - serious
+     - M1's gate network was about 2.0 ohm referred to g1 against the
+       0.38 ohm then written, with one licon a finger end and the bus fed
+       through single vias at nine points.
+     - Every finger contacted at both ends with two licon cuts, met1 and
+       met2 buses along both ends closed into a ring, the top bus fed at
+       its ends and its middle, the bottom bus over a via2 array to a met3
+       and met4 gate1 plate; the estimate in lna_wires (g1 to gate1) is a
+       network of the kit's contact models and sheet resistances times the
+       drawing's counts.
+     - tests/layout.test (layout-3.3) counts on the built GDS 140
+       fingers, 560 licon at the finger ends (two an end, the second
+       behind 1.26 squares of head poly), 560 mcon, 578 via1, 208 via2
+       and 817 via3 on gate1 and the bus and plate squares. The estimate
+       is 0.92 ohm at tt, 0.73 at ss and 1.05 at the res-high corners,
+       over the 0.6 ohm budget (doc/failures.rst, entry 42); noise bench
+       at every corner with it in place, NF at ss 4.89 dB.
+   * - R16
+     - serious
+     - M1's sources returned through one 2.43 um met2 plate with the pin at
+       one end, about 1.4 ohm with the diffusion contacts.
+     - Source strips strapped on met1, met2 and met3 to a met4 plate
+       (2.68 um) with pin m1src at both ends; the estimate m1src to vss
+       counts the diffusion contacts, which the kit's nfet model leaves
+       out (it carries the diffusion's sheet resistance only).
+     - layout-3.4: 426 licon, 213 mcon, 142 via1, 195 via2 and 187 via3 on
+       M1's source strips, 28.5 squares of met4 plate. The estimate is
+       0.66 ohm at tt (budget 0.7), 0.42 at ss and 1.00 at the res-high
+       corners; noise and sparam benches at every corner with it; a hand
+       run at ss with it at zero moves NF by 0.10 dB (doc/failures.rst,
+       entry 40).
+   * - R17
+     - serious
+     - The mirror reference took its ground at the far end of the source
+       plate, 15.6 mV above M1's mean source drop; power about 25.9 mW at
+       tt.
+     - Pin refgnd, the ground of xm1r and xm1leg, stands beside the m1src
+       plate 21 % of its length from its end, where the drop of a plate
+       fed along its length and tapped at both ends equals its mean; the
+       top level joins it to the plate's mean drop through its own
+       estimate.
+     - function bench at tt with the drop in place: power 23.23 mW, above
+       the 23.0 mW that this finding's test names and inside the 23.3 mW
+       of R29; refgnd lies 0.76 mV below m1src at tt and 1.45 mV at the
+       res-high corners (budget 2 mV). Hand runs at tt with the Kelvin
+       estimate at zero read 22.84 mW (doc/failures.rst, entry 40).
+   * - R18
+     - serious (reliability)
+     - The d2 plate carried 5.0 mA/um on met2 against the kit's 2.8 mA/um
+       at 90 C.
+     - d2 on a met3 strip (2.85 um), a met3 tab and a met4 pad; plates
+       sized to half the kit's figure.
+     - layout-4.ss and layout-4.sf take each DC plate of
+       build/layout/lna_core.plates (written by the layout script), check
+       its box lies in its net's metal on the GDS, and print its density
+       from the currents of the headroom bench at ss and sf: at most
+       1.75 mA/um on met3 and met4 (the d2 pad at sf, limit 3.4) and
+       0.50 mA/um on met2 (the vdd track, limit 1.4). The per-cut current
+       on vias, from the drawn counts by hand: at most 0.09 mA on mcon and
+       via1 and 0.07 mA on via2 and via3, under half the kit's figures;
+       no test counts it.
+   * - R19
+     - minor
+     - The vdd n-well lay 2.5 um from M1, and M1's p-taps landed on its own
+       source plate.
+     - A p-tap guard ring on vss around M1, M2 and the reference, tied by
+       mcon, met1, via1 and a met2 ring along its length; the pfet n-well
+       11.1 um from M1's diffusion behind an n-tap ring on vdd; no tap on
+       m1src or refgnd.
+     - layout-3.6 (n-well 11.1 um from M1, at least 10) and layout-3.7
+       (the ring 200.7 um long, its longest run without a tie 1.04 um,
+       no n-well inside); psr bench at every corner, least 31.8 (ff) dB.
+   * - R20
+     - serious
+     - A 10 us supply ramp with pd low left the bias off until 14 us after
+       the ramp at fs: vcas charged only through the pfet switch xmcs.
+     - xmcsn, an nfet gated by pdb beside xmcs, makes the vcas switch a
+       transmission gate; xrsrc holds the follower's source and well while
+       the bias is off (doc/failures.rst, entries 38 and 39).
+     - startup bench and row (at most 2 us at every corner): worst
+       0.82 us at fs on the extracted core. The planted fault
+       vcas_pd_switch_only removes xmcsn from the schematic and the
+       drawing and fails spec:startup (14.86 us at fs in a hand run). At
+       fs the bias still starts only as the ramp reaches 1.62 V (entry 38).
+   * - R21
+     - minor (reported figure)
+     - The two-tone IIP3 depends on the level, and the model lies 0.5 to
+       1.5 dB above the two-tone.
+     - Step 6 of the architecture: make twotone at -35 and -30 dBm with
+       the IM3 slope in runs/, and the model's gm against drain voltage.
+     - Not answered in this revision: runs/twotone.csv holds -30 and
+       -40 dBm from an earlier revision; the iip3_twotone row at -30 dBm
+       runs at every corner (-8.97 dBm at fs), with the model bench
+       beside it.
+   * - R22
+     - minor (reported figure)
+     - A 2.45 GHz blocker and the 1 dB compression point are in no record.
+     - Step 6: make compression and make blocker records in runs/ and a
+       datasheet section on large signals.
+     - Not answered in this revision; no bench runs them yet.
+   * - R23
+     - minor (record)
+     - The pending row signoff_label blamed signoff for a label that its
+       help documents.
+     - The row is removed; README.md says that lna_core is extracted and
+       lna_casgate and lna_buffer are schematics, and which resistances
+       are estimates.
+     - signoff/pending and README.md.
+   * - R24
+     - serious
+     - A source return of 0.3 ohm cannot be drawn, and the gate network
+       with one cut an end is about 1.6 ohm; with both NF at ss reached
+       4.96 to 5.07 dB.
+     - Source return budgeted at 0.7 ohm and gate network at 0.6 ohm, NF
+       margin at ss from the circuit: the follower of 32 fingers, whose gm
+       divides the tail's noise, and Ld retuned to 4.2 nH for the drawn
+       d2 (doc/failures.rst, entry 41).
+     - noise bench at every corner with the estimates: NF at ss 4.89 dB
+       against 5.0, the design target of 4.85 dB missed after the
+       attempts of entry 41; layout-3.3 and 3.4.
+   * - R25
+     - serious
+     - An estimate between a labelled plate and vss is shorted in a
+       capacitance-only extraction where metal joins them, and LVS fails
+       on two shorted pins.
+     - g1 and gate1, m1src, refgnd and vss are separate nets of the drawn
+       core, each with its own pin, and lna joins them through the
+       estimates; no substrate tap lies on m1src or refgnd.
+     - LVS of lna_core (signoff/lna_core.toml) with the separate pins;
+       layout-3.2 finds each of them as one labelled net; hand runs at ss
+       with each estimate at zero and at its value move NF and S21
+       (doc/failures.rst, entry 40).
+   * - R26
+     - serious
+     - An estimate fixed at typical values hides the corners' r+c sets.
+     - Each estimate is a network of the kit's contact models (mrcn,
+       mrcp1, mrcl1, mrcvia to mrcvia4) and of rm1, rm3, rm4 and rp1 with
+       their temperature coefficients, times the drawn counts and squares.
+     - noise bench at the five corners and make crossings
+       (runs/crossings.csv: NF 4.66 dB at ss with high passives); the
+       estimates at each corner in doc/failures.rst, entry 40; the layout
+       test checks counts and squares, not ohms.
+   * - R27
+     - minor
+     - From nominal Cc, Rb and Cout, supply rejection at 100 MHz comes to
+       27.8 to 29.8 dB, under a 30 dB budget.
+     - None needed.
+     - psr bench at every corner: least 31.8 (ff) dB.
+   * - R28
+     - minor
+     - lna_casgate's own psr row cannot fail for that block.
+     - lna_casgate's own row is S21 with the block drawn (s21_casgate).
+     - Step 5: sparam in signoff/lna_casgate.toml; listed in
+       signoff/pending as lna_casgate_drawn until then.
+   * - R29
+     - minor
+     - 0.40 mA for the bias is short.
+     - Bias budgeted at 0.6 mA and power at 23.3 mW.
+     - function bench at tt: power 23.23 mW; the supply current less M1's
+       and the tail's (headroom bench at tt) is 0.53 mA with the bench
+       reference's two 100 uA branches.
+   * - R30
+     - minor
+     - A Kelvin tap matches only the plate's drop; M1's inner strips carry
+       two fingers through their contacts.
+     - xm1r is drawn drain-source-drain with one source strip shared by its
+       two fingers, as M1's inner strips are, and the reference's cuts and
+       strap are an estimate to the plate's mean drop.
+     - headroom bench at every corner (M1 from 6.96 mA at fs to 7.19 mA
+       at sf); function bench at tt (power).
+   * - R31
+     - minor
+     - The CPU budget left out the twotone bench at every corner.
+     - The longest runs of one whole run are timed.
+     - One whole run of ``bash .ci/run`` on a clean clone: 6 min 54 s of
+       wall time and 22 min of core time (user 1277 s, system 45 s) for the
+       tests and both configurations; signoff run of signoff/lna.toml took
+       102 s for its spec check and 195 s for its three faults. Per run,
+       from the times of each run folder's files: function 73 to 84 s at
+       each corner, twotone 29 to 31 s, startup 10 to 16 s. The model
+       bench was not timed this way (its folder's files are written at
+       the end). Every bench gates a row, so none moved to a make target.

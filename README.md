@@ -81,99 +81,104 @@ samples at each corner.
 
 | Row                               | Limit            | Worst     | Corner | Typical   | Margin   |
 |-----------------------------------|------------------|-----------|--------|-----------|----------|
-| S21 at 4.95 GHz                   | at least 9 dB    | 11.08 dB  | ss     | 13.98 dB  | 2.08 dB  |
-| S21 with mismatch                 | at least 9 dB    | 10.39 dB  | ss     | 13.26 dB  | 1.39 dB  |
-| S21 change, 1.62 to 1.98 V        | at most 1 dB     | 0.53 dB   | fs     | 0.45 dB   | 0.47 dB  |
-| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -18.5 dB  | ff     | -28.5 dB  | 10.5 dB  |
-| Rollett K, 0.1 to 20 GHz          | above 1          | 6.41      | ff     | 7.12      | 5.41     |
-| delta, 0.1 to 20 GHz              | below 1          | 0.994     | sf     | 0.992     | 0.006    |
-| NF at 4.95 GHz                    | at most 5 dB     | 4.90 dB   | ss     | 3.61 dB   | 0.10 dB  |
-| NF at typical (stretch)           | at most 4 dB     |           |        | 3.61 dB   | 0.39 dB  |
-| Supply rejection, 1 to 100 MHz    | at least 25 dB   | 32.41 dB  | ff     | 33.93 dB  | 7.41 dB  |
-| Power, reference branch included  | at most 24 mW    |           |        | 23.58 mW  | 0.42 mW  |
-| Supply current under pd           | at most 5 uA     | 0.111 uA  | sf     | 0.060 uA  | 4.89 uA  |
-| Transient gain after pd release   | at least 9 dB    | 11.05 dB  | ss     | 13.96 dB  | 2.05 dB  |
-| Two-tone IIP3, -30 dBm a tone     | at least -10 dBm | -8.91 dBm | fs     | -5.72 dBm | 1.09 dB  |
-| IIP3 at 4.95 GHz, model           | at least -10 dBm | -7.45 dBm | fs     | -4.83 dBm | 2.55 dB  |
-| IIP3, model, stretch              | at least -6 dBm  | -7.45 dBm | fs     | -4.83 dBm | missed at ff and fs |
-| Model S21 against the transistors | at most 0.5 dB   | 0.024 dB  | ss     | 0.004 dB  | 0.476 dB |
-| Core area, coils excluded         | reported         |           |        | 15341 um2 |          |
+| S21 at 4.95 GHz                   | at least 9 dB    | 12.10 dB  | ss     | 14.70 dB  | 3.10 dB  |
+| S21 with mismatch                 | at least 9 dB    | 11.74 dB  | ss     | 14.34 dB  | 2.74 dB  |
+| S21 change, 1.62 to 1.98 V        | at most 1 dB     | 0.47 dB   | fs     | 0.40 dB   | 0.53 dB  |
+| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -18.5 dB  | sf     | -30.2 dB  | 10.5 dB  |
+| Rollett K, 0.1 to 20 GHz          | above 1          | 4.90      | ff     | 5.40      | 3.90     |
+| delta, 0.1 to 20 GHz              | below 1          | 0.994     | sf     | 0.993     | 0.006    |
+| NF at 4.95 GHz                    | at most 5 dB     | 4.89 dB   | ss     | 3.70 dB   | 0.11 dB  |
+| NF at typical (stretch)           | at most 4 dB     |           |        | 3.70 dB   | 0.30 dB  |
+| Supply rejection, 1 to 100 MHz    | at least 25 dB   | 31.83 dB  | ff     | 33.32 dB  | 6.83 dB  |
+| Power, reference branch included  | at most 24 mW    |           |        | 23.23 mW  | 0.77 mW  |
+| Supply current under pd           | at most 5 uA     | 0.115 uA  | sf     | 0.063 uA  | 4.89 uA  |
+| Transient gain after pd release   | at least 9 dB    | 12.10 dB  | ss     | 14.70 dB  | 3.10 dB  |
+| Two-tone IIP3, -30 dBm a tone     | at least -10 dBm | -8.97 dBm | fs     | -6.53 dBm | 1.03 dB  |
+| Start-up after a 10 us supply ramp | at most 2 us    | 0.82 us   | fs     | 0 us      | 1.18 us  |
+| IIP3 at 4.95 GHz, model           | at least -10 dBm | -8.06 dBm | fs     | -5.84 dBm | 1.94 dB  |
+| IIP3, model, stretch              | at least -6 dBm  | -8.06 dBm | fs     | -5.84 dBm | missed at tt, ff and fs |
+| Model S21 against the transistors | at most 0.5 dB   | 0.053 dB  | fs     | 0.035 dB  | 0.447 dB |
+| Core area, coils excluded         | reported         |           |        | 16636 um2 |          |
 
-NF at ss holds its limit by 0.10 dB on the extracted core. A merge of the
-extracted fingers into the kit's nf form, which hangs every finger's
-junctions on one finger's body resistance and scales the corner shift of
-VTH by the whole width, read 5.04 dB there; the merge now writes one
-finger repeated by m (doc/failures.rst, entry 31). The two-tone row is the project's own
-(iip3_twotone); runs/twotone.csv holds `make twotone` at -30 and -40 dBm.
+Every figure above includes the drawing's resistances as the estimates of
+blocks/lna_wires.spice (M1's gate network 0.92 ohm and its source return
+0.66 ohm at tt; doc/failures.rst, entry 40, gives each at every corner and
+what each moves). NF at ss holds its limit by 0.11 dB on the extracted
+core; the drawn core adds 0.21 dB there over its schematic, most of it the
+wiring on M1's gate. The two-tone and start-up rows are the project's own
+(iip3_twotone, startup); runs/twotone.csv holds `make twotone` at -30 and
+-40 dBm from an earlier revision, not run again on this one.
 
 The table below gives the figures reported without a limit, from the same
 run. S22 is the worst from 4.9 to 5.0 GHz.
 
 | Figure                 | tt       | ss       | ff       | fs       | sf       |
 |------------------------|----------|----------|----------|----------|----------|
-| S21 (dB)               | 13.98    | 11.08    | 16.62    | 15.47    | 12.48    |
-| S21 with mismatch, least (dB) | 13.26 | 10.39 | 15.97    | 14.62    | 11.84    |
-| S22 (dB)               | -8.17    | -7.03    | -8.43    | -7.91    | -8.19    |
-| NF (dB)                | 3.61     | 4.90     | 2.43     | 2.65     | 4.49     |
-| Two-tone IIP3 (dBm)    | -5.72    | -4.26    | -7.36    | -8.91    | -3.27    |
-| S21 change over supply (dB) | 0.45 | 0.46    | 0.50     | 0.53     | 0.39     |
+| S21 (dB)               | 14.70    | 12.10    | 17.03    | 16.08    | 13.25    |
+| S21 with mismatch, least (dB) | 14.34 | 11.74 | 16.70    | 15.67    | 12.91    |
+| S22 (dB)               | -8.25    | -7.55    | -7.84    | -8.05    | -8.13    |
+| NF (dB)                | 3.70     | 4.89     | 2.59     | 2.81     | 4.50     |
+| Two-tone IIP3 (dBm)    | -6.53    | -4.64    | -8.05    | -8.97    | -4.29    |
+| S21 change over supply (dB) | 0.40 | 0.38    | 0.45     | 0.47     | 0.34     |
+| Start-up (us)          | 0        | 0        | 0        | 0.82     | 0        |
 
-S21 spreads 5.5 dB untrimmed, from 11.08 dB at ss to 16.62 dB at ff. The
+S21 spreads 4.9 dB untrimmed, from 12.10 dB at ss to 17.03 dB at ff. The
 loop gain of the matched shunt-shunt stage stays below 1 and the follower
 lies outside the loop, so about half of a change of M1's gm reaches S21.
-The stage split below, from a hand AC run at 4.95 GHz of the sparam
-bench's deck on the extracted core, gives g1 against half the source EMF
+The stage split below comes from the model bench's AC run of the
+transistors at 4.95 GHz in the same run: g1 against half the source EMF
 and each stage after it against the node before.
 
 | Stage                      | ss       | ff       |
 |----------------------------|----------|----------|
-| g1                         | +1.2 dB  | -0.4 dB  |
-| g1 to d2                   | 18.7 dB  | 23.5 dB  |
-| d2 to rfout (Cc, follower, Cout) | -8.9 dB | -6.5 dB |
+| g1                         | +1.2 dB  | -0.2 dB  |
+| g1 to d2                   | 18.7 dB  | 22.9 dB  |
+| d2 to rfout (Cc, follower, Cout) | -7.8 dB | -5.7 dB |
 
 The model bench (`model/model.tcl`, in the same run) measures the model's
 parameters on the extracted core and the schematic blocks at each corner:
 M1's and the follower's gm, gm2 and gm3 and the tail's output terms from
 DC sweeps of their copies, every conductance and capacitance from AC runs
-of the copies at 4.95 GHz, the channel-noise factors from .noise, and the
-wiring from the netlist's capacitors. It then runs model/lna.va beside the
-transistors; meas/volterra.tcl gives the IIP3 from the same parameters. The
-model's own two-tone transient at -30 dBm a tone stands beside it.
+of the copies at 4.95 GHz, the channel-noise factors from .noise, the
+wiring from the netlist's capacitors and the drawing's estimates from
+lna_wires at the corner (M1's source return is a resistor of the model).
+It then runs model/lna.va beside the transistors; meas/volterra.tcl gives
+the IIP3 from the same parameters. The model's own two-tone transient at
+-30 dBm a tone stands beside it.
 
 | Figure at 4.95 GHz                  | tt     | ss     | ff     | fs     | sf     |
 |-------------------------------------|--------|--------|--------|--------|--------|
-| S21, model (dB)                     | 13.99  | 11.11  | 16.61  | 15.46  | 12.50  |
-| S21, transistors (dB)               | 13.98  | 11.08  | 16.62  | 15.47  | 12.48  |
-| NF, model / transistors (dB)        | 3.60 / 3.61 | 4.88 / 4.90 | 2.42 / 2.43 | 2.64 / 2.65 | 4.47 / 4.49 |
-| S11, model / transistors (dB)       | -31.1 / -31.6 | -25.8 / -25.6 | -19.0 / -19.5 | -22.9 / -22.2 | -20.1 / -20.1 |
-| Supply rejection, model / transistors (dB) | 33.6 / 33.9 | 35.2 / 35.7 | 32.1 / 32.4 | 32.3 / 32.6 | 34.9 / 35.4 |
-| IIP3, model by Volterra (dBm)       | -4.83  | -3.31  | -6.33  | -7.45  | -2.73  |
-| IIP3, model's two-tone (dBm)        | -4.96  | -3.35  | -6.62  | -7.66  | -2.82  |
-| IIP3, transistors' two-tone (dBm)   | -5.72  | -4.26  | -7.36  | -8.91  | -3.27  |
-| IIP3 of M1 / the buffer alone, model (dBm) | 5.85 / -4.30 | 5.64 / -2.55 | 6.03 / -5.98 | 4.20 / -7.02 | 7.16 / -2.13 |
-| Peak of d2/g1, model / transistors (GHz) | 4.324 / 4.322 | 4.185 / 4.183 | 4.481 / 4.479 | 4.167 / 4.163 | 4.508 / 4.508 |
+| S21, model (dB)                     | 14.74  | 12.15  | 17.06  | 16.13  | 13.28  |
+| S21, transistors (dB)               | 14.70  | 12.10  | 17.03  | 16.08  | 13.25  |
+| NF, model / transistors (dB)        | 3.67 / 3.70 | 4.86 / 4.89 | 2.56 / 2.59 | 2.78 / 2.81 | 4.47 / 4.50 |
+| S11, model / transistors (dB)       | -34.6 / -35.3 | -27.3 / -26.9 | -20.3 / -21.2 | -23.5 / -21.6 | -19.2 / -19.4 |
+| Supply rejection, model / transistors (dB) | 33.1 / 33.3 | 34.5 / 34.9 | 31.6 / 31.8 | 31.7 / 31.9 | 34.5 / 34.8 |
+| IIP3, model by Volterra (dBm)       | -5.84  | -4.01  | -7.35  | -8.06  | -3.97  |
+| IIP3, model's two-tone (dBm)        | -6.13  | -4.14  | -7.93  | -8.54  | -4.17  |
+| IIP3, transistors' two-tone (dBm)   | -6.53  | -4.64  | -8.05  | -8.97  | -4.29  |
+| IIP3 of M1 / the buffer alone, model (dBm) | 6.15 / -5.45 | 5.93 / -3.41 | 6.25 / -7.09 | 4.47 / -7.71 | 7.47 / -3.55 |
+| Peak of d2/g1, model / transistors (GHz) | 4.514 / 4.512 | 4.381 / 4.379 | 4.667 / 4.666 | 4.363 / 4.360 | 4.692 / 4.691 |
 
-The model reads the IIP3 0.5 to 1.5 dB above the transistors' two-tone: it
+The model reads the IIP3 0.3 to 0.9 dB above the transistors' two-tone: it
 keeps M1 as a cubic of its gate voltage alone, while on the transistors
 M1's transconductance moves with its drain voltage and M2 and the
 junctions add their own curvature (doc/failures.rst, entry 35). The
 transistors' two-tone row holds -10 dBm at every corner all the same.
-runs/twotone.csv records the model's -4.83 dBm at tt beside the extracted
-core's -5.72 dBm (`make twotone`).
 
 The headroom bench reads VDS - VDSAT of every signal and bias device of the
-extracted core. It is a bench of signoff/lna.toml without a row, which
-`signoff run` notes as not run; its figures come from hand runs (`signoff
-sim signoff/lna.toml headroom --corner C`) and from `make crossings`. The
-least over the corners is 93 mV, the pfet leg to nbf at ss (116 mV at sf,
-153 mV at fs, 187 mV at tt, 220 mV at ff); M2 keeps at least 905 mV.
-runs/crossings.csv holds `make crossings` on the extracted core: every row
-holds at the four crossings, and the same pfet leg keeps 65 mV at ss with
-high passives. The design targets missed after three recorded attempts
-(NF of 4.5 dB at ss on the schematic, IIP3 of -7 dBm at every corner,
-22 mW, S21 of 10.5 dB at ss with mismatch, 100 mV of headroom at ss and at
-one crossing) are described in doc/failures.rst. doc/lna_core_layout.png
-shows the drawn core, 107 by 156 um.
+extracted core, and the DC currents of M1, the reference and the tail. It
+is a bench of signoff/lna.toml without a row, which `signoff run` notes as
+not run; its figures come from hand runs (`signoff sim signoff/lna.toml
+headroom --corner C`) and from `make crossings`. The least over the
+corners is 93.5 mV, the pfet leg to nbf at ss (116 mV at sf, 184 mV at
+fs, 209 mV at tt, 217 mV at ff). runs/crossings.csv holds `make
+crossings` on the extracted core: every row holds at the four crossings,
+and the same pfet leg keeps 65 mV at ss with high passives. The design
+targets missed after three recorded attempts (NF of 4.85 dB at ss with
+the drawing's resistances, the gate network's 0.6 ohm, 100 mV of headroom
+at ss and at one crossing, and earlier ones) are described in
+doc/failures.rst. doc/lna_core_layout.png shows the drawn core, 107 by
+156 um.
 
 The LNA has no logic: pd is a level input that acts through transistor
 switches.

@@ -61,36 +61,37 @@ Sign-off runs every bench at the corners below, each at its own supply and tempe
 
 ## 4. Electrical characteristics
 
-Every row of the specification is listed below at each corner, with its limit, the worst figure over the corners and the margin to the limit. All come from the sign-off run (`signoff run signoff/lna.toml`, called by make test) whose report was written on 2026-12-24 04:40 UTC, with the verdict PASS. Source names what the row's runs simulated: extracted core is lna_core drawn and extracted with lna_casgate and lna_buffer on their schematics, model is the Verilog-A model bench, and layout is the drawn core itself. A row with mismatch takes 20 fixed-seed samples at each corner and shows the least at each corner. A dash marks a corner at which the specification does not set the row.
+Every row of the specification is listed below at each corner, with its limit, the worst figure over the corners and the margin to the limit. All come from the sign-off run (`signoff run signoff/lna.toml`, called by make test) whose report was written on 2026-12-24 08:59 UTC, with the verdict PASS. Source names what the row's runs simulated: extracted core is lna_core drawn and extracted with lna_casgate and lna_buffer on their schematics, model is the Verilog-A model bench, and layout is the drawn core itself. A row with mismatch takes 20 fixed-seed samples at each corner and shows the least at each corner. A dash marks a corner at which the specification does not set the row.
 
 | Row                                                           | Limit            | tt     | ss     | ff     | fs     | sf     | Worst                                    | Margin   | Status          | Source         |
 |---------------------------------------------------------------|------------------|--------|--------|--------|--------|--------|------------------------------------------|----------|-----------------|----------------|
-| S21 at 4.95 GHz                                               | at least 9 dB    | 13.98  | 11.08  | 16.62  | 15.47  | 12.48  | 11.08 dB (ss)                            | 2.08 dB  | met             | extracted core |
-| S21 at 4.95 GHz, 20 mismatch samples at each corner           | at least 9 dB    | 13.26  | 10.39  | 15.97  | 14.62  | 11.84  | 10.39 dB (ss sample 11)                  | 1.39 dB  | met             | extracted core |
-| Change of S21 at 4.95 GHz from 1.62 to 1.98 V                 | at most 1 dB     | 0.45   | 0.46   | 0.50   | 0.53   | 0.39   | 0.53 dB (fs)                             | 0.47 dB  | met             | extracted core |
-| S11, worst from 4.9 to 5.0 GHz                                | at most -8 dB    | -28.55 | -23.58 | -18.55 | -21.26 | -19.22 | -18.55 dB (ff)                           | 10.55 dB | met             | extracted core |
-| Rollett K, least from 0.1 to 20 GHz                           | at least 1       | 7.116  | 8.071  | 6.405  | 7.222  | 7.077  | 6.405 (ff)                               | 5.405    | met             | extracted core |
-| \|delta\|, greatest from 0.1 to 20 GHz                        | at most 1        | 0.992  | 0.993  | 0.991  | 0.990  | 0.994  | 0.994 (sf)                               | 0.006    | met             | extracted core |
-| NF at 4.95 GHz from .noise                                    | at most 5.0 dB   | 3.61   | 4.90   | 2.43   | 2.65   | 4.49   | 4.90 dB (ss)                             | 0.10 dB  | met             | extracted core |
-| NF at 4.95 GHz at typical, stretch                            | at most 4.0 dB   | 3.61   | -      | -      | -      | -      | 3.61 dB (tt)                             | 0.39 dB  | stretch, met    | extracted core |
-| IIP3 at 4.95 GHz from the model                               | at least -10 dBm | -4.83  | -3.31  | -6.33  | -7.45  | -2.73  | -7.45 dBm (fs)                           | 2.55 dB  | met             | model          |
-| IIP3 at 4.95 GHz from the model, stretch                      | at least -6 dBm  | -4.83  | -3.31  | -6.33  | -7.45  | -2.73  | -7.45 dBm (fs)                           | -1.45 dB | stretch, missed | model          |
-| VDD tone from 1 to 100 MHz, attenuation to the 50 ohm output  | at least 25 dB   | 33.93  | 35.66  | 32.41  | 32.63  | 35.35  | 32.41 dB (ff)                            | 7.41 dB  | met             | extracted core |
-| Power at typical, reference branch included                   | at most 24 mW    | 23.58  | -      | -      | -      | -      | 23.58 mW (tt)                            | 0.42 mW  | met             | extracted core |
-| Supply current with pd asserted, reference branch included    | at most 5 uA     | 0.060  | 0.079  | 0.044  | 0.049  | 0.111  | 0.111 uA (sf)                            | 4.889 uA | met             | extracted core |
-| Transient gain of a 4.95 GHz tone after pd release, typical   | at least 9 dB    | 13.96  | -      | -      | -      | -      | 13.96 dB (tt)                            | 4.96 dB  | met             | extracted core |
-| Transient gain of a 4.95 GHz tone after pd release            | at least 9 dB    | 13.96  | 11.05  | 16.58  | 15.35  | 12.46  | 11.05 dB (ss)                            | 2.05 dB  | met             | extracted core |
-| Model S21 at 4.95 GHz against the transistors                 | at most 0.5 dB   | 0.00   | 0.02   | 0.01   | 0.01   | 0.02   | 0.02 dB (ss)                             | 0.48 dB  | met             | model          |
-| Area of the drawn core                                        | reported         | -      | -      | -      | -      | -      | 15341 um2 (the bounding box of lna_core) |          | reported        | layout         |
-| IIP3 at 4.95 GHz from a two-tone transient on the transistors | at least -10 dBm | -5.72  | -4.26  | -7.36  | -8.91  | -3.27  | -8.91 dBm (fs)                           | 1.09 dB  | met             | extracted core |
+| S21 at 4.95 GHz                                               | at least 9 dB    | 14.70  | 12.10  | 17.03  | 16.08  | 13.25  | 12.10 dB (ss)                            | 3.10 dB  | met             | extracted core |
+| S21 at 4.95 GHz, 20 mismatch samples at each corner           | at least 9 dB    | 14.34  | 11.74  | 16.70  | 15.67  | 12.91  | 11.74 dB (ss sample 5)                   | 2.74 dB  | met             | extracted core |
+| Change of S21 at 4.95 GHz from 1.62 to 1.98 V                 | at most 1 dB     | 0.40   | 0.38   | 0.45   | 0.47   | 0.34   | 0.47 dB (fs)                             | 0.53 dB  | met             | extracted core |
+| S11, worst from 4.9 to 5.0 GHz                                | at most -8 dB    | -30.18 | -24.20 | -20.01 | -20.17 | -18.49 | -18.49 dB (sf)                           | 10.49 dB | met             | extracted core |
+| Rollett K, least from 0.1 to 20 GHz                           | at least 1       | 5.402  | 6.000  | 4.904  | 5.439  | 5.400  | 4.904 (ff)                               | 3.904    | met             | extracted core |
+| \|delta\|, greatest from 0.1 to 20 GHz                        | at most 1        | 0.993  | 0.994  | 0.991  | 0.991  | 0.994  | 0.994 (sf)                               | 0.006    | met             | extracted core |
+| NF at 4.95 GHz from .noise                                    | at most 5.0 dB   | 3.70   | 4.89   | 2.59   | 2.81   | 4.50   | 4.89 dB (ss)                             | 0.11 dB  | met             | extracted core |
+| NF at 4.95 GHz at typical, stretch                            | at most 4.0 dB   | 3.70   | -      | -      | -      | -      | 3.70 dB (tt)                             | 0.30 dB  | stretch, met    | extracted core |
+| IIP3 at 4.95 GHz from the model                               | at least -10 dBm | -5.84  | -4.01  | -7.35  | -8.06  | -3.97  | -8.06 dBm (fs)                           | 1.94 dB  | met             | model          |
+| IIP3 at 4.95 GHz from the model, stretch                      | at least -6 dBm  | -5.84  | -4.01  | -7.35  | -8.06  | -3.97  | -8.06 dBm (fs)                           | -2.06 dB | stretch, missed | model          |
+| VDD tone from 1 to 100 MHz, attenuation to the 50 ohm output  | at least 25 dB   | 33.32  | 34.90  | 31.83  | 31.94  | 34.76  | 31.83 dB (ff)                            | 6.83 dB  | met             | extracted core |
+| Power at typical, reference branch included                   | at most 24 mW    | 23.23  | -      | -      | -      | -      | 23.23 mW (tt)                            | 0.77 mW  | met             | extracted core |
+| Supply current with pd asserted, reference branch included    | at most 5 uA     | 0.063  | 0.083  | 0.047  | 0.052  | 0.115  | 0.115 uA (sf)                            | 4.885 uA | met             | extracted core |
+| Transient gain of a 4.95 GHz tone after pd release, typical   | at least 9 dB    | 14.70  | -      | -      | -      | -      | 14.70 dB (tt)                            | 5.70 dB  | met             | extracted core |
+| Transient gain of a 4.95 GHz tone after pd release            | at least 9 dB    | 14.70  | 12.10  | 17.00  | 16.04  | 13.22  | 12.10 dB (ss)                            | 3.10 dB  | met             | extracted core |
+| Model S21 at 4.95 GHz against the transistors                 | at most 0.5 dB   | 0.03   | 0.05   | 0.03   | 0.05   | 0.03   | 0.05 dB (fs)                             | 0.45 dB  | met             | model          |
+| Area of the drawn core                                        | reported         | -      | -      | -      | -      | -      | 16636 um2 (the bounding box of lna_core) |          | reported        | layout         |
+| IIP3 at 4.95 GHz from a two-tone transient on the transistors | at least -10 dBm | -6.53  | -4.64  | -8.05  | -8.97  | -4.29  | -8.97 dBm (fs)                           | 1.03 dB  | met             | extracted core |
+| start-up after a 10 us supply ramp with pd low                | at most 2 us     | 0.00   | 0.00   | 0.00   | 0.82   | 0.00   | 0.82 us (fs)                             | 1.18 us  | met             | extracted core |
 
 The figures below have no limit of their own, or a limit at fewer corners, and come from the same run on the extracted core.
 
 | Figure                                | tt    | ss    | ff    | fs    | sf    |
 |---------------------------------------|-------|-------|-------|-------|-------|
-| S22, worst from 4.9 to 5.0 GHz (dB)   | -8.17 | -7.03 | -8.43 | -7.91 | -8.19 |
-| Power, reference branch included (mW) | 23.58 | 20.81 | 26.63 | 21.20 | 26.07 |
-| Two-tone gain (dB)                    | 13.90 | 11.02 | 16.50 | 15.29 | 12.44 |
+| S22, worst from 4.9 to 5.0 GHz (dB)   | -8.25 | -7.55 | -7.84 | -8.05 | -8.13 |
+| Power, reference branch included (mW) | 23.23 | 20.67 | 25.93 | 20.80 | 25.82 |
+| Two-tone gain (dB)                    | 14.61 | 12.04 | 16.90 | 15.90 | 13.18 |
 
 ## 5. Gain and match
 
@@ -104,16 +105,16 @@ S21, S11 and S22 from 0.1 to 20.0 GHz at every corner come from the sparam bench
 
 ### 5.1 Gain spread
 
-S21 at 4.95 GHz spreads 5.54 dB over the corners untrimmed, from 11.08 dB at ss to 16.62 dB at ff. The stage split below comes from the model bench's AC run of the transistors at 4.95 GHz: g1 against half the source EMF, then each stage against the node before it.
+S21 at 4.95 GHz spreads 4.92 dB over the corners untrimmed, from 12.10 dB at ss to 17.03 dB at ff. The stage split below comes from the model bench's AC run of the transistors at 4.95 GHz: g1 against half the source EMF, then each stage against the node before it.
 
 | Stage                               | tt    | ss    | ff    | fs    | sf    |
 |-------------------------------------|-------|-------|-------|-------|-------|
-| g1 against half the source EMF      | 0.49  | 1.20  | -0.43 | 0.92  | -0.06 |
-| g1 to d2                            | 21.10 | 18.74 | 23.51 | 21.79 | 20.38 |
-| d2 to rfout (Cc, follower, Cout)    | -7.61 | -8.85 | -6.47 | -7.25 | -7.83 |
-| Sum of the stages                   | 13.98 | 11.08 | 16.62 | 15.47 | 12.48 |
-| S21 of the transistors, model bench | 13.98 | 11.08 | 16.62 | 15.47 | 12.48 |
-| S21, sign-off run                   | 13.98 | 11.08 | 16.62 | 15.47 | 12.48 |
+| g1 against half the source EMF      | 0.54  | 1.17  | -0.20 | 1.07  | -0.05 |
+| g1 to d2                            | 20.89 | 18.75 | 22.92 | 21.37 | 20.26 |
+| d2 to rfout (Cc, follower, Cout)    | -6.73 | -7.81 | -5.70 | -6.37 | -6.96 |
+| Sum of the stages                   | 14.70 | 12.10 | 17.03 | 16.08 | 13.25 |
+| S21 of the transistors, model bench | 14.70 | 12.10 | 17.03 | 16.08 | 13.25 |
+| S21, sign-off run                   | 14.70 | 12.10 | 17.03 | 16.08 | 13.25 |
 
 ### 5.2 Match and gain of the feedback
 
@@ -123,13 +124,13 @@ The table below sets these relations against the project's figures at 4.95 GHz. 
 
 | Corner | gm1 (mS) | Rf (ohm) | RL (ohm) | Rin (ohm) | S11 from Rin (dB) | S11 measured (dB) | Ratio gain to d2 (dB) | Full expression (dB) | Gain to d2, transistors (dB) | S21 from the ratio (dB) | S21 measured (dB) |
 |--------|----------|----------|----------|-----------|-------------------|-------------------|-----------------------|----------------------|------------------------------|-------------------------|-------------------|
-| tt     | 66.62    | 655.6    | 136.9    | 78.3      | -13.12            | -31.62            | 21.66                 | 19.08                | 21.59                        | 14.06                   | 13.98             |
-| ss     | 57.97    | 575.6    | 133.4    | 81.2      | -12.48            | -25.63            | 20.43                 | 17.54                | 19.93                        | 11.58                   | 11.08             |
-| ff     | 78.56    | 728.9    | 135.7    | 74.1      | -14.23            | -19.47            | 22.66                 | 20.46                | 23.08                        | 16.19                   | 16.62             |
-| fs     | 73.86    | 727.5    | 124.5    | 83.6      | -12.00            | -22.21            | 22.64                 | 19.68                | 22.71                        | 15.39                   | 15.47             |
-| sf     | 62.58    | 576.7    | 146.5    | 71.1      | -15.18            | -20.13            | 20.45                 | 18.43                | 20.32                        | 12.62                   | 12.48             |
+| tt     | 66.30    | 655.6    | 139.5    | 77.6      | -13.31            | -35.31            | 21.66                 | 19.15                | 21.44                        | 14.93                   | 14.70             |
+| ss     | 57.86    | 575.6    | 136.7    | 79.9      | -12.75            | -26.92            | 20.43                 | 17.65                | 19.92                        | 12.62                   | 12.10             |
+| ff     | 77.71    | 728.9    | 138.3    | 73.8      | -14.31            | -21.24            | 22.66                 | 20.49                | 22.72                        | 16.96                   | 17.03             |
+| fs     | 73.15    | 727.5    | 127.8    | 82.6      | -12.18            | -21.55            | 22.64                 | 19.76                | 22.45                        | 16.27                   | 16.08             |
+| sf     | 62.44    | 576.7    | 148.4    | 70.6      | -15.34            | -19.39            | 20.45                 | 18.47                | 20.20                        | 13.50                   | 13.25             |
 
-Over the corners the expression puts Rin at 71.1 to 83.6 ohm. The ratio gives 20.43 to 22.66 dB at d2 and the transistors give 19.93 to 23.08 dB. Gain at d2 follows the ratio within 1 dB at tt, ss, ff, fs and sf. The output stage adds -8.85 to -6.47 dB, a spread of 2.38 dB that no resistor ratio sets.
+Over the corners the expression puts Rin at 70.6 to 82.6 ohm. The ratio gives 20.43 to 22.66 dB at d2 and the transistors give 19.92 to 22.72 dB. Gain at d2 follows the ratio within 1 dB at tt, ss, ff, fs and sf. The output stage adds -7.81 to -5.70 dB, a spread of 2.12 dB that no resistor ratio sets.
 
 ## 6. Stability
 
@@ -161,10 +162,10 @@ IIP3 at 4.95 GHz at every corner is listed below in dBm. The transient uses two 
 
 | Source                           | tt    | ss    | ff    | fs    | sf    |
 |----------------------------------|-------|-------|-------|-------|-------|
-| Two-tone transient, sign-off run | -5.72 | -4.26 | -7.36 | -8.91 | -3.27 |
-| Model                            | -4.83 | -3.31 | -6.33 | -7.45 | -2.73 |
-| Model, M1 alone                  | 5.85  | 5.64  | 6.03  | 4.20  | 7.16  |
-| Model, buffer alone              | -4.30 | -2.55 | -5.98 | -7.02 | -2.13 |
+| Two-tone transient, sign-off run | -6.53 | -4.64 | -8.05 | -8.97 | -4.29 |
+| Model                            | -5.84 | -4.01 | -7.35 | -8.06 | -3.97 |
+| Model, M1 alone                  | 6.15  | 5.93  | 6.25  | 4.47  | 7.47  |
+| Model, buffer alone              | -5.45 | -3.41 | -7.09 | -7.71 | -3.55 |
 
 ## 9. Supply rejection
 
@@ -174,15 +175,15 @@ A tone on vdd from 1 to 100 MHz reaches the 50 ohm output attenuated as below, f
 
 ## 10. Power-down
 
-The LNA has no logic: pd is a level input that acts through transistor switches. With pd asserted every branch is off, and the supply current below counts the IP and its reference branch. After pd falls, the gain in the window from 0.50 to 0.55 us lies within 0.08 dB of the final gain at every corner. The figures come from the function bench of the sign-off run, on the extracted core.
+The LNA has no logic: pd is a level input that acts through transistor switches. With pd asserted every branch is off, and the supply current below counts the IP and its reference branch. After pd falls, the gain in the window from 0.50 to 0.55 us lies within 0.04 dB of the final gain at every corner. The figures come from the function bench of the sign-off run, on the extracted core.
 
 | Corner | Supply current under pd (uA) | Gain after wake-up (dB) | Final gain (dB) | Difference (dB) |
 |--------|------------------------------|-------------------------|-----------------|-----------------|
-| tt     | 0.060                        | 13.94                   | 13.96           | 0.02            |
-| ss     | 0.079                        | 11.05                   | 11.05           | 0.01            |
-| ff     | 0.044                        | 16.54                   | 16.58           | 0.03            |
-| fs     | 0.049                        | 15.27                   | 15.35           | 0.08            |
-| sf     | 0.111                        | 12.46                   | 12.46           | 0.00            |
+| tt     | 0.063                        | 14.70                   | 14.70           | 0.00            |
+| ss     | 0.083                        | 12.10                   | 12.10           | 0.00            |
+| ff     | 0.047                        | 16.99                   | 17.00           | 0.01            |
+| fs     | 0.052                        | 16.00                   | 16.04           | 0.04            |
+| sf     | 0.115                        | 13.23                   | 13.22           | 0.01            |
 
 ## 11. Model
 
@@ -190,28 +191,28 @@ The Verilog-A model takes its parameters from the transistors at each corner and
 
 | Figure                             | tt     | ss     | ff     | fs     | sf     |
 |------------------------------------|--------|--------|--------|--------|--------|
-| S21, model (dB)                    | 13.99  | 11.11  | 16.61  | 15.46  | 12.50  |
-| S21, transistors (dB)              | 13.98  | 11.08  | 16.62  | 15.47  | 12.48  |
-| S21 error (dB)                     | 0.00   | 0.02   | 0.01   | 0.01   | 0.02   |
-| S11, model (dB)                    | -31.06 | -25.79 | -19.04 | -22.87 | -20.07 |
-| S11, transistors (dB)              | -31.62 | -25.63 | -19.47 | -22.21 | -20.13 |
-| NF, model (dB)                     | 3.60   | 4.88   | 2.42   | 2.64   | 4.47   |
-| NF, transistors (dB)               | 3.61   | 4.90   | 2.43   | 2.65   | 4.49   |
-| Supply rejection, model (dB)       | 33.57  | 35.16  | 32.13  | 32.33  | 34.92  |
-| Supply rejection, transistors (dB) | 33.93  | 35.66  | 32.41  | 32.63  | 35.35  |
+| S21, model (dB)                    | 14.74  | 12.15  | 17.06  | 16.13  | 13.28  |
+| S21, transistors (dB)              | 14.70  | 12.10  | 17.03  | 16.08  | 13.25  |
+| S21 error (dB)                     | 0.03   | 0.05   | 0.03   | 0.05   | 0.03   |
+| S11, model (dB)                    | -34.55 | -27.30 | -20.30 | -23.50 | -19.17 |
+| S11, transistors (dB)              | -35.31 | -26.92 | -21.24 | -21.55 | -19.39 |
+| NF, model (dB)                     | 3.67   | 4.86   | 2.56   | 2.78   | 4.47   |
+| NF, transistors (dB)               | 3.70   | 4.89   | 2.59   | 2.81   | 4.50   |
+| Supply rejection, model (dB)       | 33.06  | 34.54  | 31.63  | 31.72  | 34.45  |
+| Supply rejection, transistors (dB) | 33.32  | 34.90  | 31.83  | 31.94  | 34.76  |
 
 The parameters extracted at each corner are listed below. gm1 and gds1 belong to M1, gmf to the follower, and RL is the real part of the load at d2 with the feedback branch left out.
 
 | Parameter | tt    | ss    | ff    | fs    | sf    |
 |-----------|-------|-------|-------|-------|-------|
-| gm1 (mS)  | 66.62 | 57.97 | 78.56 | 73.86 | 62.58 |
-| gds1 (mS) | 5.09  | 3.95  | 6.93  | 6.10  | 4.45  |
-| gmf (mS)  | 21.94 | 18.16 | 27.29 | 24.30 | 20.66 |
+| gm1 (mS)  | 66.30 | 57.86 | 77.71 | 73.15 | 62.44 |
+| gds1 (mS) | 5.09  | 3.95  | 6.89  | 6.08  | 4.45  |
+| gmf (mS)  | 26.45 | 21.96 | 33.06 | 29.23 | 25.03 |
 | Rf (ohm)  | 655.6 | 575.6 | 728.9 | 727.5 | 576.7 |
-| RL (ohm)  | 136.9 | 133.4 | 135.7 | 124.5 | 146.5 |
-| Cf (fF)   | 1899  | 1688  | 2120  | 2120  | 1688  |
+| RL (ohm)  | 139.5 | 136.7 | 138.3 | 127.8 | 148.4 |
+| Cf (fF)   | 1899  | 1689  | 2121  | 2121  | 1689  |
 | Lg (nH)   | 2.60  | 2.60  | 2.60  | 2.60  | 2.60  |
-| Ld (nH)   | 5.00  | 5.00  | 5.00  | 5.00  | 5.00  |
+| Ld (nH)   | 4.20  | 4.20  | 4.20  | 4.20  | 4.20  |
 
 ## 12. Crossings
 
@@ -219,13 +220,13 @@ Beyond the sign-off corners, the shortest benches run once at the crossings of p
 
 | Case             | S21 (dB) | S11 (dB) | K     | NF (dB) | S21 change (dB) | Headroom (mV) | Status                                                         |
 |------------------|----------|----------|-------|---------|-----------------|---------------|----------------------------------------------------------------|
-| ss_cold          | 12.68    | -20.15   | 7.666 | 3.07    | 0.44            | 117.2         | pass                                                           |
-| ff_hot           | 15.01    | -27.67   | 7.149 | 3.97    | 0.50            | 134.7         | pass                                                           |
-| ss_high_passives | 13.54    | -15.00   | 7.102 | 4.46    | 0.51            | 64.9          | noise pass; stretch missed nf_stretch; headroom miss hr_min_mv |
-| ff_low_passives  | 13.98    | -14.17   | 7.190 | 2.72    | 0.47            | 204.6         | pass                                                           |
+| ss_cold          | 13.61    | -20.09   | 5.625 | 3.08    | 0.35            | 124.8         | pass                                                           |
+| ff_hot           | 15.54    | -24.45   | 5.502 | 4.18    | 0.45            | 134.9         | noise pass; stretch missed nf_stretch                          |
+| ss_high_passives | 14.29    | -14.36   | 5.387 | 4.66    | 0.45            | 65.0          | noise pass; stretch missed nf_stretch; headroom miss hr_min_mv |
+| ff_low_passives  | 14.65    | -14.00   | 5.451 | 2.74    | 0.42            | 218.9         | pass                                                           |
 
 ## 13. Layout
 
-lna_core is drawn in Magic from the kit's device generators. Its bounding box measures 15341 um2, coils excluded. The layout sign-off (`signoff run signoff/lna_core.toml`, report written on 2026-12-24 04:41 UTC) finds DRC pass (no violation) and LVS pass (41 devices and 13 ports match).
+lna_core is drawn in Magic from the kit's device generators. Its bounding box measures 16636 um2, coils excluded. The layout sign-off (`signoff run signoff/lna_core.toml`, report written on 2026-12-24 08:59 UTC) finds DRC pass (no violation) and LVS pass (42 devices and 15 ports match).
 
 ![Layout of lna_core](lna_core_layout.png)
