@@ -96,7 +96,7 @@ samples at each corner.
 | Two-tone IIP3, -30 dBm a tone     | at least -10 dBm | -8.97 dBm | fs     | -6.53 dBm | 1.03 dB  |
 | Start-up after a 10 us supply ramp | at most 2 us    | 0.82 us   | fs     | 0 us      | 1.18 us  |
 | IIP3 at 4.95 GHz, model           | at least -10 dBm | -8.06 dBm | fs     | -5.84 dBm | 1.94 dB  |
-| IIP3, model, stretch              | at least -6 dBm  | -8.06 dBm | fs     | -5.84 dBm | missed at tt, ff and fs |
+| IIP3, model, stretch              | at least -6 dBm  | -8.06 dBm | fs     | -5.84 dBm | missed at ff and fs |
 | Model S21 against the transistors | at most 0.5 dB   | 0.053 dB  | fs     | 0.035 dB  | 0.447 dB |
 | Core area, coils excluded         | reported         |           |        | 16636 um2 |          |
 
