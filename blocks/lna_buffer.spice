@@ -31,8 +31,8 @@ xdnw  vss  vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=338 perim=75
 * the low density keeps VDSAT near 0.15 V, so the source can swing, and
 * L of 0.4 um holds the current over the supply range. 214 rather than
 * 220 holds power at tt to 23.2 mW with the drawing's resistances, at
-* -8.98 dBm of two-tone IIP3 at fs; L of 0.6 um would cut its noise but
-* costs 0.7 dB of IIP3 at fs (doc/failures.rst)
+* -8.97 dBm of two-tone IIP3 at fs; L of 0.6 um would cut its noise but
+* costs 0.7 dB of IIP3 at fs (doc/failures.rst, entry 41)
 xmt   src  vbt   vss  vss  sky130_fd_pr__nfet_01v8 l=0.4 w=2 nf=1
 +     ad=0.29 as=0.2926 pd=2.29 ps=2.311 mult=214 m=214
 

@@ -62,9 +62,13 @@ rg_poly  ngp   gate1 {rp1*gate_w/(12*gate_l)/gate_fingers}
 * mean drop is a twelfth of its end-to-end resistance. The reference's
 * ground, refgnd, joins the plate at that mean drop through its own cuts
 * and strap (a met3 riser and a met4 strap in series, at equal sheet
-* resistance). Its cuts carry xm1r's and xm1leg's current as one, so
-* xm1r's own strip, with two thirds of the current through half of the
-* licon cuts, lies about 1 mV above this figure at typical.
+* resistance). Its cuts carry xm1r's and xm1leg's current as one, with
+* both sources on refgnd. In the drawing xm1r's 100 uA cross its own six
+* licon (3.0 mV at typical, as on M1's inner strips), while xm1leg's 50 uA
+* cross its own six (1.5 mV) and 69 um of 0.3 um met2 to the riser
+* (about 29 ohm, 1.4 mV): the two sources stand within 0.1 mV of each
+* other, so the mirror ratio holds, and about 0.3 mV above this lumped
+* figure, about 0.3 % of M1's current.
 
 rs_licon m1src ns1   mrcn    m={src_licon}
 rs_mcon  ns1   ns2   mrcl1   m={src_mcon}

@@ -890,3 +890,20 @@ more NF there, three times what the whole gate network costs (0.06 dB,
 entry 40). The budget stays missed; the source return holds its 0.7 ohm
 at typical (0.66) and reaches 1.00 ohm at the res-high corners, which
 are cold and have the least NF.
+
+43. A pole in the right half plane of the model
+===============================================
+
+With M1's source return in the model as a node s1 and a resistor rs1 to
+vss, the first model wrote M1's transcapacitance c_m1 (negative, -56 fF
+at tt) from nc to s1, beside its transconductance. s1 holds no
+capacitance of its own, so its voltage followed rs1 times M1's current,
+and the term put a pole at (1 + gm1 rs1) / (rs1 c_m1), in the right half
+plane: the model's two-tone transient at tt (``signoff sim signoff/lna.toml
+model --corner tt --schematic``) ran away to 1e4 V at rfout and twotone.tcl
+refused its times. The AC figures did not show it. The transcapacitance now
+returns to vss, as the device's capacitances do in the model; M1's current
+and its channel noise still return through rs1. The model bench then read
+S21 within 0.19 dB of the transistors at tt on the schematic, and
+tests/model.test and tests/volterra.test hold lna.va, its circuit in plain
+elements and meas/volterra.tcl to the same form.

@@ -680,14 +680,16 @@ proc model::figures {dir inoise {g1 v(xlna.g1)} {d2 v(xlna.d2)}} {
 # ----------------------------------------------------------------------------
 
 # lna_wires alone, each estimate driven by 1 A at one end with the other
-# held: dict rg rs1 feed_ld feed_buf in ohm. Its values are expressions of
-# the corner's r+c parameters and contact models, so ngspice evaluates them.
+# held: dict rg rs1 feed_ld in ohm. Its values are expressions of the
+# corner's r+c parameters and contact models, so ngspice evaluates them.
+# The model keeps the follower's drain on vdd: its feed (vddbuf) is held
+# at vdd here like the other ports.
 proc model::estimates {dir} {
     set path [file join $::root blocks lna_wires.spice]
     set subs [subckts [lines $path] $path]
     if {![dict exists $subs lna_wires]} { fail "$path: no .subckt lna_wires" }
     set ports [lindex [dict get $subs lna_wires] 0]
-    foreach port {g1 gate1 m1src vss vdd vddld vddbuf} {
+    foreach port {g1 gate1 m1src vss vdd vddld} {
         if {$port ni $ports} { fail "lna_wires has no port $port" }
     }
     set deck [head "model bench: the drawing's resistance estimates"]
@@ -696,11 +698,11 @@ proc model::estimates {dir} {
     foreach port $ports {
         switch -- $port {
             gate1 - vss - vdd           { append deck "vh_$port w_$port 0 dc 0\n" }
-            g1 - m1src - vddld - vddbuf { append deck "ih_$port 0 w_$port dc 1\n" }
+            g1 - m1src - vddld          { append deck "ih_$port 0 w_$port dc 1\n" }
             default                     { append deck "rh_$port w_$port 0 1e12\n" }
         }
     }
-    set keys {rg g1 rs1 m1src feed_ld vddld feed_buf vddbuf}
+    set keys {rg g1 rs1 m1src feed_ld vddld}
     append deck ".control\nop\n"
     foreach {key port} $keys { append deck "let ohm_$key = v(w_$port)\nprint ohm_$key\n" }
     append deck ".endc\n.end\n"

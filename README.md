@@ -74,31 +74,34 @@ finger repeated by m, which gives the same AC and noise as Magic's netlist
 of one device a finger), and lna_casgate and lna_buffer are on their
 schematics. Every figure comes from the continuous-integration run of this
 revision (`signoff run signoff/lna.toml`, called by `make test`), except
-where a row names a make target. The rows marked model come from the
-model bench of that run (model/lna.va with its parameters measured on the
-extracted core); every other row simulates the extracted core. The mismatch row takes 20 fixed-seed
-samples at each corner.
+where a row names a make target. The Source column says what each row
+simulated: extracted core is lna_core drawn and extracted, with the
+drawing's resistance estimates of lna_wires, beside lna_casgate and
+lna_buffer on their schematics; model is the model bench of that run
+(model/lna.va with its parameters measured on that netlist); layout is
+the drawn core itself. The mismatch row takes 20 fixed-seed samples at
+each corner.
 
-| Row                               | Limit            | Worst     | Corner | Typical   | Margin   |
-|-----------------------------------|------------------|-----------|--------|-----------|----------|
-| S21 at 4.95 GHz                   | at least 9 dB    | 12.10 dB  | ss     | 14.70 dB  | 3.10 dB  |
-| S21 with mismatch                 | at least 9 dB    | 11.74 dB  | ss     | 14.34 dB  | 2.74 dB  |
-| S21 change, 1.62 to 1.98 V        | at most 1 dB     | 0.47 dB   | fs     | 0.40 dB   | 0.53 dB  |
-| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -18.5 dB  | sf     | -30.2 dB  | 10.5 dB  |
-| Rollett K, 0.1 to 20 GHz          | above 1          | 4.90      | ff     | 5.40      | 3.90     |
-| delta, 0.1 to 20 GHz              | below 1          | 0.994     | sf     | 0.993     | 0.006    |
-| NF at 4.95 GHz                    | at most 5 dB     | 4.89 dB   | ss     | 3.70 dB   | 0.11 dB  |
-| NF at typical (stretch)           | at most 4 dB     |           |        | 3.70 dB   | 0.30 dB  |
-| Supply rejection, 1 to 100 MHz    | at least 25 dB   | 31.83 dB  | ff     | 33.32 dB  | 6.83 dB  |
-| Power, reference branch included  | at most 24 mW    |           |        | 23.23 mW  | 0.77 mW  |
-| Supply current under pd           | at most 5 uA     | 0.115 uA  | sf     | 0.063 uA  | 4.89 uA  |
-| Transient gain after pd release   | at least 9 dB    | 12.10 dB  | ss     | 14.70 dB  | 3.10 dB  |
-| Two-tone IIP3, -30 dBm a tone     | at least -10 dBm | -8.97 dBm | fs     | -6.53 dBm | 1.03 dB  |
-| Start-up after a 10 us supply ramp | at most 2 us    | 0.82 us   | fs     | 0 us      | 1.18 us  |
-| IIP3 at 4.95 GHz, model           | at least -10 dBm | -8.06 dBm | fs     | -5.84 dBm | 1.94 dB  |
-| IIP3, model, stretch              | at least -6 dBm  | -8.06 dBm | fs     | -5.84 dBm | missed at ff and fs |
-| Model S21 against the transistors | at most 0.5 dB   | 0.053 dB  | fs     | 0.035 dB  | 0.447 dB |
-| Core area, coils excluded         | reported         |           |        | 16636 um2 |          |
+| Row                               | Limit            | Worst     | Corner | Typical   | Margin   | Source |
+|-----------------------------------|------------------|-----------|--------|-----------|----------|--------|
+| S21 at 4.95 GHz                   | at least 9 dB    | 12.10 dB  | ss     | 14.70 dB  | 3.10 dB  | extracted core |
+| S21 with mismatch                 | at least 9 dB    | 11.74 dB  | ss     | 14.34 dB  | 2.74 dB  | extracted core |
+| S21 change, 1.62 to 1.98 V        | at most 1 dB     | 0.47 dB   | fs     | 0.40 dB   | 0.53 dB  | extracted core |
+| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -18.5 dB  | sf     | -30.2 dB  | 10.5 dB  | extracted core |
+| Rollett K, 0.1 to 20 GHz          | above 1          | 4.90      | ff     | 5.40      | 3.90     | extracted core |
+| delta, 0.1 to 20 GHz              | below 1          | 0.994     | sf     | 0.993     | 0.006    | extracted core |
+| NF at 4.95 GHz                    | at most 5 dB     | 4.89 dB   | ss     | 3.70 dB   | 0.11 dB  | extracted core |
+| NF at typical (stretch)           | at most 4 dB     |           |        | 3.70 dB   | 0.30 dB  | extracted core |
+| Supply rejection, 1 to 100 MHz    | at least 25 dB   | 31.83 dB  | ff     | 33.32 dB  | 6.83 dB  | extracted core |
+| Power, reference branch included  | at most 24 mW    |           |        | 23.23 mW  | 0.77 mW  | extracted core |
+| Supply current under pd           | at most 5 uA     | 0.115 uA  | sf     | 0.063 uA  | 4.89 uA  | extracted core |
+| Transient gain after pd release   | at least 9 dB    | 12.10 dB  | ss     | 14.70 dB  | 3.10 dB  | extracted core |
+| Two-tone IIP3, -30 dBm a tone     | at least -10 dBm | -8.97 dBm | fs     | -6.53 dBm | 1.03 dB  | extracted core |
+| Start-up after a 10 us supply ramp | at most 2 us    | 0.82 us   | fs     | 0 us      | 1.18 us  | extracted core |
+| IIP3 at 4.95 GHz, model           | at least -10 dBm | -8.06 dBm | fs     | -5.84 dBm | 1.94 dB  | model |
+| IIP3, model, stretch              | at least -6 dBm  | -8.06 dBm | fs     | -5.84 dBm | missed at ff and fs | model |
+| Model S21 against the transistors | at most 0.5 dB   | 0.053 dB  | fs     | 0.035 dB  | 0.447 dB | model |
+| Core area, coils excluded         | reported         |           |        | 16636 um2 |          | layout |
 
 Every figure above includes the drawing's resistances as the estimates of
 blocks/lna_wires.spice (M1's gate network 0.92 ohm and its source return
