@@ -142,7 +142,8 @@ The findings, their fixes and their coverage are listed below.
        run). The -7 dBm target is missed at ff and fs. In the same run the
        model reads -5.84 dBm at tt against -6.53 dBm on the transistors,
        0.69 dB apart (doc/failures.rst, entry 35 gives the terms the model
-       leaves out; make twotone records an earlier revision). A planted fault, the tail
+       leaves out; make twotone records the same pair in runs/twotone.csv).
+       A planted fault, the tail
        with half its fingers, fails iip3 on the model (tests/faults).
        meas/volterra.tcl computes the IIP3 from the model's parameters
        with the follower's and the tail's terms, and prints M1's and the
@@ -325,8 +326,10 @@ The findings, their fixes and their coverage are listed below.
        1.5 dB above the two-tone.
      - Step 6 of the architecture: make twotone at -35 and -30 dBm with
        the IM3 slope in runs/, and the model's gm against drain voltage.
-     - Not answered in this revision: runs/twotone.csv holds -30 and
-       -40 dBm from an earlier revision; the iip3_twotone row at -30 dBm
+     - Not answered in this revision: runs/twotone.csv holds make twotone
+       at -30 and -40 dBm only, and no run takes -35 dBm or the IM3 slope.
+       The -40 dBm figures there scatter (-11.5 to -4.9 dBm), which is the
+       level dependence of this finding. The iip3_twotone row at -30 dBm
        runs at every corner (-8.97 dBm at fs), with the model bench
        beside it.
    * - R22

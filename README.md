@@ -110,7 +110,8 @@ what each moves). NF at ss holds its limit by 0.11 dB on the extracted
 core; the drawn core adds 0.21 dB there over its schematic, most of it the
 wiring on M1's gate. The two-tone and start-up rows are the project's own
 (iip3_twotone, startup); runs/twotone.csv holds `make twotone` at -30 and
--40 dBm from an earlier revision, not run again on this one.
+-40 dBm on this revision, the schematic at every corner and the extracted
+core at tt beside the model.
 
 The table below gives the figures reported without a limit, from the same
 run. S22 is the worst from 4.9 to 5.0 GHz.
