@@ -146,7 +146,7 @@ The noise figure from 4.0 to 6.0 GHz at every corner comes from the noise bench 
 
 ## 8. Linearity
 
-The two-tone plot shows the output against the input power of each tone at tt. The lines come from the model's IIP3 (-4.83 dBm) and gain (13.99 dB): the fundamental at pin + gain and the third-order product at pin + gain - 2 (IIP3 - pin). The points are the extracted core's two-tone transients recorded in twotone.csv.
+The two-tone plot shows the output against the input power of each tone at tt. The lines come from the model's IIP3 (-5.84 dBm) and gain (14.74 dB): the fundamental at pin + gain and the third-order product at pin + gain - 2 (IIP3 - pin). The points are the extracted core's two-tone transients recorded in twotone.csv.
 
 ![Two-tone output against input power](plots/twotone.png)
 
@@ -154,9 +154,9 @@ The records used above are listed below.
 
 | Date                 | Run          | Netlist        | Tone (dBm) | IIP3 (dBm) | Gain (dB) |
 |----------------------|--------------|----------------|------------|------------|-----------|
-| 2026-12-24T04:20:52Z | make twotone | extracted core | -40.00     | -3.44      | 13.99     |
-| 2026-12-24T04:20:28Z | make twotone | extracted core | -30.00     | -5.72      | 13.90     |
-| 2026-12-24T04:21:16Z | make twotone | model          |            | -4.83      | 13.99     |
+| 2026-12-24T09:14:18Z | make twotone | extracted core | -40.00     | -4.88      | 14.71     |
+| 2026-12-24T09:13:47Z | make twotone | extracted core | -30.00     | -6.53      | 14.61     |
+| 2026-12-24T09:14:56Z | make twotone | model          |            | -5.84      | 14.74     |
 
 IIP3 at 4.95 GHz at every corner is listed below in dBm. The transient uses two tones of -30 dBm on the extracted core, and the model splits its figure between the input device and the buffer.
 
