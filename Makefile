@@ -13,9 +13,8 @@ TWOTONE_CSV    := runs/twotone.csv
 TWOTONE_LEVELS := -30 -40
 TWOTONE_RUNS   := $(foreach c,$(CORNERS),$(c):schematic) tt:extracted
 
-LAYOUT      := build/layout/lna_core.gds
-LAYOUT_LOG  := build/layout/lna_core.log
-EXTRACTED   := build/layout/lna_core.spice
+DRAWN       := lna_core lna_buffer lna_casgate
+LAYOUTS     := $(DRAWN:%=build/layout/%.gds)
 LAYOUT_PNG  := doc/lna_core_layout.png
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODEL_VA    := model/lna.va
@@ -68,32 +67,40 @@ $(MODEL_OSDI): $(MODEL_VA)
 	@[ -s $@ ] || { echo "error: openvaf wrote no $@" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Layout of lna_core in Magic, and its picture
+# Layouts of the drawn blocks in Magic, and their pictures
 # ----------------------------------------------------------------------------
+
+layout: $(DRAWN:%=layout-%)
 
 # Magic exits 0 after a script error, so the GDS that the script writes last
 # is the proof that it ran through
-layout:
+layout-%:
 	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
 	@[ -f "$(MAGICRC)" ] || { echo "error: no Magic start-up file at $(MAGICRC)" >&2; exit 1; }
-	@mkdir -p $(dir $(LAYOUT))
-	@rm -f $(LAYOUT)
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl \
-	    </dev/null >$(LAYOUT_LOG) 2>&1 || { tail -n 20 $(LAYOUT_LOG); exit 1; }
-	@[ -s $(LAYOUT) ] || { grep -i "error" $(LAYOUT_LOG) | head -n 5; \
-	    echo "error: Magic wrote no $(LAYOUT), see $(LAYOUT_LOG)" >&2; exit 1; }
-	@echo "wrote $(LAYOUT)"
+	@[ -f layout/$*.tcl ] || { echo "error: no layout script layout/$*.tcl" >&2; exit 1; }
+	@mkdir -p build/layout
+	@rm -f build/layout/$*.gds
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	    </dev/null >build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+	@[ -s build/layout/$*.gds ] || { grep -i "error" build/layout/$*.log | head -n 5; \
+	    echo "error: Magic wrote no build/layout/$*.gds, see build/layout/$*.log" >&2; exit 1; }
+	@echo "wrote build/layout/$*.gds"
 
-# Magic's netlist, checked against the schematic by signoff extract, with
-# each device's parallel fingers merged: the benches simulate this one
+# Magic's netlist of each drawn block, checked against the schematic by
+# signoff extract in the block's own configuration, with each device's
+# parallel fingers merged: the benches simulate this one
 extracted: layout
-	@rm -f $(EXTRACTED)
-	signoff extract signoff/lna_core.toml lna_core
-	tclsh layout/fingers.tcl build/extracted/lna_core.spice $(EXTRACTED)
+	@for block in $(DRAWN); do \
+	    rm -f build/layout/$$block.spice; \
+	    signoff extract signoff/$$block.toml $$block || exit 1; \
+	    tclsh layout/fingers.tcl build/extracted/$$block.spice build/layout/$$block.spice || exit 1; \
+	done
 
 layout-plot: layout
 	@[ -n "$(PYTHON_EXE)" ] || { echo "error: PYTHON_EXE is not set" >&2; exit 1; }
-	$(PYTHON_EXE) layout/plot.py $(LAYOUT) $(LAYOUT_PNG)
+	@for block in $(DRAWN); do \
+	    $(PYTHON_EXE) layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Two-tone IIP3 at every corner and level, appended to runs/twotone.csv

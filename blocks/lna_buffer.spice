@@ -2,7 +2,11 @@
 * lna_buffer.spice : AC-coupled source follower into 50 ohm
 * ----------------------------------------------------------------------------
 
-.subckt lna_buffer d2 rfout vbf vbt pd vdd vss
+.subckt lna_buffer d2 rfout vbf vbt pd vdd vss fsrc src tailgnd
+
+* The follower's sources (fsrc) and the tail's sources (tailgnd) end on
+* pins of their own, apart from the output node src and from vss: the top
+* level joins them through the drawing's resistance estimates
 
 * Cc and Rb of 430 ohm: a high-pass near 170 MHz against ripple on d2,
 * and Rb is part of the d2 load that sets gain and match
@@ -18,14 +22,13 @@ xrb   vbf  gate  vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 * the drawn core is simulated: the kit's nf form takes its VTH corner
 * shift from the whole width and hangs every finger's junctions on one
 * finger's body resistance (doc/failures.rst, entry 31)
-xmf   vdd  gate  src  src  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
+xmf   vdd  gate  fsrc fsrc sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 +     ad=0.3016 as=0.3016 pd=2.382 ps=2.382 mult=32 m=32
 
-* isolated p-well of the follower, so its body sits on its source and
-* body effect neither costs gain nor adds distortion
-* p-well and deep n-well estimated for 32 fingers until the buffer is drawn
-xdpw  src  vdd   sky130_fd_pr__model__parasitic__diode_pw2dn area=123 perim=50
-xdnw  vss  vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=338 perim=75
+* The follower sits in an isolated p-well over deep n-well, its body on
+* its source, so body effect neither costs gain nor adds distortion. Its
+* well junctions are diodes of the top level's estimates: extraction
+* gives them as capacitance only.
 
 * tail, 214 fingers at 25 uA each, a copy of its two-finger reference:
 * the low density keeps VDSAT near 0.15 V, so the source can swing, and
@@ -33,7 +36,7 @@ xdnw  vss  vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=338 perim=75
 * 220 holds power at tt to 23.2 mW with the drawing's resistances, at
 * -8.97 dBm of two-tone IIP3 at fs; L of 0.6 um would cut its noise but
 * costs 0.7 dB of IIP3 at fs (doc/failures.rst, entry 41)
-xmt   src  vbt   vss  vss  sky130_fd_pr__nfet_01v8 l=0.4 w=2 nf=1
+xmt   src  vbt   tailgnd vss sky130_fd_pr__nfet_01v8 l=0.4 w=2 nf=1
 +     ad=0.29 as=0.2926 pd=2.29 ps=2.311 mult=214 m=214
 
 * output held at vss under pd; floating, it leaves the p-well junction at

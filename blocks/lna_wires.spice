@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt lna_wires rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd rfout
-+ m1src refgnd vdd vddld vddbuf vss
++ m1src refgnd vdd vddld vddbuf vss fsrc src tailgnd
 + gate_fingers=140 gate_w=2 gate_l=0.15 gate_end_cuts=2 gate_head_sq=1.3
 + gate_mcon=560 gate_via1=578 gate_via2=208 gate_via3=812
 + gate_bus_sq=40.5 gate_plate_sq=10.6
@@ -11,6 +11,10 @@
 + src_plate_sq=30
 + ref_licon=12 ref_mcon=10 ref_via1=6 ref_via2=3 ref_via3=3 ref_strap_sq=20
 + feed_sq=4 feed_via4=40
++ fsrc_licon=102 fsrc_mcon=51 fsrc_via1=34 fsrc_via2=34 fsrc_plate_sq=2
++ tail_licon=642 tail_mcon=321 tail_via1=214 tail_via2=214 tail_plate_sq=4
++ fdrn_licon=96 fdrn_mcon=48 fdrn_via1=32 fdrn_via2=32 fdrn_plate_sq=2
++ pw_area=123 pw_perim=50 dnw_area=338 dnw_perim=75
 
 * Extraction is capacitance only, so these resistances of the drawing are
 * estimates from its counts and squares on the kit's r+c parameters and
@@ -87,12 +91,48 @@ rk_strap nk5   ntap  {rm3*ref_strap_sq} tc1={tc1sky130_fd_pr__res_generic_m3}
 * ----------------------------------------------------------------------------
 * vdd feeds of Ld and of the follower drain
 * ----------------------------------------------------------------------------
-* Planned met4 runs of the top level, which is not drawn
+* Planned met4 runs of the top level, which is not drawn. The follower's
+* feed goes on through lna_buffer's own drain cuts and plate to its
+* fingers, whose end is the buffer's vdd pin.
 
 rf_ld    vdd   nfl   mrcvia4 m={feed_via4}
 rf_ldm   nfl   vddld {rm4*feed_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
 rf_buf   vdd   nfb   mrcvia4 m={feed_via4}
-rf_bufm  nfb   vddbuf {rm4*feed_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
+rf_bufm  nfb   nfd1  {rm4*feed_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
+rf_dplat nfd1  nfd2  {rm3*fdrn_plate_sq} tc1={tc1sky130_fd_pr__res_generic_m3}
+rf_dvia2 nfd2  nfd3  mrcvia2 m={fdrn_via2}
+rf_dvia1 nfd3  nfd4  mrcvia  m={fdrn_via1}
+rf_dmcon nfd4  nfd5  mrcl1   m={fdrn_mcon}
+rf_dlic  nfd5  vddbuf mrcn   m={fdrn_licon}
+
+* ----------------------------------------------------------------------------
+* Follower source and tail return of lna_buffer
+* ----------------------------------------------------------------------------
+* The kit's nfet carries its diffusion's sheet resistance but no contact,
+* so the follower's source strips are counted from fsrc to the plate that
+* meets Cout and the tail's drains (src), and the tail's source strips
+* from tailgnd to the vss pin.
+
+rb_slic  fsrc  nb1   mrcn    m={fsrc_licon}
+rb_smcon nb1   nb2   mrcl1   m={fsrc_mcon}
+rb_svia1 nb2   nb3   mrcvia  m={fsrc_via1}
+rb_svia2 nb3   nb4   mrcvia2 m={fsrc_via2}
+rb_splat nb4   src   {rm3*fsrc_plate_sq} tc1={tc1sky130_fd_pr__res_generic_m3}
+
+rt_lic   tailgnd nt1 mrcn    m={tail_licon}
+rt_mcon  nt1   nt2   mrcl1   m={tail_mcon}
+rt_via1  nt2   nt3   mrcvia  m={tail_via1}
+rt_via2  nt3   nt4   mrcvia2 m={tail_via2}
+rt_plate nt4   vss   {rm3*tail_plate_sq} tc1={tc1sky130_fd_pr__res_generic_m3}
+
+* Junctions of the follower's isolated p-well (on fsrc) to its deep
+* n-well (on the buffer's vdd) and of the deep n-well to the substrate,
+* from the drawn well areas and perimeters. Extraction gives them only as
+* linear capacitance, which these diodes count a second time (under 60 fF,
+* on nets at AC ground or on the low-impedance source); they are here for
+* their DC current, which a supply ramp at the hot corners forward-biases.
+xdpw     fsrc  vddbuf sky130_fd_pr__model__parasitic__diode_pw2dn area={pw_area} perim={pw_perim}
+xdnw     vss   vddbuf sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw_perim}
 
 * ----------------------------------------------------------------------------
 * Wire loads to substrate
