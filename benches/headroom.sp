@@ -18,15 +18,16 @@ rp2   rfout 0   50
 xlna  rfin rfout vdd 0 iref pd lna
 
 * ----------------------------------------------------------------------------
-* Probes for the devices of lna_core
+* Probes for the devices of lna_core, lna_buffer and lna_casgate
 * ----------------------------------------------------------------------------
-* The drawn core's extracted netlist numbers its devices, so each device of
-* lna_core is read through a one-finger copy whose terminals follow the
-* core's nets, read as voltage probes, through ideal buffers. Same L,
-* finger width, VGS, VDS and VBS give the same VDSAT; the copy draws
-* nothing from the core. The nets carry the names that Magic gives them
-* (instance and net joined by an underscore), so the bench reads the
-* extracted core, which signoff/lna.toml simulates.
+* A drawn block's extracted netlist numbers its devices, so each device is
+* read through a one-finger copy whose terminals follow the block's nets,
+* read as voltage probes, through ideal buffers. Same L, finger width,
+* VGS, VDS and VBS give the same VDSAT; the copy draws nothing from the
+* block. The nets carry the names that Magic gives them (instance and net
+* joined by an underscore in the core; lna_buffer's and lna_casgate's
+* keep their schematic names), so the bench reads the extracted blocks,
+* which signoff/lna.toml simulates.
 
 .subckt hr_nfet d g s b l=0.15 w=2
 ed    dp   0    d    0    1
@@ -63,9 +64,24 @@ bnet_nbf    hr_nbf    0 v=v(xlna.xcore.xbias_nbf)
 bnet_ntd    hr_ntd    0 v=v(xlna.xcore.xbias_ntd)
 bnet_nfs    hr_nfs    0 v=v(xlna.xcore.xbias_nfs)
 
+* buffer and cascode-gate nets: the follower's drain behind its feed, its
+* gate behind Cc, its source and well on fsrc, the tail's sources on
+* their return, and the replica's drain
+bnet_vddbuf hr_vddbuf 0 v=v(xlna.vddbuf)
+bnet_fgate  hr_fgate  0 v=v(xlna.xbuf.gate)
+bnet_fsrc   hr_fsrc   0 v=v(xlna.fsrc)
+bnet_src    hr_src    0 v=v(xlna.src)
+bnet_vbt    hr_vbt    0 v=v(xlna.vbt)
+bnet_tgnd   hr_tgnd   0 v=v(xlna.tailgnd)
+bnet_cdrn   hr_cdrn   0 v=v(xlna.xcas.drain)
+
 * signal path
 xm1     hr_nc    hr_gate1 0        0        hr_nfet l=0.15
 xm2     hr_d2    hr_vcas  hr_nc    0        hr_nfet l=0.15
+
+* follower, its body on its source, and its tail
+xmf     hr_vddbuf hr_fgate hr_fsrc hr_fsrc  hr_nfet l=0.15
+xmt     hr_src   hr_vbt   hr_tgnd  0        hr_nfet l=0.4
 
 * reference column and leg
 xm1r    hr_nrc   hr_nref  0        0        hr_nfet l=0.15
@@ -86,6 +102,9 @@ xmtr    hr_ntd   hr_ntr   0        0        hr_nfet l=0.4
 xmtc    hr_ntr   hr_nbf   hr_ntd   0        hr_nfet l=0.15
 xfollow hr_nbf   hr_nbf   hr_nfs   hr_nfs   hr_nfet l=0.15
 
+* cascode replica of lna_casgate, over its triode fingers
+xcasr   hr_ncas  hr_ncas  hr_cdrn  0        hr_nfet l=0.15
+
 .control
 save v(rfout)
 op
@@ -93,16 +112,14 @@ op
 * device paths; pfets give magnitudes
 set n    = msky130_fd_pr__nfet_01v8
 set p    = msky130_fd_pr__pfet_01v8
-set buf  = xlna.xbuf
-set cas  = xlna.xcas
 
 * VDS - VDSAT in mV. M2 needs 150 mV, 100 of them for the swing at d2;
 * every other device 100 mV. The triode fingers under the replicas work as
 * resistors and carry no figure.
 let hr_m1_mv                     = 1e3*(abs(@m.xm1.xdev.{$n}[vds])     - abs(@m.xm1.xdev.{$n}[vdsat]))
 let hr_m2_mv                     = 1e3*(abs(@m.xm2.xdev.{$n}[vds])     - abs(@m.xm2.xdev.{$n}[vdsat]))
-let hr_follower_mv               = 1e3*(abs(@m.{$buf}.xmf.{$n}[vds])   - abs(@m.{$buf}.xmf.{$n}[vdsat]))
-let hr_tail_mv                   = 1e3*(abs(@m.{$buf}.xmt.{$n}[vds])   - abs(@m.{$buf}.xmt.{$n}[vdsat]))
+let hr_follower_mv               = 1e3*(abs(@m.xmf.xdev.{$n}[vds])     - abs(@m.xmf.xdev.{$n}[vdsat]))
+let hr_tail_mv                   = 1e3*(abs(@m.xmt.xdev.{$n}[vds])     - abs(@m.xmt.xdev.{$n}[vdsat]))
 let hr_m1_reference_mv           = 1e3*(abs(@m.xm1r.xdev.{$n}[vds])    - abs(@m.xm1r.xdev.{$n}[vdsat]))
 let hr_m2_reference_mv           = 1e3*(abs(@m.xm2r.xdev.{$n}[vds])    - abs(@m.xm2r.xdev.{$n}[vdsat]))
 let hr_m1_leg_mv                 = 1e3*(abs(@m.xm1leg.xdev.{$n}[vds])  - abs(@m.xm1leg.xdev.{$n}[vdsat]))
@@ -116,7 +133,7 @@ let hr_pfet_follower_leg_mv      = 1e3*(abs(@m.xmp4.xdev.{$p}[vds])    - abs(@m.
 let hr_tail_reference_mv         = 1e3*(abs(@m.xmtr.xdev.{$n}[vds])    - abs(@m.xmtr.xdev.{$n}[vdsat]))
 let hr_tail_reference_cascode_mv = 1e3*(abs(@m.xmtc.xdev.{$n}[vds])    - abs(@m.xmtc.xdev.{$n}[vdsat]))
 let hr_follower_replica_mv       = 1e3*(abs(@m.xfollow.xdev.{$n}[vds]) - abs(@m.xfollow.xdev.{$n}[vdsat]))
-let hr_cascode_replica_mv        = 1e3*(abs(@m.{$cas}.xcascode.{$n}[vds]) - abs(@m.{$cas}.xcascode.{$n}[vdsat]))
+let hr_cascode_replica_mv        = 1e3*(abs(@m.xcasr.xdev.{$n}[vds])   - abs(@m.xcasr.xdev.{$n}[vdsat]))
 
 compose hr_all values hr_m1_mv hr_m2_mv hr_follower_mv hr_tail_mv
 + hr_m1_reference_mv hr_m2_reference_mv hr_m1_leg_mv hr_m2_leg_mv
@@ -137,10 +154,10 @@ print hr_min_mv
 * DC currents in mA, for the current density of the drawn plates: M1's
 * sources and the reference's ground through their estimates in lna_wires
 * (rs_plate carries both to vss, rk_strap the reference's alone), and the
-* follower tail
+* follower tail through its return (rt_plate, from tailgnd to vss)
 let i_ref_ma  = 1e3*@r.xlna.xwires.rk_strap[i]
 let i_m1_ma   = 1e3*@r.xlna.xwires.rs_plate[i] - i_ref_ma
-let i_tail_ma = 1e3*abs(@m.{$buf}.xmt.{$n}[id])
+let i_tail_ma = 1e3*@r.xlna.xwires.rt_plate[i]
 print i_m1_ma i_ref_ma i_tail_ma
 .endc
 .end

@@ -24,14 +24,16 @@ xhigh out_high supply_case supply={vdd_max}
 .control
 save v(out_low) v(out_nom) v(out_high)
 
-* M1 current through the Ld coil, tail current from the device
+* M1 current through the Ld coil, tail current through its return
+* estimate in lna_wires (rt_plate, from tailgnd to vss): the extracted
+* buffer numbers its devices
 op
 let m1_ma_low   = 1e3*@r.xlow.xlna.xld.rcoil[i]
 let m1_ma_nom   = 1e3*@r.xnom.xlna.xld.rcoil[i]
 let m1_ma_high  = 1e3*@r.xhigh.xlna.xld.rcoil[i]
-let tail_ma_low  = 1e3*@m.xlow.xlna.xbuf.xmt.msky130_fd_pr__nfet_01v8[id]
-let tail_ma_nom  = 1e3*@m.xnom.xlna.xbuf.xmt.msky130_fd_pr__nfet_01v8[id]
-let tail_ma_high = 1e3*@m.xhigh.xlna.xbuf.xmt.msky130_fd_pr__nfet_01v8[id]
+let tail_ma_low  = 1e3*@r.xlow.xlna.xwires.rt_plate[i]
+let tail_ma_nom  = 1e3*@r.xnom.xlna.xwires.rt_plate[i]
+let tail_ma_high = 1e3*@r.xhigh.xlna.xwires.rt_plate[i]
 let m1_change_pct   = 100*(m1_ma_high - m1_ma_low)/m1_ma_nom
 let tail_change_pct = 100*(tail_ma_high - tail_ma_low)/tail_ma_nom
 print m1_ma_low m1_ma_nom m1_ma_high m1_change_pct

@@ -11,10 +11,12 @@
 + src_plate_sq=30
 + ref_licon=12 ref_mcon=10 ref_via1=6 ref_via2=3 ref_via3=3 ref_strap_sq=20
 + feed_sq=4 feed_via4=40
-+ fsrc_licon=102 fsrc_mcon=51 fsrc_via1=34 fsrc_via2=34 fsrc_plate_sq=2
-+ tail_licon=642 tail_mcon=321 tail_via1=214 tail_via2=214 tail_plate_sq=4
-+ fdrn_licon=96 fdrn_mcon=48 fdrn_via1=32 fdrn_via2=32 fdrn_plate_sq=2
-+ pw_area=123 pw_perim=50 dnw_area=338 dnw_perim=75
++ fsrc_licon=324 fsrc_mcon=180 fsrc_via1=180 fsrc_via2=324 fsrc_plate_sq=13.9
++ tail_licon=654 tail_mcon=327 tail_via1=327 tail_via2=1508 tail_plate_sq=43.0
++ tail_join_sq=0.86
++ fdrn_licon=96 fdrn_mcon=80 fdrn_via1=276 fdrn_via2=146 fdrn_plate_sq=15.7
++ fdrn_strip_sq=8.4
++ pw_area=108.54 pw_perim=73.48 dnw_area=221.8 dnw_perim=84.92
 
 * Extraction is capacitance only, so these resistances of the drawing are
 * estimates from its counts and squares on the kit's r+c parameters and
@@ -92,17 +94,24 @@ rk_strap nk5   ntap  {rm3*ref_strap_sq} tc1={tc1sky130_fd_pr__res_generic_m3}
 * vdd feeds of Ld and of the follower drain
 * ----------------------------------------------------------------------------
 * Planned met4 runs of the top level, which is not drawn. The follower's
-* feed goes on through lna_buffer's own drain cuts and plate to its
-* fingers, whose end is the buffer's vdd pin.
+* feed goes on through lna_buffer's vdd plate, its cuts and its drain
+* strips to its fingers, whose end is the buffer's vdd pin. The plate
+* (met3, fdrn_plate_sq end to end) is fed at both ends, where the buffer
+* has its two vdd pins, and drawn evenly along its length: its mean drop
+* is a twelfth of its end-to-end resistance. Each of the 16 drain strips
+* carries a sixteenth of the current on met1 from the vdd bar over the
+* deep n-well's edge to the far end of its diffusion (fdrn_strip_sq, the
+* whole strip, more than its mean).
 
 rf_ld    vdd   nfl   mrcvia4 m={feed_via4}
 rf_ldm   nfl   vddld {rm4*feed_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
 rf_buf   vdd   nfb   mrcvia4 m={feed_via4}
 rf_bufm  nfb   nfd1  {rm4*feed_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
-rf_dplat nfd1  nfd2  {rm3*fdrn_plate_sq} tc1={tc1sky130_fd_pr__res_generic_m3}
+rf_dplat nfd1  nfd2  {rm3*fdrn_plate_sq/12} tc1={tc1sky130_fd_pr__res_generic_m3}
 rf_dvia2 nfd2  nfd3  mrcvia2 m={fdrn_via2}
 rf_dvia1 nfd3  nfd4  mrcvia  m={fdrn_via1}
-rf_dmcon nfd4  nfd5  mrcl1   m={fdrn_mcon}
+rf_dstrp nfd4  nfd6  {rm1*fdrn_strip_sq/16} tc1={tc1sky130_fd_pr__res_generic_m1}
+rf_dmcon nfd6  nfd5  mrcl1   m={fdrn_mcon}
 rf_dlic  nfd5  vddbuf mrcn   m={fdrn_licon}
 
 * ----------------------------------------------------------------------------
@@ -111,26 +120,43 @@ rf_dlic  nfd5  vddbuf mrcn   m={fdrn_licon}
 * The kit's nfet carries its diffusion's sheet resistance but no contact,
 * so the follower's source strips are counted from fsrc to the plate that
 * meets Cout and the tail's drains (src), and the tail's source strips
-* from tailgnd to the vss pin.
+* from tailgnd to the vss pin. The counts are what layout/lna_buffer.tcl
+* gives at least, the squares at most.
+*
+* The follower's 18 source strips have three licon columns each; ten mcon
+* and ten via1 a strip reach a met2 plate over the row and a via2 array
+* the fsrc plate on met3 (fsrc_plate_sq end to end), which the top level
+* joins to src at its middle, under the riser to Cout: each half is drawn
+* evenly along its length, so the two halves act as a twelfth of the
+* plate's squares. The tail's source strips reach each row's met3 plate
+* (tail_plate_sq end to end, row A) through a met2 plate and a via2
+* array; both rows' plates end in a met3 bar at each end of the rows,
+* where the two tailgnd pins stand. A row fed evenly and tapped at both
+* ends acts as a twelfth of its squares, the two rows in parallel as a
+* 24th; each of the four bar pieces from a row to its pin (tail_join_sq)
+* carries a quarter of the current.
 
 rb_slic  fsrc  nb1   mrcn    m={fsrc_licon}
 rb_smcon nb1   nb2   mrcl1   m={fsrc_mcon}
 rb_svia1 nb2   nb3   mrcvia  m={fsrc_via1}
 rb_svia2 nb3   nb4   mrcvia2 m={fsrc_via2}
-rb_splat nb4   src   {rm3*fsrc_plate_sq} tc1={tc1sky130_fd_pr__res_generic_m3}
+rb_splat nb4   src   {rm3*fsrc_plate_sq/12} tc1={tc1sky130_fd_pr__res_generic_m3}
 
 rt_lic   tailgnd nt1 mrcn    m={tail_licon}
 rt_mcon  nt1   nt2   mrcl1   m={tail_mcon}
 rt_via1  nt2   nt3   mrcvia  m={tail_via1}
 rt_via2  nt3   nt4   mrcvia2 m={tail_via2}
-rt_plate nt4   vss   {rm3*tail_plate_sq} tc1={tc1sky130_fd_pr__res_generic_m3}
+rt_plate nt4   vss   {rm3*(tail_plate_sq/24+tail_join_sq/4)} tc1={tc1sky130_fd_pr__res_generic_m3}
 
 * Junctions of the follower's isolated p-well (on fsrc) to its deep
 * n-well (on the buffer's vdd) and of the deep n-well to the substrate,
-* from the drawn well areas and perimeters. Extraction gives them only as
-* linear capacitance, which these diodes count a second time (under 60 fF,
-* on nets at AC ground or on the low-impedance source); they are here for
-* their DC current, which a supply ramp at the hot corners forward-biases.
+* from the drawn well areas and perimeters: the p-well is the deep n-well
+* less its n-well ring, the tub the deep n-well with its ring (the ring
+* reaches 0.4 um past it). Magic extracts no well diode, only each well's
+* area capacitance (120 aF/um2), so these diodes carry the junctions' DC
+* current, which a supply ramp at the hot corners forward-biases, and
+* their sidewalls; the area part is counted twice, about 13 fF on fsrc and
+* 27 fF on the buffer's vdd.
 xdpw     fsrc  vddbuf sky130_fd_pr__model__parasitic__diode_pw2dn area={pw_area} perim={pw_perim}
 xdnw     vss   vddbuf sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw_perim}
 
@@ -143,11 +169,5 @@ xdnw     vss   vddbuf sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area
 cw_rfin  rfin  vss 20f
 cw_d2    d2    vss 5f
 cw_rfout rfout vss 20f
-
-* MIM bottom plates of lna_buffer to substrate, met3 at 12.37 aF/um2 and
-* 40.99 aF/um from the Magic tech file: Cc 33 um square on d2, Cout
-* 27.4 um square on rfout. The kit's MIM model leaves them out.
-cb_cc    d2    vss 19f
-cb_cout  rfout vss 14f
 
 .ends lna_wires

@@ -907,3 +907,29 @@ and its channel noise still return through rs1. The model bench then read
 S21 within 0.19 dB of the transistors at tt on the schematic, and
 tests/model.test and tests/volterra.test hold lna.va, its circuit in plain
 elements and meas/volterra.tcl to the same form.
+
+44. The decoupling MIM drawn at 30 um
+=====================================
+
+lna_casgate's schematic holds its 4 pF as one cap_mim_m3_1 of 45 by 45 um.
+The kit's generator stops at 30 um a side and drew a 30 by 30 um plate
+when asked for 45 by 45, without a message: a probe run of the generator
+showed it before the block was drawn. The drawing now has four plates of
+22.5 by 22.5 um, 2025 um2 as the schematic, which LVS adds in parallel,
+as the core's vb capacitor already does.
+
+45. Series resistance of the vcas decoupling
+============================================
+
+The generator joins the two top plates of a MIM column by a met4 link of
+0.52 by 1.99 um, about 0.18 ohm in series with half the capacitance, and
+the first cut of lna_casgate returned the bottom plates to its vss pin
+through about 10 um of met1 and met2 of the guard ring, 0.5 to 0.8 ohm by
+hand. M2's gate sees that resistance in series with its decoupling. The
+top plates are now joined by met4 over each column's whole width and a bar
+above the array, the bottom plates are one met3 sheet that runs over the
+guard ring with via2 along every side, and the vss pin sits on that sheet:
+about 0.06 ohm from the counts and squares in the header of
+layout/lna_casgate.tcl. The review of the redrawn core found that 2.5 ohm
+there moves S21 by 0.07 dB, so 0.06 ohm is worth about 0.002 dB, and it
+is not an estimate of lna_wires.

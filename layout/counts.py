@@ -1,6 +1,5 @@
 # ----------------------------------------------------------------------------
-# counts.py : cuts, fingers, plate widths, n-well spacing and ring ties of a
-#             drawn cell, per labelled net
+# counts.py : cuts, fingers, plates, wells and ring ties by net
 # ----------------------------------------------------------------------------
 # Run with $PYTHON_EXE, which has the klayout module:
 #   $PYTHON_EXE layout/counts.py LAYOUT.gds TOP [options]
@@ -20,6 +19,10 @@
 #                       around the gate fingers of AROUND: its length, its
 #                       licon and mcon ties per um, its longest run
 #                       between two ties and the n-wells inside it
+#   --wells             each deep n-well's tub (the deep n-well with the
+#                       n-well over it, holes filled) and its isolated
+#                       p-well (the deep n-well less the n-well): areas in
+#                       um2 and perimeters in um
 #
 # Prints "key value", one a line, lengths in um. Nets are traced with
 # KLayout's LayoutToNetlist over the kit's layers, as the kit's own KLayout
@@ -38,7 +41,8 @@
 #   over poly that is the end of a gate finger of the net (poly outside the
 #   diffusion, touching a gate)
 # - mcon, via1, via2, via3, via4: cuts of the net at each level, each cut
-#   one polygon (Magic writes cut arrays as single squares)
+#   one polygon (Magic writes cut arrays as single squares); mcon_sd: the
+#   net's mcon over diffusion, which leaves out those over taps
 # - fingers: gates (poly over diffusion) whose poly is on the net, with the
 #   widest finger (finger_w_max), the shortest length (finger_l_min), the
 #   number of finger ends without a cut (gate_ends_open) and the fewest
@@ -64,7 +68,8 @@ CONDUCTORS = {"poly": 66, "li": 67, "met1": 68, "met2": 69, "met3": 70,
               "met4": 71, "met5": 72}
 CUTS = [("mcon", (67, 44)), ("via1", (68, 44)), ("via2", (69, 44)),
         ("via3", (70, 44)), ("via4", (71, 44))]
-FLAT = {"diff": (65, 20), "nwell": (64, 20), "psdm": (94, 20)}
+FLAT = {"diff": (65, 20), "nwell": (64, 20), "psdm": (94, 20),
+        "dnwell": (64, 18)}
 METAL_NAMES = {"met1": "met1", "m1": "met1", "metal1": "met1",
                "met2": "met2", "m2": "met2", "metal2": "met2",
                "met3": "met3", "m3": "met3", "metal3": "met3",
@@ -143,9 +148,10 @@ def parse_args(argv):
     if len(argv) < 3 or argv[1].startswith("-") or argv[2].startswith("-"):
         raise Bad("usage: counts.py LAYOUT.gds TOP [--net NAME] [--all-nets] "
                   "[--labels] [--plate NAME NET LAYER X1 Y1 X2 Y2 AXIS] "
-                  "[--plates FILE] [--nwell NET] [--ring NET AROUND]")
+                  "[--plates FILE] [--nwell NET] [--ring NET AROUND] [--wells]")
     opts = {"gds": argv[1], "top": argv[2], "nets": [], "all": False,
-            "labels": False, "plates": [], "nwell": None, "ring": None}
+            "labels": False, "plates": [], "nwell": None, "ring": None,
+            "wells": False}
     args = argv[3:]
     i = 0
 
@@ -175,6 +181,9 @@ def parse_args(argv):
             opts["nwell"] = take(1, option)[0]
         elif option == "--ring":
             opts["ring"] = tuple(take(2, option))
+        elif option == "--wells":
+            opts["wells"] = True
+            i += 1
         else:
             raise Bad(f"unknown option \"{option}\"")
     return opts
@@ -426,6 +435,8 @@ def net_figures(trace, name):
     out["licon_tap"] = licon.overlapping(tap).count()
     for cut, _ in CUTS:
         out[cut] = cut_count(trace.shapes(name, trace.cuts[cut]))
+    mcon = trace.shapes(name, trace.cuts["mcon"]).merged()
+    out["mcon_sd"] = mcon.overlapping(trace.flat("diff")).count()
     out.update(finger_figures(trace, name))
     return out
 
@@ -506,6 +517,45 @@ def nwell_distance(trace, name):
     for pair in pairs.each():
         best = min(best, pair.distance())
     return best * trace.dbu
+
+
+# ----------------------------------------------------------------------------
+# Deep n-wells
+# ----------------------------------------------------------------------------
+
+def drawn_layer(layout, top, which):
+    # a drawn layer of the whole cell, flat and merged, without tracing
+    region = db.Region(top.begin_shapes_rec(layout.layer(*FLAT[which])))
+    region.merge()
+    return region
+
+
+def well_figures(layout, top):
+    # one tub a deep n-well: the deep n-well with the n-well touching it,
+    # holes filled (its junction to the substrate), and the isolated
+    # p-well, the deep n-well less the n-well (its junction to the tub)
+    dnw = drawn_layer(layout, top, "dnwell")
+    if dnw.is_empty():
+        raise Bad(f"{top.name} has no deep n-well")
+    nwell = drawn_layer(layout, top, "nwell")
+    out = {"dnw_count": dnw.count()}
+    tub_area = tub_perim = pw_area = pw_perim = 0
+    for piece in dnw.each():
+        d = db.Region(piece)
+        tub = (d + nwell.interacting(d)).merged()
+        for poly in tub.each():
+            hull = db.Polygon([p for p in poly.each_point_hull()])
+            tub_area += hull.area()
+            tub_perim += hull.perimeter()
+        pw = (d - nwell).merged()
+        pw_area += pw.area()
+        pw_perim += pw.perimeter()
+    dbu = layout.dbu
+    out.update({"dnw_area_um2": tub_area * dbu * dbu,
+                "dnw_perim_um": tub_perim * dbu,
+                "pw_area_um2": pw_area * dbu * dbu,
+                "pw_perim_um": pw_perim * dbu})
+    return out
 
 
 # ----------------------------------------------------------------------------
@@ -603,8 +653,19 @@ def ring_figures(trace, net, around):
 def main(argv):
     opts = parse_args(argv)
     layout, top = read_layout(opts["gds"], opts["top"])
-    trace = Trace(layout, top)
     lines = []
+    if opts["wells"]:
+        for key, value in well_figures(layout, top).items():
+            lines.append((key, fmt(value)))
+    traced = (opts["labels"] or opts["nets"] or opts["all"] or opts["plates"]
+              or opts["nwell"] or opts["ring"])
+    if not traced:
+        if not lines:
+            raise Bad("nothing asked: give --net, --all-nets, --labels, --plate, "
+                      "--plates, --nwell, --ring or --wells")
+        sys.stdout.write("".join(f"{k} {v}\n" for k, v in lines))
+        return
+    trace = Trace(layout, top)
     if opts["labels"]:
         for text, layer, dt in sorted(set(trace.labels)):
             lines.append((f"label.{text}", f"{layer}/{dt}"))
@@ -626,7 +687,7 @@ def main(argv):
             lines.append((f"{net}.{key}", fmt(value)))
     if not lines:
         raise Bad("nothing asked: give --net, --all-nets, --labels, --plate, "
-                  "--plates, --nwell or --ring")
+                  "--plates, --nwell, --ring or --wells")
     sys.stdout.write("".join(f"{k} {v}\n" for k, v in lines))
 
 

@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] wrdata.tcl]
 set usage "volterra.tcl PARAMS"
 
 # The method of nonlinear currents on the nodal admittance matrix Y(w) of
-# the model's fourteen-node small-signal circuit, after "5 GHz CMOS
+# the model's fifteen-node small-signal circuit, after "5 GHz CMOS
 # LNA/Receiver Design for Wireless Local Area Networks" (J. S. Fairbanks,
 # 2003), sections IV.2 Grounded-Source Nonlinear Transfer Function, IV.2.3
 # Third-Order Intermodulation Distortion in Volterra Transfer Form and IV.3
@@ -23,6 +23,10 @@ set usage "volterra.tcl PARAMS"
 # each I driven into Y at the sum of its frequencies. X2 holds the second-
 # order products of every element, so what Rf and the capacitances feed
 # back at 2 f and at the difference frequency enters the third order.
+# M1's source s1 returns to ground through rs1 and the follower's source
+# fs to the output node src through rsf, so each control voltage carries
+# the drop of its own current there: both devices are degenerated, their
+# square terms feeding their cubes through that drop.
 # Two tones of EMF peak A give a product of (3/4) A^3 |H3| beside a tone of
 # A |H1|, so the input intercept is A^2 = (4/3) |H1| / |H3|, of available
 # power (A/2)^2 / (2 rs).
@@ -32,7 +36,7 @@ namespace eval volterra {
     # bias nets first: each on its own decoupling, they are eliminated
     # before the signal nodes, so that an open written as 1e18 ohm to one of
     # them leaves no pivot of its own among the signal nodes
-    variable nodes {vb vcas vbf vbt rfin g1 gate1 s1 fb nc d2 fg src rfout}
+    variable nodes {vb vcas vbf vbt rfin g1 gate1 s1 fb nc d2 fg fs src rfout}
 
     # parameter and its range
     variable ranges {
@@ -56,6 +60,7 @@ namespace eval volterra {
         cc      nonnegative rb      positive    c_fg    nonnegative
         gmf     positive    gmf_2   any         gmf_3   any
         gdsf    nonnegative c_gsf   nonnegative c_gdf   nonnegative
+        rsf     nonnegative c_fs    nonnegative
         gdst    nonnegative gdst_2  any         gdst_3  any
         c_src   nonnegative c_sv    nonnegative cout    nonnegative
         c_rfout nonnegative
@@ -66,7 +71,7 @@ namespace eval volterra {
     # nonlinear element: current from, to; control + and -; k2, k3
     variable elements {
         m1          {nc   s1   gate1  s1   gm1_2   gm1_3}
-        follower    {0    src  fg     src  gmf_2   gmf_3}
+        follower    {0    fs   fg     fs   gmf_2   gmf_3}
         tail        {src  0    src    0    gdst_2  gdst_3}
     }
 
@@ -150,10 +155,12 @@ proc volterra::params {path} {
 # A matrix is a dict of {row col} to {value scale}, scale being the sum of
 # the magnitudes stamped there, against which a pivot is judged.
 
-# node index; ground is -1, and so is M1's source when rs1 is 0
+# node index; ground is -1, and so is M1's source when rs1 is 0; the
+# follower's source is the output node src when rsf is 0
 proc volterra::index {node} {
     variable nodes
     if {$node eq "0" || ($node eq "s1" && "s1" ni $nodes)} { return -1 }
+    if {$node eq "fs" && "fs" ni $nodes} { set node src }
     lsearch -exact $nodes $node
 }
 
@@ -211,9 +218,10 @@ proc volterra::matrix {p w} {
         c  vcas  0     c_vcas      r  vcas  0     r_vcas
         c  src   vbt   c_gdt       c  vbt   0     c_vbt
         r  vbt   0     r_vbt
-        c  fg    0     c_fg        g  src   0     gdsf
-        c  fg    src   c_gsf       c  fg    0     c_gdf
-        c  src   0     c_src       c  src   0     c_sv
+        c  fg    0     c_fg        g  fs    0     gdsf
+        c  fg    fs    c_gsf       c  fg    0     c_gdf
+        c  fs    0     c_fs        c  fs    0     c_sv
+        c  src   0     c_src
         c  src   rfout cout        c  rfout 0     c_rfout
         r  rfout 0     rs
     } {
@@ -229,9 +237,12 @@ proc volterra::matrix {p w} {
         }
         branch m $a $b $y
     }
-    # M1's source return, a short when rs1 is 0
+    # M1's source return and the follower's, each a short when 0
     if {[dict get $p rs1] > 0} {
         branch m s1 0 [list [expr {1.0 / [dict get $p rs1]}] 0.0]
+    }
+    if {[dict get $p rsf] > 0} {
+        branch m fs src [list [expr {1.0 / [dict get $p rsf]}] 0.0]
     }
     # M1, M2 (-gm2 V(nc) + gm2g V(vcas) from d2 to nc), follower, tail
     # (its output conductance and gmt V(vbt)), each with the
@@ -239,12 +250,12 @@ proc volterra::matrix {p w} {
     controlled m nc  s1  gate1 s1  [dict get $p gm1]
     controlled m d2  nc  nc    0   [expr {-[dict get $p gm2]}]
     controlled m d2  nc  vcas  0   [dict get $p gm2g]
-    controlled m 0   src fg    src [dict get $p gmf]
+    controlled m 0   fs  fg    fs  [dict get $p gmf]
     controlled m src 0   src   0   [dict get $p gdst]
     controlled m src 0   vbt   0   [dict get $p gmt]
     foreach {a b pos neg name} {
         nc  0   gate1 s1  c_m1    d2  nc  nc    0   c_m2
-        d2  nc  vcas  0   c_m2g   0   src fg    src c_mf
+        d2  nc  vcas  0   c_m2g   0   fs  fg    fs  c_mf
         src 0   vbt   0   c_mt
     } {
         controlled m $a $b $pos $neg [list 0.0 [expr {$w * [dict get $p $name]}]]
@@ -455,6 +466,7 @@ proc volterra::figures {p} {
     variable nodes
 
     if {[dict get $p rs1] == 0} { set nodes [lsearch -all -inline -not -exact $nodes s1] }
+    if {[dict get $p rsf] == 0} { set nodes [lsearch -all -inline -not -exact $nodes fs] }
 
     set f1 [dict get $p f1]
     set f2 [dict get $p f2]

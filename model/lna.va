@@ -19,7 +19,7 @@ module lna(rfin, rfout, vdd, vss);
     electrical rfin, rfout, vdd, vss;
 
     // internal nodes of the circuit
-    electrical g1, gate1, s1, fb, nc, d2, fg, src;
+    electrical g1, gate1, s1, fb, nc, d2, fg, fs, src;
     // bias nets, each on its decoupling capacitance and the resistance of
     // the filter that feeds it (noiseless: the filters' noise is not kept)
     electrical vb, vcas, vbf, vbt;
@@ -79,7 +79,7 @@ module lna(rfin, rfout, vdd, vss);
     parameter real rld    = 20      from (0:inf);
     parameter real c_d2   = 0       from [0:inf);
 
-    // buffer: Cc and Rb, follower, tail, Cout
+    // buffer: Cc and Rb, follower, its source return, tail, Cout
     parameter real cc     = 2.2e-12 from [0:inf);
     parameter real rb     = 430     from (0:inf);
     parameter real c_fg   = 0       from [0:inf);
@@ -92,6 +92,10 @@ module lna(rfin, rfout, vdd, vss);
     parameter real c_mf   = 0;
     parameter real c_gsf  = 0       from [0:inf);
     parameter real c_gdf  = 0       from [0:inf);
+    // follower source and p-well (fs) to the output node, the drawing's
+    // contacts and plate
+    parameter real rsf    = 2       from (0:inf);
+    parameter real c_fs   = 0       from [0:inf);
     parameter real gdst   = 0       from [0:inf);
     parameter real gdst_2 = 0;
     parameter real gdst_3 = 0;
@@ -126,7 +130,7 @@ module lna(rfin, rfout, vdd, vss);
         I(rnc) <+ V(rnc) - tau * ddt(V(nc, vss));
         I(rcas) <+ V(rcas) - tau * ddt(V(vcas, vss));
         I(rbt) <+ V(rbt) - tau * ddt(V(vbt, vss));
-        I(rgs) <+ V(rgs) - tau * ddt(V(fg, src));
+        I(rgs) <+ V(rgs) - tau * ddt(V(fg, fs));
 
         // supply deviation
         I(vdds, vss) <+ gsense * (V(vdds, vss) - (V(vdd, vss) - vdd0));
@@ -190,16 +194,23 @@ module lna(rfin, rfout, vdd, vss);
         I(fg, vss)    <+ c_fg * ddt(V(fg, vss));
 
         // follower: cubic in its gate-source voltage, drain at vdd, body on
-        // its source
-        u = V(fg, src);
-        I(vdds, src)  <+ gmf * u + gmf_2 * u * u + gmf_3 * u * u * u;
-        I(vdds, src)  <+ c_mf / tau * V(rgs);
-        I(vdds, src)  <+ white_noise(kt4 * gammaf * gmf, "follower");
-        I(src, vdds)  <+ gdsf * V(src, vdds);
-        I(fg, src)    <+ c_gsf * ddt(V(fg, src));
+        // its source fs, whose p-well junction (c_sv) reaches vdd; fs
+        // returns to the output node through rsf
+        u = V(fg, fs);
+        I(vdds, fs)   <+ gmf * u + gmf_2 * u * u + gmf_3 * u * u * u;
+        I(vdds, fs)   <+ c_mf / tau * V(rgs);
+        I(vdds, fs)   <+ white_noise(kt4 * gammaf * gmf, "follower");
+        I(fs, vdds)   <+ gdsf * V(fs, vdds);
+        I(fg, fs)     <+ c_gsf * ddt(V(fg, fs));
         I(fg, vdds)   <+ c_gdf * ddt(V(fg, vdds));
+        I(fs, vss)    <+ c_fs * ddt(V(fs, vss));
+        I(fs, vdds)   <+ c_sv * ddt(V(fs, vdds));
+        I(fs, src)    <+ V(fs, src) / rsf;
+        I(fs, src)    <+ white_noise(kt4 / rsf, "rsf");
 
-        // tail: cubic in its drain voltage, its gate on vbt
+        // tail: cubic in its drain voltage, its gate on vbt; its sources'
+        // return (about 0.5 ohm against 1/gmt of about 22 ohm) is left out,
+        // their copy held at the operating point
         w = V(src, vss);
         I(src, vss)   <+ gdst * w + gdst_2 * w * w + gdst_3 * w * w * w;
         I(src, vss)   <+ gmt * V(vbt, vss) + c_mt / tau * V(rbt);
@@ -207,7 +218,6 @@ module lna(rfin, rfout, vdd, vss);
         I(vbt, vss)   <+ c_vbt * ddt(V(vbt, vss)) + V(vbt, vss) / r_vbt;
         I(src, vss)   <+ white_noise(kt4 * gammat * gmt, "tail");
         I(src, vss)   <+ c_src * ddt(V(src, vss));
-        I(src, vdds)  <+ c_sv * ddt(V(src, vdds));
 
         // output DC block and the output pad
         I(src, rfout)   <+ cout * ddt(V(src, rfout));

@@ -13,6 +13,9 @@
 #      gm2 and gm3 (and the tail's output terms), AC at 4.95 GHz for the
 #      capacitances and conductances, .noise for the channel-noise factors;
 #      and lna_buffer whole, for its gain against the model's buffer;
+#      the drawing's resistance estimates of blocks/lna_wires.spice at the
+#      corner, of which M1's and the follower's source returns are
+#      resistors of the model;
 #   3. model/lna.va with those parameters: S21, S11, NF and the supply
 #      tone, then two tones of -30 dBm.
 #
@@ -21,6 +24,10 @@
 # two-tone transient of the model stands beside it.
 # Prints "name = value" lines; exits 1 with one stderr line when a file is
 # missing or unread, or a simulation fails.
+#
+# tclsh model/model.tcl -roles NETLIST prints which element of a netlist
+# of the three cells has which role, and which net is which node of the
+# model, "role = elements" a line, without a simulator.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas wrdata.tcl]
@@ -64,7 +71,8 @@ proc model::lines {path} {
     return $out
 }
 
-# dict name -> {ports lines} of every .subckt in a list of lines
+# dict name -> {ports lines params} of every .subckt in a list of lines,
+# params the dict of its parameters' defaults
 proc model::subckts {lines where} {
     set subs [dict create]
     set name {}
@@ -74,14 +82,19 @@ proc model::subckts {lines where} {
         if {$key eq ".subckt"} {
             if {$name ne ""} { fail "$where: .subckt $name has no .ends" }
             set name  [lindex $words 1]
-            set ports [lmap w [lrange $words 2 end] {
-                if {[string first = $w] >= 0} continue
-                set w
-            }]
+            set ports {}
+            set defaults [dict create]
+            foreach w [lrange $words 2 end] {
+                if {[regexp {^([^=]+)=(.+)$} $w -> k v]} {
+                    dict set defaults [string tolower $k] $v
+                } elseif {[string first = $w] < 0} {
+                    lappend ports $w
+                }
+            }
             set body {}
         } elseif {$key eq ".ends"} {
             if {$name eq ""} { fail "$where: .ends without .subckt" }
-            dict set subs $name [list $ports $body]
+            dict set subs $name [list $ports $body $defaults]
             set name {}
         } elseif {$name ne ""} {
             lappend body $line
@@ -104,9 +117,12 @@ proc model::instance {line} {
 
 # Elements of a subcircuit with every child subcircuit of subs expanded:
 # list of {name nets model params kind}, names and inner nets in ngspice's
-# dotted form (inst.net), ports mapped to the caller's nets
-proc model::flatten {subs top {prefix ""} {map {}}} {
-    lassign [dict get $subs $top] ports body
+# dotted form (inst.net), ports mapped to the caller's nets. An element's
+# parameter written as one of its subcircuit's parameters ({pw_area})
+# takes that parameter's value, so that a copy stands outside it.
+proc model::flatten {subs top {prefix ""} {map {}} {given {}}} {
+    lassign [dict get $subs $top] ports body defaults
+    set values [dict merge $defaults $given]
     set out {}
     foreach line $body {
         set first [string tolower [string index $line 0]]
@@ -125,13 +141,25 @@ proc model::flatten {subs top {prefix ""} {map {}}} {
         set mapped [lmap n $nets {
             if {[dict exists $map $n]} { dict get $map $n } else { string cat $prefix $n }
         }]
+        set params [lmap w $params {
+            if {[regexp {^([^=]+)=\{?([A-Za-z_][A-Za-z0-9_]*)\}?$} $w -> k v]
+                    && [dict exists $values [string tolower $v]]} {
+                string cat $k = [dict get $values [string tolower $v]]
+            } else {
+                set w
+            }
+        }]
         if {$first eq "x" && [dict exists $subs $model]} {
             set inner [dict create]
             foreach p [lindex [dict get $subs $model] 0] n $mapped {
                 if {$p eq "" || $n eq ""} { fail "$top: $name has the wrong number of nets for $model" }
                 dict set inner $p $n
             }
-            lappend out {*}[flatten $subs $model "$prefix[string tolower $name]." $inner]
+            set child [dict create]
+            foreach w $params {
+                if {[regexp {^([^=]+)=(.+)$} $w -> k v]} { dict set child [string tolower $k] $v }
+            }
+            lappend out {*}[flatten $subs $model "$prefix[string tolower $name]." $inner $child]
         } else {
             lappend out [list "$prefix$name" $mapped $model $params [kind $model]]
         }
@@ -167,6 +195,52 @@ proc model::one {elements what test {vars {}}} {
         fail "$what: found [llength $found] candidates, expected one"
     }
     lindex $found 0
+}
+
+# The elements that a test script accepts as a group: one, or several in
+# parallel on the same nets (a MIM drawn as several plates, a device whose
+# fingers differ in size); or an error naming what
+proc model::group {elements what test {vars {}}} {
+    dict with vars {}
+    set found {}
+    foreach e $elements {
+        lassign $e name nets model params kind
+        if $test { lappend found $e }
+    }
+    if {![llength $found]} { fail "$what: found 0 candidates, expected one" }
+    lassign [lindex $found 0] - nets0 - - kind0
+    foreach e $found {
+        if {[lsort [lindex $e 1]] ne [lsort $nets0] || [lindex $e 4] ne $kind0} {
+            fail "$what: found [llength $found] candidates, expected one or parallel ones"
+        }
+    }
+    return $found
+}
+
+# Resistors (kind res) in series from net a to net b, each inner net
+# reached by no other: {elements mids}, mids the inner nets. The first
+# element may be given.
+proc model::series {flat a b what {first {}}} {
+    set chain {}
+    set mids {}
+    set at $a
+    while {$at ne $b} {
+        if {[llength $first]} {
+            set next $first
+            set first {}
+        } else {
+            set next [one $flat "$what, segment at $at" {
+                $kind eq "res" && $at in [lrange $nets 0 1] && $e ni $chain} [list at $at chain $chain]]
+        }
+        lappend chain $next
+        set at [lindex [lsearch -all -inline -not -exact [lrange [lindex $next 1] 0 1] $at] 0]
+        if {$at ne $b} {
+            if {$at in $mids || $at eq $a || $at eq "0"} { fail "$what: no resistor path from $a to $b" }
+            lappend mids $at
+        }
+        if {[llength $chain] > 16} { fail "$what: no resistor path from $a to $b" }
+    }
+    list $chain $mids
 }
 
 # The resistors (kind r) on the simple paths from net a to net b through
@@ -393,21 +467,22 @@ proc model::head {title} {
 # ----------------------------------------------------------------------------
 
 # Elements of the flat lna by their role, found by their nets, and the
-# nodes of the model: dict role -> element, node role -> net
+# nodes of the model: dict role -> group of elements (one, or parallel
+# ones), node role -> net. Nothing is found by an instance name, since a
+# drawn block's extraction numbers its devices.
 proc model::roles {flat} {
     set r [dict create]
     set n [dict create rfin rfin rfout rfout g1 xlna.g1 gate1 xlna.gate1 \
                        d2 xlna.d2 vbt xlna.vbt vbf xlna.vbf pd pd vdd vdd]
-    set kinds {mos res cap diode}
-    set m1 [one $flat "M1 (MOS gated by gate1)" {
+    set m1 [group $flat "M1 (MOS gated by gate1)" {
         $kind eq "mos" && [lindex $nets 1] eq "xlna.gate1"}]
     # its source is vss or m1src, the plate that the top level returns to vss
-    lassign [lindex $m1 1] d - s
+    lassign [lindex $m1 0 1] d - s
     if {$d in {0 xlna.m1src}} { lassign [list $s $d] d s }
     dict set n nc $d
     dict set n s1 $s
     set nc [dict get $n nc]
-    set m2 [one $flat "M2 (MOS from nc to d2)" {
+    set m2 [group $flat "M2 (MOS from nc to d2)" {
         $kind eq "mos" && [lindex $nets 1] eq "xlna.vcas"
         && [lsort [lrange $nets 0 2]] eq [lsort [list xlna.d2 xlna.vcas $nc]]} [list nc $nc]]
     # Cf and Cc leave d2: Cc to a MOS gate, Cf to a resistor
@@ -418,68 +493,84 @@ proc model::roles {flat} {
         lassign $e name nets model params kind
         if {$kind ne "cap" || "xlna.d2" ni $nets} continue
         set other [lindex [lsearch -all -inline -not -exact $nets xlna.d2] 0]
-        if {$other in $gates} { lappend cc $e; dict set n fg $other } else { lappend cf $e; dict set n fb $other }
+        if {$other in $gates} { lappend cc $other } else { lappend cf $other }
     }
+    set cc [lsort -unique $cc]
+    set cf [lsort -unique $cf]
     if {[llength $cf] != 1 || [llength $cc] != 1} {
-        fail "found [llength $cf] capacitors from d2 to Rf and [llength $cc] to a gate, expected one each"
+        fail "found capacitors from d2 to [llength $cf] nets of Rf and to [llength $cc] gates, expected one each"
     }
-    dict set r cf [lindex $cf 0]
-    dict set r cc [lindex $cc 0]
-    set fg [dict get $n fg]
-    set fb [dict get $n fb]
+    set fg [lindex $cc 0]
+    set fb [lindex $cf 0]
+    dict set n fg $fg
+    dict set n fb $fb
+    dict set r cf [group $flat "Cf (capacitor from d2 to Rf)" {
+        $kind eq "cap" && [lsort $nets] eq [lsort [list xlna.d2 $fb]]} [list fb $fb]]
+    dict set r cc [group $flat "Cc (capacitor from d2 to the follower)" {
+        $kind eq "cap" && [lsort $nets] eq [lsort [list xlna.d2 $fg]]} [list fg $fg]]
     dict set r m1 $m1
     dict set r m2 $m2
-    dict set r cin [one $flat "Cin (capacitor from rfin to g1)" {
+    dict set r cin [group $flat "Cin (capacitor from rfin to g1)" {
         $kind eq "cap" && [lsort $nets] eq [lsort {rfin xlna.g1}]}]
     # Rf: resistors in series from g1 to fb
-    set chain {}
-    set at xlna.g1
-    set mids {}
-    while {$at ne $fb} {
-        set next [one $flat "Rf segment at $at" {
-            $kind eq "res" && $at in [lrange $nets 0 1] && $e ni $chain} [list at $at chain $chain]]
-        lappend chain $next
-        set at [lindex [lsearch -all -inline -not -exact [lrange [lindex $next 1] 0 1] $at] 0]
-        if {$at ne $fb} { lappend mids $at }
-        if {[llength $chain] > 8} { fail "no resistor path from g1 to $fb" }
-    }
+    lassign [series $flat xlna.g1 $fb "Rf"] chain mids
     dict set r rf $chain
     dict set n mids $mids
-    set mf [one $flat "follower (MOS gated from Cc)" {
+    # Rb: resistors in series from the follower's gate to vbf
+    lassign [series $flat $fg xlna.vbf "Rb"] rb rbmids
+    dict set r rb $rb
+    dict set n rbmids $rbmids
+    set mf [group $flat "follower (MOS gated from Cc)" {
         $kind eq "mos" && [lindex $nets 1] eq $fg} [list fg $fg]]
     dict set r mf $mf
-    # its drain on vdd, or on vddbuf behind the top level's feed estimate
-    lassign [lindex $mf 1] d - s
+    # its drain on vdd, or on vddbuf behind the top level's feed estimate;
+    # its source and body on fs (the buffer's fsrc pin)
+    lassign [lindex $mf 0 1] d - s
     if {$s in {vdd xlna.vddbuf}} { lassign [list $s $d] d s }
     if {$d ni {vdd xlna.vddbuf}} { fail "follower's drain on $d, not on vdd or vddbuf" }
-    set src $s
-    dict set n src $src
+    set fs $s
+    dict set n fs $fs
     dict set n fd $d
-    dict set r mt [one $flat "tail (MOS from src gated by vbt)" {
-        $kind eq "mos" && [lindex $nets 1] eq "xlna.vbt" && $src in $nets} [list src $src]]
-    dict set r mpd [one $flat "output pull-down (MOS from src gated by pd)" {
+    # the output node src: Cout's plate away from rfout
+    set cout [group $flat "Cout (capacitor on rfout)" {$kind eq "cap" && "rfout" in $nets}]
+    set src [lindex [lsearch -all -inline -not -exact [lindex $cout 0 1] rfout] 0]
+    if {$src eq $fs} {
+        fail "the follower's source $fs is the output node: lna_buffer has no fsrc pin apart from src"
+    }
+    dict set n src $src
+    dict set r cout $cout
+    # the drawing's estimate from the follower's source to src
+    dict set r rsf [chain $flat $fs $src "follower's source return"]
+    # tail: drain on src, source on its return (tailgnd) or on vss
+    set mt [group $flat "tail (MOS from src gated by vbt)" {
+        $kind eq "mos" && [lindex $nets 1] eq "xlna.vbt" && $src in [lrange $nets 0 2]} [list src $src]]
+    dict set r mt $mt
+    lassign [lindex $mt 0 1] d - s
+    if {$s eq $src} { lassign [list $s $d] d s }
+    if {$d ne $src || $s eq $src} { fail "tail's drain and source both on $src" }
+    dict set n tg $s
+    dict set r rt [expr {$s eq "0" ? {} : [chain $flat $s 0 "tail's return"]}]
+    dict set r mpd [group $flat "output pull-down (MOS from src gated by pd)" {
         $kind eq "mos" && [lindex $nets 1] eq "pd" && $src in $nets} [list src $src]]
-    dict set r rb [one $flat "Rb (resistor from the follower gate)" {
-        $kind eq "res" && $fg in [lrange $nets 0 1]} [list fg $fg]]
-    dict set r cout [one $flat "Cout (capacitor from src to rfout)" {
-        $kind eq "cap" && [lsort $nets] eq [lsort [list $src rfout]]} [list src $src]]
-    dict set r diodes [lmap e $flat {
-        if {[lindex $e 4] eq "diode" && $src in [lindex $e 1]} { set e } else continue
-    }]
-    # resistors from src to ground (a leak that holds the follower's source
-    # and well while the bias is off): linear loads beside the tail
-    dict set r loads [lmap e $flat {
+    # junctions on the follower's source and well (fs) or on src, each
+    # with the net it is driven from
+    set diodes {}
+    foreach e $flat {
         lassign $e name nets model params kind
-        if {$kind eq "res" && [lsort [lrange $nets 0 1]] eq [lsort [list $src 0]]} { set e } else continue
-    }]
-    dict set r lg [one $flat "Lg (coil at g1)" {$kind eq "coil" && "xlna.g1" in $nets}]
-    dict set r ld [one $flat "Ld (coil at d2)" {$kind eq "coil" && "xlna.d2" in $nets}]
+        if {$kind ne "diode"} continue
+        foreach net [list $fs $src] {
+            if {$net in $nets} { lappend diodes [list $e $net]; break }
+        }
+    }
+    dict set r diodes $diodes
+    dict set r lg [group $flat "Lg (coil at g1)" {$kind eq "coil" && "xlna.g1" in $nets}]
+    dict set r ld [group $flat "Ld (coil at d2)" {$kind eq "coil" && "xlna.d2" in $nets}]
     # resistance estimates of the top level: the gate network, the source
     # return and the vdd feed of Ld, each a chain of resistors
     dict set r rg [chain $flat xlna.g1 xlna.gate1 "gate network"]
     set s1 [dict get $n s1]
     dict set r rs1 [expr {$s1 eq "0" ? {} : [chain $flat $s1 0 "M1's source return"]}]
-    set top [lsearch -all -inline -not -exact [lindex [dict get $r ld] 1] xlna.d2]
+    set top [lsearch -all -inline -not -exact [lindex [dict get $r ld] 0 1] xlna.d2]
     dict set r feed [expr {$top eq "vdd" ? {} : [chain $flat vdd $top "vdd feed of Ld"]}]
     dict set n ldtop $top
     # decoupling capacitors of the bias nets that end the signal path
@@ -497,13 +588,32 @@ proc model::roles {flat} {
     }
     dict set r decaps $decaps
 
+    set known [concat {*}[lmap key {m1 m2 mf mt mpd cin cf cc cout lg ld rg rf rb rsf rt} {
+        dict get $r $key
+    }] [lmap d [dict get $r diodes] { lindex $d 0 }] $decaps]
+    # loads on fs and src beside the roles above: resistors in series to
+    # ground (a leak that holds the follower's source and well while the
+    # bias is off) and devices that carry no current (drain on source, as
+    # a dummy finger), each {elements net free}, free the chain's inner nets
+    set loads {}
+    foreach net [list $fs $src] {
+        foreach e $flat {
+            lassign $e name nets model params kind
+            if {$e in $known || $net ni $nets} continue
+            if {$kind eq "res" && $net in [lrange $nets 0 1]} {
+                lassign [series $flat $net 0 "leak from $net" $e] leak inner
+                lappend known {*}$leak
+                lappend loads [list $leak $net $inner]
+            } elseif {$kind eq "mos" && [lindex $nets 0] eq [lindex $nets 2]} {
+                lappend known $e
+                lappend loads [list [list $e] $net {}]
+            }
+        }
+    }
+    dict set r loads $loads
+
     # every element on a signal net must have a role or be a wiring capacitor
-    set known [list $m1 $m2 $mf [dict get $r mt] [dict get $r mpd] [dict get $r cin] \
-        [dict get $r cf] [dict get $r cc] [dict get $r rb] [dict get $r cout] \
-        [dict get $r lg] [dict get $r ld] {*}[dict get $r rg] {*}$chain {*}[dict get $r diodes] \
-        {*}[dict get $r loads] \
-        {*}$decaps]
-    set signal [list rfin rfout xlna.g1 xlna.gate1 $nc xlna.d2 $fb $fg $src {*}$mids]
+    set signal [list rfin rfout xlna.g1 xlna.gate1 $nc xlna.d2 $fb $fg $fs $src {*}$mids {*}$rbmids]
     foreach e $flat {
         lassign $e name nets model params kind
         if {$kind eq "c" || $e in $known} continue
@@ -518,29 +628,35 @@ proc model::roles {flat} {
 
 # ports of lna_buffer in the netlist, which must be the top level's
 proc model::bufports {netsubs} {
+    set want {d2 rfout vbf vbt pd vdd vss fsrc src tailgnd}
     if {![dict exists $netsubs lna_buffer]} { fail "the netlist has no lna_buffer" }
     set ports [lindex [dict get $netsubs lna_buffer] 0]
-    if {[lsort $ports] ne [lsort {d2 rfout vbf vbt pd vdd vss}]} {
-        fail "lna_buffer has ports $ports, not d2 rfout vbf vbt pd vdd vss"
+    if {[lsort $ports] ne [lsort $want]} {
+        fail "lna_buffer has ports $ports, not $want"
     }
     return $ports
 }
 
 # Wiring capacitance of the netlist's capacitors as a dict: node role ->
-# capacitance to ground, gn, nd, gd for the couplings that the model
-# keeps, and cin, cf for those across Cin and Cf (the plates' fringe). A
-# capacitor to an AC-ground net counts to ground; one between two
-# signal nets that the model does not couple counts to ground at both ends;
-# one across the gate resistance or Rf is left out; Rf's inner nets give
-# half to each end.
+# capacitance to ground, gn, nd, gd, gsf for the couplings that the model
+# keeps, and cin, cf, cc, cout for those across the MIMs (the plates'
+# fringe). A capacitor to an AC-ground net counts to ground; one between
+# two signal nets that the model does not couple counts to ground at both
+# ends; one across the gate resistance, Rf, Rb or the follower's source
+# return is left out; the inner nets of Rf and Rb give half to each end.
+# The follower's gate to src counts with its gate to fs, src lying within
+# rsf of fs.
 proc model::wiring {flat roles} {
     set n [dict get $roles nodes]
     set role [dict create]
-    foreach k {rfin rfout g1 gate1 nc d2 fb fg src} { dict set role [dict get $n $k] $k }
+    foreach k {rfin rfout g1 gate1 nc d2 fb fg fs src} { dict set role [dict get $n $k] $k }
     foreach m [dict get $n mids] { dict set role $m mid }
+    foreach m [dict get $n rbmids] { dict set role $m rbmid }
     foreach k {vb vcas vbf vbt} { dict set role xlna.$k $k }
     set c [dict create]
-    foreach k {rfin rfout g1 gate1 nc d2 fb fg src gn nd gd cin cf vb vcas vbf vbt} { dict set c $k 0.0 }
+    foreach k {rfin rfout g1 gate1 nc d2 fb fg fs src gn nd gd gsf cin cf cc cout vb vcas vbf vbt} {
+        dict set c $k 0.0
+    }
     foreach e $flat {
         lassign $e name nets model params kind
         if {$kind ne "c"} continue
@@ -553,13 +669,20 @@ proc model::wiring {flat roles} {
             {d2 gate1} { dict set c gd [expr {[dict get $c gd] + $v}]; continue }
             {g1 rfin}  { dict set c cin [expr {[dict get $c cin] + $v}]; continue }
             {d2 fb}    { dict set c cf [expr {[dict get $c cf] + $v}]; continue }
-            {g1 gate1} - {fb mid} - {g1 mid} - {mid mid} - {ground ground} continue
+            {d2 fg}    { dict set c cc [expr {[dict get $c cc] + $v}]; continue }
+            {rfout src} { dict set c cout [expr {[dict get $c cout] + $v}]; continue }
+            {fg fs} - {fg src} { dict set c gsf [expr {[dict get $c gsf] + $v}]; continue }
+            {g1 gate1} - {fb mid} - {g1 mid} - {mid mid} - {fs src} - {ground ground} -
+            {fg rbmid} - {rbmid vbf} - {rbmid rbmid} continue
         }
         foreach end $ends {
             if {$end eq "ground"} continue
             if {$end eq "mid"} {
                 dict set c g1 [expr {[dict get $c g1] + $v / 2}]
                 dict set c fb [expr {[dict get $c fb] + $v / 2}]
+            } elseif {$end eq "rbmid"} {
+                dict set c fg  [expr {[dict get $c fg] + $v / 2}]
+                dict set c vbf [expr {[dict get $c vbf] + $v / 2}]
             } else {
                 dict set c $end [expr {[dict get $c $end] + $v}]
             }
@@ -592,17 +715,16 @@ proc model::analyses {g1 d2} {
 
 proc model::pass1 {dir top roles} {
     variable f0
-    set nets {}
-    foreach key {m1 m2 mf mt mpd} {
-        lappend nets {*}[lindex [dict get $roles $key] 1]
+    # every net that a copy holds, and the supply, which the follower's
+    # drain reaches only through its feed
+    set nets {vdd}
+    foreach copy [copies $roles] {
+        lassign $copy tag elements free
+        foreach e $elements {
+            foreach net [lindex $e 1] { if {$net ni $free} { lappend nets $net } }
+        }
     }
-    foreach d [concat [dict get $roles diodes] [dict get $roles loads]] { lappend nets {*}[lindex $d 1] }
-    # the supply, which the follower's drain reaches only through its feed
-    lappend nets vdd
-    foreach key {cin cf cc cout rb lg ld} {
-        lappend nets {*}[lindex [dict get $roles $key] 1]
-    }
-    foreach e [concat [dict get $roles rf] [dict get $roles decaps]] { lappend nets {*}[lindex $e 1] }
+    lappend nets [dict get $roles nodes tg]
     set nets [lsort -unique [lsearch -all -inline -not -exact $nets 0]]
     set deck [head "model bench: the LNA on the signed-off netlist"]
     append deck $top
@@ -679,17 +801,19 @@ proc model::figures {dir inoise {g1 v(xlna.g1)} {d2 v(xlna.d2)}} {
 # The drawing's resistance estimates at the corner
 # ----------------------------------------------------------------------------
 
-# lna_wires alone, each estimate driven by 1 A at one end with the other
-# held: dict rg rs1 feed_ld in ohm. Its values are expressions of the
-# corner's r+c parameters and contact models, so ngspice evaluates them.
-# The model keeps the follower's drain on vdd: its feed (vddbuf) is held
-# at vdd here like the other ports.
+# lna_wires alone, each estimate driven by 1 mA at one end with the other
+# held: dict rg rs1 feed_ld rsf rt in ohm (the gate network, M1's source
+# return, the feed of Ld, the follower's source return to src and the
+# tail's return to vss). Its values are expressions of the corner's r+c
+# parameters and contact models, so ngspice evaluates them. The model
+# keeps the follower's drain on vdd, so the feed of vddbuf has no key.
+# 1 mA rather than 1 A leaves the p-well junction on fsrc at 2 mV.
 proc model::estimates {dir} {
     set path [file join $::root blocks lna_wires.spice]
     set subs [subckts [lines $path] $path]
     if {![dict exists $subs lna_wires]} { fail "$path: no .subckt lna_wires" }
     set ports [lindex [dict get $subs lna_wires] 0]
-    foreach port {g1 gate1 m1src vss vdd vddld} {
+    foreach port {g1 gate1 m1src vss vdd vddld fsrc src tailgnd} {
         if {$port ni $ports} { fail "lna_wires has no port $port" }
     }
     set deck [head "model bench: the drawing's resistance estimates"]
@@ -697,14 +821,14 @@ proc model::estimates {dir} {
     append deck "xw [join [lmap port $ports { string cat w_ $port }]] lna_wires\n"
     foreach port $ports {
         switch -- $port {
-            gate1 - vss - vdd           { append deck "vh_$port w_$port 0 dc 0\n" }
-            g1 - m1src - vddld          { append deck "ih_$port 0 w_$port dc 1\n" }
+            gate1 - vss - vdd - src     { append deck "vh_$port w_$port 0 dc 0\n" }
+            g1 - m1src - vddld - fsrc - tailgnd { append deck "ih_$port 0 w_$port dc 1m\n" }
             default                     { append deck "rh_$port w_$port 0 1e12\n" }
         }
     }
-    set keys {rg g1 rs1 m1src feed_ld vddld}
+    set keys {rg g1 rs1 m1src feed_ld vddld rsf fsrc rt tailgnd}
     append deck ".control\nop\n"
-    foreach {key port} $keys { append deck "let ohm_$key = v(w_$port)\nprint ohm_$key\n" }
+    foreach {key port} $keys { append deck "let ohm_$key = v(w_$port) / 1e-3\nprint ohm_$key\n" }
     append deck ".endc\n.end\n"
     set log [run $dir estimates.sp $deck]
     set out [dict create]
@@ -720,30 +844,60 @@ proc model::estimates {dir} {
 # Pass 2: copies of the devices at their operating points
 # ----------------------------------------------------------------------------
 
-# A copy of an element, each of its nets but ground held by a source at its
-# operating point. Returns {lines sources} with sources a dict net -> name.
-proc model::copy {tag element op} {
-    lassign $element name nets model params
-    set nodes {}
+# A copy of a group of elements (one, parallel ones or a chain), each of
+# their nets but ground and the free ones held by a source at its
+# operating point; a free net is the copy's own. Returns {lines sources}
+# with sources a dict net -> name.
+proc model::copy {tag elements op {free {}}} {
     set sources [dict create]
     set lines {}
     set k 0
-    foreach net $nets {
-        if {$net eq "0"} { lappend nodes 0; continue }
-        if {![dict exists $sources $net]} {
-            set node "r_${tag}_[incr k]"
-            set src  "v${tag}_$k"
-            dict set sources $net $src
-            lappend lines [format "%-10s %-10s 0 dc %.10g ac 0" $src $node [dict get $op $net]]
-            set node_of($net) $node
+    set i 0
+    foreach element $elements {
+        lassign $element name nets model params kind
+        if {$kind in {c r l other}} { fail "$name ($model) cannot be copied" }
+        set nodes {}
+        foreach net $nets {
+            if {$net eq "0"} { lappend nodes 0; continue }
+            if {![info exists node_of($net)]} {
+                if {$net in $free} {
+                    set node_of($net) "f_${tag}_[incr k]"
+                } else {
+                    set node "r_${tag}_[incr k]"
+                    set src  "v${tag}_$k"
+                    dict set sources $net $src
+                    lappend lines [format "%-10s %-10s 0 dc %.10g ac 0" $src $node [dict get $op $net]]
+                    set node_of($net) $node
+                }
+            }
+            lappend nodes $node_of($net)
         }
-        lappend nodes $node_of($net)
+        lappend lines "x${tag}_[incr i] [join $nodes] $model [join $params]"
     }
-    set line "x$tag [join $nodes] $model [join $params]"
-    list [linsert $lines 0 $line] $sources
+    list $lines $sources
 }
 
-proc model::pass2 {dir roles op} {
+# The copies of the devices and passives, as {tag elements free}: the
+# roles' groups, Rf and Rb with their inner nets free, the junctions, the
+# loads and the decoupling capacitors
+proc model::copies {roles} {
+    set n [dict get $roles nodes]
+    set out {}
+    foreach tag {m1 m2 mf mt mpd cin cf cc cout lg ld} {
+        lappend out [list $tag [dict get $roles $tag] {}]
+    }
+    lappend out [list rf [dict get $roles rf] [dict get $n mids]]
+    lappend out [list rb [dict get $roles rb] [dict get $n rbmids]]
+    set k 0
+    foreach d [dict get $roles diodes] { lappend out [list d[incr k] [list [lindex $d 0]] {}] }
+    set k 0
+    foreach d [dict get $roles loads] { lappend out [list l[incr k] [lindex $d 0] [lindex $d 2]] }
+    set k 0
+    foreach d [dict get $roles decaps] { lappend out [list c[incr k] [list $d] {}] }
+    return $out
+}
+
+proc model::pass2 {dir roles op ohms} {
     variable f0
     variable span
     variable step
@@ -751,64 +905,48 @@ proc model::pass2 {dir roles op} {
     set deck [head "model bench: the devices at their operating points"]
     append deck ".include [file join $::root blocks lna_coil.spice]\n"
     set src [dict create]
-    foreach tag {m1 m2 mf mt mpd cin cf cc cout rb lg ld} {
-        lassign [copy $tag [dict get $roles $tag] $op] lines s
+    set decaps {}
+    foreach item [copies $roles] {
+        lassign $item tag elements free
+        lassign [copy $tag $elements $op $free] lines s
         append deck [join $lines \n] \n
         dict set src $tag $s
+        if {[string match {c[0-9]*} $tag]} {
+            lappend decaps $tag [lsearch -all -inline -not -exact [lindex $elements 0 1] 0]
+        }
     }
-    set k 0
-    foreach d [dict get $roles diodes] {
-        lassign [copy d[incr k] $d $op] lines s
-        append deck [join $lines \n] \n
-        dict set src d$k $s
-    }
-    set q 0
-    foreach d [dict get $roles loads] {
-        lassign [copy l[incr q] $d $op] lines s
-        append deck [join $lines \n] \n
-        dict set src l$q $s
-    }
-    set decaps {}
-    set j 0
-    foreach d [dict get $roles decaps] {
-        lassign [copy c[incr j] $d $op] lines s
-        append deck [join $lines \n] \n
-        dict set src c$j $s
-        lappend decaps c$j [lsearch -all -inline -not -exact [lindex $d 1] 0]
-    }
-    # lna_buffer whole, its ports but rfout held, rfout into 50 ohm
+    # lna_buffer whole, rfout into 50 ohm, its follower's source joined to
+    # src by the estimate rsf and its well junctions beside it, as the
+    # model has them; the other ports held, the tail's return at its
+    # operating point
     set ports {}
+    set held [dict create vdd [dict get $n fd] fsrc [dict get $n fs] src [dict get $n src] \
+        tailgnd [dict get $n tg]]
     foreach port [dict get $roles bufports] {
         switch -- $port {
-            vss     { lappend ports 0 }
-            rfout   { lappend ports r_bout }
+            vss       { lappend ports 0 }
+            rfout     { lappend ports r_bout }
+            fsrc - src { lappend ports r_b$port }
             default {
                 lappend ports r_b$port
-                set net [expr {$port eq "pd" ? $port : $port eq "vdd" ? [dict get $n fd] : "xlna.$port"}]
+                set net [expr {[dict exists $held $port] ? [dict get $held $port]
+                               : $port eq "pd" ? $port : "xlna.$port"}]
                 append deck [format "vbuf_%s r_b%s 0 dc %.10g ac 0\n" $port $port [dict get $op $net]]
             }
         }
     }
     append deck "xbuf [join $ports] lna_buffer\nrbuf_out r_bout 0 50\n"
-
-    # Rf's segments in series, their inner nets free
-    set i 0
-    foreach seg [dict get $roles rf] {
-        lassign $seg name nets model params
+    append deck [format "rbuf_sf r_bfsrc r_bsrc %.10g\n" [dict get $ohms rsf]]
+    set j 0
+    set bufnet [dict create 0 0]
+    dict for {port net} $held { dict set bufnet $net r_b$port }
+    foreach d [dict get $roles diodes] {
+        lassign [lindex $d 0] name nets model params
         set mapped [lmap net $nets {
-            if {$net eq "0"} {
-                set net
-            } elseif {$net in [dict get $n mids]} {
-                string cat f_rf_ $net
-            } else {
-                string cat r_rf_ $net
-            }
+            if {![dict exists $bufnet $net]} { fail "junction $name on $net, which lna_buffer does not reach" }
+            dict get $bufnet $net
         }]
-        append deck "xrf[incr i] [join $mapped] $model [join $params]\n"
-    }
-    foreach net [list [dict get $n g1] [dict get $n fb]] {
-        append deck [format "vrf_%s r_rf_%s 0 dc %.10g ac 0\n" [incr i] $net [dict get $op $net]]
-        dict set src rf $net vrf_$i
+        append deck "xbuf_d[incr j] [join $mapped] $model [join $params]\n"
     }
 
     # the drives of the two AC runs: a device's first port, then its second
@@ -822,13 +960,15 @@ proc model::pass2 {dir roles op} {
         [{*}$src_of $src ld [dict get $n d2]] [{*}$src_of $src rf [dict get $n g1]]]
     set second [list \
         [{*}$src_of $src m1 [dict get $n nc]] [{*}$src_of $src m2 [dict get $n d2]] \
-        [{*}$src_of $src mf [dict get $n src]] [{*}$src_of $src mt [dict get $n src]] \
+        [{*}$src_of $src mf [dict get $n fs]] [{*}$src_of $src mt [dict get $n src]] \
         [{*}$src_of $src mpd [dict get $n src]]]
-    for {set j 1} {$j <= $k} {incr j} {
-        lappend second [{*}$src_of $src d$j [dict get $n src]]
+    set j 0
+    foreach d [dict get $roles diodes] {
+        lappend second [{*}$src_of $src d[incr j] [lindex $d 1]]
     }
-    for {set j 1} {$j <= $q} {incr j} {
-        lappend second [{*}$src_of $src l$j [dict get $n src]]
+    set j 0
+    foreach d [dict get $roles loads] {
+        lappend second [{*}$src_of $src l[incr j] [lindex $d 1]]
     }
     foreach {tag net} $decaps { lappend first [{*}$src_of $src $tag $net] }
     lappend first vbuf_d2
@@ -965,9 +1105,9 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
     # follower: gate, then source driven; drain at vdd, body on source
     set y11 [into $a $src mf [dict get $n fg]]
     set y12 [into $b $src mf [dict get $n fg]]
-    set y22 [into $b $src mf [dict get $n src]]
+    set y22 [into $b $src mf [dict get $n fs]]
     lassign [taylor $dir $src mf [dict get $n fg] [dict get $n fd] $op] f1 f2 f3
-    set y21 [into $a $src mf [dict get $n src]]
+    set y21 [into $a $src mf [dict get $n fs]]
     set c_gsf [expr {-[{*}$im $y12 $w]}]
     # Im(y21) = -w (c_mf + Cgs)
     set c_mf  [expr {-[{*}$im $y21 $w] - $c_gsf}]
@@ -978,7 +1118,7 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
     dict set p gdsf [expr {max(0.0, [lindex $y22 0] - $f1)}]
     dict set p c_gsf $c_gsf
     dict set p c_gdf [expr {[{*}$im $y11 $w] - $c_gsf}]
-    set mf_src [expr {[{*}$im $y22 $w] - $c_gsf - $c_mf}]
+    set mf_fs [expr {[{*}$im $y22 $w] - $c_gsf - $c_mf}]
 
     # tail: gate driven for its gm, drain for the rest
     set y21 [into $a $src mt [dict get $n src]]
@@ -996,29 +1136,49 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
     set mt_gate [expr {[{*}$im $ygg $w] - $c_gdt}]
     set mpd_src [{*}$im [into $b $src mpd [dict get $n src]] $w]
 
-    # junctions on src: to vdd they are c_sv, to ground part of c_src
+    # junctions on fs: to the follower's drain supply they are c_sv, to
+    # ground part of c_fs; on src, part of c_src
     set c_sv 0.0
+    set d_fs 0.0
     set d_src 0.0
     set k 0
     foreach d [dict get $roles diodes] {
-        set c [{*}$im [into $b $src d[incr k] [dict get $n src]] $w]
-        if {[dict get $n fd] in [lindex $d 1]} { set c_sv [expr {$c_sv + $c}] } else { set d_src [expr {$d_src + $c}] }
+        lassign $d e net
+        set c [{*}$im [into $b $src d[incr k] $net] $w]
+        if {$net eq [dict get $n src]} {
+            if {[dict get $n fd] in [lindex $e 1]} {
+                fail "junction [lindex $e 0] from src to the supply has no place in the model"
+            }
+            set d_src [expr {$d_src + $c}]
+        } elseif {[dict get $n fd] in [lindex $e 1]} {
+            set c_sv [expr {$c_sv + $c}]
+        } else {
+            set d_fs [expr {$d_fs + $c}]
+        }
     }
-    # linear loads from src to ground: conductance beside the tail's,
-    # capacitance into c_src
+    # linear loads to ground: on src, conductance beside the tail's and
+    # capacitance into c_src; on fs, beside the follower's own
     set k 0
     foreach d [dict get $roles loads] {
-        set y [into $b $src l[incr k] [dict get $n src]]
-        dict set p gdst [expr {[dict get $p gdst] + [lindex $y 0]}]
-        set d_src [expr {$d_src + [{*}$im $y $w]}]
+        set net [lindex $d 1]
+        set y [into $b $src l[incr k] $net]
+        if {$net eq [dict get $n src]} {
+            dict set p gdst [expr {[dict get $p gdst] + [lindex $y 0]}]
+            set d_src [expr {$d_src + [{*}$im $y $w]}]
+        } else {
+            dict set p gdsf [expr {[dict get $p gdsf] + [lindex $y 0]}]
+            set d_fs [expr {$d_fs + [{*}$im $y $w]}]
+        }
     }
 
     # passives: the admittance seen at their signal end
     foreach {tag net} [list cin [dict get $n g1] cf [dict get $n d2] cc [dict get $n d2] cout [dict get $n src]] {
         dict set p $tag [{*}$im [into $a $src $tag $net] $w]
     }
-    dict set p cin [expr {[dict get $p cin] + [dict get $wires cin]}]
-    dict set p cf  [expr {[dict get $p cf] + [dict get $wires cf]}]
+    foreach tag {cin cf cc cout} {
+        dict set p $tag [expr {[dict get $p $tag] + [dict get $wires $tag]}]
+    }
+    dict set p c_gsf [expr {[dict get $p c_gsf] + [dict get $wires gsf]}]
     foreach {tag net l r} [list lg [dict get $n g1] lg rlg ld [dict get $n d2] ld rld] {
         set z [wrdata::cdiv {1.0 0.0} [into $a $src $tag $net]]
         dict set p $l [expr {[lindex $z 1] / $w}]
@@ -1035,6 +1195,7 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
     set rb_c [{*}$im [wrdata::cadd $yin $yout] $w]
     dict set p rg  [dict get $ohms rg]
     dict set p rs1 [dict get $ohms rs1]
+    dict set p rsf [dict get $ohms rsf]
     # the feed of Ld sits in series with the coil's loss
     if {[llength [dict get $roles feed]]} {
         dict set p rld [expr {[dict get $p rld] + [dict get $ohms feed_ld]}]
@@ -1051,8 +1212,9 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
     dict set p c_nd    [expr {[dict get $wires nd] + $m2_nd}]
     dict set p c_d2    [expr {[dict get $wires d2] + $m2_d2}]
     dict set p c_fg    [expr {[dict get $wires fg] + $rb_c}]
-    dict set p c_src   [expr {[dict get $wires src] + $mf_src + $mt_src + $mpd_src + $d_src}]
+    dict set p c_fs    [expr {[dict get $wires fs] + $mf_fs + $d_fs}]
     dict set p c_sv    $c_sv
+    dict set p c_src   [expr {[dict get $wires src] + $mt_src + $mpd_src + $d_src}]
     dict set p c_rfout [dict get $wires rfout]
 
     # bias nets: their decoupling, wiring and the gates on them
@@ -1081,7 +1243,10 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
 
 # The buffer at 4.95 GHz with vbf and vbt held, as the model has it:
 # {gain yin}, gain the voltage from d2 to rfout into rs and yin the
-# admittance into Cc, the follower's Cgs taken at its gain
+# admittance into Cc, the follower's Cgs taken at its gain. With Gm the
+# follower's transadmittance, Yf the rest at fs and Ys the load at src,
+#   V(src) / V(fg) = Gm / ((1 + rsf Ys)(Gm + Yf) + Ys)
+# and V(fs) = (1 + rsf Ys) V(src).
 proc model::buffer {p} {
     variable f0
     variable pi
@@ -1090,11 +1255,12 @@ proc model::buffer {p} {
     set ycout [jwc $cout]
     set yrs   [wrdata::cadd [list [expr {1.0 / $rs}] 0.0] [jwc $c_rfout]]
     set yout  [wrdata::cdiv {1.0 0.0} [wrdata::cadd [wrdata::cdiv {1.0 0.0} $ycout] [wrdata::cdiv {1.0 0.0} $yrs]]]
-    set num   [wrdata::cadd [list $gmf 0.0] [jwc [expr {$c_gsf + $c_mf}]]]
-    set den   [wrdata::cadd [list [expr {$gmf + $gdsf + $gdst}] 0.0] \
-        [jwc [expr {$c_gsf + $c_mf + $c_src + $c_sv + $c_gdt}]] $yout]
-    set follow [wrdata::cdiv $num $den]
-    set miller [wrdata::cscale [wrdata::csub {1.0 0.0} $follow] $c_gsf]
+    set gm    [wrdata::cadd [list $gmf 0.0] [jwc [expr {$c_gsf + $c_mf}]]]
+    set yf    [wrdata::cadd [list $gdsf 0.0] [jwc [expr {$c_fs + $c_sv}]]]
+    set ys    [wrdata::cadd [list $gdst 0.0] [jwc [expr {$c_src + $c_gdt}]] $yout]
+    set lift  [wrdata::cadd {1.0 0.0} [wrdata::cscale $ys $rsf]]
+    set follow [wrdata::cdiv $gm [wrdata::cadd [wrdata::cmul $lift [wrdata::cadd $gm $yf]] $ys]]
+    set miller [wrdata::cscale [wrdata::csub {1.0 0.0} [wrdata::cmul $lift $follow]] $c_gsf]
     set yfg   [wrdata::cadd [list [expr {1.0 / $rb}] 0.0] [jwc [expr {$c_fg + $c_gdf}]] \
         [list [expr {-$w * [lindex $miller 1]}] [expr {$w * [lindex $miller 0]}]]]
     set ycc   [jwc $cc]
@@ -1212,12 +1378,41 @@ namespace eval model {
         gm2g ms 1e3 c_m2g ff 1e15 c_gs2 ff 1e15 c_gd2 ff 1e15 c_vcas ff 1e15 c_vb ff 1e15
         ld nh 1e9 rld ohm 1 c_d2 ff 1e15 cc ff 1e15 rb ohm 1 c_fg ff 1e15
         gmf ms 1e3 gmf_2 ma_per_v2 1e3 gmf_3 ma_per_v3 1e3 gdsf ms 1e3
-        c_gsf ff 1e15 c_gdf ff 1e15 c_mf ff 1e15 gdst ms 1e3 gdst_2 ma_per_v2 1e3
+        c_gsf ff 1e15 c_gdf ff 1e15 c_mf ff 1e15 rsf ohm 1 c_fs ff 1e15
+        gdst ms 1e3 gdst_2 ma_per_v2 1e3
         gdst_3 ma_per_v3 1e3 c_src ff 1e15 c_sv ff 1e15 cout ff 1e15
         c_rfout ff 1e15 gamma1 {} 1 gamma2 {} 1 gammaf {} 1 gammat {} 1
         gmt ms 1e3 c_mt ff 1e15 c_gdt ff 1e15 c_vbt ff 1e15 c_vbf ff 1e15
         r_vb ohm 1 r_vcas ohm 1 r_vbf ohm 1 r_vbt ohm 1
     }
+}
+
+# -roles NETLIST: the roles and nodes as lines, or one error line
+proc model::show {argv} {
+    if {[llength $argv] != 2} { fail "usage: model.tcl -roles NETLIST" }
+    set path    [lindex $argv 1]
+    set netsubs [subckts [lines $path] $path]
+    bufports $netsubs
+    set roles   [roles [elements $netsubs]]
+    set out {}
+    foreach key {m1 m2 mf mt mpd cin cf cc cout lg ld rf rb rg rs1 rsf rt feed decaps} {
+        lappend out "$key = [lmap e [dict get $roles $key] { lindex $e 0 }]"
+    }
+    lappend out "diodes = [lmap d [dict get $roles diodes] { lindex $d 0 0 }]"
+    lappend out "loads = [lmap d [dict get $roles loads] { lmap e [lindex $d 0] { lindex $e 0 } }]"
+    dict for {k v} [dict get $roles nodes] { lappend out "node.$k = $v" }
+    join $out \n
+}
+
+if {[lindex $argv 0] eq "-roles"} {
+    if {[catch {model::show $argv} text opts]} {
+        set msg [lindex [split $text \n] 0]
+        if {[lindex [dict get $opts -errorcode] 0] ne "MEAS"} { set msg "internal error: $msg" }
+        puts stderr "model: error: $msg"
+        exit 1
+    }
+    puts $text
+    exit 0
 }
 
 wrdata::main model {
@@ -1226,16 +1421,17 @@ wrdata::main model {
     }
     set dir $::env(SIGNOFF_DIR)
     set netsubs [model::subckts [model::lines $::env(SIGNOFF_NETLIST)] $::env(SIGNOFF_NETLIST)]
+    set bufports [model::bufports $netsubs]
     set top     [model::top $netsubs]
     set flat    [model::elements $netsubs]
     set roles   [model::roles $flat]
-    dict set roles bufports [model::bufports $netsubs]
+    dict set roles bufports $bufports
     set wires   [model::wiring $flat $roles]
 
     lassign [model::pass1 $dir $top $roles] op ref_inoise
     set ref [model::figures $dir $ref_inoise]
-    lassign [model::pass2 $dir $roles $op] src noise decaps
     set ohms [model::estimates $dir]
+    lassign [model::pass2 $dir $roles $op $ohms] src noise decaps
     set p [model::parameters $dir $roles $op $src $noise $wires $decaps $ohms]
     model::write_params [file join $dir params.txt] $p
     set inoise [model::pass3 $dir $p]
@@ -1249,8 +1445,16 @@ wrdata::main model {
     set peak     [model::peak [file join $dir model sweep.txt] v(nlna#g1) v(nlna#d2)]
     set peak_ref [model::peak [file join $dir sweep.txt] v(xlna.g1) v(xlna.d2)]
     set zl       [model::load $p]
-    # the block is run with rfout into 50 ohm alone, so its pad stays out
-    lassign [model::buffer [dict replace $p c_rfout 0.0]] bgain byin
+    # The block is run with rfout into 50 ohm alone, so its pad stays out
+    # and its own wiring on rfout and d2 goes in; its elements are those
+    # under the follower's instance
+    set name     [lindex [dict get $roles mf] 0 0]
+    set inside   [string range $name 0 [string last . $name]]
+    set bufwires [model::wiring [lmap e $flat {
+        if {[string match $inside* [lindex $e 0]]} { set e } else continue
+    }] $roles]
+    lassign [model::buffer [dict replace $p c_rfout [dict get $bufwires rfout]]] bgain byin
+    set byin [wrdata::cadd $byin [model::jwc [dict get $bufwires d2]]]
     set ac [wrdata::read [file join $dir ac_first.txt]]
     set bgain_ref [lindex [wrdata::complex $ac v(r_bout)] 0]
     set byin_ref  [wrdata::cscale [lindex [wrdata::complex $ac i(vbuf_d2)] 0] -1.0]
@@ -1279,6 +1483,7 @@ wrdata::main model {
         buffer_c_ff        [expr {1e15 * [lindex $byin 1] / $w}] \
         buffer_c_ref_ff    [expr {1e15 * [lindex $byin_ref 1] / $w}] \
         rl_ohm           [lindex $zl 0] \
+        tail_return_ohm  [dict get $ohms rt] \
         xl_ohm           [lindex $zl 1] \
         split_g1_db      [dict get $ref split_g1] \
         split_d2_db      [dict get $ref split_d2] \

@@ -1,15 +1,18 @@
 # ----------------------------------------------------------------------------
-# layout.test : counts and squares of the drawn core against the resistance
-#               estimates, n-well spacing, guard-ring ties, current density
+# layout.test : the drawn blocks against their estimates and density limits
 # ----------------------------------------------------------------------------
-# Reads build/layout/lna_core.gds (make layout, before the tests) through
-# layout/counts.py, and fails where the drawing gives more resistance than
-# the parameters of blocks/lna_wires.spice assume: fewer cuts or fingers,
-# wider or shorter fingers, more squares. It also fails where the n-well
-# lies closer than 10 um to M1's diffusion, where the p-tap ring on vss
-# around M1 has a run of more than 10 um without a licon or an mcon or an
-# n-well inside it, and where a DC plate of build/layout/lna_core.plates
-# carries more than half the kit's current density at 90 C at ss or sf.
+# Reads build/layout/lna_core.gds and build/layout/lna_buffer.gds (make
+# layout, before the tests) through layout/counts.py, and fails where a
+# drawing gives more resistance than the parameters of
+# blocks/lna_wires.spice assume: fewer cuts or fingers, wider or shorter
+# fingers, more squares. It also fails where the n-well lies closer than
+# 10 um to M1's diffusion, where the p-tap ring on vss around M1 or around
+# the buffer's tail has a run of more than 10 um without a licon or an mcon
+# (or, around M1, an n-well inside it), where the buffer's drawn deep
+# n-well and p-well differ from the junctions that lna_wires gives them,
+# and where a DC plate of build/layout/lna_core.plates or
+# build/layout/lna_buffer.plates carries more than half the kit's current
+# density at 90 C at ss or sf.
 #
 # The plates file, written by the layout script, has one plate a line:
 #   NAME NET LAYER X1 Y1 X2 Y2 WIDTH_AXIS CURRENT
@@ -19,7 +22,9 @@
 # 0 for a plate that carries no DC current. The plates named gate_bus,
 # gate_plate, src_plate and ref_strap (or NAME.PART for parallel pieces,
 # NAME+PART for pieces in series) give the squares behind gate_bus_sq,
-# gate_plate_sq, src_plate_sq and ref_strap_sq.
+# gate_plate_sq, src_plate_sq and ref_strap_sq; in the buffer fsrc_plate,
+# tail_plate, tail_join, fdrn_plate and fdrn_strip those behind the
+# parameters of the same names with _sq.
 #
 # The currents come from the headroom bench at ss and sf on the extracted
 # core (signoff sim, one corner at a time), which prints them.
@@ -38,12 +43,15 @@ file mkdir $scratch
 source [file join $here helpers.tcl]
 
 set gds       [file join $root build layout lna_core.gds]
+set bgds      [file join $root build layout lna_buffer.gds]
+set bplates   [file join $root build layout lna_buffer.plates]
 set plates    [file join $root build layout lna_core.plates]
 set extracted [file join $root build layout lna_core.spice]
 set wires     [file join $root blocks lna_wires.spice]
 
 # limits of this test
 set nwell_min_um 10.0      ;# n-well to M1's diffusion, at least
+set well_tol     0.01      ;# drawn well figures against lna_wires, relative
 set ring_gap_um  10.0      ;# longest run of the guard ring without a tie
 # half the kit's current density at 90 C, mA/um (kit: 2.8, 6.8, 10.17)
 set density_max {met1 1.4 met2 1.4 met3 3.4 met4 3.4 met5 5.085}
@@ -195,6 +203,18 @@ set rules {
     ref_via1      ref  via1               min
     ref_via2      ref  via2               min
     ref_via3      ref  via3               min
+    fsrc_licon    fsrc licon_diff         min
+    fsrc_mcon     fsrc mcon_sd            min
+    fsrc_via1     fsrc via1               min
+    fsrc_via2     fsrc via2               min
+    tail_licon    tail licon_diff         min
+    tail_mcon     tail mcon_sd            min
+    tail_via1     tail via1               min
+    tail_via2     tail via2               min
+    fdrn_licon    fdrn licon_diff         min
+    fdrn_mcon     fdrn mcon_sd            min
+    fdrn_via1     fdrn via1               min
+    fdrn_via2     fdrn via2               min
 }
 # squares: parameter, plate name, metal of the parameter's sheet resistance
 set square_rules {
@@ -202,6 +222,19 @@ set square_rules {
     gate_plate_sq gate_plate met3
     src_plate_sq  src_plate  met4
     ref_strap_sq  ref_strap  met3
+    fsrc_plate_sq fsrc_plate met3
+    tail_plate_sq tail_plate met3
+    tail_join_sq  tail_join  met3
+    fdrn_plate_sq fdrn_plate met3
+    fdrn_strip_sq fdrn_strip met1
+}
+# junctions of the buffer's wells: parameter and counts.py --wells figure,
+# each within well_tol of the drawing
+set well_rules {
+    pw_area   pw_area_um2
+    pw_perim  pw_perim_um
+    dnw_area  dnw_area_um2
+    dnw_perim dnw_perim_um
 }
 # parameters of runs that the core does not draw: the vdd feeds are met4
 # runs of the top level
@@ -370,9 +403,10 @@ test layout-1.1 {counts.py counts the structure's cuts, fingers, n-well spacing 
         gate1.licon_gate_end 16  gate1.mcon 6  gate1.via1 2  gate1.via2 1  gate1.via3 0
         gate1.fingers 4  gate1.finger_w_max 1  gate1.finger_l_min 0.15
         gate1.gate_ends 8  gate1.gate_ends_open 0  gate1.gate_end_cuts_min 2
-        gate1.gate_head_sq_max 0.7
+        gate1.gate_head_sq_max 0.7  gate1.mcon_sd 0
         src.licon_diff 6  src.licon_poly 0  src.mcon 3  src.via1 3  src.via2 2  src.fingers 0
-        drn.licon_diff 2  drn.mcon 1  drn.via1 0
+        src.mcon_sd 3
+        drn.licon_diff 2  drn.mcon 1  drn.via1 0  drn.mcon_sd 1
         nwell_gate1_um 10.3
         vss.ring_length_um 44.8  vss.ring_width_um 0.3  vss.ring_nwell_inside 0
         vss.ring_licon 6  vss.ring_licon_gap_um 8.7
@@ -451,6 +485,31 @@ test layout-1.7 {a plate over its notch and a narrow bar with the tail current f
 case src_plate: 7.000 mA over 0.700 um of met3, 10.000 mA/um (limit 3.40)
 case gate_low: 5.000 mA over 0.300 um of met1, 16.667 mA/um (limit 1.40)}
 
+# the wells case, generated once; its path
+proc wells {{variant {}}} {
+    set path [scratch wells$variant.gds]
+    if {![file exists $path]} {
+        set run [runpy [file join $::cases wells.py] $path {*}$variant]
+        if {[dict get $run code] != 0 || ![file exists $path]} {
+            error "wells.py $variant: [dict get $run err]"
+        }
+    }
+    return $path
+}
+
+test layout-1.8 {counts.py measures a deep n-well's tub and its p-well exactly, apart n-wells left out} -body {
+    set kv [keyvals [counts [wells] wells --wells]]
+    set bad {}
+    foreach {k want} {
+        dnw_count 1  dnw_area_um2 73.44  dnw_perim_um 35.2
+        pw_area_um2 31.2836  pw_perim_um 23.76
+    } {
+        if {![dict exists $kv $k]} { lappend bad "$k missing"; continue }
+        if {abs([dict get $kv $k] - $want) > 1e-6} { lappend bad "$k = [dict get $kv $k], want $want" }
+    }
+    join $bad \n
+} -result ""
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
@@ -496,6 +555,10 @@ test layout-2.8 {a plates current that is not one of the three fails} -body {
     string match "*current \"i_m2\" is not*" $msg
 } -result 1
 
+test layout-2.10 {a cell without a deep n-well has no wells to measure} -body {
+    refused "counts.py: error: wells has no deep n-well" [wells no-dnwell] wells --wells
+} -result ""
+
 test layout-2.9 {a GDS with a garbled record header in the middle fails} -body {
     set whole [slurp_bin [structure]]
     # walk the records to the first one past the middle, give it length 2
@@ -514,60 +577,66 @@ test layout-2.9 {a GDS with a garbled record header in the middle fails} -body {
 # The drawn core against blocks/lna_wires.spice
 # ----------------------------------------------------------------------------
 
-# labels of the drawing, once
-proc drawn_labels {} {
-    global drawn_labels_cache gds
-    if {![info exists drawn_labels_cache]} {
-        if {![file isfile $gds]} { error "no layout at $gds (make layout)" }
-        set kv [keyvals [counts $gds lna_core --labels]]
-        set drawn_labels_cache {}
+# GDS and plates file of each drawn block
+set drawn [dict create lna_core [list $gds $plates] lna_buffer [list $bgds $bplates]]
+
+# labels of a drawing, once
+proc drawn_labels {{cell lna_core}} {
+    global drawn_labels_cache drawn
+    if {![info exists drawn_labels_cache($cell)]} {
+        set path [lindex [dict get $drawn $cell] 0]
+        if {![file isfile $path]} { error "no layout at $path (make layout)" }
+        set kv [keyvals [counts $path $cell --labels]]
+        set drawn_labels_cache($cell) {}
         dict for {k v} $kv {
-            if {[string match label.* $k]} { lappend drawn_labels_cache [string range $k 6 end] }
+            if {[string match label.* $k]} { lappend drawn_labels_cache($cell) [string range $k 6 end] }
         }
     }
-    return $drawn_labels_cache
+    return $drawn_labels_cache($cell)
 }
 
-# counts.py figures of one net of the drawing, or an error naming the pin
-proc drawn_net {net} {
-    if {$net ni [drawn_labels]} {
-        error "lna_core.gds has no label $net: the drawing has no pin $net"
+# counts.py figures of one net of a drawing, or an error naming the pin
+proc drawn_net {net {cell lna_core}} {
+    if {$net ni [drawn_labels $cell]} {
+        error "$cell.gds has no label $net: the drawing has no pin $net"
     }
-    keyvals [counts $::gds lna_core --net $net]
+    keyvals [counts [lindex [dict get $::drawn $cell] 0] $cell --net $net]
 }
 
-# the drawing's plates and their figures, or a one-element list with the
+# a drawing's plates and their figures, or a one-element list with the
 # reason they are missing
-proc drawn_plates {} {
-    global drawn_plates_cache plates gds
-    if {![info exists drawn_plates_cache]} {
+proc drawn_plates {{cell lna_core}} {
+    global drawn_plates_cache drawn
+    if {![info exists drawn_plates_cache($cell)]} {
+        lassign [dict get $drawn $cell] path platesfile
         if {[catch {
-            set list [read_plates $plates]
+            set list [read_plates $platesfile]
             set missing {}
             foreach p $list {
-                if {[dict get $p net] ni [drawn_labels] && [dict get $p net] ni $missing} {
+                if {[dict get $p net] ni [drawn_labels $cell] && [dict get $p net] ni $missing} {
                     lappend missing [dict get $p net]
                 }
             }
             if {$missing ne {}} { error "plates on nets without a label: $missing" }
-            set drawn_plates_cache [list $list [plate_figures $gds lna_core $plates]]
+            set drawn_plates_cache($cell) [list $list [plate_figures $path $cell $platesfile]]
         } msg]} {
-            set drawn_plates_cache [list {} [list $msg]]
+            set drawn_plates_cache($cell) [list {} [list $msg]]
         }
     }
-    return $drawn_plates_cache
+    return $drawn_plates_cache($cell)
 }
 
-proc drawn_shortfalls {role net} {
-    lassign [drawn_plates] platelist pfigs
-    set bad [shortfalls $role $net [drawn_net $net] [wires_params $::wires] $pfigs $platelist]
+proc drawn_shortfalls {role net {cell lna_core}} {
+    lassign [drawn_plates $cell] platelist pfigs
+    set bad [shortfalls $role $net [drawn_net $net $cell] [wires_params $::wires] $pfigs $platelist]
     join $bad \n
 }
 
-test layout-3.1 {every parameter of lna_wires is checked here or is not drawn in the core} -body {
+test layout-3.1 {every parameter of lna_wires is checked here or is not drawn} -body {
     set known $not_drawn
     foreach {param - - -} $rules { lappend known $param }
     foreach {param - -} $square_rules { lappend known $param }
+    foreach {param -} $well_rules { lappend known $param }
     set unknown {}
     foreach param [dict keys [wires_params $wires]] {
         if {$param ni $known} { lappend unknown $param }
@@ -632,6 +701,83 @@ test layout-3.8 {every plate of lna_core.plates lies in its net's metal} -body {
 foreach corner {ss sf} {
     test layout-4.$corner "current density of the DC plates at $corner, at most half the kit's figure at 90 C" -body {
         lassign [drawn_plates] platelist pfigs
+        if {[llength $pfigs] == 1} { error [lindex $pfigs 0] }
+        lassign [densities $platelist $pfigs [currents $corner] $corner] lines bad
+        puts [join $lines \n]
+        join $bad \n
+    } -result ""
+}
+
+# ----------------------------------------------------------------------------
+# The drawn buffer against blocks/lna_wires.spice
+# ----------------------------------------------------------------------------
+
+test layout-5.1 {every port of lna_buffer is labelled, and fsrc, src, tailgnd, vdd and vss are nets of their own} -body {
+    set bad {}
+    foreach net {d2 rfout vbf vbt pd vdd vss fsrc src tailgnd} {
+        if {$net ni [drawn_labels lna_buffer]} { lappend bad "no label $net"; continue }
+    }
+    foreach net {fsrc src tailgnd vdd vss} {
+        if {$net ni [drawn_labels lna_buffer]} continue
+        set kv [drawn_net $net lna_buffer]
+        if {[fig $kv $net.pieces] != 1} { lappend bad "$net in [fig $kv $net.pieces] pieces" }
+        if {[fig $kv $net.labels] != 1} { lappend bad "$net joined to another pin" }
+    }
+    join $bad \n
+} -result ""
+
+test layout-5.2 {the follower's sources: contacts and vias on fsrc, plate squares} -body {
+    drawn_shortfalls fsrc fsrc lna_buffer
+} -result ""
+
+test layout-5.3 {the tail's return: contacts and vias on tailgnd, plate and bar squares} -body {
+    drawn_shortfalls tail tailgnd lna_buffer
+} -result ""
+
+test layout-5.4 {the follower's drains: contacts and vias on vdd, plate and strip squares} -body {
+    drawn_shortfalls fdrn vdd lna_buffer
+} -result ""
+
+test layout-5.5 "the drawn p-well and deep n-well tub lie within [expr {$well_tol * 100}] % of the junctions of lna_wires" -body {
+    if {![file isfile $bgds]} { error "no layout at $bgds (make layout)" }
+    set kv [keyvals [counts $bgds lna_buffer --wells]]
+    set params [wires_params $wires]
+    set bad {}
+    if {[fig $kv dnw_count] != 1} { lappend bad "[fig $kv dnw_count] deep n-wells, one drawn for the follower" }
+    foreach {param key} $well_rules {
+        if {![dict exists $params $param]} { lappend bad "no parameter $param"; continue }
+        set want [dict get $params $param]
+        set got  [fig $kv $key]
+        if {abs($got - $want) > $well_tol * $want} {
+            lappend bad "$key = $got drawn against $param = $want"
+        }
+    }
+    join $bad \n
+} -result ""
+
+test layout-5.6 {every plate of lna_buffer.plates lies in its net's metal} -body {
+    lassign [drawn_plates lna_buffer] platelist pfigs
+    if {[llength $pfigs] == 1} { error [lindex $pfigs 0] }
+    set bad {}
+    foreach p $platelist {
+        set pn [dict get $p name]
+        if {[fig $pfigs plate.$pn.covered] != 1} {
+            lappend bad "plate $pn: the metal of [dict get $p net] does not cover [dict get $p box]"
+        }
+    }
+    join $bad \n
+} -result ""
+
+test layout-5.7 "the p-tap ring on vss around the buffer's tail is tied at least every $ring_gap_um um" -body {
+    if {"vbt" ni [drawn_labels lna_buffer]} { error "lna_buffer.gds has no label vbt" }
+    set kv [keyvals [counts $bgds lna_buffer --ring vss vbt]]
+    set gap [fig $kv vss.ring_gap_um]
+    expr {$gap <= $ring_gap_um ? "" : "longest run without a tie $gap um"}
+} -result ""
+
+foreach corner {ss sf} {
+    test layout-6.$corner "current density of the buffer's DC plates at $corner, at most half the kit's figure at 90 C" -body {
+        lassign [drawn_plates lna_buffer] platelist pfigs
         if {[llength $pfigs] == 1} { error [lindex $pfigs 0] }
         lassign [densities $platelist $pfigs [currents $corner] $corner] lines bad
         puts [join $lines \n]

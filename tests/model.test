@@ -64,20 +64,21 @@ proc equivalent {p} {
         "r8 d2 ldm $rld" "l2 ldm vdds $ld" "c15 d2 0 $c_d2" \
         "c16 d2 fg $cc" "r9 fg vbf $rb" "c17 vbf 0 $c_vbf" "r10 vbf 0 $r_vbf noisy=0" \
         "c18 fg 0 $c_fg" \
-        "g4 vdds src fg src $gmf" "r11 src vdds [expr {1.0 / $gdsf}] noisy=0" \
-        "c19 fg src $c_gsf" "c20 fg vdds $c_gdf" \
+        "g4 vdds fs fg fs $gmf" "r11 fs vdds [expr {1.0 / $gdsf}] noisy=0" \
+        "c19 fg fs $c_gsf" "c20 fg vdds $c_gdf" \
+        "c27 fs 0 $c_fs" "c24 fs vdds $c_sv" "r28 fs src $rsf" \
         "r12 src 0 [expr {1.0 / $gdst}] noisy=0" "g5 src 0 vbt 0 $gmt" \
         "c21 src vbt $c_gdt" "c22 vbt 0 $c_vbt" "r13 vbt 0 $r_vbt noisy=0" \
-        "c23 src 0 $c_src" "c24 src vdds $c_sv" \
+        "c23 src 0 $c_src" \
         "c25 src rfout $cout" "c26 rfout 0 $c_rfout"
     lappend lines {*}[{*}$trans 1 $c_m1 gate1 ns1 nc 0]
     lappend lines {*}[{*}$trans 2 $c_m2 nc 0 d2 nc]
     lappend lines {*}[{*}$trans 3 $c_m2g vcas 0 d2 nc]
-    lappend lines {*}[{*}$trans 4 $c_mf fg src vdds src]
+    lappend lines {*}[{*}$trans 4 $c_mf fg fs vdds fs]
     lappend lines {*}[{*}$trans 5 $c_mt vbt 0 src 0]
     lappend lines {*}[{*}$noise 1 $gamma1 $gm1 nc ns1]
     lappend lines {*}[{*}$noise 2 $gamma2 $gm2 d2 nc]
-    lappend lines {*}[{*}$noise 3 $gammaf $gmf vdds src]
+    lappend lines {*}[{*}$noise 3 $gammaf $gmf vdds fs]
     lappend lines {*}[{*}$noise 4 $gammat $gmt src 0]
     join $lines \n
 }
@@ -220,6 +221,109 @@ test model-truncated {a netlist cut inside a subcircuit fails} -body {
     refused [list SIGNOFF_HEADER=[scratch h.spice] SIGNOFF_NETLIST=[scratch cut.spice] \
         SIGNOFF_DIR=$scratch SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt] \
         "model: error: *has no .ends (truncated?)"
+} -result ""
+
+# ----------------------------------------------------------------------------
+# Model bench: roles found by nets, in the schematic and in a drawn form
+# ----------------------------------------------------------------------------
+
+# model.tcl -roles on a netlist: dict code, and the printed roles as a dict
+proc roles {path} {
+    set tool [file join $::root model model.tcl]
+    set code 0
+    if {[catch {exec [info nameofexecutable] $tool -roles $path >[scratch r.out] 2>[scratch r.err]} \
+            msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} { error $msg }
+        set code [lindex $ec 2]
+    }
+    set found [dict create]
+    foreach line [split [string trim [slurp [scratch r.out]]] \n] {
+        if {[regexp {^(\S+) = (.*)$} $line -> k v]} { dict set found $k $v }
+    }
+    dict create code $code roles $found err [string trim [slurp [scratch r.err]]]
+}
+
+# mismatches of the roles of a run against {role want ...}
+proc roles_are {run want} {
+    if {[dict get $run code] != 0} { return "exit [dict get $run code]: [dict get $run err]" }
+    set bad {}
+    foreach {k v} $want {
+        set got [expr {[dict exists $run roles $k] ? [dict get $run roles $k] : "(none)"}]
+        if {$got ne $v} { lappend bad "$k = $got, want $v" }
+    }
+    return $bad
+}
+
+# "" if a -roles run failed with one stderr line matching pattern
+proc roles_refused {path pattern} {
+    set run [roles $path]
+    if {[dict get $run code] == 0} { return "exit 0" }
+    set err [dict get $run err]
+    if {[llength [split $err \n]] != 1 || ![string match $pattern $err]} {
+        return "stderr not one line matching $pattern: $err"
+    }
+    return ""
+}
+
+# a copy of a case netlist with string-map edits, each of which must apply
+proc edited {name tag edits} {
+    set text [slurp [file join $::cases $name]]
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} { error "$name has no \"$from\"" }
+    }
+    spit [scratch $tag.spice] [string map $edits $text]
+}
+
+test model-roles-schematic {the schematic buffer: follower, its source return, tail and its return} -body {
+    roles_are [roles [file join $root blocks lna_buffer.spice]] {
+        mf xlna.xbuf.xmf  mt xlna.xbuf.xmt  mpd xlna.xbuf.xmpd  cc xlna.xbuf.xcc
+        cout xlna.xbuf.xcout  rb xlna.xbuf.xrb  loads xlna.xbuf.xrsrc
+        diodes xlna.xwires.xdpw
+        rsf {xlna.xwires.rb_slic xlna.xwires.rb_smcon xlna.xwires.rb_svia1 xlna.xwires.rb_svia2 xlna.xwires.rb_splat}
+        rt {xlna.xwires.rt_lic xlna.xwires.rt_mcon xlna.xwires.rt_via1 xlna.xwires.rt_via2 xlna.xwires.rt_plate}
+        node.fg xlna.xbuf.gate  node.fs xlna.fsrc  node.fd xlna.vddbuf
+        node.src xlna.src  node.tg xlna.tailgnd  node.rbmids {}
+    }
+} -result ""
+
+test model-roles-drawn {numbered devices, plates in parallel, chains and dummies: each role by its nets} -body {
+    roles_are [roles [file join $cases drawn.spice]] {
+        m1 xlna.xcore.X0  m2 xlna.xcore.X1  mf xlna.xbuf.X3  mt xlna.xbuf.X7
+        mpd xlna.xbuf.X10  cin xlna.xcore.X6  cf xlna.xcore.X5
+        cc {xlna.xbuf.X0 xlna.xbuf.X1 xlna.xbuf.X2 xlna.xbuf.X4}
+        cout {xlna.xbuf.X13 xlna.xbuf.X14}
+        rf {xlna.xcore.X3 xlna.xcore.X4}  rb {xlna.xbuf.X6 xlna.xbuf.X5}
+        decaps {xlna.xcore.X7 xlna.xcore.X8 xlna.xcore.X9 xlna.xcas.X2 xlna.xcas.X3}
+        loads {xlna.xbuf.X9 {xlna.xbuf.X11 xlna.xbuf.X12}}
+        diodes xlna.xwires.xdpw
+        node.fg xlna.xbuf.gate  node.fs xlna.fsrc  node.src xlna.src
+        node.tg xlna.tailgnd  node.rbmids xlna.xbuf.rb_mid  node.mids xlna.xcore.net_1
+    }
+} -result ""
+
+test model-roles-old-buffer {a buffer without the fsrc, src and tailgnd pins fails} -body {
+    roles_refused [edited drawn.spice oldports {
+        "vdd vss fsrc src tailgnd" "vdd vss"}] \
+        "model: error: lna_buffer has ports d2 rfout vbf vbt pd vdd vss, not d2 rfout vbf vbt pd vdd vss fsrc src tailgnd"
+} -result ""
+
+test model-roles-follower-on-src {a follower whose source is the output node fails} -body {
+    roles_refused [edited drawn.spice onsrc {
+        "X3 fsrc gate vdd fsrc" "X3 src gate vdd src"}] \
+        "model: error: the follower's source xlna.src is the output node*"
+} -result ""
+
+test model-roles-stray {a second device gated by vbt on src, not parallel to the tail, fails} -body {
+    roles_refused [edited drawn.spice stray {
+        "X10 vss pd src vss" "X15 src vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4\nX10 vss pd src vss"}] \
+        "model: error: tail (MOS from src gated by vbt): found 2 candidates, expected one or parallel ones"
+} -result ""
+
+test model-roles-unplaced {a device on the follower's source with no role fails} -body {
+    roles_refused [edited drawn.spice unplaced {
+        "X10 vss pd src vss" "X15 fsrc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX10 vss pd src vss"}] \
+        "model: error: xlna.xbuf.X15 (sky130_fd_pr__nfet_01v8) on xlna.fsrc has no place in the model"
 } -result ""
 
 file delete -force $scratch

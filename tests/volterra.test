@@ -231,6 +231,76 @@ test volterra-1.6 {rs1 with a square term: the closed form at 0.01 dB} {
 } {{} {}}
 
 # ----------------------------------------------------------------------------
+# Follower degeneration: its source return rsf
+# ----------------------------------------------------------------------------
+#
+# polynomial.params with rsf = R from the follower's source fs to the
+# output node, gdsf moved into gdst (0.01 S, so GL stays 0.03 S). The
+# follower's current i = gmf u + f2 u^2 + f3 u^3 with u = w - R i, w the
+# gate's voltage over the output node, is as M1's above (k = 1 + gmf R):
+#   a1 = gmf / k,  a2 = f2 / k^3,  a3 = (f3 k - 2 f2^2 R) / k^5
+# Into GL with the tail's t3, u1 = GL / (a1 + GL) v, y1 = b1 v with
+# b1 = a1 / (a1 + GL), and the square's second-order output feeds back
+# through w = v - y once more:
+#   b3 = ((a3 - 2 a2^2 / (a1 + GL)) (GL / (a1 + GL))^3 - t3 b1^3) / (a1 + GL)
+# M1's product passes at b1: H1 = b1 gamma, H3 = b1 v3 + b3 gamma^3.
+# With f2 = 0 and R = 20 ohm (k = 1.6): b1 = 0.384615, b3 = -0.00201323,
+#   H1 = -3.84615  gain 17.7211 dB
+#   buffer H3 = 2.01323   A^2 = 2.54729  8.0401 dBm
+#   M1     H3 = -15.3846  A^2 = 0.33333 -0.7918 dBm
+#   whole  H3 = -13.3714  A^2 = 0.38352 -0.1827 dBm
+# R halved or doubled moves the buffer's intercept by 1.3 and 2.2 dB.
+# With f2 = 0.01 A/V^2 the square's terms take the buffer to 4.0843 dBm.
+
+proc closed::follower {f2 r} {
+    set gmf   0.03
+    set gl    0.03
+    set f3    -0.0018
+    set t3    0.0006
+    set k     [expr {1 + $gmf * $r}]
+    set a1    [expr {$gmf / $k}]
+    set a2    [expr {$f2 / $k**3}]
+    set a3    [expr {($f3 * $k - 2 * $f2**2 * $r) / $k**5}]
+    set g     [expr {$a1 + $gl}]
+    set b1    [expr {$a1 / $g}]
+    set b3    [expr {(($a3 - 2 * $a2**2 / $g) * ($gl / $g)**3 - $t3 * $b1**3) / $g}]
+    set gamma -10.0
+    set h1    [expr {$b1 * $gamma}]
+    set m1    [expr {$b1 * -40.0}]
+    set buf   [expr {$b3 * $gamma**3}]
+    set all   [dbm $h1 [expr {$m1 + $buf}]]
+    dict create iip3_dbm $all iip3_lower_dbm $all iip3_upper_dbm $all \
+                gain_db [expr {20 * log10(2 * abs($h1))}] \
+                iip3_m1_dbm [dbm $h1 $m1] iip3_buffer_dbm [dbm $h1 $buf]
+}
+
+test volterra-1.7 {rsf of 20 ohm: buffer 8.0401 dBm, M1 -0.7918, whole -0.1827, 17.7211 dB} {
+    compare [volterra [derive polynomial follower {rsf 20 gdsf 0 gdst 0.01}]] {
+        iip3_dbm        -0.1827 0.001  iip3_lower_dbm  -0.1827 0.001
+        iip3_upper_dbm  -0.1827 0.001  gain_db         17.7211 0.001
+        iip3_m1_dbm     -0.7918 0.001  iip3_buffer_dbm  8.0401 0.001
+    }
+} {}
+
+test volterra-1.8 {rsf with the follower's square term: the closed form, and R halved or doubled is 1 dB off} {
+    set f [volterra [derive polynomial fsquare {rsf 20 gdsf 0 gdst 0.01 gmf_2 0.01}]]
+    set got [dict get $f iip3_buffer_dbm]
+    set far {}
+    foreach r {10 40} {
+        lappend far [expr {abs($got - [dict get [closed::follower 0.01 $r] iip3_buffer_dbm]) > 1.0}]
+    }
+    list [compare $f [within [closed::follower 0.01 20] 0.001]] \
+         [expr {abs($got - 4.0843) < 0.001}] $far
+} {{} 1 {1 1}}
+
+test volterra-1.9 {rsf of 0: the follower's source is the output node, c_fs as c_src} {
+    set a [volterra [derive polynomial on_src {c_src 1e-12}]]
+    set b [volterra [derive polynomial on_fs {rsf 0 c_fs 1e-12}]]
+    list [compare $b [within $a 1e-9]] \
+         [expr {abs([dict get $a gain_db] - 20.0) > 0.01}]
+} {{} 1}
+
+# ----------------------------------------------------------------------------
 # Shunt feedback with a closed form
 # ----------------------------------------------------------------------------
 #
@@ -481,7 +551,7 @@ test volterra-6.5 {unknown parameter} {
 } {}
 
 test volterra-6.6 {repeated parameter} {
-    refused "*line 92: rf repeated (first on line 28)" \
+    refused "*line 95: rf repeated (first on line 28)" \
         [rewrite polynomial repeated {} {"rf = 500"}]
 } {}
 

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * full.sp : two tones through the model's small-signal circuit
 * ----------------------------------------------------------------------------
-* The nine-node circuit of meas/volterra.tcl as elements, each nonlinear
+* The circuit of meas/volterra.tcl as elements, each nonlinear
 * current a polynomial B source. The test writes the values of full.params
 * as .param lines in place of the line below.
 * ----------------------------------------------------------------------------
@@ -50,16 +50,18 @@ cd2     d2      0       {c_d2}
 ccc     d2      fg      {cc}
 rrb     fg      0       {rb}
 cfg     fg      0       {c_fg}
-bf      0       src     i = {gmf} * (v(fg) - v(src))
-+                           + {gmf_2} * (v(fg) - v(src)) * (v(fg) - v(src))
-+                           + {gmf_3} * (v(fg) - v(src)) * (v(fg) - v(src)) * (v(fg) - v(src))
-rgdsf   src     0       {1 / gdsf}
-cgsf    fg      src     {c_gsf}
+bf      0       fs      i = {gmf} * (v(fg) - v(fs))
++                           + {gmf_2} * (v(fg) - v(fs)) * (v(fg) - v(fs))
++                           + {gmf_3} * (v(fg) - v(fs)) * (v(fg) - v(fs)) * (v(fg) - v(fs))
+rgdsf   fs      0       {1 / gdsf}
+cgsf    fg      fs      {c_gsf}
 cgdf    fg      0       {c_gdf}
+cfs     fs      0       {c_fs}
+csv     fs      0       {c_sv}
+rrsf    fs      src     {rsf}
 bt      src     0       i = {gdst} * v(src) + {gdst_2} * v(src) * v(src)
 +                           + {gdst_3} * v(src) * v(src) * v(src)
 csrc    src     0       {c_src}
-csv     src     0       {c_sv}
 ccout   src     rfout   {cout}
 crfout  rfout   0       {c_rfout}
 rload   rfout   0       {rs}
