@@ -68,7 +68,7 @@ bnet_nfs    hr_nfs    0 v=v(xlna.xcore.xbias_nfs)
 * gate behind Cc, its source and well on fsrc, the tail's sources on
 * their return, and the replica's drain
 bnet_vddbuf hr_vddbuf 0 v=v(xlna.vddbuf)
-bnet_fgate  hr_fgate  0 v=v(xlna.xbuf.gate)
+bnet_fgate  hr_fgate  0 v=v(xlna.fgate)
 bnet_fsrc   hr_fsrc   0 v=v(xlna.fsrc)
 bnet_src    hr_src    0 v=v(xlna.src)
 bnet_vbt    hr_vbt    0 v=v(xlna.vbt)

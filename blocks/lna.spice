@@ -23,11 +23,13 @@ xld    vddld d2                                           lna_coil l=4.2n
 
 * cascode gate and output buffer
 xcas   ncas vcas vss                                      lna_casgate
-xbuf   d2   rfout vbf vbt pd vddbuf vss fsrc src tailgnd  lna_buffer
+xbuf   d2   rfout vbf vbt pd vddbuf vss fsrc src tailgnd gate fgate
++      lna_buffer
 
 * wire loads, and the drawing's resistances: gate network, source return,
-* Kelvin tap, vdd feeds, the follower's source and the tail's return
+* Kelvin tap, vdd feeds, the follower's gate and source, the tail's return
 xwires rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd rfout
-+      m1src refgnd vdd vddld vddbuf vss fsrc src tailgnd lna_wires
++      m1src refgnd vdd vddld vddbuf vss fsrc src tailgnd gate fgate
++      lna_wires
 
 .ends lna

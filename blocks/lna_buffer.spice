@@ -2,11 +2,12 @@
 * lna_buffer.spice : AC-coupled source follower into 50 ohm
 * ----------------------------------------------------------------------------
 
-.subckt lna_buffer d2 rfout vbf vbt pd vdd vss fsrc src tailgnd
+.subckt lna_buffer d2 rfout vbf vbt pd vdd vss fsrc src tailgnd gate fgate
 
-* The follower's sources (fsrc) and the tail's sources (tailgnd) end on
-* pins of their own, apart from the output node src and from vss: the top
-* level joins them through the drawing's resistance estimates
+* The follower's gate (fgate), its sources (fsrc) and the tail's sources
+* (tailgnd) end on pins of their own, apart from Cc's plate (gate), the
+* output node src and vss: the top level joins them through the drawing's
+* resistance estimates
 
 * Cc and Rb of 430 ohm: a high-pass near 170 MHz against ripple on d2,
 * and Rb is part of the d2 load that sets gain and match
@@ -22,7 +23,7 @@ xrb   vbf  gate  vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 * the drawn core is simulated: the kit's nf form takes its VTH corner
 * shift from the whole width and hangs every finger's junctions on one
 * finger's body resistance (doc/failures.rst, entry 31)
-xmf   vdd  gate  fsrc fsrc sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
+xmf   vdd  fgate fsrc fsrc sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 +     ad=0.3016 as=0.3016 pd=2.382 ps=2.382 mult=32 m=32
 
 * The follower sits in an isolated p-well over deep n-well, its body on

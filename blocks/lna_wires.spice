@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt lna_wires rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd rfout
-+ m1src refgnd vdd vddld vddbuf vss fsrc src tailgnd
++ m1src refgnd vdd vddld vddbuf vss fsrc src tailgnd gate fgate
 + gate_fingers=140 gate_w=2 gate_l=0.15 gate_end_cuts=2 gate_head_sq=1.3
 + gate_mcon=560 gate_via1=578 gate_via2=208 gate_via3=812
 + gate_bus_sq=40.5 gate_plate_sq=10.6
@@ -16,6 +16,8 @@
 + tail_join_sq=0.86
 + fdrn_licon=96 fdrn_mcon=80 fdrn_via1=276 fdrn_via2=146 fdrn_plate_sq=15.7
 + fdrn_strip_sq=8.4
++ fgate_fingers=32 fgate_w=2 fgate_l=0.15 fgate_end_cuts=2 fgate_head_sq=1.1
++ fgate_mcon=164 fgate_bar_sq=32.8
 + pw_area=108.54 pw_perim=73.48 dnw_area=221.8 dnw_perim=84.92
 
 * Extraction is capacitance only, so these resistances of the drawing are
@@ -113,6 +115,28 @@ rf_dvia1 nfd3  nfd4  mrcvia  m={fdrn_via1}
 rf_dstrp nfd4  nfd6  {rm1*fdrn_strip_sq/16} tc1={tc1sky130_fd_pr__res_generic_m1}
 rf_dmcon nfd6  nfd5  mrcl1   m={fdrn_mcon}
 rf_dlic  nfd5  vddbuf mrcn   m={fdrn_licon}
+
+* ----------------------------------------------------------------------------
+* Follower gate network, Cc's plate (gate) to the fingers (fgate)
+* ----------------------------------------------------------------------------
+* Pin fgate stands at the left end of a met1 bar over the fingers' top
+* ends (fgate_bar_sq end to end), which takes the current down through
+* fgate_mcon mcon along its length: drawn evenly and fed at one end, it
+* acts as a third of its squares. Each finger is contacted at its top end
+* only, with fgate_end_cuts licon stacked along a head, the first at the
+* finger, each further one behind at most fgate_head_sq squares of head
+* poly. A finger's distributed poly, fed from one end, is rp1 w / (3 l).
+* The li between the mcon and the cuts, which share their rows, is left
+* out (under 0.05 ohm).
+
+rgf_bar  gate  ngf1  {rm1*fgate_bar_sq/3} tc1={tc1sky130_fd_pr__res_generic_m1}
+rgf_mcon ngf1  ngfl  mrcl1   m={fgate_mcon}
+rgf_lic1 ngfl  ngfp  mrcp1   m={fgate_fingers}
+rgf_lic2 ngfl  ngfh  mrcp1   m={fgate_fingers*(fgate_end_cuts-1)}
+rgf_head ngfh  ngfp  {rp1*fgate_head_sq/(fgate_fingers*(fgate_end_cuts-1))}
++        tc1={tc1sky130_fd_pr__res_generic_pobody}
+rgf_poly ngfp  fgate {rp1*fgate_w/(3*fgate_l)/fgate_fingers}
++        tc1={tc1sky130_fd_pr__res_generic_pobody}
 
 * ----------------------------------------------------------------------------
 * Follower source and tail return of lna_buffer

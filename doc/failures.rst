@@ -933,3 +933,94 @@ about 0.06 ohm from the counts and squares in the header of
 layout/lna_casgate.tcl. The review of the redrawn core found that 2.5 ohm
 there moves S21 by 0.07 dB, so 0.06 ohm is worth about 0.002 dB, and it
 is not an estimate of lna_wires.
+
+46. DRC of the buffer's first drawings
+======================================
+
+Figures of the buffer come from ``signoff run signoff/lna_buffer.toml
+--only drc`` and ``--only lvs`` and from ``signoff extract`` on
+successive drawings of layout/lna_buffer.tcl.
+
+- The kit's guard ring centres each side's mcon array on that side, so at
+  most ring sizes the end cuts of two sides land 0.09 um apart (ct.2 and
+  mcon.2, eight of each). The ring is now 81.26 by 55.7 um, a size at
+  which the corners clear, found by DRC over a few sizes.
+- The middle fingers of the follower lay more than 15 um from the taps at
+  the row's ends (LU.2.1). The row is now two halves with a third p-tap
+  strip between them.
+- The via stacks' met3 pads of 0.4 um were under the least met3 area
+  (met3.6), and a 0.025 um notch was left between xrsrc's head and
+  xmpd's drain on met1 (met1.2). The pads are 0.6 um, and one met1 pad
+  covers both.
+
+47. The follower's body on a floating well
+==========================================
+
+LVS first reported that port fsrc lacked the follower's body. The p-taps
+of its isolated p-well were drawn with via1 areas 0.14 um wide, under the
+0.26 um that one cut needs, so Magic drew no via1 and the well was tied to
+nothing. The areas are 0.26 um wide, and the well joins fsrc.
+
+48. Output node loaded by the tail's wiring
+===========================================
+
+In the first extraction of lna_buffer the output node src carried 101 fF
+to tailgnd: each tail strip's metal ran the strip's whole height and the
+tailgnd plates lay over the drains. With the buffer extracted and the
+other blocks on their schematics (``signoff sim signoff/lna_buffer.toml
+sparam --corner tt``) that cost 0.17 dB of S21 and about 0.8 dB of S22.
+Each strip's metal now stays on its own half of the strip and the plates
+stay off the drain half: 45 fF, and S21 at tt rose from 13.83 to 13.94 dB,
+S22 from -7.00 to -7.44 dB.
+
+49. The model bench on the new pins of lna_buffer
+=================================================
+
+Once the follower's source (fsrc) and the tail's return (tailgnd) had pins
+of their own, the model bench stopped with "tail (MOS from src gated by
+vbt): found 0 candidates": it took the follower's source for the output
+node. Each role is now found by its nets: the output node from Cout's
+other plate, the follower's source from the follower, its source
+resistance as the chain of lna_wires resistors between them, and the tail
+as the device with its drain on the output node.
+
+The estimates step then read the follower's source resistance as 1.65
+ohm against 2.29 ohm from the counts of that drawing: it drove 1 A into
+fsrc, which forward-biased the p-well junction that now sits in lna_wires
+on that net. It drives 1 mA, which leaves 2 mV across the junction.
+
+With the buffer extracted, the bench's comparison of lna_buffer alone
+against the model's buffer read 66.8 fF of input capacitance against
+92.2 fF and a gain 0.043 dB high, because the block now carries its own
+wiring on d2 (24 fF) and rfout (14 fF), which the comparison left out. It
+counts that wiring, and the two agree to 93.4 and 92.7 fF and 0.012 dB.
+
+The model leaves out the follower's drain feed and the tail's return.
+Hand runs on a copy with each set near zero made the model read about
+0.012 to 0.013 dB high at tt for each, most of the rise of s21_error_db
+from about 0.035 to about 0.07 dB with the buffer drawn. Both stay out of
+the model, well inside the 0.5 dB of model_s21.
+
+50. The follower's gate network outside the figures
+===================================================
+
+The first drawing of lna_buffer contacted the follower's 32 fingers at
+their top ends only, one licon a finger end, on a bar joined to Cc's top
+plate and Rb, so its gate network (about 15.7 ohm at tt from its counts)
+was inside one extracted net and in no figure. A hand run of the noise
+bench at ss with 15 ohm in series with the follower's gate, on a copy of
+the extracted buffer, raised NF from 4.910 to 4.943 dB, against 0.09 dB
+of margin to the row: the resistance's noise reaches the input divided
+only by the core's gain.
+
+The follower's gate bar now carries a pin of its own, fgate, apart from
+Cc's plate and Rb on gate, and the network is an estimate of lna_wires
+(rgf_*) from the drawing's counts: two licon stacked on a head 0.33 um
+wide at each finger's top end, 164 mcon and a met1 bar of 0.95 um. It
+reads 10.74 ohm at tt, 9.04 at ss and 11.82 at fs. Contacting both ends
+of every finger cut it to 4.27 ohm but raised NF at ss to 4.954 dB: the
+bottom bar, squeezed between the vdd bar, the drain strips and the fsrc
+plate at least spacing, added about 33 fF to the gate node, and on d2
+that costs about 0.0012 dB of NF at ss a femtofarad against 0.0031 dB an
+ohm. The drawing keeps top contacts, and NF at ss reads 4.935 dB in a
+hand run of ``signoff sim signoff/lna.toml noise --corner ss``.

@@ -50,7 +50,9 @@
 #   on a poly comb, counts its cuts divided by its fingers), and the most
 #   poly squares between the first and the last cut of a one-finger end
 #   (gate_head_sq_max: centres' distance along the finger over the end's
-#   width)
+#   width), and the fewest cuts of an end that has one (cut_end_cuts_min,
+#   for fingers contacted at one end). A finger whose ends have no cut is
+#   not on the net, and not counted.
 # - plate width: the metal of the net is cut across the axis at every
 #   coordinate where its outline turns inside the box, and the narrowest
 #   cut is the width; squares are the box's length along the other axis
@@ -379,7 +381,7 @@ def finger_figures(trace, name):
         out.update({"finger_w_max": 0.0, "finger_l_min": 0.0,
                     "gate_ends": 0, "gate_ends_open": 0,
                     "gate_end_cuts_min": 0, "licon_gate_end": 0,
-                    "gate_head_sq_max": 0.0})
+                    "gate_head_sq_max": 0.0, "cut_end_cuts_min": 0})
         return out
     poly_edges = poly.merged().edges()
     w_max, l_min = 0.0, math.inf
@@ -397,7 +399,7 @@ def finger_figures(trace, name):
     ends = (poly - trace.flat("diff")).merged()
     n_ends = n_open = 0
     cuts_total = 0
-    cuts_min = math.inf
+    cuts_min = cut_min = math.inf
     head_max = 0.0
     for piece in ends.each():
         p = db.Region(piece)
@@ -410,6 +412,8 @@ def finger_figures(trace, name):
         cuts_total += cuts
         if cuts == 0:
             n_open += touching
+        else:
+            cut_min = min(cut_min, cuts // touching)
         cuts_min = min(cuts_min, cuts // touching)
         if touching == 1 and cuts >= 2:
             head_max = max(head_max, head_squares(gates.interacting(p).bbox(),
@@ -417,7 +421,8 @@ def finger_figures(trace, name):
     out.update({"finger_w_max": w_max, "finger_l_min": l_min,
                 "gate_ends": n_ends, "gate_ends_open": n_open,
                 "gate_end_cuts_min": 0 if cuts_min is math.inf else int(cuts_min),
-                "licon_gate_end": cuts_total, "gate_head_sq_max": head_max})
+                "licon_gate_end": cuts_total, "gate_head_sq_max": head_max,
+                "cut_end_cuts_min": 0 if cut_min is math.inf else int(cut_min)})
     return out
 
 

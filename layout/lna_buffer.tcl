@@ -37,6 +37,14 @@
 #                                  to end, pin vdd at both ends
 #     drain strip                  met1, 0.32 um wide, 8.3 squares from
 #                                  the vdd bar to the diffusion's far end
+#   Follower gate network, net fgate (the 32 fingers, contacted at the
+#   top end only)
+#     licon                        64, two stacked along each finger's
+#                                  head, 0.34 um apart in a 0.33 um head:
+#                                  1.03 squares of head poly
+#     mcon                         164, two rows along the li bar
+#     bar                          met1, 31.1 by 0.95 um, 32.8 squares end
+#                                  to end, pin fgate at its left end
 #   Wells of the follower
 #     p-well (deep n-well less its n-well ring) 33.5 by 3.24 um, 108.5 um2,
 #     73.5 um; tub (deep n-well with its ring) 36.36 by 6.1 um, 221.8 um2,
@@ -302,8 +310,14 @@ rect m3 $xtr1 $yt1 $xtr2 $yt2
 # bar over the n-tap side of the deep n-well, a via1 array to a met2 bar, a
 # via2 array to the vdd plate on met3, which carries pin vdd at both ends.
 # The n-well ring's taps are the bar's own mcon.
-# Gates: pads joined by an li bar and a met1 bar over an mcon array, a met1
-# tab up at the left end to a via stack and a met4 strap to Cc.
+# Gates: every finger ends at the top in a poly head with two licon
+# stacked along it, under an li bar with two rows of mcon and a met1 bar
+# (0.95 um) that carries pin fgate at its left end. Pin gate, on the via
+# stack of Cc's strap and Rb's head, stands beside it: no metal joins the
+# two in the cell, and the top level joins them through the gate
+# network's estimate. The bottom ends stay bare: a bar there, between the
+# vdd bar, the drain strips and the fsrc plate, added more capacitance to
+# the gate than its lower resistance was worth.
 
 set xfc  [expr {($xrise1 + $xrise2) / 2}]         ;# row centre, under the riser
 set pf   1.76                                     ;# cell pitch
@@ -319,9 +333,9 @@ proc sx {j} {
 }
 proc fx {i} { expr {[sx [expr {$i < 8 ? $i : $i + 1}]] + 0.88} }
 
-set flwfet {w 2 l 0.15 nf 2 guard 0 topc 1 botc 0 min_allc 0 min_effl 0.25 viagate 0 viadrn 0 viasrc 0}
+set flwfet {w 2 l 0.15 nf 2 guard 0 topc 0 botc 0 min_allc 0 min_effl 0.25 viagate 0 viadrn 0 viasrc 0}
 for {set i 0} {$i < 16} {incr i} {
-    device xmf$i sky130_fd_pr__nfet_01v8 [fx $i] [expr {$yf + 0.155}] 0 $flwfet
+    device xmf$i sky130_fd_pr__nfet_01v8 [fx $i] $yf 0 $flwfet
 }
 
 # source strips: diffusion, a middle licon column (and an outer one at a
@@ -386,24 +400,37 @@ avia2 [expr {[fx 0] - 0.5}] [expr {$yvb1 + 0.06}] [expr {[fx 15] + 0.5}] [expr {
 set yvp1 [expr {[lindex $tg(b) 3] + 0.3}]
 rect m3 $xvb1 $yvp1 $xvb2 $yvb2
 
-# gates: li bar over the pads, mcon array, met1 bar; tab and stack at the
-# left end
-set yg  [expr {$dhi + 0.275}]
+# gates: a head at the top of every finger, 0.33 um wide, two licon (the
+# first 0.19 um off the diffusion); li bar, two rows of mcon, met1 bar
+# from over the left p-tap to the last head
 set gx1 [expr {[fx 0] - 0.435}]
 set gx2 [expr {[fx 15] + 0.435}]
-rect li $gx1 [expr {$yg - 0.085}] $gx2 [expr {$yg + 0.085}]
-at $gx1 [expr {$yg - 0.085}] $gx2 [expr {$yg + 0.085}]
+for {set i 0} {$i < 16} {incr i} {
+    foreach dx {-0.27 0.27} {
+        set x [expr {[fx $i] + $dx}]
+        rect poly [expr {$x - 0.165}] [expr {$dhi + 0.11}] [expr {$x + 0.165}] [expr {$dhi + 0.80}]
+        at [expr {$x - 0.085}] [expr {$dhi + 0.19}] [expr {$x + 0.085}] [expr {$dhi + 0.72}]
+        paint pc
+    }
+}
+rect li $gx1 [expr {$dhi + 0.19}] $gx2 [expr {$dhi + 0.72}]
+at $gx1 [expr {$dhi + 0.19}] $gx2 [expr {$dhi + 0.72}]
 paint mcon
-set xgs [sx 0]
+set xgb1 [expr {$xpw - 0.25}]                     ;# bar, left end
+set xgb2 [expr {$gx2 + 0.06}]
+set ygb1 [expr {$dhi + 0.13}]                     ;# 0.16 um off the strips' met1
+set ygb2 [expr {$ygb1 + 0.95}]                   ;# wider costs in capacitance the NF it saves
+rect m1 $xgb1 $ygb1 $xgb2 $ygb2
+
+# Cc's strap and Rb's head meet on a via stack left of the bar
+set xgs [expr {$xgb1 - 0.6}]
 set ygs 15.8
-rect m1 [expr {$xgs - 0.3}] [expr {$yg - 0.145}] [expr {$gx2 + 0.06}] [expr {$yg + 0.145}]
-rect m1 [expr {$xgs - 0.3}] [expr {$yg - 0.145}] [expr {$xgs + 0.3}] [expr {$ygs + 0.3}]
 up14 $xgs $ygs
 
 # ----------------------------------------------------------------------------
 # Rb, left of the follower; xmpd and xrsrc at the right
 # ----------------------------------------------------------------------------
-# Rb lies across the band: its right head meets the gate tab on met1, its
+# Rb lies across the band: its right head meets the gate stack on met1, its
 # left head runs on met2 to pin vbf at the block's left edge. xmpd's drain
 # climbs on met1 to xrsrc's lower head, which reaches Cout's top plate on
 # met4; its source runs to the ring and its gate on met2 to pin pd. xrsrc
@@ -493,6 +520,8 @@ pin fsrc    metal3 [expr {$xrise1 - 0.4}] [expr {$dhi + 0.2}]
 pin src     metal4 $xfc $yf
 pin tailgnd metal3 [expr {($xtl1 + $xtl2) / 2}] [expr {($ycb + $yca) / 2}]
 pin tailgnd metal3 [expr {($xtr1 + $xtr2) / 2 - 0.3}] [expr {($ycb + $yca) / 2}]
+pin gate    metal4 $xgs [expr {$ygs + 1.0}]
+pin fgate   metal1 [expr {$xgb1 + 0.3}] [expr {$ygb1 + 0.3}]
 
 # ----------------------------------------------------------------------------
 # DC plates, for the layout test
@@ -527,19 +556,17 @@ set plates [list \
     tail_bar_r   tailgnd met3 [list $xtr1 [lindex $tg(a) 3] $xtr2 [lindex $tg(b) 1]] x [format %.3f*i_tail $rowa]]
 # plates behind the squares of the resistance estimates (no DC current):
 # the fsrc plate end to end, row A's tailgnd plate (the longer row) end to
-# end and its end bar up to the pin, the vdd plate end to end and one
-# drain strip's met1 from the vdd bar to the diffusion's far end
+# end and its end bar up to the pin, the vdd plate end to end, one drain
+# strip's met1 from the vdd bar to the diffusion's far end, and the
+# follower's gate bar end to end
 set ypin [expr {($ycb + $yca) / 2}]
 lappend plates \
     fsrc_plate   fsrc    met3 [list $xfp1 $yfp1 $xfp2 $yfp2] y 0 \
     tail_plate   tailgnd met3 $tg(a) y 0 \
     tail_join    tailgnd met3 [list $xtl1 [lindex $tg(a) 3] $xtl2 $ypin] x 0 \
     fdrn_plate   vdd     met3 [list $xvb1 $yvp1 $xvb2 $yvb2] y 0 \
-    fdrn_strip   vdd     met1 [list [expr {[fx 0] - 0.16}] [expr {$yvb2 - 0.1}] [expr {[fx 0] + 0.16}] [expr {$dhi - 0.03}]] x 0
-
-# a label, not a port, on the follower's gate, for the layout test
-at [expr {$xgs}] [expr {$ygs + 1.0}] [expr {$xgs}] [expr {$ygs + 1.0}]
-label gate c metal4
+    fdrn_strip   vdd     met1 [list [expr {[fx 0] - 0.16}] [expr {$yvb2 - 0.1}] [expr {[fx 0] + 0.16}] [expr {$dhi - 0.03}]] x 0 \
+    fgate_bar    fgate   met1 [list $xgb1 $ygb1 $xgb2 $ygb2] y 0
 
 set fd [open $outdir/lna_buffer.plates w]
 puts $fd "# written by layout/lna_buffer.tcl: NAME NET LAYER X1 Y1 X2 Y2 WIDTH_AXIS CURRENT, um"

@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] wrdata.tcl]
 set usage "volterra.tcl PARAMS"
 
 # The method of nonlinear currents on the nodal admittance matrix Y(w) of
-# the model's fifteen-node small-signal circuit, after "5 GHz CMOS
+# the model's sixteen-node small-signal circuit, after "5 GHz CMOS
 # LNA/Receiver Design for Wireless Local Area Networks" (J. S. Fairbanks,
 # 2003), sections IV.2 Grounded-Source Nonlinear Transfer Function, IV.2.3
 # Third-Order Intermodulation Distortion in Volterra Transfer Form and IV.3
@@ -26,7 +26,10 @@ set usage "volterra.tcl PARAMS"
 # M1's source s1 returns to ground through rs1 and the follower's source
 # fs to the output node src through rsf, so each control voltage carries
 # the drop of its own current there: both devices are degenerated, their
-# square terms feeding their cubes through that drop.
+# square terms feeding their cubes through that drop. The follower's gate
+# fgate hangs from Cc's plate fg through rgf, so its control voltage also
+# carries the drop of its gate current, which its Cgs takes from the
+# products at its source.
 # Two tones of EMF peak A give a product of (3/4) A^3 |H3| beside a tone of
 # A |H1|, so the input intercept is A^2 = (4/3) |H1| / |H3|, of available
 # power (A/2)^2 / (2 rs).
@@ -36,7 +39,7 @@ namespace eval volterra {
     # bias nets first: each on its own decoupling, they are eliminated
     # before the signal nodes, so that an open written as 1e18 ohm to one of
     # them leaves no pivot of its own among the signal nodes
-    variable nodes {vb vcas vbf vbt rfin g1 gate1 s1 fb nc d2 fg fs src rfout}
+    variable nodes {vb vcas vbf vbt rfin g1 gate1 s1 fb nc d2 fg fgate fs src rfout}
 
     # parameter and its range
     variable ranges {
@@ -58,6 +61,7 @@ namespace eval volterra {
         r_vbt   positive
         ld      nonnegative rld     positive    c_d2    nonnegative
         cc      nonnegative rb      positive    c_fg    nonnegative
+        rgf     nonnegative c_fgate nonnegative
         gmf     positive    gmf_2   any         gmf_3   any
         gdsf    nonnegative c_gsf   nonnegative c_gdf   nonnegative
         rsf     nonnegative c_fs    nonnegative
@@ -71,7 +75,7 @@ namespace eval volterra {
     # nonlinear element: current from, to; control + and -; k2, k3
     variable elements {
         m1          {nc   s1   gate1  s1   gm1_2   gm1_3}
-        follower    {0    fs   fg     fs   gmf_2   gmf_3}
+        follower    {0    fs   fgate  fs   gmf_2   gmf_3}
         tail        {src  0    src    0    gdst_2  gdst_3}
     }
 
@@ -156,11 +160,13 @@ proc volterra::params {path} {
 # the magnitudes stamped there, against which a pivot is judged.
 
 # node index; ground is -1, and so is M1's source when rs1 is 0; the
-# follower's source is the output node src when rsf is 0
+# follower's source is the output node src when rsf is 0, and its gate
+# Cc's plate fg when rgf is 0
 proc volterra::index {node} {
     variable nodes
     if {$node eq "0" || ($node eq "s1" && "s1" ni $nodes)} { return -1 }
     if {$node eq "fs" && "fs" ni $nodes} { set node src }
+    if {$node eq "fgate" && "fgate" ni $nodes} { set node fg }
     lsearch -exact $nodes $node
 }
 
@@ -218,8 +224,9 @@ proc volterra::matrix {p w} {
         c  vcas  0     c_vcas      r  vcas  0     r_vcas
         c  src   vbt   c_gdt       c  vbt   0     c_vbt
         r  vbt   0     r_vbt
-        c  fg    0     c_fg        g  fs    0     gdsf
-        c  fg    fs    c_gsf       c  fg    0     c_gdf
+        c  fg    0     c_fg        c  fgate 0     c_fgate
+        g  fs    0     gdsf
+        c  fgate fs    c_gsf       c  fgate 0     c_gdf
         c  fs    0     c_fs        c  fs    0     c_sv
         c  src   0     c_src
         c  src   rfout cout        c  rfout 0     c_rfout
@@ -237,9 +244,13 @@ proc volterra::matrix {p w} {
         }
         branch m $a $b $y
     }
-    # M1's source return and the follower's, each a short when 0
+    # M1's source return, the follower's gate network and its source
+    # return, each a short when 0
     if {[dict get $p rs1] > 0} {
         branch m s1 0 [list [expr {1.0 / [dict get $p rs1]}] 0.0]
+    }
+    if {[dict get $p rgf] > 0} {
+        branch m fg fgate [list [expr {1.0 / [dict get $p rgf]}] 0.0]
     }
     if {[dict get $p rsf] > 0} {
         branch m fs src [list [expr {1.0 / [dict get $p rsf]}] 0.0]
@@ -250,12 +261,12 @@ proc volterra::matrix {p w} {
     controlled m nc  s1  gate1 s1  [dict get $p gm1]
     controlled m d2  nc  nc    0   [expr {-[dict get $p gm2]}]
     controlled m d2  nc  vcas  0   [dict get $p gm2g]
-    controlled m 0   fs  fg    fs  [dict get $p gmf]
+    controlled m 0   fs  fgate fs  [dict get $p gmf]
     controlled m src 0   src   0   [dict get $p gdst]
     controlled m src 0   vbt   0   [dict get $p gmt]
     foreach {a b pos neg name} {
         nc  0   gate1 s1  c_m1    d2  nc  nc    0   c_m2
-        d2  nc  vcas  0   c_m2g   0   fs  fg    fs  c_mf
+        d2  nc  vcas  0   c_m2g   0   fs  fgate fs  c_mf
         src 0   vbt   0   c_mt
     } {
         controlled m $a $b $pos $neg [list 0.0 [expr {$w * [dict get $p $name]}]]
@@ -467,6 +478,7 @@ proc volterra::figures {p} {
 
     if {[dict get $p rs1] == 0} { set nodes [lsearch -all -inline -not -exact $nodes s1] }
     if {[dict get $p rsf] == 0} { set nodes [lsearch -all -inline -not -exact $nodes fs] }
+    if {[dict get $p rgf] == 0} { set nodes [lsearch -all -inline -not -exact $nodes fgate] }
 
     set f1 [dict get $p f1]
     set f2 [dict get $p f2]

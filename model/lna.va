@@ -19,7 +19,7 @@ module lna(rfin, rfout, vdd, vss);
     electrical rfin, rfout, vdd, vss;
 
     // internal nodes of the circuit
-    electrical g1, gate1, s1, fb, nc, d2, fg, fs, src;
+    electrical g1, gate1, s1, fb, nc, d2, fg, fgate, fs, src;
     // bias nets, each on its decoupling capacitance and the resistance of
     // the filter that feeds it (noiseless: the filters' noise is not kept)
     electrical vb, vcas, vbf, vbt;
@@ -79,10 +79,15 @@ module lna(rfin, rfout, vdd, vss);
     parameter real rld    = 20      from (0:inf);
     parameter real c_d2   = 0       from [0:inf);
 
-    // buffer: Cc and Rb, follower, its source return, tail, Cout
+    // buffer: Cc and Rb on fg, the follower's gate network, the follower,
+    // its source return, tail, Cout
     parameter real cc     = 2.2e-12 from [0:inf);
     parameter real rb     = 430     from (0:inf);
     parameter real c_fg   = 0       from [0:inf);
+    // Cc's plate (fg) to the follower's gate (fgate), the drawing's bar,
+    // contacts and gate poly, and the wiring on fgate
+    parameter real rgf    = 12      from (0:inf);
+    parameter real c_fgate = 0      from [0:inf);
     parameter real c_vbf  = 1e-11   from [0:inf);
     parameter real r_vbf  = 1e4     from (0:inf);
     parameter real gmf    = 50e-3   from (0:inf);
@@ -130,7 +135,7 @@ module lna(rfin, rfout, vdd, vss);
         I(rnc) <+ V(rnc) - tau * ddt(V(nc, vss));
         I(rcas) <+ V(rcas) - tau * ddt(V(vcas, vss));
         I(rbt) <+ V(rbt) - tau * ddt(V(vbt, vss));
-        I(rgs) <+ V(rgs) - tau * ddt(V(fg, fs));
+        I(rgs) <+ V(rgs) - tau * ddt(V(fgate, fs));
 
         // supply deviation
         I(vdds, vss) <+ gsense * (V(vdds, vss) - (V(vdd, vss) - vdd0));
@@ -186,23 +191,27 @@ module lna(rfin, rfout, vdd, vss);
         I(ild)        <+ V(ldm, vdds) - ld * ddt(V(ild));
         I(d2, vss)    <+ c_d2 * ddt(V(d2, vss));
 
-        // buffer input: Cc from d2, Rb to vbf
+        // buffer input: Cc from d2, Rb to vbf, the gate network from Cc's
+        // plate to the follower's gate
         I(d2, fg)     <+ cc * ddt(V(d2, fg));
         I(fg, vbf)    <+ V(fg, vbf) / rb;
         I(fg, vbf)    <+ white_noise(kt4 / rb, "rb");
         I(vbf, vss)   <+ c_vbf * ddt(V(vbf, vss)) + V(vbf, vss) / r_vbf;
         I(fg, vss)    <+ c_fg * ddt(V(fg, vss));
+        I(fg, fgate)  <+ V(fg, fgate) / rgf;
+        I(fg, fgate)  <+ white_noise(kt4 / rgf, "rgf");
+        I(fgate, vss) <+ c_fgate * ddt(V(fgate, vss));
 
         // follower: cubic in its gate-source voltage, drain at vdd, body on
         // its source fs, whose p-well junction (c_sv) reaches vdd; fs
         // returns to the output node through rsf
-        u = V(fg, fs);
+        u = V(fgate, fs);
         I(vdds, fs)   <+ gmf * u + gmf_2 * u * u + gmf_3 * u * u * u;
         I(vdds, fs)   <+ c_mf / tau * V(rgs);
         I(vdds, fs)   <+ white_noise(kt4 * gammaf * gmf, "follower");
         I(fs, vdds)   <+ gdsf * V(fs, vdds);
-        I(fg, fs)     <+ c_gsf * ddt(V(fg, fs));
-        I(fg, vdds)   <+ c_gdf * ddt(V(fg, vdds));
+        I(fgate, fs)  <+ c_gsf * ddt(V(fgate, fs));
+        I(fgate, vdds) <+ c_gdf * ddt(V(fgate, vdds));
         I(fs, vss)    <+ c_fs * ddt(V(fs, vss));
         I(fs, vdds)   <+ c_sv * ddt(V(fs, vdds));
         I(fs, src)    <+ V(fs, src) / rsf;

@@ -14,8 +14,8 @@
 #      capacitances and conductances, .noise for the channel-noise factors;
 #      and lna_buffer whole, for its gain against the model's buffer;
 #      the drawing's resistance estimates of blocks/lna_wires.spice at the
-#      corner, of which M1's and the follower's source returns are
-#      resistors of the model;
+#      corner, of which M1's source return, the follower's gate network
+#      and its source return are resistors of the model;
 #   3. model/lna.va with those parameters: S21, S11, NF and the supply
 #      tone, then two tones of -30 dBm.
 #
@@ -26,8 +26,12 @@
 # missing or unread, or a simulation fails.
 #
 # tclsh model/model.tcl -roles NETLIST prints which element of a netlist
-# of the three cells has which role, and which net is which node of the
-# model, "role = elements" a line, without a simulator.
+# of the three cells has which role, which net is which node of the model
+# and the wiring capacitance that each node and coupling takes, "role =
+# elements" a line, without a simulator.
+# tclsh model/model.tcl -estimates HEADER [WIRES] prints the estimates of
+# blocks/lna_wires.spice (or WIRES) at the corner of a signoff header,
+# "key_ohm = value" a line.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas wrdata.tcl]
@@ -278,6 +282,32 @@ proc model::chain {elements a b what} {
     return $found
 }
 
+# The nets that the resistors (kind r) of lna_wires reach from net a
+# through their own inner nets: the far ends of the estimates that start
+# at a
+proc model::reach {elements a} {
+    set ends {}
+    set seen [list $a]
+    set todo [list $a]
+    while {[llength $todo]} {
+        set todo [lassign $todo at]
+        foreach e $elements {
+            lassign $e name nets model params kind
+            if {$kind ne "r" || $at ni $nets} continue
+            foreach other $nets {
+                if {$other in $seen} continue
+                lappend seen $other
+                if {[string match xlna.xwires.* $other]} {
+                    lappend todo $other
+                } else {
+                    lappend ends $other
+                }
+            }
+        }
+    }
+    return $ends
+}
+
 # SPICE value with a scale suffix
 proc model::value {text} {
     set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
@@ -485,24 +515,38 @@ proc model::roles {flat} {
     set m2 [group $flat "M2 (MOS from nc to d2)" {
         $kind eq "mos" && [lindex $nets 1] eq "xlna.vcas"
         && [lsort [lrange $nets 0 2]] eq [lsort [list xlna.d2 xlna.vcas $nc]]} [list nc $nc]]
-    # Cf and Cc leave d2: Cc to a MOS gate, Cf to a resistor
-    set gates [lmap e $flat { if {[lindex $e 4] eq "mos"} { lindex $e 1 1 } else continue }]
+    # Cf and Cc leave d2: Cc to the plate (fg) from which the follower's
+    # gate network, a chain of lna_wires resistors, reaches a MOS gate
+    # (fgate); Cf to Rf
+    set gates [lsort -unique [lmap e $flat {
+        if {[lindex $e 4] eq "mos"} { lindex $e 1 1 } else continue
+    }]]
     set cf {}
     set cc {}
     foreach e $flat {
         lassign $e name nets model params kind
         if {$kind ne "cap" || "xlna.d2" ni $nets} continue
         set other [lindex [lsearch -all -inline -not -exact $nets xlna.d2] 0]
-        if {$other in $gates} { lappend cc $other } else { lappend cf $other }
+        if {$other in $gates} {
+            fail "Cc's plate $other is a MOS gate: lna_buffer has no fgate pin apart from gate"
+        }
+        set far [lmap net [reach $flat $other] { if {$net in $gates} { set net } else continue }]
+        if {[llength $far]} { lappend cc [list $other {*}$far] } else { lappend cf $other }
     }
     set cc [lsort -unique $cc]
     set cf [lsort -unique $cf]
     if {[llength $cf] != 1 || [llength $cc] != 1} {
-        fail "found capacitors from d2 to [llength $cf] nets of Rf and to [llength $cc] gates, expected one each"
+        fail "found capacitors from d2 to [llength $cf] nets of Rf and to [llength $cc] nets\
+              with a gate network to a MOS gate, expected one each"
     }
-    set fg [lindex $cc 0]
+    lassign [lindex $cc 0] fg fgate extra
+    if {$extra ne ""} {
+        fail "Cc's plate $fg reaches the gates of [llength [lrange [lindex $cc 0] 1 end]] nets\
+              through lna_wires, expected one"
+    }
     set fb [lindex $cf 0]
     dict set n fg $fg
+    dict set n fgate $fgate
     dict set n fb $fb
     dict set r cf [group $flat "Cf (capacitor from d2 to Rf)" {
         $kind eq "cap" && [lsort $nets] eq [lsort [list xlna.d2 $fb]]} [list fb $fb]]
@@ -520,9 +564,11 @@ proc model::roles {flat} {
     lassign [series $flat $fg xlna.vbf "Rb"] rb rbmids
     dict set r rb $rb
     dict set n rbmids $rbmids
-    set mf [group $flat "follower (MOS gated from Cc)" {
-        $kind eq "mos" && [lindex $nets 1] eq $fg} [list fg $fg]]
+    set mf [group $flat "follower (MOS gated through the gate network from Cc)" {
+        $kind eq "mos" && [lindex $nets 1] eq $fgate} [list fgate $fgate]]
     dict set r mf $mf
+    # the drawing's estimate from Cc's plate to the follower's gate
+    dict set r rgf [chain $flat $fg $fgate "follower's gate network"]
     # its drain on vdd, or on vddbuf behind the top level's feed estimate;
     # its source and body on fs (the buffer's fsrc pin)
     lassign [lindex $mf 0 1] d - s
@@ -588,7 +634,7 @@ proc model::roles {flat} {
     }
     dict set r decaps $decaps
 
-    set known [concat {*}[lmap key {m1 m2 mf mt mpd cin cf cc cout lg ld rg rf rb rsf rt} {
+    set known [concat {*}[lmap key {m1 m2 mf mt mpd cin cf cc cout lg ld rg rf rb rgf rsf rt} {
         dict get $r $key
     }] [lmap d [dict get $r diodes] { lindex $d 0 }] $decaps]
     # loads on fs and src beside the roles above: resistors in series to
@@ -613,7 +659,7 @@ proc model::roles {flat} {
     dict set r loads $loads
 
     # every element on a signal net must have a role or be a wiring capacitor
-    set signal [list rfin rfout xlna.g1 xlna.gate1 $nc xlna.d2 $fb $fg $fs $src {*}$mids {*}$rbmids]
+    set signal [list rfin rfout xlna.g1 xlna.gate1 $nc xlna.d2 $fb $fg $fgate $fs $src {*}$mids {*}$rbmids]
     foreach e $flat {
         lassign $e name nets model params kind
         if {$kind eq "c" || $e in $known} continue
@@ -628,7 +674,7 @@ proc model::roles {flat} {
 
 # ports of lna_buffer in the netlist, which must be the top level's
 proc model::bufports {netsubs} {
-    set want {d2 rfout vbf vbt pd vdd vss fsrc src tailgnd}
+    set want {d2 rfout vbf vbt pd vdd vss fsrc src tailgnd gate fgate}
     if {![dict exists $netsubs lna_buffer]} { fail "the netlist has no lna_buffer" }
     set ports [lindex [dict get $netsubs lna_buffer] 0]
     if {[lsort $ports] ne [lsort $want]} {
@@ -642,19 +688,21 @@ proc model::bufports {netsubs} {
 # keeps, and cin, cf, cc, cout for those across the MIMs (the plates'
 # fringe). A capacitor to an AC-ground net counts to ground; one between
 # two signal nets that the model does not couple counts to ground at both
-# ends; one across the gate resistance, Rf, Rb or the follower's source
-# return is left out; the inner nets of Rf and Rb give half to each end.
-# The follower's gate to src counts with its gate to fs, src lying within
-# rsf of fs.
+# ends; one across a gate network, Rf, Rb or the follower's source return
+# is left out; the inner nets of Rf and Rb give half to each end. The
+# follower's gate to src counts with its gate to fs, src lying within rsf
+# of fs, and Cc's plate (fg) counts as the follower's gate (fgate) towards
+# fs, src and d2, fg lying within rgf of fgate (ohms, against the kilohms
+# of a few femtofarads).
 proc model::wiring {flat roles} {
     set n [dict get $roles nodes]
     set role [dict create]
-    foreach k {rfin rfout g1 gate1 nc d2 fb fg fs src} { dict set role [dict get $n $k] $k }
+    foreach k {rfin rfout g1 gate1 nc d2 fb fg fgate fs src} { dict set role [dict get $n $k] $k }
     foreach m [dict get $n mids] { dict set role $m mid }
     foreach m [dict get $n rbmids] { dict set role $m rbmid }
     foreach k {vb vcas vbf vbt} { dict set role xlna.$k $k }
     set c [dict create]
-    foreach k {rfin rfout g1 gate1 nc d2 fb fg fs src gn nd gd gsf cin cf cc cout vb vcas vbf vbt} {
+    foreach k {rfin rfout g1 gate1 nc d2 fb fg fgate fs src gn nd gd gsf cin cf cc cout vb vcas vbf vbt} {
         dict set c $k 0.0
     }
     foreach e $flat {
@@ -669,11 +717,13 @@ proc model::wiring {flat roles} {
             {d2 gate1} { dict set c gd [expr {[dict get $c gd] + $v}]; continue }
             {g1 rfin}  { dict set c cin [expr {[dict get $c cin] + $v}]; continue }
             {d2 fb}    { dict set c cf [expr {[dict get $c cf] + $v}]; continue }
-            {d2 fg}    { dict set c cc [expr {[dict get $c cc] + $v}]; continue }
+            {d2 fg} - {d2 fgate} { dict set c cc [expr {[dict get $c cc] + $v}]; continue }
             {rfout src} { dict set c cout [expr {[dict get $c cout] + $v}]; continue }
-            {fg fs} - {fg src} { dict set c gsf [expr {[dict get $c gsf] + $v}]; continue }
+            {fg fs} - {fg src} - {fgate fs} - {fgate src} {
+                dict set c gsf [expr {[dict get $c gsf] + $v}]; continue
+            }
             {g1 gate1} - {fb mid} - {g1 mid} - {mid mid} - {fs src} - {ground ground} -
-            {fg rbmid} - {rbmid vbf} - {rbmid rbmid} continue
+            {fg fgate} - {fg rbmid} - {rbmid vbf} - {rbmid rbmid} continue
         }
         foreach end $ends {
             if {$end eq "ground"} continue
@@ -801,32 +851,34 @@ proc model::figures {dir inoise {g1 v(xlna.g1)} {d2 v(xlna.d2)}} {
 # The drawing's resistance estimates at the corner
 # ----------------------------------------------------------------------------
 
-# lna_wires alone, each estimate driven by 1 mA at one end with the other
-# held: dict rg rs1 feed_ld rsf rt in ohm (the gate network, M1's source
-# return, the feed of Ld, the follower's source return to src and the
-# tail's return to vss). Its values are expressions of the corner's r+c
-# parameters and contact models, so ngspice evaluates them. The model
+# lna_wires alone at the corner of a signoff header, each estimate driven
+# by 1 mA at one end with the other held: dict rg rs1 feed_ld rgf rsf rt
+# in ohm (M1's gate network, its source return, the feed of Ld, the
+# follower's gate network from Cc's plate, its source return to src and
+# the tail's return to vss). Its values are expressions of the corner's
+# r+c parameters and contact models, so ngspice evaluates them. The model
 # keeps the follower's drain on vdd, so the feed of vddbuf has no key.
 # 1 mA rather than 1 A leaves the p-well junction on fsrc at 2 mV.
-proc model::estimates {dir} {
-    set path [file join $::root blocks lna_wires.spice]
+proc model::estimates {dir header {path ""}} {
+    if {$path eq ""} { set path [file join $::root blocks lna_wires.spice] }
+    if {![file isfile $header]} { fail "no such file: $header" }
     set subs [subckts [lines $path] $path]
     if {![dict exists $subs lna_wires]} { fail "$path: no .subckt lna_wires" }
     set ports [lindex [dict get $subs lna_wires] 0]
-    foreach port {g1 gate1 m1src vss vdd vddld fsrc src tailgnd} {
+    foreach port {g1 gate1 m1src vss vdd vddld gate fgate fsrc src tailgnd} {
         if {$port ni $ports} { fail "lna_wires has no port $port" }
     }
-    set deck [head "model bench: the drawing's resistance estimates"]
+    set deck "* model bench: the drawing's resistance estimates\n.include $header\n"
     append deck ".include $path\n"
     append deck "xw [join [lmap port $ports { string cat w_ $port }]] lna_wires\n"
     foreach port $ports {
         switch -- $port {
-            gate1 - vss - vdd - src     { append deck "vh_$port w_$port 0 dc 0\n" }
-            g1 - m1src - vddld - fsrc - tailgnd { append deck "ih_$port 0 w_$port dc 1m\n" }
+            gate1 - vss - vdd - fgate - src { append deck "vh_$port w_$port 0 dc 0\n" }
+            g1 - m1src - vddld - gate - fsrc - tailgnd { append deck "ih_$port 0 w_$port dc 1m\n" }
             default                     { append deck "rh_$port w_$port 0 1e12\n" }
         }
     }
-    set keys {rg g1 rs1 m1src feed_ld vddld rsf fsrc rt tailgnd}
+    set keys {rg g1 rs1 m1src feed_ld vddld rgf gate rsf fsrc rt tailgnd}
     append deck ".control\nop\n"
     foreach {key port} $keys { append deck "let ohm_$key = v(w_$port) / 1e-3\nprint ohm_$key\n" }
     append deck ".endc\n.end\n"
@@ -915,10 +967,10 @@ proc model::pass2 {dir roles op ohms} {
             lappend decaps $tag [lsearch -all -inline -not -exact [lindex $elements 0 1] 0]
         }
     }
-    # lna_buffer whole, rfout into 50 ohm, its follower's source joined to
-    # src by the estimate rsf and its well junctions beside it, as the
-    # model has them; the other ports held, the tail's return at its
-    # operating point
+    # lna_buffer whole, rfout into 50 ohm, Cc's plate joined to the
+    # follower's gate by the estimate rgf, its source to src by rsf and
+    # its well junctions beside it, as the model has them; the other ports
+    # held, the tail's return at its operating point
     set ports {}
     set held [dict create vdd [dict get $n fd] fsrc [dict get $n fs] src [dict get $n src] \
         tailgnd [dict get $n tg]]
@@ -926,7 +978,7 @@ proc model::pass2 {dir roles op ohms} {
         switch -- $port {
             vss       { lappend ports 0 }
             rfout     { lappend ports r_bout }
-            fsrc - src { lappend ports r_b$port }
+            gate - fgate - fsrc - src { lappend ports r_b$port }
             default {
                 lappend ports r_b$port
                 set net [expr {[dict exists $held $port] ? [dict get $held $port]
@@ -936,6 +988,7 @@ proc model::pass2 {dir roles op ohms} {
         }
     }
     append deck "xbuf [join $ports] lna_buffer\nrbuf_out r_bout 0 50\n"
+    append deck [format "rbuf_gf r_bgate r_bfgate %.10g\n" [dict get $ohms rgf]]
     append deck [format "rbuf_sf r_bfsrc r_bsrc %.10g\n" [dict get $ohms rsf]]
     set j 0
     set bufnet [dict create 0 0]
@@ -953,7 +1006,7 @@ proc model::pass2 {dir roles op ohms} {
     set src_of {apply {{src tag net} { dict get $src $tag $net }}}
     set first [list \
         [{*}$src_of $src m1 [dict get $n gate1]] [{*}$src_of $src m2 [dict get $n nc]] \
-        [{*}$src_of $src mf [dict get $n fg]] [{*}$src_of $src mt xlna.vbt] \
+        [{*}$src_of $src mf [dict get $n fgate]] [{*}$src_of $src mt xlna.vbt] \
         [{*}$src_of $src cin [dict get $n g1]] [{*}$src_of $src cf [dict get $n d2]] \
         [{*}$src_of $src cc [dict get $n d2]] [{*}$src_of $src cout [dict get $n src]] \
         [{*}$src_of $src rb [dict get $n fg]] [{*}$src_of $src lg [dict get $n g1]] \
@@ -981,7 +1034,7 @@ proc model::pass2 {dir roles op ohms} {
     # DC sweeps about the operating point
     set sweeps [list \
         m1 [dict get $n gate1] [dict get $n nc] \
-        mf [dict get $n fg]    [dict get $n fd] \
+        mf [dict get $n fgate] [dict get $n fd] \
         mt [dict get $n src]   [dict get $n src]]
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
     foreach {tag swept read} $sweeps {
@@ -1001,7 +1054,7 @@ proc model::pass2 {dir roles op ohms} {
     append deck "ac lin 1 $f0 $f0\nwrdata ac_third.txt $ilist\n"
     foreach s $third  { append deck "alter @$s\[acmag\] = 0\n" }
     # channel noise: each drain current through a 1 ohm transresistance
-    foreach {tag input} [list m1 [dict get $n gate1] m2 [dict get $n nc] mf [dict get $n fg] mt xlna.vbt] {
+    foreach {tag input} [list m1 [dict get $n gate1] m2 [dict get $n nc] mf [dict get $n fgate] mt xlna.vbt] {
         set s [dict get $src $tag $input]
         append deck "noise v(nn_$tag) $s lin 1 $f0 $f0\n"
         append deck "let noise_$tag = onoise_spectrum\nprint noise_$tag\n"
@@ -1103,10 +1156,10 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
     dict set p gm2 [expr {-[lindex $y21 0] - [lindex $y22 0]}]
 
     # follower: gate, then source driven; drain at vdd, body on source
-    set y11 [into $a $src mf [dict get $n fg]]
-    set y12 [into $b $src mf [dict get $n fg]]
+    set y11 [into $a $src mf [dict get $n fgate]]
+    set y12 [into $b $src mf [dict get $n fgate]]
     set y22 [into $b $src mf [dict get $n fs]]
-    lassign [taylor $dir $src mf [dict get $n fg] [dict get $n fd] $op] f1 f2 f3
+    lassign [taylor $dir $src mf [dict get $n fgate] [dict get $n fd] $op] f1 f2 f3
     set y21 [into $a $src mf [dict get $n fs]]
     set c_gsf [expr {-[{*}$im $y12 $w]}]
     # Im(y21) = -w (c_mf + Cgs)
@@ -1195,6 +1248,7 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
     set rb_c [{*}$im [wrdata::cadd $yin $yout] $w]
     dict set p rg  [dict get $ohms rg]
     dict set p rs1 [dict get $ohms rs1]
+    dict set p rgf [dict get $ohms rgf]
     dict set p rsf [dict get $ohms rsf]
     # the feed of Ld sits in series with the coil's loss
     if {[llength [dict get $roles feed]]} {
@@ -1212,6 +1266,7 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
     dict set p c_nd    [expr {[dict get $wires nd] + $m2_nd}]
     dict set p c_d2    [expr {[dict get $wires d2] + $m2_d2}]
     dict set p c_fg    [expr {[dict get $wires fg] + $rb_c}]
+    dict set p c_fgate [dict get $wires fgate]
     dict set p c_fs    [expr {[dict get $wires fs] + $mf_fs + $d_fs}]
     dict set p c_sv    $c_sv
     dict set p c_src   [expr {[dict get $wires src] + $mt_src + $mpd_src + $d_src}]
@@ -1245,8 +1300,10 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
 # {gain yin}, gain the voltage from d2 to rfout into rs and yin the
 # admittance into Cc, the follower's Cgs taken at its gain. With Gm the
 # follower's transadmittance, Yf the rest at fs and Ys the load at src,
-#   V(src) / V(fg) = Gm / ((1 + rsf Ys)(Gm + Yf) + Ys)
-# and V(fs) = (1 + rsf Ys) V(src).
+#   V(src) / V(fgate) = Gm / ((1 + rsf Ys)(Gm + Yf) + Ys)
+# and V(fs) = (1 + rsf Ys) V(src). The gate, of admittance Yg, hangs from
+# Cc's plate fg through rgf:
+#   V(fgate) / V(fg) = 1 / (1 + rgf Yg)
 proc model::buffer {p} {
     variable f0
     variable pi
@@ -1261,13 +1318,15 @@ proc model::buffer {p} {
     set lift  [wrdata::cadd {1.0 0.0} [wrdata::cscale $ys $rsf]]
     set follow [wrdata::cdiv $gm [wrdata::cadd [wrdata::cmul $lift [wrdata::cadd $gm $yf]] $ys]]
     set miller [wrdata::cscale [wrdata::csub {1.0 0.0} [wrdata::cmul $lift $follow]] $c_gsf]
-    set yfg   [wrdata::cadd [list [expr {1.0 / $rb}] 0.0] [jwc [expr {$c_fg + $c_gdf}]] \
+    set yg    [wrdata::cadd [jwc [expr {$c_fgate + $c_gdf}]] \
         [list [expr {-$w * [lindex $miller 1]}] [expr {$w * [lindex $miller 0]}]]]
+    set gate  [wrdata::cdiv {1.0 0.0} [wrdata::cadd {1.0 0.0} [wrdata::cscale $yg $rgf]]]
+    set yfg   [wrdata::cadd [list [expr {1.0 / $rb}] 0.0] [jwc $c_fg] [wrdata::cmul $yg $gate]]
     set ycc   [jwc $cc]
     set yin   [wrdata::cdiv {1.0 0.0} [wrdata::cadd [wrdata::cdiv {1.0 0.0} $ycc] [wrdata::cdiv {1.0 0.0} $yfg]]]
     set fg    [wrdata::cdiv $ycc [wrdata::cadd $ycc $yfg]]
     set out   [wrdata::cdiv $ycout [wrdata::cadd $ycout $yrs]]
-    list [wrdata::cmul [wrdata::cmul $fg $follow] $out] $yin
+    list [wrdata::cmul [wrdata::cmul [wrdata::cmul $fg $gate] $follow] $out] $yin
 }
 
 # The load at d2 at 4.95 GHz with the feedback branch left out: Ld with
@@ -1377,8 +1436,9 @@ namespace eval model {
         c_nc ff 1e15 c_nd ff 1e15 c_m1 ff 1e15 gm2 ms 1e3 gds2 ms 1e3 c_m2 ff 1e15
         gm2g ms 1e3 c_m2g ff 1e15 c_gs2 ff 1e15 c_gd2 ff 1e15 c_vcas ff 1e15 c_vb ff 1e15
         ld nh 1e9 rld ohm 1 c_d2 ff 1e15 cc ff 1e15 rb ohm 1 c_fg ff 1e15
+        c_fgate ff 1e15
         gmf ms 1e3 gmf_2 ma_per_v2 1e3 gmf_3 ma_per_v3 1e3 gdsf ms 1e3
-        c_gsf ff 1e15 c_gdf ff 1e15 c_mf ff 1e15 rsf ohm 1 c_fs ff 1e15
+        c_gsf ff 1e15 c_gdf ff 1e15 c_mf ff 1e15 rgf ohm 1 rsf ohm 1 c_fs ff 1e15
         gdst ms 1e3 gdst_2 ma_per_v2 1e3
         gdst_3 ma_per_v3 1e3 c_src ff 1e15 c_sv ff 1e15 cout ff 1e15
         c_rfout ff 1e15 gamma1 {} 1 gamma2 {} 1 gammaf {} 1 gammat {} 1
@@ -1387,25 +1447,44 @@ namespace eval model {
     }
 }
 
-# -roles NETLIST: the roles and nodes as lines, or one error line
+# -roles NETLIST: the roles, nodes and wiring as lines, or one error line
 proc model::show {argv} {
     if {[llength $argv] != 2} { fail "usage: model.tcl -roles NETLIST" }
     set path    [lindex $argv 1]
     set netsubs [subckts [lines $path] $path]
     bufports $netsubs
-    set roles   [roles [elements $netsubs]]
+    set flat    [elements $netsubs]
+    set roles   [roles $flat]
     set out {}
-    foreach key {m1 m2 mf mt mpd cin cf cc cout lg ld rf rb rg rs1 rsf rt feed decaps} {
+    foreach key {m1 m2 mf mt mpd cin cf cc cout lg ld rf rb rg rs1 rgf rsf rt feed decaps} {
         lappend out "$key = [lmap e [dict get $roles $key] { lindex $e 0 }]"
     }
     lappend out "diodes = [lmap d [dict get $roles diodes] { lindex $d 0 0 }]"
     lappend out "loads = [lmap d [dict get $roles loads] { lmap e [lindex $d 0] { lindex $e 0 } }]"
     dict for {k v} [dict get $roles nodes] { lappend out "node.$k = $v" }
+    dict for {k v} [wiring $flat $roles] { lappend out [format "wiring.%s = %.6g fF" $k [expr {$v * 1e15}]] }
     join $out \n
 }
 
-if {[lindex $argv 0] eq "-roles"} {
-    if {[catch {model::show $argv} text opts]} {
+# -estimates HEADER [WIRES]: the estimates at a corner as lines, or one
+# error line
+proc model::ohms {argv} {
+    if {[llength $argv] ni {2 3}} { fail "usage: model.tcl -estimates HEADER \[WIRES\]" }
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+        model-estimates-[pid]]
+    file mkdir $dir
+    try {
+        set ohms [estimates $dir [file normalize [lindex $argv 1]] \
+            [expr {[llength $argv] == 3 ? [file normalize [lindex $argv 2]] : ""}]]
+    } finally {
+        file delete -force $dir
+    }
+    join [lmap {k v} $ohms { format "%s_ohm = %.6g" $k $v }] \n
+}
+
+if {[lindex $argv 0] in {-roles -estimates}} {
+    set mode [expr {[lindex $argv 0] eq "-roles" ? "show" : "ohms"}]
+    if {[catch {model::$mode $argv} text opts]} {
         set msg [lindex [split $text \n] 0]
         if {[lindex [dict get $opts -errorcode] 0] ne "MEAS"} { set msg "internal error: $msg" }
         puts stderr "model: error: $msg"
@@ -1430,7 +1509,7 @@ wrdata::main model {
 
     lassign [model::pass1 $dir $top $roles] op ref_inoise
     set ref [model::figures $dir $ref_inoise]
-    set ohms [model::estimates $dir]
+    set ohms [model::estimates $dir $::env(SIGNOFF_HEADER)]
     lassign [model::pass2 $dir $roles $op $ohms] src noise decaps
     set p [model::parameters $dir $roles $op $src $noise $wires $decaps $ohms]
     model::write_params [file join $dir params.txt] $p

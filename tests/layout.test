@@ -23,8 +23,8 @@
 # gate_plate, src_plate and ref_strap (or NAME.PART for parallel pieces,
 # NAME+PART for pieces in series) give the squares behind gate_bus_sq,
 # gate_plate_sq, src_plate_sq and ref_strap_sq; in the buffer fsrc_plate,
-# tail_plate, tail_join, fdrn_plate and fdrn_strip those behind the
-# parameters of the same names with _sq.
+# tail_plate, tail_join, fdrn_plate, fdrn_strip and fgate_bar those behind
+# the parameters of the same names with _sq.
 #
 # The currents come from the headroom bench at ss and sf on the extracted
 # core (signoff sim, one corner at a time), which prints them.
@@ -182,7 +182,10 @@ proc wires_params {path} {
 
 # Each count the drawing must reach: parameter, role of the net, figure of
 # counts.py, and whether the drawn figure must be at least (min) or at
-# most (max) the parameter
+# most (max) the parameter. M1's fingers are contacted at both ends (no end
+# may be open); the follower's at one end, so its cuts an end are counted
+# over the ends that have a cut (a finger with none is off the net, and
+# short in the finger count).
 set rules {
     gate_fingers  gate fingers            min
     gate_w        gate finger_w_max       max
@@ -215,6 +218,12 @@ set rules {
     fdrn_mcon     fdrn mcon_sd            min
     fdrn_via1     fdrn via1               min
     fdrn_via2     fdrn via2               min
+    fgate_fingers fgate fingers           min
+    fgate_w       fgate finger_w_max      max
+    fgate_l       fgate finger_l_min      min
+    fgate_end_cuts fgate cut_end_cuts_min min
+    fgate_head_sq fgate gate_head_sq_max  max
+    fgate_mcon    fgate mcon              min
 }
 # squares: parameter, plate name, metal of the parameter's sheet resistance
 set square_rules {
@@ -227,6 +236,7 @@ set square_rules {
     tail_join_sq  tail_join  met3
     fdrn_plate_sq fdrn_plate met3
     fdrn_strip_sq fdrn_strip met1
+    fgate_bar_sq  fgate_bar  met1
 }
 # junctions of the buffer's wells: parameter and counts.py --wells figure,
 # each within well_tol of the drawing
@@ -403,7 +413,7 @@ test layout-1.1 {counts.py counts the structure's cuts, fingers, n-well spacing 
         gate1.licon_gate_end 16  gate1.mcon 6  gate1.via1 2  gate1.via2 1  gate1.via3 0
         gate1.fingers 4  gate1.finger_w_max 1  gate1.finger_l_min 0.15
         gate1.gate_ends 8  gate1.gate_ends_open 0  gate1.gate_end_cuts_min 2
-        gate1.gate_head_sq_max 0.7  gate1.mcon_sd 0
+        gate1.gate_head_sq_max 0.7  gate1.mcon_sd 0  gate1.cut_end_cuts_min 2
         src.licon_diff 6  src.licon_poly 0  src.mcon 3  src.via1 3  src.via2 2  src.fingers 0
         src.mcon_sd 3
         drn.licon_diff 2  drn.mcon 1  drn.via1 0  drn.mcon_sd 1
@@ -421,8 +431,8 @@ test layout-1.1 {counts.py counts the structure's cuts, fingers, n-well spacing 
 test layout-1.2 {a finger end without a cut is counted open} -body {
     set kv [keyvals [counts [structure open-end] structure --net gate1]]
     list [dict get $kv gate1.licon_gate_end] [dict get $kv gate1.gate_ends_open] \
-         [dict get $kv gate1.gate_end_cuts_min]
-} -result {14 1 0}
+         [dict get $kv gate1.gate_end_cuts_min] [dict get $kv gate1.cut_end_cuts_min]
+} -result {14 1 0 2}
 
 test layout-1.3 {plates: coverage, narrowest width across a notch, squares} -body {
     set kv [keyvals [counts [structure] structure \
@@ -509,6 +519,37 @@ test layout-1.8 {counts.py measures a deep n-well's tub and its p-well exactly, 
     }
     join $bad \n
 } -result ""
+
+# the follower's gate role on the structure: gate1 with its upper bar as
+# fgate_bar; figures of a variant against a parameter file
+proc fgate_shortfalls {variant wires} {
+    set params [wires_params $wires]
+    set platelist [read_plates [file join $::cases structure.plates]]
+    set pfigs [plate_figures [structure $variant] structure [file join $::cases structure.plates]]
+    set kv [keyvals [counts [structure $variant] structure --net gate1]]
+    join [shortfalls fgate gate1 $kv $params $pfigs $platelist] \n
+}
+
+test layout-1.9 {the structure meets the follower's gate estimates drawn for it} -body {
+    fgate_shortfalls {} [file join $cases structure_wires.spice]
+} -result ""
+
+test layout-1.10 {follower gate estimates that assume more than the structure gives fail, named} -body {
+    set text [slurp [file join $cases structure_wires.spice]]
+    set path [spit [scratch tight_fgate.spice] [string map {
+        fgate_end_cuts=2 fgate_end_cuts=3  fgate_head_sq=0.7 fgate_head_sq=0.6
+        fgate_mcon=6 fgate_mcon=7  fgate_bar_sq=14 fgate_bar_sq=13  fgate_w=1 fgate_w=0.9
+    } $text]]
+    fgate_shortfalls {} $path
+} -result {gate1 finger_w_max = 1 against fgate_w = 0.9
+gate1 cut_end_cuts_min = 2 against fgate_end_cuts = 3
+gate1 gate_head_sq_max = 0.7 against fgate_head_sq = 0.6
+gate1 mcon = 6 against fgate_mcon = 7
+fgate_bar 13.33 squares of met1 against fgate_bar_sq = 13}
+
+test layout-1.11 {a finger without a cut at either end is off the net and short in the count} -body {
+    fgate_shortfalls bare-finger [file join $cases structure_wires.spice]
+} -result {gate1 fingers = 3 against fgate_fingers = 4}
 
 # ----------------------------------------------------------------------------
 # Bad input
@@ -712,12 +753,12 @@ foreach corner {ss sf} {
 # The drawn buffer against blocks/lna_wires.spice
 # ----------------------------------------------------------------------------
 
-test layout-5.1 {every port of lna_buffer is labelled, and fsrc, src, tailgnd, vdd and vss are nets of their own} -body {
+test layout-5.1 {every port of lna_buffer is labelled, and fsrc, src, tailgnd, gate, fgate, vdd and vss are nets of their own} -body {
     set bad {}
-    foreach net {d2 rfout vbf vbt pd vdd vss fsrc src tailgnd} {
+    foreach net {d2 rfout vbf vbt pd vdd vss fsrc src tailgnd gate fgate} {
         if {$net ni [drawn_labels lna_buffer]} { lappend bad "no label $net"; continue }
     }
-    foreach net {fsrc src tailgnd vdd vss} {
+    foreach net {fsrc src tailgnd gate fgate vdd vss} {
         if {$net ni [drawn_labels lna_buffer]} continue
         set kv [drawn_net $net lna_buffer]
         if {[fig $kv $net.pieces] != 1} { lappend bad "$net in [fig $kv $net.pieces] pieces" }
@@ -773,6 +814,10 @@ test layout-5.7 "the p-tap ring on vss around the buffer's tail is tied at least
     set kv [keyvals [counts $bgds lna_buffer --ring vss vbt]]
     set gap [fig $kv vss.ring_gap_um]
     expr {$gap <= $ring_gap_um ? "" : "longest run without a tie $gap um"}
+} -result ""
+
+test layout-5.8 {the follower's gate network: fingers, cuts an end, head and mcon on fgate, bar squares} -body {
+    drawn_shortfalls fgate fgate lna_buffer
 } -result ""
 
 foreach corner {ss sf} {

@@ -32,9 +32,17 @@ proc params {path} {
 # fed by a copy of v whose current an F source repeats. Channel noise is a
 # noisy resistor of 1/(gamma g) beside a noiseless one of -1/(gamma g).
 
-# M1's source node is ns1: the deck names its source node s1
-proc equivalent {p} {
+# M1's source node is ns1: the deck names its source node s1. The follower's
+# gate network is rgf with its noise, or as given by gate (a multiple of
+# rgf, and "noiseless" to drop its noise), for the tests that show that a
+# slip there would be seen
+proc equivalent {p {gate {}}} {
     dict with p {}
+    set rgate $rgf
+    set gnoise ""
+    foreach g $gate {
+        if {$g eq "noiseless"} { set gnoise " noisy=0" } else { set rgate [expr {$g * $rgf}] }
+    }
     set t [expr {$temp - 273.15}]
     set lines [list "* lna.va as linear elements" ".temp $t"]
     set n 0
@@ -63,9 +71,9 @@ proc equivalent {p} {
         "r7 vcas 0 $r_vcas noisy=0" \
         "r8 d2 ldm $rld" "l2 ldm vdds $ld" "c15 d2 0 $c_d2" \
         "c16 d2 fg $cc" "r9 fg vbf $rb" "c17 vbf 0 $c_vbf" "r10 vbf 0 $r_vbf noisy=0" \
-        "c18 fg 0 $c_fg" \
-        "g4 vdds fs fg fs $gmf" "r11 fs vdds [expr {1.0 / $gdsf}] noisy=0" \
-        "c19 fg fs $c_gsf" "c20 fg vdds $c_gdf" \
+        "c18 fg 0 $c_fg" "r29 fg fgate $rgate$gnoise" "c28 fgate 0 $c_fgate" \
+        "g4 vdds fs fgate fs $gmf" "r11 fs vdds [expr {1.0 / $gdsf}] noisy=0" \
+        "c19 fgate fs $c_gsf" "c20 fgate vdds $c_gdf" \
         "c27 fs 0 $c_fs" "c24 fs vdds $c_sv" "r28 fs src $rsf" \
         "r12 src 0 [expr {1.0 / $gdst}] noisy=0" "g5 src 0 vbt 0 $gmt" \
         "c21 src vbt $c_gdt" "c22 vbt 0 $c_vbt" "r13 vbt 0 $r_vbt noisy=0" \
@@ -74,7 +82,7 @@ proc equivalent {p} {
     lappend lines {*}[{*}$trans 1 $c_m1 gate1 ns1 nc 0]
     lappend lines {*}[{*}$trans 2 $c_m2 nc 0 d2 nc]
     lappend lines {*}[{*}$trans 3 $c_m2g vcas 0 d2 nc]
-    lappend lines {*}[{*}$trans 4 $c_mf fg fs vdds fs]
+    lappend lines {*}[{*}$trans 4 $c_mf fgate fs vdds fs]
     lappend lines {*}[{*}$trans 5 $c_mt vbt 0 src 0]
     lappend lines {*}[{*}$noise 1 $gamma1 $gm1 nc ns1]
     lappend lines {*}[{*}$noise 2 $gamma2 $gm2 d2 nc]
@@ -134,16 +142,9 @@ proc run {tag circuit vdd0} {
 # Model against its circuit
 # ----------------------------------------------------------------------------
 
-test model-equations {lna.va agrees with its circuit in plain elements: S21, S11, noise, supply} -body {
-    set p [params [file join $cases params.txt]]
-    set osdi [scratch lna.osdi]
-    if {[catch {exec openvaf [file join $root model lna.va] -o $osdi} msg]
-            && ![file exists $osdi]} {
-        error "openvaf: $msg"
-    }
-    set a [run model [instance $p $osdi] [dict get $p vdd0]]
-    set b [run circuit [equivalent $p] [dict get $p vdd0]]
-    # each complex figure within 1e-6 of its magnitude
+# mismatches of two runs' figures, each complex figure within 1e-6 of its
+# magnitude
+proc mismatches {a b} {
     set bad {}
     set pairs [dict create]
     foreach {k x} $a {k2 y} $b {
@@ -167,8 +168,42 @@ test model-equations {lna.va agrees with its circuit in plain elements: S21, S11
         }
         incr i 4
     }
-    join $bad "; "
+    return $bad
+}
+
+# the model compiled once, and its run on params.txt
+proc modelrun {} {
+    set p [params [file join $::cases params.txt]]
+    set osdi [scratch lna.osdi]
+    if {![file exists $osdi]
+            && [catch {exec openvaf [file join $::root model lna.va] -o $osdi} msg]
+            && ![file exists $osdi]} {
+        error "openvaf: $msg"
+    }
+    if {![info exists ::modelfigs]} {
+        set ::modelfigs [run model [instance $p $osdi] [dict get $p vdd0]]
+    }
+    list $p $::modelfigs
+}
+
+test model-equations {lna.va agrees with its circuit in plain elements: S21, S11, noise, supply} -body {
+    lassign [modelrun] p a
+    set b [run circuit [equivalent $p] [dict get $p vdd0]]
+    join [mismatches $a $b] "; "
 } -result ""
+
+# rgf halved or doubled, or without its noise, in the plain circuit must
+# show in rfout's voltage or in the input noise
+test model-equations-rgf {rgf halved, doubled or noiseless in the circuit: the model disagrees} -body {
+    lassign [modelrun] p a
+    set out {}
+    foreach {tag gate want} {half 0.5 out double 2 out quiet noiseless in_noise} {
+        set b [run $tag [equivalent $p $gate] [dict get $p vdd0]]
+        set names [lmap m [mismatches $a $b] { lindex [split $m :] 0 }]
+        lappend out [expr {$want in $names}]
+    }
+    set out
+} -result {1 1 1}
 
 # ----------------------------------------------------------------------------
 # Model bench: bad input
@@ -227,11 +262,12 @@ test model-truncated {a netlist cut inside a subcircuit fails} -body {
 # Model bench: roles found by nets, in the schematic and in a drawn form
 # ----------------------------------------------------------------------------
 
-# model.tcl -roles on a netlist: dict code, and the printed roles as a dict
-proc roles {path} {
+# model.tcl -roles on a netlist (or another mode): dict code, and the
+# printed lines as a dict
+proc roles {path {mode -roles}} {
     set tool [file join $::root model model.tcl]
     set code 0
-    if {[catch {exec [info nameofexecutable] $tool -roles $path >[scratch r.out] 2>[scratch r.err]} \
+    if {[catch {exec [info nameofexecutable] $tool $mode {*}$path >[scratch r.out] 2>[scratch r.err]} \
             msg opts]} {
         set ec [dict get $opts -errorcode]
         if {[lindex $ec 0] ne "CHILDSTATUS"} { error $msg }
@@ -256,8 +292,8 @@ proc roles_are {run want} {
 }
 
 # "" if a -roles run failed with one stderr line matching pattern
-proc roles_refused {path pattern} {
-    set run [roles $path]
+proc roles_refused {path pattern {mode -roles}} {
+    set run [roles $path $mode]
     if {[dict get $run code] == 0} { return "exit 0" }
     set err [dict get $run err]
     if {[llength [split $err \n]] != 1 || ![string match $pattern $err]} {
@@ -275,20 +311,36 @@ proc edited {name tag edits} {
     spit [scratch $tag.spice] [string map $edits $text]
 }
 
-test model-roles-schematic {the schematic buffer: follower, its source return, tail and its return} -body {
-    roles_are [roles [file join $root blocks lna_buffer.spice]] {
+# the elements of lna_wires named for the follower's gate network (rgf_),
+# as the -roles line prints them, in sorted order
+proc gate_network {} {
+    set names [regexp -all -inline -line {^rgf_\S+} [slurp [file join $::root blocks lna_wires.spice]]]
+    if {![llength $names]} { error "lna_wires.spice has no rgf_ elements" }
+    lsort [lmap n $names { string cat xlna.xwires. $n }]
+}
+
+# a -roles run with the rgf line sorted
+proc roles_sorted {path} {
+    set run [roles $path]
+    if {[dict exists $run roles rgf]} { dict set run roles rgf [lsort [dict get $run roles rgf]] }
+    return $run
+}
+
+test model-roles-schematic {the schematic buffer: follower, its gate network and source return, tail and its return} -body {
+    roles_are [roles_sorted [file join $root blocks lna_buffer.spice]] [list \
+        rgf [gate_network] {*}{
         mf xlna.xbuf.xmf  mt xlna.xbuf.xmt  mpd xlna.xbuf.xmpd  cc xlna.xbuf.xcc
         cout xlna.xbuf.xcout  rb xlna.xbuf.xrb  loads xlna.xbuf.xrsrc
         diodes xlna.xwires.xdpw
         rsf {xlna.xwires.rb_slic xlna.xwires.rb_smcon xlna.xwires.rb_svia1 xlna.xwires.rb_svia2 xlna.xwires.rb_splat}
         rt {xlna.xwires.rt_lic xlna.xwires.rt_mcon xlna.xwires.rt_via1 xlna.xwires.rt_via2 xlna.xwires.rt_plate}
-        node.fg xlna.xbuf.gate  node.fs xlna.fsrc  node.fd xlna.vddbuf
+        node.fg xlna.gate  node.fgate xlna.fgate  node.fs xlna.fsrc  node.fd xlna.vddbuf
         node.src xlna.src  node.tg xlna.tailgnd  node.rbmids {}
-    }
+    }]
 } -result ""
 
 test model-roles-drawn {numbered devices, plates in parallel, chains and dummies: each role by its nets} -body {
-    roles_are [roles [file join $cases drawn.spice]] {
+    roles_are [roles_sorted [file join $cases drawn.spice]] [list rgf [gate_network] {*}{
         m1 xlna.xcore.X0  m2 xlna.xcore.X1  mf xlna.xbuf.X3  mt xlna.xbuf.X7
         mpd xlna.xbuf.X10  cin xlna.xcore.X6  cf xlna.xcore.X5
         cc {xlna.xbuf.X0 xlna.xbuf.X1 xlna.xbuf.X2 xlna.xbuf.X4}
@@ -297,20 +349,43 @@ test model-roles-drawn {numbered devices, plates in parallel, chains and dummies
         decaps {xlna.xcore.X7 xlna.xcore.X8 xlna.xcore.X9 xlna.xcas.X2 xlna.xcas.X3}
         loads {xlna.xbuf.X9 {xlna.xbuf.X11 xlna.xbuf.X12}}
         diodes xlna.xwires.xdpw
-        node.fg xlna.xbuf.gate  node.fs xlna.fsrc  node.src xlna.src
+        node.fg xlna.gate  node.fgate xlna.fgate  node.fs xlna.fsrc  node.src xlna.src
         node.tg xlna.tailgnd  node.rbmids xlna.xbuf.rb_mid  node.mids xlna.xcore.net_1
+    }]
+} -result ""
+
+# drawn.spice's wiring on the follower's gate and Cc's plate: fgate to vdd
+# (1.5 fF) to ground at fgate; fgate and Cc's plate to fsrc (3.0 and
+# 1.2 fF) as the gate to its source; d2 to Cc's plate (2.1 fF) with Cc;
+# Cc's plate to fgate (0.5 fF), across rgf, left out; Rb's inner net to
+# vss (0.1 fF) half on Cc's plate
+test model-roles-gate-wiring {wiring on the follower's gate apart from Cc's plate} -body {
+    roles_are [roles [file join $cases drawn.spice]] {
+        wiring.fgate {1.5 fF}  wiring.gsf {4.2 fF}  wiring.cc {2.1 fF}  wiring.fg {0.05 fF}
     }
 } -result ""
 
-test model-roles-old-buffer {a buffer without the fsrc, src and tailgnd pins fails} -body {
+test model-roles-old-buffer {a buffer without the fsrc, src, tailgnd, gate and fgate pins fails} -body {
     roles_refused [edited drawn.spice oldports {
-        "vdd vss fsrc src tailgnd" "vdd vss"}] \
-        "model: error: lna_buffer has ports d2 rfout vbf vbt pd vdd vss, not d2 rfout vbf vbt pd vdd vss fsrc src tailgnd"
+        "vdd vss fsrc src tailgnd gate fgate" "vdd vss"}] \
+        "model: error: lna_buffer has ports d2 rfout vbf vbt pd vdd vss, not d2 rfout vbf vbt pd vdd vss fsrc src tailgnd gate fgate"
+} -result ""
+
+test model-roles-gate-on-plate {a follower gated by Cc's plate, its fgate pin left open, fails} -body {
+    roles_refused [edited drawn.spice onplate {
+        "X3 fsrc fgate vdd fsrc" "X3 fsrc gate vdd fsrc"}] \
+        "model: error: Cc's plate xlna.gate is a MOS gate: lna_buffer has no fgate pin apart from gate"
+} -result ""
+
+test model-roles-no-follower {no MOS on the far end of the gate network fails} -body {
+    roles_refused [edited drawn.spice nofollower {
+        "X3 fsrc fgate vdd fsrc" "X3 fsrc vbf vdd fsrc"}] \
+        "model: error: found capacitors from d2 to 2 nets of Rf and to 0 nets with a gate network to a MOS gate, expected one each"
 } -result ""
 
 test model-roles-follower-on-src {a follower whose source is the output node fails} -body {
     roles_refused [edited drawn.spice onsrc {
-        "X3 fsrc gate vdd fsrc" "X3 src gate vdd src"}] \
+        "X3 fsrc fgate vdd fsrc" "X3 src fgate vdd src"}] \
         "model: error: the follower's source xlna.src is the output node*"
 } -result ""
 
@@ -324,6 +399,31 @@ test model-roles-unplaced {a device on the follower's source with no role fails}
     roles_refused [edited drawn.spice unplaced {
         "X10 vss pd src vss" "X15 fsrc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX10 vss pd src vss"}] \
         "model: error: xlna.xbuf.X15 (sky130_fd_pr__nfet_01v8) on xlna.fsrc has no place in the model"
+} -result ""
+
+# ----------------------------------------------------------------------------
+# Model bench: the drawing's estimates at a corner
+# ----------------------------------------------------------------------------
+# wires.spice stands in for lna_wires with plain resistors of known values
+# between the pins of each estimate, a header without the kit
+
+test model-estimates {each estimate from its own pins: rg 0.5, rs1 0.25, feed 2, rgf 12.5, rsf 0.75, rt 0.4 ohm} -body {
+    set header [spit [scratch header.spice] "* no kit\n"]
+    roles_are [roles [list $header [file join $cases wires.spice]] -estimates] {
+        rg_ohm 0.5  rs1_ohm 0.25  feed_ld_ohm 2  rgf_ohm 12.5  rsf_ohm 0.75  rt_ohm 0.4
+    }
+} -result ""
+
+test model-estimates-no-gate-network {lna_wires without the gate and fgate pins fails} -body {
+    set header [spit [scratch header.spice] "* no kit\n"]
+    set text [string map {" gate fgate" ""} [slurp [file join $cases wires.spice]]]
+    set text [regsub -line -all {^rgf.*$} $text ""]
+    roles_refused [list $header [spit [scratch nogate.spice] $text]] \
+        "model: error: lna_wires has no port gate" -estimates
+} -result ""
+
+test model-estimates-usage {-estimates without a header fails} -body {
+    roles_refused {} "model: error: usage: model.tcl -estimates HEADER \\\[WIRES\\\]" -estimates
 } -result ""
 
 file delete -force $scratch

@@ -301,6 +301,96 @@ test volterra-1.9 {rsf of 0: the follower's source is the output node, c_fs as c
 } {{} 1}
 
 # ----------------------------------------------------------------------------
+# Follower gate network: rgf from Cc's plate to the follower's gate
+# ----------------------------------------------------------------------------
+#
+# polynomial.params with rgf = R from fg to the gate fgate and c_fgate = C
+# from fgate to ground, and cin, cc and cout shorts of 1 uF: beside the
+# memory of R and C, the round-off of 1 F shorts reaches 0.002 dB. cc
+# shorts fg to d2 and the follower draws no gate current (c_gsf, c_gdf and
+# c_mf are 0), so R and C only divide the follower's drive and load d2:
+#   T(w)  = 1 / (1 + j w R C)                  V(fgate) over V(d2)
+#   Z(w)  = 1 / (1/R_D + j w C T(w))           at d2, R_D = 200 ohm
+#   K(w)  = -gm1 Z(w) T(w)                     V(fgate) per volt of EMF
+# and, the follower memoryless (b1 = 1/2, b3 = -0.005 per V^2), for the
+# side of tone a against tone b with w3 = 2 wa - wb:
+#   H1 = b1 K(wa)
+#   H3 = -b1 gm1_3 Z(w3) T(w3)  +  b3 K(wa)^2 conj(K(wb))
+# With R = 100 ohm and C = 0.3 pF (w R C about 0.93), |T| is about 0.73:
+#   lower -0.6752, upper -0.6592 dBm, M1 -0.7996 (lower), buffer 14.6910,
+#   gain 10.5378 dB
+# M1's product passes the same T as the tone, so its intercept hardly
+# moves with R; the buffer's sees T three times against once, and R
+# halved or doubled moves its intercept and the gain by more than 1 dB
+# (13.3184 dBm and 11.9104 dB at 50 ohm, 16.9692 dBm and 8.2596 dB at
+# 200 ohm).
+
+proc closed::gatenet {w r c} {
+    set jw  [complex 0 $w]
+    set one [complex 1 0]
+    set t   [/ $one [+ $one [* $jw [complex [expr {$r * $c}] 0]]]]
+    set z   [/ $one [+ [complex 0.005 0] [* [* $jw [complex $c 0]] $t]]]
+    list $t $z
+}
+
+proc closed::gatedrive {w r c} {
+    lassign [gatenet $w $r $c] t z
+    * [complex -0.05 0] [* $z $t]
+}
+
+proc closed::gate {r c} {
+    variable pi
+    foreach {name fa fb} {lower 4.945e9 4.955e9 upper 4.955e9 4.945e9} {
+        set wa [expr {2 * $pi * $fa}]
+        set wb [expr {2 * $pi * $fb}]
+        lassign [gatenet [expr {2 * $wa - $wb}] $r $c] t3 z3
+        set ka [gatedrive $wa $r $c]
+        set h1 [* [complex 0.5 0] $ka]
+        set m1 [* [complex [expr {-0.5 * 0.2}] 0] [* $z3 $t3]]
+        set bf [* [complex -0.005 0] [* [* $ka $ka] [conj [gatedrive $wb $r $c]]]]
+        set g($name)   [expr {20 * log10(2 * [mod $h1])}]
+        set all($name) [dbm [mod $h1] [mod [+ $m1 $bf]]]
+        set one($name) [dbm [mod $h1] [mod $m1]]
+        set buf($name) [dbm [mod $h1] [mod $bf]]
+    }
+    dict create iip3_dbm       [expr {min($all(lower), $all(upper))}] \
+                iip3_lower_dbm $all(lower) \
+                iip3_upper_dbm $all(upper) \
+                gain_db        [expr {($g(lower) + $g(upper)) / 2}] \
+                iip3_m1_dbm    [expr {min($one(lower), $one(upper))}] \
+                iip3_buffer_dbm [expr {min($buf(lower), $buf(upper))}]
+}
+
+test volterra-1.10 {rgf of 100 ohm into 0.3 pF: buffer 14.6910 dBm, whole -0.6752, 10.5378 dB} {
+    set f [volterra [derive polynomial gatenet {rgf 100 c_fgate 0.3e-12 cin 1e-6 cc 1e-6 cout 1e-6}]]
+    list [compare $f [within [closed::gate 100 0.3e-12] 0.001]] \
+         [compare $f {
+             iip3_dbm        -0.6752 0.001  iip3_lower_dbm  -0.6752 0.001
+             iip3_upper_dbm  -0.6592 0.001  gain_db         10.5378 0.001
+             iip3_m1_dbm     -0.7996 0.001  iip3_buffer_dbm 14.6910 0.001
+         }]
+} {{} {}}
+
+test volterra-1.11 {rgf halved or doubled: the buffer's intercept and the gain more than 1 dB off} {
+    set f [volterra [derive polynomial gatenet {rgf 100 c_fgate 0.3e-12 cin 1e-6 cc 1e-6 cout 1e-6}]]
+    set far {}
+    foreach r {50 200} {
+        set want [closed::gate $r 0.3e-12]
+        foreach name {iip3_buffer_dbm gain_db} {
+            lappend far [expr {abs([dict get $f $name] - [dict get $want $name]) > 1.0}]
+        }
+    }
+    set far
+} {1 1 1 1}
+
+test volterra-1.12 {rgf of 0: the follower's gate is Cc's plate, c_fgate as c_fg} {
+    set a [volterra [derive polynomial gate_on_fg {c_fg 1e-12}]]
+    set b [volterra [derive polynomial gate_short {rgf 0 c_fgate 1e-12}]]
+    list [compare $b [within $a 1e-9]] \
+         [expr {abs([dict get $a gain_db] - 20.0) > 0.01}]
+} {{} 1}
+
+# ----------------------------------------------------------------------------
 # Shunt feedback with a closed form
 # ----------------------------------------------------------------------------
 #
@@ -504,7 +594,8 @@ test volterra-4.4 {M1 linear, then the buffer linear: no intercept for that figu
 # measured intercept by about 0.01 dB from the small-signal limit that the
 # Volterra kernels give (0.05 dB at -40 dBm, 0.47 dB at -30 dBm).
 
-test volterra-5.1 {full circuit: each side within 0.03 dB of the transient} {
+# figures of the two-tone transient of full.sp on full.params
+proc fulltran {} {
     set lines {}
     foreach line [split [slurp [case full]] \n] {
         if {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]
@@ -513,13 +604,31 @@ test volterra-5.1 {full circuit: each side within 0.03 dB of the transient} {
         }
     }
     set d [spice full.sp full [list "* parameters\n" "[join $lines \n]\n"]]
-    set tran [figures [meas twotone -source emf $d/twotone.txt]]
+    figures [meas twotone -source emf $d/twotone.txt]
+}
+
+test volterra-5.1 {full circuit: each side within 0.03 dB of the transient} {
+    set tran [fulltran]
     set want {}
     foreach name {iip3_lower_dbm iip3_upper_dbm gain_db} {
         lappend want $name [dict get $tran $name] 0.03
     }
     compare [volterra [case full]] $want
 } {}
+
+# The gate network of full.params (rgf = 100 ohm) moves the intercept by
+# about 0.2 dB, so the transient tells it from half of it or none
+test volterra-5.2 {full circuit with rgf halved or left out: each side over 0.06 dB from the transient} {
+    set tran [fulltran]
+    set far {}
+    foreach r {50 0} {
+        set f [volterra [derive full gate$r [list rgf $r]]]
+        foreach name {iip3_lower_dbm iip3_upper_dbm} {
+            lappend far [expr {abs([dict get $f $name] - [dict get $tran $name]) > 0.06}]
+        }
+    }
+    set far
+} {1 1 1 1}
 
 # ----------------------------------------------------------------------------
 # Bad input
@@ -551,7 +660,7 @@ test volterra-6.5 {unknown parameter} {
 } {}
 
 test volterra-6.6 {repeated parameter} {
-    refused "*line 95: rf repeated (first on line 28)" \
+    refused "*line 98: rf repeated (first on line 28)" \
         [rewrite polynomial repeated {} {"rf = 500"}]
 } {}
 

@@ -2,7 +2,7 @@
 # structure.py : a small drawn structure with known counts, for counts.py
 # ----------------------------------------------------------------------------
 # Run with $PYTHON_EXE, which has the klayout module:
-#   $PYTHON_EXE tests/cases/layout/structure.py OUT.gds [open-end]
+#   $PYTHON_EXE tests/cases/layout/structure.py OUT.gds [open-end | bare-finger]
 #
 # Writes the cell "structure" on the kit's GDS layers. It is not DRC clean
 # and needs not be: it only has to carry a count known by construction.
@@ -13,7 +13,9 @@
 #   along the finger, 0.35 um apart: 0.7 squares of head poly between them;
 #   a li and met1 bar along each end with 3 mcon each (6), 2 via1 onto a
 #   met2 pad and 1 via2 onto a met3 pad. With "open-end", the upper pad of
-#   the first finger has no cut: 14 licon, one end open.
+#   the first finger has no cut: 14 licon, one end open. With
+#   "bare-finger", neither pad of the first finger has a cut: 12 licon,
+#   and that finger's poly is off the net, which keeps 3 fingers.
 # - source stripes at x 0.5, 2.5 and 4.5 um on net src (label on met3, pin
 #   purpose 16): 2 licon each (6), 1 mcon each (3), 1 via1 each (3) onto a
 #   met2 plate, 2 via2 onto a met3 plate 1.2 um wide with a notch that
@@ -39,12 +41,13 @@ LAYERS = {
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] != "open-end"):
-        print("structure.py: error: usage: structure.py OUT.gds [open-end]",
-              file=sys.stderr)
+    variants = ("open-end", "bare-finger")
+    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] not in variants):
+        print("structure.py: error: usage: structure.py OUT.gds "
+              "[open-end | bare-finger]", file=sys.stderr)
         return 1
     out = argv[1]
-    open_end = len(argv) == 3
+    variant = argv[2] if len(argv) == 3 else ""
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -68,11 +71,13 @@ def main(argv):
         box("poly", c - 0.075, -0.6, c + 0.075, 1.85)
         box("poly", c - 0.25, 1.15, c + 0.25, 1.85)   # upper pad
         box("poly", c - 0.3, -0.6, c + 0.3, -0.15)    # lower pad
+        bare = i == 0 and variant != ""
         for dy in (1.335, 1.685):
-            if not (open_end and i == 0):
+            if not bare:
                 cut("licon", c, dy, 0.17)
         for dx in (-0.165, 0.165):
-            cut("licon", c + dx, -0.415, 0.17)
+            if not (bare and variant == "bare-finger"):
+                cut("licon", c + dx, -0.415, 0.17)
     for y1, y2 in ((1.2, 1.5), (-0.55, -0.25)):
         box("li", 0.5, y1, 4.5, y2)
         box("met1", 0.5, y1, 5.2, y2)

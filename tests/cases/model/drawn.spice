@@ -4,7 +4,8 @@
 * Devices numbered as Magic numbers them, drain and source in either
 * order, Cc as four plates and Cout as two, Rb and the leak of src in two
 * segments each, dummy fingers on tailgnd and on src, wiring capacitors
-* across the buffer's devices. Only the nets count: the values are not
+* across the buffer's devices and from the follower's gate (fgate), apart
+* from Cc's plate (gate). Only the nets count: the values are not
 * simulated.
 
 .subckt lna_core rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd vdd vss m1src refgnd
@@ -31,11 +32,11 @@ X4 ncas ncas ncas vss sky130_fd_pr__nfet_01v8 ad=1.07 pd=7.07 as=1.07 ps=7.07 w=
 Cw0 vcas vss 2.04e-13
 .ends lna_casgate
 
-.subckt lna_buffer d2 rfout vbf vbt pd vdd vss fsrc src tailgnd
+.subckt lna_buffer d2 rfout vbf vbt pd vdd vss fsrc src tailgnd gate fgate
 X0 gate d2 sky130_fd_pr__cap_mim_m3_1 l=16.5 w=16.5
 X1 gate d2 sky130_fd_pr__cap_mim_m3_1 l=16.5 w=16.5
 X2 d2 gate sky130_fd_pr__cap_mim_m3_1 l=16.5 w=16.5
-X3 fsrc gate vdd fsrc sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.4 as=0.3 ps=2.4 w=2 l=0.15 nf=1 mult=32 m=32
+X3 fsrc fgate vdd fsrc sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.4 as=0.3 ps=2.4 w=2 l=0.15 nf=1 mult=32 m=32
 X4 gate d2 sky130_fd_pr__cap_mim_m3_1 l=16.5 w=16.5
 X5 vbf rb_mid vss sky130_fd_pr__res_high_po_2p85 l=1.25
 X6 rb_mid gate vss sky130_fd_pr__res_high_po_2p85 l=1.25
@@ -53,4 +54,7 @@ Cw2 src rfout 3.0e-15
 Cw3 fsrc src 4.0e-15
 Cw4 rb_mid vss 1.0e-16
 Cw5 src vss 2.2e-14
+Cw6 fgate fsrc 3.0e-15
+Cw7 fgate vdd 1.5e-15
+Cw8 gate fgate 0.5e-15
 .ends lna_buffer

@@ -7,6 +7,6 @@ xm2   d2   vcas nc   vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 .subckt lna_casgate ncas vcas vss
 xcdec vcas vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 .ends lna_casgate
-.subckt lna_buffer d2 rfout vbf vbt pd vdd vss fsrc src tailgnd
+.subckt lna_buffer d2 rfout vbf vbt pd vdd vss fsrc src tailgnd gate fgate
 xcc   gate d2   sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 .ends lna_buffer

@@ -46,16 +46,18 @@ lld     d2      nld     {ld}
 rrld    nld     0       {rld}
 cd2     d2      0       {c_d2}
 
-* buffer
+* buffer, the follower's gate behind its gate network
 ccc     d2      fg      {cc}
 rrb     fg      0       {rb}
 cfg     fg      0       {c_fg}
-bf      0       fs      i = {gmf} * (v(fg) - v(fs))
-+                           + {gmf_2} * (v(fg) - v(fs)) * (v(fg) - v(fs))
-+                           + {gmf_3} * (v(fg) - v(fs)) * (v(fg) - v(fs)) * (v(fg) - v(fs))
+rrgf    fg      fgate   {rgf}
+cfgate  fgate   0       {c_fgate}
+bf      0       fs      i = {gmf} * (v(fgate) - v(fs))
++                           + {gmf_2} * (v(fgate) - v(fs)) * (v(fgate) - v(fs))
++                           + {gmf_3} * (v(fgate) - v(fs)) * (v(fgate) - v(fs)) * (v(fgate) - v(fs))
 rgdsf   fs      0       {1 / gdsf}
-cgsf    fg      fs      {c_gsf}
-cgdf    fg      0       {c_gdf}
+cgsf    fgate   fs      {c_gsf}
+cgdf    fgate   0       {c_gdf}
 cfs     fs      0       {c_fs}
 csv     fs      0       {c_sv}
 rrsf    fs      src     {rsf}
