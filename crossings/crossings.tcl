@@ -108,9 +108,9 @@ proc crossings::parse {bench case text code} {
                 }
                 dict set figures $name $value
             }
-        } elseif {[regexp {^row (\S+), met on } $line]} {
+        } elseif {[regexp {^row (\S+), met(?: on |: )} $line]} {
             continue
-        } elseif {[regexp {^row (\S+), missed on } $line -> row]} {
+        } elseif {[regexp {^row (\S+), missed(?: on |: )} $line -> row]} {
             lappend misses $row
         } elseif {[string match "Not a sign-off.*" $line]} {
             continue

@@ -102,6 +102,11 @@ test parse-1.2 {missed rows are named in the status} {
     status sparam sparam_miss 1
 } {miss s21 s11}
 
+test parse-1.2b {the rows of drawn blocks, met and missed, are read alike} {
+    list [status sparam sparam_drawn_miss 1] \
+         [dict get [crossings::parse sparam ss_cold [record sparam_drawn_miss] 1] figures s11_max_db]
+} {{miss s21} -17.934}
+
 test parse-1.3 {a stretch row that missed, with exit 0, still passes} {
     list [status noise noise_stretch 0] [status noise noise_stretch 1]
 } {{pass; stretch missed nf_stretch} {miss nf_stretch}}
