@@ -481,8 +481,9 @@ proc datasheet::rows {config values values_csv report spec_dir path} {
                     fail "row $name: its runs differ in the cells they extract"
                 }
                 dict set row netlists [lindex $sets 0]
-                dict set row source [expr {[llength [lindex $sets 0]]
-                                           ? "extracted core" : "schematic"}]
+                set drawn [llength [lindex $sets 0]]
+                dict set row source [expr {!$drawn ? "schematic"
+                    : $drawn == [llength $cells] ? "extracted" : "extracted core"}]
             }
         }
 
@@ -917,7 +918,7 @@ source follower drives the 50 ohm output. The IP runs from the 1.8 V supply\
 that it shares with digital logic, takes a reference current, and turns\
 every branch off when pd is asserted." "" \
         "The block diagram shows the signal path from left to right. Lg and Ld\
-are lumped coils outside the drawn core." "" \
+are lumped coils outside the drawn blocks." "" \
         "```" \
         "                                          vdd" \
         "                                           |" \
@@ -1028,9 +1029,11 @@ nfet one." "" \
 limit, the worst figure over the corners and the margin to the limit. All\
 come from the sign-off run (`signoff run $config`, called by make test)\
 whose report was written on $date, with the verdict $verdict. Source names\
-what the row's runs simulated: extracted core is [series $source_cells]\
-drawn and extracted with [series $schematic_cells] on their schematics, model\
-is the Verilog-A model bench, and layout is the drawn core itself.\
+what the row's runs simulated: [expr {[llength $schematic_cells]
+    ? "extracted core is [series $source_cells] drawn and extracted with\
+[series $schematic_cells] on their schematics"
+    : "extracted is [series $source_cells], all drawn and extracted"}], model\
+is the Verilog-A model bench, and layout is a drawn block itself.\
 [expr {[llength $samples] ? "A row with mismatch takes [series [lsort -unique $samples]]\
 fixed-seed samples at each corner and shows the least at each corner." : ""}]\
 A dash marks a corner at which the specification does not set the row." "" \
@@ -1184,7 +1187,7 @@ section 4 lists it." "" \
     set record_rows {}
     foreach pin $pins {
         set record [dict get $extracted_points $pin]
-        lappend record_rows [list [dict get $record date_utc] "make twotone" "extracted core" \
+        lappend record_rows [list [dict get $record date_utc] "make twotone" "extracted" \
             [fmt $pin dBm] [fmt [dict get $record iip3_dbm] dBm] [fmt [dict get $record gain_db] dB]]
     }
     lappend record_rows [list [dict get $model_line date_utc] "make twotone" model \
@@ -1204,7 +1207,7 @@ section 4 lists it." "" \
         "The two-tone plot shows the output against the input power of each tone\
 at $tt. The lines come from the model's IIP3 ([fmt $model_iip3 dBm] dBm) and gain\
 ([fmt $model_gain dB] dB): the fundamental at pin + gain and the third-order\
-product at pin + gain - 2 (IIP3 - pin). The points are the extracted core's\
+product at pin + gain - 2 (IIP3 - pin). The points are the extracted blocks'\
 two-tone transients recorded in [file tail $twotone_csv]." "" \
         "!\[Two-tone output against input power\]($png_twotone)" "" \
         "The records used above are listed below." "" \

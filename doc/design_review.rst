@@ -14,11 +14,12 @@ design work began, and every one of them changed the plan; R8 to R14 come
 from the review of the first cut on transistors, and case 1 from a second
 review of the plan. R15 to R23 come from the review of the drawn and
 extracted core, R24 to R31 from the review of the plan revised for its
-redraw. The table in section 2 gives each finding with the
-test or run that covers it in this revision, or the step in which that
-test comes. Figures are from the sign-off run ``signoff run
-signoff/lna.toml``, which simulates lna_core extracted, unless a hand run
-is named; a hand run names its netlist.
+redraw, and R32 and R33 from the review of the redrawn core. The table in
+section 2 gives each finding with the test or run that covers it in this
+revision, or the step in which that test comes. Figures are from the
+sign-off run ``signoff run signoff/lna.toml``, which simulates lna_core,
+lna_buffer and lna_casgate drawn and extracted, unless a hand run is
+named; a hand run names its netlist.
 
 2. Findings
 ===========
@@ -296,7 +297,12 @@ The findings, their fixes and their coverage are listed below.
        0.50 mA/um on met2 (the vdd track, limit 1.4). The per-cut current
        on vias, from the drawn counts by hand: at most 0.09 mA on mcon and
        via1 and 0.07 mA on via2 and via3, under half the kit's figures;
-       no test counts it.
+       no test counts it. lna_buffer's plates (build/layout/lna_buffer.plates)
+       are held the same way by layout-6.ss and layout-6.sf with the tail
+       current of the headroom bench: at most 2.43 mA/um on met3 (the vdd
+       plate's ends at sf) and 1.04 mA/um on met1 (a drain strip); the
+       per-cut current of its via3 riser to Cout, 0.17 mA a cut at 6 mA,
+       is worked by hand in the header of layout/lna_buffer.tcl.
    * - R19
      - minor
      - The vdd n-well lay 2.5 um from M1, and M1's p-taps landed on its own
@@ -342,10 +348,11 @@ The findings, their fixes and their coverage are listed below.
      - minor (record)
      - The pending row signoff_label blamed signoff for a label that its
        help documents.
-     - The row is removed; README.md says that lna_core is extracted and
-       lna_casgate and lna_buffer are schematics, and which resistances
-       are estimates.
-     - signoff/pending and README.md.
+     - The row is removed; README.md says which blocks are extracted and
+       which resistances are estimates.
+     - signoff/pending and README.md. With lna_buffer and lna_casgate
+       drawn, signoff labels the rows of signoff/lna.toml as met, not met
+       on the schematic.
    * - R24
      - serious
      - A source return of 0.3 ohm cannot be drawn, and the gate network
@@ -369,7 +376,11 @@ The findings, their fixes and their coverage are listed below.
      - LVS of lna_core (signoff/lna_core.toml) with the separate pins;
        layout-3.2 finds each of them as one labelled net; hand runs at ss
        with each estimate at zero and at its value move NF and S21
-       (doc/failures.rst, entry 40).
+       (doc/failures.rst, entry 40). lna_buffer keeps gate and fgate,
+       fsrc and src, tailgnd and vss, and vdd apart in the same way: LVS
+       of signoff/lna_buffer.toml and layout-5.1; a hand run at ss with
+       the follower's gate network in series moved NF by 0.034 dB
+       (entry 50).
    * - R26
      - serious
      - An estimate fixed at typical values hides the corners' r+c sets.
@@ -377,9 +388,12 @@ The findings, their fixes and their coverage are listed below.
        mrcp1, mrcl1, mrcvia to mrcvia4) and of rm1, rm3, rm4 and rp1 with
        their temperature coefficients, times the drawn counts and squares.
      - noise bench at the five corners and make crossings
-       (runs/crossings.csv: NF 4.66 dB at ss with high passives); the
-       estimates at each corner in doc/failures.rst, entry 40; the layout
-       test checks counts and squares, not ohms.
+       (runs/crossings.csv: NF 4.72 dB at ss with high passives on the
+       three extracted blocks); the core's estimates at each corner in
+       doc/failures.rst, entry 40, the buffer's in entry 50 and in the
+       model bench's log (rgf, rsf and the tail's return at each corner);
+       layout-3.3 to 3.5 and 5.2 to 5.5 and 5.8 check counts, squares and
+       well areas, not ohms.
    * - R27
      - minor
      - From nominal Cc, Rb and Cout, supply rejection at 100 MHz comes to
@@ -390,8 +404,11 @@ The findings, their fixes and their coverage are listed below.
      - minor
      - lna_casgate's own psr row cannot fail for that block.
      - lna_casgate's own row is S21 with the block drawn (s21_casgate).
-     - Step 5: sparam in signoff/lna_casgate.toml; listed in
-       signoff/pending as lna_casgate_drawn until then.
+     - sparam in signoff/lna_casgate.toml at every corner, with the stack
+       drawn and extracted: s21_casgate at least 11.40 dB (ss). A hand run
+       on a copy of the drawing without the MIM read 8.52 dB at ss and
+       about 3 dB less than the drawn stack at every corner, and that
+       copy failed LVS as well.
    * - R29
      - minor
      - 0.40 mA for the bias is short.
@@ -420,3 +437,23 @@ The findings, their fixes and their coverage are listed below.
        each corner, twotone 29 to 31 s, startup 10 to 16 s. The model
        bench was not timed this way (its folder's files are written at
        the end). Every bench gates a row, so none moved to a make target.
+   * - R32
+     - serious (a record of step 6)
+     - The twotone bench has an output IM3 floor near -101 dBm, and the
+       -40 dBm rows of runs/twotone.csv sit within a few dB of it.
+     - The floor measured at each corner with one tone; only levels whose
+       IM3 stands 30 dB above it compared; a tenfold tighter reltol moves
+       the lowest level by under 0.1 dB.
+     - Not answered in this revision: no run measures the floor, and
+       runs/twotone.csv still holds -40 dBm rows. Listed in
+       signoff/pending as twotone_floor.
+   * - R33
+     - minor (reported figure)
+     - Above the floor the IIP3 still falls with level, from fifth-order
+       terms, so a model tuned to the -30 dBm figure would be wrong at
+       small signals.
+     - The model compared at the lowest level 30 dB above the floor, with
+       the slope there; iip3_twotone stays at -30 dBm.
+     - iip3_twotone at -30 dBm at every corner (-9.82 dBm at fs); the
+       records at -35 and -25 dBm with slopes are not run in this
+       revision. Listed in signoff/pending as twotone_floor.

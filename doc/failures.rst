@@ -14,7 +14,9 @@ crossing they name. Figures come from hand runs of the benches
 ``crossings/lna.toml`` for a crossing) on the schematic. Entries 15 on come
 from drawing lna_core: DRC and LVS from ``signoff run
 signoff/lna_core.toml`` and ``signoff extract``, figures from hand runs of
-``signoff sim signoff/lna.toml`` on the extracted core.
+``signoff sim signoff/lna.toml`` on the extracted core. Entries 44 on
+come from drawing lna_casgate and lna_buffer, with the figures of the
+configuration that each names.
 
 1. iref switch that never turned on
 ===================================
@@ -1024,3 +1026,61 @@ plate at least spacing, added about 33 fF to the gate node, and on d2
 that costs about 0.0012 dB of NF at ss a femtofarad against 0.0031 dB an
 ohm. The drawing keeps top contacts, and NF at ss reads 4.935 dB in a
 hand run of ``signoff sim signoff/lna.toml noise --corner ss``.
+
+51. Two-tone IIP3 at fs with the buffer drawn
+=============================================
+
+With all three blocks extracted the two-tone IIP3 at fs reads -9.82 dBm in
+the sign-off run, against -8.97 dBm in the previous revision, which
+simulated lna_buffer on its schematic, and against the -9 dBm design
+target of the budget. The row iip3_twotone (at least -10 dBm) holds by
+0.18 dB. Hand runs of ``signoff sim signoff/lna.toml twotone --corner
+fs``, each on a copy of the tree before the follower's gate network had
+its own pins, split the loss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist at fs
+     - IIP3 (dBm)
+     - S21 in the run (dB)
+   * - lna_buffer on its schematic, with its new estimates
+     - -9.17
+     - 15.84
+   * - lna_buffer drawn and extracted
+     - -9.80
+     - 15.37
+   * - drawn, its wiring on src and fsrc (src to tailgnd, vbt and vss,
+       fsrc to vdd, 113 fF) taken out of the extracted netlist
+     - -9.19
+     - 15.62
+   * - drawn, the wiring on src alone taken out (79 fF)
+     - -9.41
+     - 15.57
+   * - drawn, the wiring on fsrc alone taken out (34 fF)
+     - -9.59
+     - 15.44
+
+The estimates of the follower's source, drain feed and tail return cost
+about 0.2 dB against the previous revision, and the output node's wiring
+the remaining 0.6 dB: about 0.005 dB a femtofarad, as the follower must
+drive that capacitance beside the 50 ohm load. Most of it lies along the
+strips of the tail's 214 fingers and the follower's 32, where each drain
+strip's li and metal run beside a source strip's over the finger's
+width; keeping each strip's metal to its own half (entry 48) took the
+largest part away already.
+
+Three attempts were made to win back margin, each a hand run at fs:
+
+- Ld of 3.8 nH in place of 4.2 nH: -9.78 dBm, 0.02 dB better.
+- The tail at 222 fingers (its current 3.7 % up, back above what the
+  drawing's tail return took off it), by hand on the extracted netlist
+  and the schematic: -9.61 dBm, for 0.34 mW more at tt, which would take
+  the power to about 23.33 mW against its 23.3 mW budget; the drawing's
+  ring, sized for the rows as they are, leaves no room for the fingers.
+- The follower's fingers contacted at both ends (entry 50): -9.59 dBm,
+  only because the gain fell with the gate bar's capacitance on d2,
+  while NF at ss rose to 4.954 dB.
+
+None was kept. The -9 dBm target stays missed, with -9.82 dBm as its
+best figure in the sign-off run, and the row is met at every corner.

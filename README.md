@@ -77,65 +77,81 @@ The top-level subcircuit lna (blocks/lna.spice) has the ports below.
 
 The table below gives, for each row of the specification, the worst figure
 over the corners tt, ss, ff, fs and sf with its corner, the typical figure
-and the margin to the limit. lna_core is drawn and extracted (capacitance
-only; layout/fingers.tcl writes each group of parallel fingers as one
-finger repeated by m, which gives the same AC and noise as Magic's netlist
-of one device a finger), and lna_casgate and lna_buffer are on their
-schematics. Every figure comes from the continuous-integration run of this
+and the margin to the limit. lna_core, lna_buffer and lna_casgate are
+drawn and extracted (capacitance only; layout/fingers.tcl writes each
+group of parallel fingers of the core and the buffer as one finger
+repeated by m, which gives the same AC and noise as Magic's netlist of one
+device a finger). Every figure comes from the sign-off run of this
 revision (`signoff run signoff/lna.toml`, called by `make test`), except
 where a row names a make target. The Source column says what each row
-simulated: extracted core is lna_core drawn and extracted, with the
-drawing's resistance estimates of lna_wires, beside lna_casgate and
-lna_buffer on their schematics; model is the model bench of that run
-(model/lna.va with its parameters measured on that netlist); layout is
-the drawn core itself. The mismatch row takes 20 fixed-seed samples at
-each corner.
+simulated: extracted is the three blocks drawn and extracted, with the
+drawing's resistance estimates of lna_wires; model is the model bench of
+that run (model/lna.va with its parameters measured on that netlist);
+layout is a drawn block itself. The mismatch row takes 20 fixed-seed
+samples at each corner.
 
 | Row                               | Limit            | Worst     | Corner | Typical   | Margin   | Source |
 |-----------------------------------|------------------|-----------|--------|-----------|----------|--------|
-| S21 at 4.95 GHz                   | at least 9 dB    | 12.10 dB  | ss     | 14.70 dB  | 3.10 dB  | extracted core |
-| S21 with mismatch                 | at least 9 dB    | 11.74 dB  | ss     | 14.34 dB  | 2.74 dB  | extracted core |
-| S21 change, 1.62 to 1.98 V        | at most 1 dB     | 0.47 dB   | fs     | 0.40 dB   | 0.53 dB  | extracted core |
-| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -18.5 dB  | sf     | -30.2 dB  | 10.5 dB  | extracted core |
-| Rollett K, 0.1 to 20 GHz          | above 1          | 4.90      | ff     | 5.40      | 3.90     | extracted core |
-| delta, 0.1 to 20 GHz              | below 1          | 0.994     | sf     | 0.993     | 0.006    | extracted core |
-| NF at 4.95 GHz                    | at most 5 dB     | 4.89 dB   | ss     | 3.70 dB   | 0.11 dB  | extracted core |
-| NF at typical (stretch)           | at most 4 dB     |           |        | 3.70 dB   | 0.30 dB  | extracted core |
-| Supply rejection, 1 to 100 MHz    | at least 25 dB   | 31.83 dB  | ff     | 33.32 dB  | 6.83 dB  | extracted core |
-| Power, reference branch included  | at most 24 mW    |           |        | 23.23 mW  | 0.77 mW  | extracted core |
-| Supply current under pd           | at most 5 uA     | 0.115 uA  | sf     | 0.063 uA  | 4.89 uA  | extracted core |
-| Transient gain after pd release   | at least 9 dB    | 12.10 dB  | ss     | 14.70 dB  | 3.10 dB  | extracted core |
-| Two-tone IIP3, -30 dBm a tone     | at least -10 dBm | -8.97 dBm | fs     | -6.53 dBm | 1.03 dB  | extracted core |
-| Start-up after a 10 us supply ramp | at most 2 us    | 0.82 us   | fs     | 0 us      | 1.18 us  | extracted core |
-| IIP3 at 4.95 GHz, model           | at least -10 dBm | -8.06 dBm | fs     | -5.84 dBm | 1.94 dB  | model |
-| IIP3, model, stretch              | at least -6 dBm  | -8.06 dBm | fs     | -5.84 dBm | missed at ff and fs | model |
-| Model S21 against the transistors | at most 0.5 dB   | 0.053 dB  | fs     | 0.035 dB  | 0.447 dB | model |
+| S21 at 4.95 GHz                   | at least 9 dB    | 11.69 dB  | ss     | 14.36 dB  | 2.69 dB  | extracted |
+| S21 with mismatch                 | at least 9 dB    | 11.39 dB  | ss     | 14.05 dB  | 2.39 dB  | extracted |
+| S21 change, 1.62 to 1.98 V        | at most 1 dB     | 0.54 dB   | fs     | 0.46 dB   | 0.46 dB  | extracted |
+| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -15.0 dB  | fs     | -21.6 dB  | 7.0 dB   | extracted |
+| Rollett K, 0.1 to 20 GHz          | above 1          | 4.58      | ff     | 5.03      | 3.58     | extracted |
+| delta, 0.1 to 20 GHz              | below 1          | 0.994     | sf     | 0.992     | 0.006    | extracted |
+| NF at 4.95 GHz                    | at most 5 dB     | 4.93 dB   | ss     | 3.74 dB   | 0.07 dB  | extracted |
+| NF at typical (stretch)           | at most 4 dB     |           |        | 3.74 dB   | 0.26 dB  | extracted |
+| Supply rejection, 1 to 100 MHz    | at least 25 dB   | 31.39 dB  | ff     | 32.83 dB  | 6.39 dB  | extracted |
+| Power, reference branch included  | at most 24 mW    |           |        | 22.99 mW  | 1.01 mW  | extracted |
+| Supply current under pd           | at most 5 uA     | 0.115 uA  | sf     | 0.064 uA  | 4.89 uA  | extracted |
+| Transient gain after pd release   | at least 9 dB    | 11.68 dB  | ss     | 14.33 dB  | 2.68 dB  | extracted |
+| Start-up after a 10 us supply ramp | at most 2 us    | 0.86 us   | fs     | 0 us      | 1.14 us  | extracted |
+| Two-tone IIP3, -30 dBm a tone     | at least -10 dBm | -9.82 dBm | fs     | -7.26 dBm | 0.18 dB  | extracted |
+| IIP3 at 4.95 GHz, model           | at least -10 dBm | -8.96 dBm | fs     | -6.80 dBm | 1.04 dB  | model |
+| IIP3, model, stretch              | at least -6 dBm  | -8.96 dBm | fs     | -6.80 dBm | missed at tt, ff and fs | model |
+| Model S21 against the transistors | at most 0.5 dB   | 0.086 dB  | fs     | 0.067 dB  | 0.414 dB | model |
+| S21, lna_buffer drawn alone       | at least 9 dB    | 11.30 dB  | ss     | 13.95 dB  | 2.30 dB  | extracted buffer |
+| S21, lna_casgate drawn alone      | at least 9 dB    | 11.40 dB  | ss     | 13.91 dB  | 2.40 dB  | extracted stack |
+| S21, lna_core drawn alone         | at least 9 dB    | 12.10 dB  | ss     | 14.62 dB  | 3.10 dB  | extracted core |
 | Core area, coils excluded         | reported         |           |        | 16636 um2 |          | layout |
+| lna_buffer and lna_casgate area   | reported         |           |        | 4584 and 2920 um2 |    | layout |
+
+The three rows of a block drawn alone come from that block's own
+configuration (signoff/lna_buffer.toml, lna_casgate.toml and
+lna_core.toml, each run whole by `make test`), which simulates that block
+extracted and the other two on their schematics, with the same
+estimates; each also requires zero DRC errors and an LVS match of its
+block. The start-up row is locked; the two-tone row is the project's own
+(iip3_twotone). runs/twotone.csv holds `make twotone` at -30 and -40 dBm
+on this revision, the schematic at every corner and the extracted blocks
+at tt beside the model.
 
 Every figure above includes the drawing's resistances as the estimates of
-blocks/lna_wires.spice (M1's gate network 0.92 ohm and its source return
-0.66 ohm at tt; doc/failures.rst, entry 40, gives each at every corner and
-what each moves). NF at ss holds its limit by 0.11 dB on the extracted
-core; the drawn core adds 0.21 dB there over its schematic, most of it the
-wiring on M1's gate. The two-tone and start-up rows are the project's own
-(iip3_twotone, startup); runs/twotone.csv holds `make twotone` at -30 and
--40 dBm on this revision, the schematic at every corner and the extracted
-core at tt beside the model.
+blocks/lna_wires.spice. At tt they read 0.92 ohm for M1's gate network,
+0.66 ohm for its source return, 10.74 ohm for the follower's gate
+network, 0.70 ohm for its source, 0.42 ohm for the tail's return and
+2.38 ohm for the follower's drain feed, 0.20 ohm of it the planned
+top-level run (doc/failures.rst, entries 40 and 50). NF at ss holds its
+limit by 0.07 dB, 0.045 dB less than in the previous revision, which
+simulated the buffer on its schematic; 0.025 dB of that is the
+follower's gate network. The two-tone IIP3 at
+fs holds its row by 0.18 dB: the drawn buffer's output node carries about
+110 fF of wiring that its schematic left out, which costs the follower
+about 0.6 dB of intercept at fs (doc/failures.rst, entry 51).
 
 The table below gives the figures reported without a limit, from the same
 run. S22 is the worst from 4.9 to 5.0 GHz.
 
 | Figure                 | tt       | ss       | ff       | fs       | sf       |
 |------------------------|----------|----------|----------|----------|----------|
-| S21 (dB)               | 14.70    | 12.10    | 17.03    | 16.08    | 13.25    |
-| S21 with mismatch, least (dB) | 14.34 | 11.74 | 16.70    | 15.67    | 12.91    |
-| S22 (dB)               | -8.25    | -7.55    | -7.84    | -8.05    | -8.13    |
-| NF (dB)                | 3.70     | 4.89     | 2.59     | 2.81     | 4.50     |
-| Two-tone IIP3 (dBm)    | -6.53    | -4.64    | -8.05    | -8.97    | -4.29    |
-| S21 change over supply (dB) | 0.40 | 0.38    | 0.45     | 0.47     | 0.34     |
-| Start-up (us)          | 0        | 0        | 0        | 0.82     | 0        |
+| S21 (dB)               | 14.36    | 11.69    | 16.74    | 15.57    | 13.04    |
+| S21 with mismatch, least (dB) | 14.05 | 11.39 | 16.47    | 15.21    | 12.77    |
+| S22 (dB)               | -7.99    | -6.86    | -8.33    | -7.96    | -7.82    |
+| NF (dB)                | 3.74     | 4.93     | 2.62     | 2.85     | 4.53     |
+| Two-tone IIP3 (dBm)    | -7.26    | -5.23    | -9.21    | -9.82    | -5.31    |
+| S21 change over supply (dB) | 0.46 | 0.43    | 0.52     | 0.54     | 0.38     |
+| Start-up (us)          | 0        | 0        | 0        | 0.86     | 0        |
 
-S21 spreads 4.9 dB untrimmed, from 12.10 dB at ss to 17.03 dB at ff. The
+S21 spreads 5.0 dB untrimmed, from 11.69 dB at ss to 16.74 dB at ff. The
 loop gain of the matched shunt-shunt stage stays below 1 and the follower
 lies outside the loop, so about half of a change of M1's gm reaches S21.
 The stage split below comes from the model bench's AC run of the
@@ -144,54 +160,65 @@ and each stage after it against the node before.
 
 | Stage                      | ss       | ff       |
 |----------------------------|----------|----------|
-| g1                         | +1.2 dB  | -0.2 dB  |
-| g1 to d2                   | 18.7 dB  | 22.9 dB  |
-| d2 to rfout (Cc, follower, Cout) | -7.8 dB | -5.7 dB |
+| g1                         | +1.7 dB  | +0.4 dB  |
+| g1 to d2                   | 18.2 dB  | 22.5 dB  |
+| d2 to rfout (Cc, follower, Cout) | -8.2 dB | -6.1 dB |
 
 The model bench (`model/model.tcl`, in the same run) measures the model's
-parameters on the extracted core and the schematic blocks at each corner:
-M1's and the follower's gm, gm2 and gm3 and the tail's output terms from
-DC sweeps of their copies, every conductance and capacitance from AC runs
-of the copies at 4.95 GHz, the channel-noise factors from .noise, the
-wiring from the netlist's capacitors and the drawing's estimates from
-lna_wires at the corner (M1's source return is a resistor of the model).
-It then runs model/lna.va beside the transistors; meas/volterra.tcl gives
-the IIP3 from the same parameters. The model's own two-tone transient at
--30 dBm a tone stands beside it.
+parameters on the three extracted blocks at each corner: M1's and the
+follower's gm, gm2 and gm3 and the tail's output terms from DC sweeps of
+their copies, every conductance and capacitance from AC runs of the
+copies at 4.95 GHz, the channel-noise factors from .noise, the wiring
+from the netlist's capacitors and the drawing's estimates from lna_wires
+at the corner (M1's source return and the follower's gate network and
+source are resistors of the model; the follower's drain feed and the
+tail's return are not, which makes the model read about 0.025 dB high at
+tt, doc/failures.rst, entry 49). It then runs model/lna.va beside the
+transistors; meas/volterra.tcl gives the IIP3 from the same parameters.
+The model's own two-tone transient at -30 dBm a tone stands beside it.
 
 | Figure at 4.95 GHz                  | tt     | ss     | ff     | fs     | sf     |
 |-------------------------------------|--------|--------|--------|--------|--------|
-| S21, model (dB)                     | 14.74  | 12.15  | 17.06  | 16.13  | 13.28  |
-| S21, transistors (dB)               | 14.70  | 12.10  | 17.03  | 16.08  | 13.25  |
-| NF, model / transistors (dB)        | 3.67 / 3.70 | 4.86 / 4.89 | 2.56 / 2.59 | 2.78 / 2.81 | 4.47 / 4.50 |
-| S11, model / transistors (dB)       | -34.6 / -35.3 | -27.3 / -26.9 | -20.3 / -21.2 | -23.5 / -21.6 | -19.2 / -19.4 |
-| Supply rejection, model / transistors (dB) | 33.1 / 33.3 | 34.5 / 34.9 | 31.6 / 31.8 | 31.7 / 31.9 | 34.5 / 34.8 |
-| IIP3, model by Volterra (dBm)       | -5.84  | -4.01  | -7.35  | -8.06  | -3.97  |
-| IIP3, model's two-tone (dBm)        | -6.13  | -4.14  | -7.93  | -8.54  | -4.17  |
-| IIP3, transistors' two-tone (dBm)   | -6.53  | -4.64  | -8.05  | -8.97  | -4.29  |
-| IIP3 of M1 / the buffer alone, model (dBm) | 6.15 / -5.45 | 5.93 / -3.41 | 6.25 / -7.09 | 4.47 / -7.71 | 7.47 / -3.55 |
-| Peak of d2/g1, model / transistors (GHz) | 4.514 / 4.512 | 4.381 / 4.379 | 4.667 / 4.666 | 4.363 / 4.360 | 4.692 / 4.691 |
+| S21, model (dB)                     | 14.42  | 11.76  | 16.81  | 15.65  | 13.11  |
+| S21, transistors (dB)               | 14.36  | 11.69  | 16.74  | 15.57  | 13.04  |
+| NF, model / transistors (dB)        | 3.71 / 3.74 | 4.91 / 4.93 | 2.59 / 2.62 | 2.82 / 2.85 | 4.51 / 4.53 |
+| S11, model / transistors (dB)       | -24.4 / -23.2 | -18.9 / -18.7 | -28.3 / -26.6 | -16.8 / -15.9 | -27.0 / -27.1 |
+| Supply rejection, model / transistors (dB) | 32.5 / 32.8 | 33.9 / 34.4 | 31.2 / 31.4 | 31.2 / 31.5 | 33.9 / 34.2 |
+| IIP3, model by Volterra (dBm)       | -6.80  | -4.75  | -8.56  | -8.96  | -5.00  |
+| IIP3, model's two-tone (dBm)        | -7.12  | -4.89  | -9.26  | -9.49  | -5.23  |
+| IIP3, transistors' two-tone (dBm)   | -7.26  | -5.23  | -9.21  | -9.82  | -5.31  |
+| IIP3 of M1 / the buffer alone, model (dBm) | 5.25 / -6.40 | 5.08 / -4.12 | 5.40 / -8.31 | 3.52 / -8.59 | 6.74 / -4.59 |
+| Peak of d2/g1, model / transistors (GHz) | 4.338 / 4.336 | 4.216 / 4.216 | 4.478 / 4.475 | 4.204 / 4.199 | 4.496 / 4.498 |
 
-The model reads the IIP3 0.3 to 0.9 dB above the transistors' two-tone: it
+The model reads the IIP3 0.1 to 0.9 dB above the transistors' two-tone: it
 keeps M1 as a cubic of its gate voltage alone, while on the transistors
 M1's transconductance moves with its drain voltage and M2 and the
 junctions add their own curvature (doc/failures.rst, entry 35). The
 transistors' two-tone row holds -10 dBm at every corner all the same.
 
 The headroom bench reads VDS - VDSAT of every signal and bias device of the
-extracted core, and the DC currents of M1, the reference and the tail. It
-is a bench of signoff/lna.toml without a row, which `signoff run` notes as
-not run; its figures come from hand runs (`signoff sim signoff/lna.toml
-headroom --corner C`) and from `make crossings`. The least over the
-corners is 93.5 mV, the pfet leg to nbf at ss (116 mV at sf, 184 mV at
-fs, 209 mV at tt, 217 mV at ff). runs/crossings.csv holds `make
-crossings` on the extracted core: every row holds at the four crossings,
-and the same pfet leg keeps 65 mV at ss with high passives. The design
-targets missed after three recorded attempts (NF of 4.85 dB at ss with
-the drawing's resistances, the gate network's 0.6 ohm, 100 mV of headroom
-at ss and at one crossing, and earlier ones) are described in
-doc/failures.rst. doc/lna_core_layout.png shows the drawn core, 107 by
-156 um.
+three extracted blocks, and the DC currents of M1, the reference and the
+tail. It is a bench of signoff/lna.toml without a row, which `signoff
+run` notes as not run; its figures come from hand runs (`signoff sim
+signoff/lna.toml headroom --corner C`) on this revision and from `make
+crossings`. The least over the corners is 93.5 mV, the pfet leg to nbf
+at ss (116 mV at sf, 184 mV at fs, 209 mV at tt, 217 mV at ff); the tail
+keeps at least 197 mV (ss) and carries 4.91 mA (fs) to 5.32 mA (sf).
+runs/crossings.csv holds `make crossings` on the three extracted blocks:
+every row holds at the four crossings, and the same pfet leg keeps
+65 mV at ss with high passives. The design targets missed after three
+recorded attempts (NF of 4.85 dB at ss with the drawing's resistances,
+the gate network's 0.6 ohm, 100 mV of headroom at ss and at one crossing,
+a two-tone IIP3 of -9 dBm at fs, and earlier ones) are described in
+doc/failures.rst.
+
+The pictures below show the three drawn cells (layout/plot.py, `make
+layout-plot`): lna_core, 107 by 156 um; lna_buffer, 81 by 56 um
+(4584 um2); lna_casgate, 52.5 by 55.6 um (2920 um2).
+
+![lna_core](doc/lna_core_layout.png)
+![lna_buffer](doc/lna_buffer_layout.png)
+![lna_casgate](doc/lna_casgate_layout.png)
 
 The LNA has no logic: pd is a level input that acts through transistor
 switches.
@@ -206,10 +233,11 @@ failed item stands in signoff/pending.
 
 ```
 make              # every bench at the typical corner, through signoff sim
-make test         # the core's layout and netlist, the tests, then signoff run on each configuration
-make layout       # build/layout/lna_core.gds from layout/lna_core.tcl in Magic
-make extracted    # the core's extracted netlist, fingers merged, for the benches
-make layout-plot  # doc/lna_core_layout.png
+make test         # the layouts and netlists, the tests, then signoff run on each configuration
+make layout       # build/layout/BLOCK.gds from layout/BLOCK.tcl in Magic, for the three drawn blocks
+make layout-BLOCK # one of them (lna_core, lna_buffer, lna_casgate)
+make extracted    # their extracted netlists, fingers merged, for the benches
+make layout-plot  # doc/BLOCK_layout.png
 make twotone      # two-tone IIP3 at every corner, -30 and -40 dBm a tone
 make crossings    # sparam, noise, supply, headroom at each crossing, outside CI
 make model        # build/model/lna.osdi from model/lna.va by OpenVAF, loaded by every run
@@ -231,14 +259,14 @@ no simulator.
 | Folder      | Contents                                                       |
 |-------------|----------------------------------------------------------------|
 | blocks/     | one subcircuit a file, and the top level lna                   |
-| layout/     | Magic script of lna_core, finger merge of its netlist, picture, counts of the drawing |
+| layout/     | Magic scripts of the three drawn blocks, finger merge of their netlists, picture, counts of the drawing |
 | benches/    | ngspice decks sparam, supply, noise, psr, function, twotone, headroom |
 | meas/       | Tcl that turns runs into figures, and the Volterra IIP3        |
 | model/      | Verilog-A model of the LNA and the model bench                 |
 | tests/      | tcltest cases, their decks and the planted fault patches       |
-| signoff/    | sign-off configuration, locked limits and the pending list     |
+| signoff/    | sign-off configurations, locked limits and the pending list    |
 | crossings/  | configuration of the crossings and the script that runs them   |
-| doc/        | review, failures, datasheet generator, plots, layout picture   |
+| doc/        | review, failures, datasheet generator, plots, layout pictures  |
 | runs/       | records of runs outside CI: twotone.csv, crossings.csv         |
 
 signoff/pending lists every row that is not met yet and every part of the
