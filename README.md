@@ -259,7 +259,7 @@ no simulator.
 | Folder      | Contents                                                       |
 |-------------|----------------------------------------------------------------|
 | blocks/     | one subcircuit a file, and the top level lna                   |
-| layout/     | Magic scripts of the three drawn blocks, finger merge of their netlists, picture, counts of the drawing |
+| layout/     | Magic scripts of the three drawn blocks and their shared drawing helpers, finger merge of their netlists, picture, counts of the drawing |
 | benches/    | ngspice decks sparam, supply, noise, psr, function, twotone, headroom |
 | meas/       | Tcl that turns runs into figures, and the Volterra IIP3        |
 | model/      | Verilog-A model of the LNA and the model bench                 |
