@@ -34,9 +34,11 @@ xmf   vdd  fgate fsrc fsrc sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 * tail, 214 fingers at 25 uA each, a copy of its two-finger reference:
 * the low density keeps VDSAT near 0.15 V, so the source can swing, and
 * L of 0.4 um holds the current over the supply range. 214 rather than
-* 220 holds power at tt to 23.2 mW with the drawing's resistances, at
-* -8.97 dBm of two-tone IIP3 at fs; L of 0.6 um would cut its noise but
-* costs 0.7 dB of IIP3 at fs (doc/failures.rst, entry 41)
+* 220 held power at tt to 23.2 mW with the core's drawn resistances; L of
+* 0.6 um would cut its noise but costs 0.7 dB of IIP3 at fs
+* (doc/failures.rst, entry 41). Drawn, its own return takes about 2.5 %
+* off its current; more fingers would need a longer row and ring
+* (entry 51)
 xmt   src  vbt   tailgnd vss sky130_fd_pr__nfet_01v8 l=0.4 w=2 nf=1
 +     ad=0.29 as=0.2926 pd=2.29 ps=2.311 mult=214 m=214
 

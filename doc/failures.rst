@@ -1076,8 +1076,9 @@ Three attempts were made to win back margin, each a hand run at fs:
 - The tail at 222 fingers (its current 3.7 % up, back above what the
   drawing's tail return took off it), by hand on the extracted netlist
   and the schematic: -9.61 dBm, for 0.34 mW more at tt, which would take
-  the power to about 23.33 mW against its 23.3 mW budget; the drawing's
-  ring, sized for the rows as they are, leaves no room for the fingers.
+  the power to about 23.33 mW against its 23.3 mW budget. The rows of
+  the drawing would need four fingers more each, and the guard ring,
+  sized by DRC around them (entry 46), a new size; it was not drawn.
 - The follower's fingers contacted at both ends (entry 50): -9.59 dBm,
   only because the gain fell with the gate bar's capacitance on d2,
   while NF at ss rose to 4.954 dB.
