@@ -1075,8 +1075,9 @@ Three attempts were made to win back margin, each a hand run at fs:
 - Ld of 3.8 nH in place of 4.2 nH: -9.78 dBm, 0.02 dB better.
 - The tail at 222 fingers (its current 3.7 % up, back above what the
   drawing's tail return took off it), by hand on the extracted netlist
-  and the schematic: -9.61 dBm, for 0.34 mW more at tt, which would take
-  the power to about 23.33 mW against its 23.3 mW budget. The rows of
+  and the schematic: -9.61 dBm, for about 0.34 mW more at tt (3.7 % of
+  the tail's 5.15 mA at 1.8 V, not simulated), which would take the power
+  to about 23.33 mW against its 23.3 mW budget. The rows of
   the drawing would need four fingers more each, and the guard ring,
   sized by DRC around them (entry 46), a new size; it was not drawn.
 - The follower's fingers contacted at both ends (entry 50): -9.59 dBm,
