@@ -429,14 +429,16 @@ The findings, their fixes and their coverage are listed below.
      - minor
      - The CPU budget left out the twotone bench at every corner.
      - The longest runs of one whole run are timed.
-     - One whole run of ``bash .ci/run`` on a clean clone: 6 min 54 s of
-       wall time and 22 min of core time (user 1277 s, system 45 s) for the
-       tests and both configurations; signoff run of signoff/lna.toml took
-       102 s for its spec check and 195 s for its three faults. Per run,
-       from the times of each run folder's files: function 73 to 84 s at
-       each corner, twotone 29 to 31 s, startup 10 to 16 s. The model
-       bench was not timed this way (its folder's files are written at
-       the end). Every bench gates a row, so none moved to a make target.
+     - One whole run of ``bash .ci/run`` on a clean clone, with the three
+       blocks drawn: 8 min 55 s of wall time and 25.5 min of core time
+       (user 1474 s, system 57 s) for the tests and the four
+       configurations; signoff run of signoff/lna.toml took 108 s for its
+       spec check and 220 s for its three faults, and the two new
+       configurations 5 to 10 s each. Per run, from the times of each run
+       folder's files at tt and fs: function 74 to 81 s, twotone 26 to
+       31 s, startup 12 s. The model bench was not timed this way (its
+       folder's files are written at the end). Every bench gates a row, so
+       none moved to a make target.
    * - R32
      - serious (a record of step 6)
      - The twotone bench has an output IM3 floor near -101 dBm, and the
