@@ -32,6 +32,21 @@ proc avia1 {x1 y1 x2 y2} { area via1 m1  m2 $x1 $y1 $x2 $y2 }
 proc avia2 {x1 y1 x2 y2} { area via2 m2  m3 $x1 $y1 $x2 $y2 }
 proc avia3 {x1 y1 x2 y2} { area via3 m3  m4 $x1 $y1 $x2 $y2 }
 
+# p-tap strip along one side of a ring, from ax ay to bx by on its centre
+# line: li 0.17 um wide, p+ tap and its implant, and an mcon array along it
+proc tapside {ax ay bx by} {
+    set h [expr {$ay == $by}]
+    at [expr {$ax - 0.085}] [expr {$ay - 0.085}] [expr {$bx + 0.085}] [expr {$by + 0.085}]
+    paint li
+    at [expr {$ax - ($h ? -0.3 : 0.085)}] [expr {$ay - ($h ? 0.085 : -0.3)}] \
+       [expr {$bx + ($h ? -0.3 : 0.085)}] [expr {$by + ($h ? 0.085 : -0.3)}]
+    paint psc
+    at [expr {$ax - 0.205}] [expr {$ay - 0.205}] [expr {$bx + 0.205}] [expr {$by + 0.205}]
+    paint psd
+    amcon [expr {$ax - ($h ? -0.3 : 0.085)}] [expr {$ay - ($h ? 0.085 : -0.3)}] \
+          [expr {$bx + ($h ? -0.3 : 0.085)}] [expr {$by + ($h ? 0.085 : -0.3)}]
+}
+
 # port label on a metal, at a point, over a square of that metal in the top
 # cell
 proc pin {name layer x y} {

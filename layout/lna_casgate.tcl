@@ -139,16 +139,7 @@ rect m3 [expr {$xr1 - $hw}] [expr {$yc + 23.5}] [expr {$xr2 + $hw}] [expr {$yr2 
 set e [expr {$hw - 0.06}]
 foreach {ax ay bx by} [list $xr1 $yr1 $xr2 $yr1  $xr1 $yr2 $xr2 $yr2 \
         $xr1 $yr1 $xr1 $yr2  $xr2 $yr1 $xr2 $yr2] {
-    set h [expr {$ay == $by}]
-    at [expr {$ax - 0.085}] [expr {$ay - 0.085}] [expr {$bx + 0.085}] [expr {$by + 0.085}]
-    paint li
-    at [expr {$ax - ($h ? -0.3 : 0.085)}] [expr {$ay - ($h ? 0.085 : -0.3)}] \
-       [expr {$bx + ($h ? -0.3 : 0.085)}] [expr {$by + ($h ? 0.085 : -0.3)}]
-    paint psc
-    at [expr {$ax - 0.205}] [expr {$ay - 0.205}] [expr {$bx + 0.205}] [expr {$by + 0.205}]
-    paint psd
-    amcon [expr {$ax - ($h ? -0.3 : 0.085)}] [expr {$ay - ($h ? 0.085 : -0.3)}] \
-          [expr {$bx + ($h ? -0.3 : 0.085)}] [expr {$by + ($h ? 0.085 : -0.3)}]
+    tapside $ax $ay $bx $by
     rect m1 [expr {$ax - $hw}] [expr {$ay - $hw}] [expr {$bx + $hw}] [expr {$by + $hw}]
     avia1 [expr {$ax - $e}] [expr {$ay - $e}] [expr {$bx + $e}] [expr {$by + $e}]
     avia2 [expr {$ax - $e}] [expr {$ay - $e}] [expr {$bx + $e}] [expr {$by + $e}]

@@ -168,21 +168,6 @@ set xs     46.0                                   ;# M1 row centre, strip 72
 proc sx {k} { global xs pitch; expr {$xs + ($k - 72) * $pitch} }
 proc gx {i} { global xs pitch; expr {$xs + ($i - 71.5) * $pitch} }
 
-# contact areas: the kit's cut arrays fill the area, the metals above and
-# below enclose it by 0.06 um on every side
-proc area {cut lo hi x1 y1 x2 y2} {
-    at $x1 $y1 $x2 $y2
-    paint $cut
-    foreach layer [list $lo $hi] {
-        if {$layer eq ""} continue
-        rect $layer [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    }
-}
-proc amcon {x1 y1 x2 y2} { area mcon ""  m1 $x1 $y1 $x2 $y2 }
-proc avia1 {x1 y1 x2 y2} { area via1 m1  m2 $x1 $y1 $x2 $y2 }
-proc avia2 {x1 y1 x2 y2} { area via2 m2  m3 $x1 $y1 $x2 $y2 }
-proc avia3 {x1 y1 x2 y2} { area via3 m3  m4 $x1 $y1 $x2 $y2 }
-
 # strip contacts, with met1 kept narrow (0.26 um) so that it stays clear of
 # the gate poly beside it: met1 encloses along the strip only
 proc smcon {x1 y1 x2 y2} {
@@ -385,17 +370,7 @@ set gry1 [expr {$ym1 - 7.0}]
 set gry2 [expr {$ym2 + 2.2}]
 foreach {ax ay bx by} [list $grx1 $gry1 $grx2 $gry1  $grx1 $gry2 $grx2 $gry2 \
         $grx1 $gry1 $grx1 $gry2  $grx2 $gry1 $grx2 $gry2] {
-    # tap strip, 0.17 um wide along the side
-    set h [expr {$ay == $by}]
-    at [expr {$ax - 0.085}] [expr {$ay - 0.085}] [expr {$bx + 0.085}] [expr {$by + 0.085}]
-    paint li
-    at [expr {$ax - ($h ? -0.3 : 0.085)}] [expr {$ay - ($h ? 0.085 : -0.3)}] \
-       [expr {$bx + ($h ? -0.3 : 0.085)}] [expr {$by + ($h ? 0.085 : -0.3)}]
-    paint psc
-    at [expr {$ax - 0.205}] [expr {$ay - 0.205}] [expr {$bx + 0.205}] [expr {$by + 0.205}]
-    paint psd
-    amcon [expr {$ax - ($h ? -0.3 : 0.085)}] [expr {$ay - ($h ? 0.085 : -0.3)}] \
-          [expr {$bx + ($h ? -0.3 : 0.085)}] [expr {$by + ($h ? 0.085 : -0.3)}]
+    tapside $ax $ay $bx $by
     rect m1 [expr {$ax - 0.4}] [expr {$ay - 0.4}] [expr {$bx + 0.4}] [expr {$by + 0.4}]
     avia1 [expr {$ax - 0.34}] [expr {$ay - 0.34}] [expr {$bx + 0.34}] [expr {$by + 0.34}]
 }
