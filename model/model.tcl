@@ -186,15 +186,21 @@ proc model::kind {model} {
     }
 }
 
-# the one element that a test script accepts, or an error naming what;
-# vars is a dict of the caller's values that the test reads
-proc model::one {elements what test {vars {}}} {
+# the elements that a test script accepts; vars is a dict of the caller's
+# values that the test reads, beside name, nets, model, params and kind
+proc model::matching {elements test vars} {
     dict with vars {}
     set found {}
     foreach e $elements {
         lassign $e name nets model params kind
         if $test { lappend found $e }
     }
+    return $found
+}
+
+# the one element that a test script accepts, or an error naming what
+proc model::one {elements what test {vars {}}} {
+    set found [matching $elements $test $vars]
     if {[llength $found] != 1} {
         fail "$what: found [llength $found] candidates, expected one"
     }
@@ -205,12 +211,7 @@ proc model::one {elements what test {vars {}}} {
 # parallel on the same nets (a MIM drawn as several plates, a device whose
 # fingers differ in size); or an error naming what
 proc model::group {elements what test {vars {}}} {
-    dict with vars {}
-    set found {}
-    foreach e $elements {
-        lassign $e name nets model params kind
-        if $test { lappend found $e }
-    }
+    set found [matching $elements $test $vars]
     if {![llength $found]} { fail "$what: found 0 candidates, expected one" }
     lassign [lindex $found 0] - nets0 - - kind0
     foreach e $found {
