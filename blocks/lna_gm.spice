@@ -2,10 +2,11 @@
 * lna_gm.spice : grounded-source input device, cascode and input DC block
 * ----------------------------------------------------------------------------
 
-.subckt lna_gm rfin g1 gate1 vcas d2 m1src vss
+.subckt lna_gm rfin gsum gate1 vcas d2 m1src vss
 
-* input DC block, top plate on g1 to keep its parasitics off the input
-xcin g1   rfin  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* input DC block, top plate on the summing node with Rf to keep its
+* parasitics off the input
+xcin gsum rfin  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * 140 fingers of 2 um at 50 uA each: moderate inversion, and the gm that
 * holds the noise figure at the slow hot corner, where channel noise of

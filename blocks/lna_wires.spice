@@ -2,8 +2,9 @@
 * lna_wires.spice : wire loads and resistance estimates of the drawing
 * ----------------------------------------------------------------------------
 
-.subckt lna_wires rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd rfout
+.subckt lna_wires rfin gsum g1 gate1 d2 vb vcas vbt vbf ncas iref pd rfout
 + m1src refgnd vdd vddld vddbuf vss fsrc src tailgnd gate fgate
++ route_cin_sq=2 route_down_sq=12.9 route_along_sq=70
 + gate_fingers=140 gate_w=2 gate_l=0.15 gate_end_cuts=2 gate_head_sq=1.3
 + gate_mcon=560 gate_via1=578 gate_via2=208 gate_via3=812
 + gate_bus_sq=40.5 gate_plate_sq=10.6
@@ -25,6 +26,24 @@
 * contact models, each at the corner's values and temperature. The counts
 * above are what the drawing of layout/lna_core.tcl gives at least
 * (squares at most); tests/layout.test recounts them on the built GDS.
+
+* ----------------------------------------------------------------------------
+* g1 route, the summing node of Cin and Rf (gsum) to pin g1
+* ----------------------------------------------------------------------------
+* Rf's head joins Cin's top plate (met4, 30 um square) at the middle of its
+* right edge; the route leaves the plate at its lower left corner, where
+* the drawing keeps a gap between them with pin gsum on one side and g1 on
+* the other. The spread across the plate from the joint to the corner is
+* counted as route_cin_sq squares, the plate's one square with its
+* crowding into the corner. The route runs down the core's left side
+* (route_down_sq, from its top to the middle of the run below) and along
+* under the gate1 plate to pin g1 at the row's middle (route_along_sq),
+* squares of met4. The top level's join across the gap is left out (under
+* a tenth of a square).
+
+rr_cin   gsum  nr1   {rm4*route_cin_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
+rr_down  nr1   nr2   {rm4*route_down_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
+rr_along nr2   g1    {rm4*route_along_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
 
 * ----------------------------------------------------------------------------
 * M1 gate network, g1 to the fingers

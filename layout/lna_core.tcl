@@ -425,10 +425,13 @@ rect m3 [expr {$xcf + 15.5}] [expr {$ymim - 10.0}] $xd2b [expr {$ymim + 10.0}]
 avia3 [expr {$xd2a + 0.06}] [expr {$ymim - 9.94}] [expr {$xd2b - 0.06}] [expr {$ymim + 9.94}]
 rect m4 [expr {$xcf + 15.5}] [expr {$ymim - 10.0}] $xd2b [expr {$ymim + 10.0}]
 
-# g1: from Cin's top plate down the left side on met4 and along under the
-# gate1 plate to its middle, where pin g1 stands beside pin gate1
+# g1: from under Cin's top plate down the left side on met4 and along under
+# the gate1 plate to its middle, where pin g1 stands beside pin gate1. A
+# gap keeps the route off the plate (gsum): the top level joins them
+# across it, through the route's estimate.
 set xg1r 3.6
-rect m4 $xg1r [expr {$ym1 - 5.0}] [expr {$xg1r + 1.0}] [expr {$ymim - 14.0}]
+set yg1t [expr {$ymim - 15.46}]                  ;# 0.65 um under the plate
+rect m4 $xg1r [expr {$ym1 - 5.0}] [expr {$xg1r + 1.0}] $yg1t
 rect m4 $xg1r [expr {$ym1 - 5.0}] [expr {$xs + 0.8}] [expr {$ym1 - 4.4}]
 
 # ----------------------------------------------------------------------------
@@ -873,6 +876,11 @@ pin rfin  metal4 [expr {$xcin - 15.67}] $ymim
 # through the gate network's estimate
 pin gate1 metal4 $xs [expr {$ym1 - 3.0}]
 pin g1    metal4 $xs [expr {$ym1 - 4.7}]
+# gsum where Rf's head joins Cin's plate and at the plate's corner, g1 at
+# the route's top across the gap from it
+pin gsum  metal4 [expr {[head $xrf2 -1] - 1.5}] $ymim
+pin gsum  metal4 [expr {$xg1r + 1.1}] [expr {$yg1t + 1.0}]
+pin g1    metal4 [expr {$xg1r + 0.5}] [expr {$yg1t - 0.3}]
 pin d2    metal4 [expr {($xd2a + $xd2b) / 2}] $ymim
 pin vss   metal2 2.0 $yvss
 # m1src at both ends of its plate, refgnd beside it at the mean drop
@@ -922,7 +930,8 @@ foreach leg {npd ntc nbf ncas} {
 # the left half of the gate1 plate, met3 and met4 in parallel; the left
 # segment of the top gate bus, met1 and met2 in parallel, from the ring
 # to the middle strap; the two halves of the m1src plate in series; the
-# reference's met3 riser and met4 strap in series
+# reference's met3 riser and met4 strap in series; Cin's top plate, and
+# the g1 route down the left side and along to pin g1
 set xgmid [expr {($xg1a + $xg1b) / 2}]
 lappend plates \
     gate_plate      gate1 met3 [list $xg1a $yg1a $xgmid $yg1b] y 0 \
@@ -932,7 +941,10 @@ lappend plates \
     src_plate+left  m1src met4 [list $xsa $ysa [expr {$xgs1 - 0.3}] $ysb] y 0 \
     src_plate+right m1src met4 [list [expr {$xgs2 + 0.3}] $ysa $xsb $ysb] y 0 \
     ref_strap+riser refgnd met3 [list [expr {$xr0 - 0.3}] [expr {$ym1 - 0.5}] [expr {$xr0 + 0.3}] [expr {$ym1 + 4.0}]] x 0 \
-    ref_strap+strap refgnd met4 [list $xrpin $yrs1 $xr0 $yrs2] y 0
+    ref_strap+strap refgnd met4 [list $xrpin $yrs1 $xr0 $yrs2] y 0 \
+    route_cin       gsum  met4 [list [expr {$xcin - 14.0}] [expr {$ymim - 14.7}] [expr {$xcin + 15.4}] [expr {$ymim + 14.7}]] y 0 \
+    route_down      g1    met4 [list $xg1r [expr {$ym1 - 4.7}] [expr {$xg1r + 1.0}] $yg1t] x 0 \
+    route_along     g1    met4 [list [expr {$xg1r + 0.5}] [expr {$ym1 - 5.0}] $xs [expr {$ym1 - 4.4}]] y 0
 set nstraps [expr {(141 - 3) / 8 + 1}]
 for {set k 3} {$k <= 141} {incr k 8} {
     lappend plates nc_strap_$k nc met3 \
@@ -941,7 +953,7 @@ for {set k 3} {$k <= 141} {incr k 8} {
 }
 # a label, not a port, on each internal net that a plate names, at the
 # first such plate's centre, so that the layout test can trace the net
-set labelled {rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd vdd vss m1src refgnd}
+set labelled {rfin gsum g1 gate1 d2 vb vcas vbt vbf ncas iref pd vdd vss m1src refgnd}
 foreach {name net layer box axis current} $plates {
     if {$net in $labelled} continue
     lassign $box x1 y1 x2 y2

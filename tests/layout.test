@@ -20,11 +20,11 @@
 # the plate's width lies (x or y; the current runs along the other), and
 # CURRENT i_m1, i_ref or i_tail, optionally with a factor (0.5*i_m1), or
 # 0 for a plate that carries no DC current. The plates named gate_bus,
-# gate_plate, src_plate and ref_strap (or NAME.PART for parallel pieces,
-# NAME+PART for pieces in series) give the squares behind gate_bus_sq,
-# gate_plate_sq, src_plate_sq and ref_strap_sq; in the buffer fsrc_plate,
-# tail_plate, tail_join, fdrn_plate, fdrn_strip and fgate_bar those behind
-# the parameters of the same names with _sq.
+# gate_plate, src_plate, ref_strap, route_cin, route_down and route_along
+# (or NAME.PART for parallel pieces, NAME+PART for pieces in series) give
+# the squares behind the parameters of the same names with _sq, as do
+# fsrc_plate, tail_plate, tail_join, fdrn_plate, fdrn_strip and fgate_bar
+# in the buffer.
 #
 # The currents come from the headroom bench at ss and sf on the extracted
 # core (signoff sim, one corner at a time), which prints them.
@@ -231,6 +231,9 @@ set square_rules {
     gate_plate_sq gate_plate met3
     src_plate_sq  src_plate  met4
     ref_strap_sq  ref_strap  met3
+    route_cin_sq  route_cin  met4
+    route_down_sq route_down met4
+    route_along_sq route_along met4
     fsrc_plate_sq fsrc_plate met3
     tail_plate_sq tail_plate met3
     tail_join_sq  tail_join  met3
@@ -685,9 +688,9 @@ test layout-3.1 {every parameter of lna_wires is checked here or is not drawn} -
     set unknown
 } -result {}
 
-test layout-3.2 {the estimated paths end on pins of their own: gate1, g1, m1src, refgnd, vss} -body {
+test layout-3.2 {the estimated paths end on pins of their own: gsum, g1, gate1, m1src, refgnd, vss} -body {
     set bad {}
-    foreach net {gate1 g1 m1src refgnd vss} {
+    foreach net {gsum g1 gate1 m1src refgnd vss} {
         if {$net ni [drawn_labels]} { lappend bad "no label $net"; continue }
         set kv [drawn_net $net]
         if {[fig $kv $net.labels] != 1} { lappend bad "$net joined to another pin" }
@@ -737,6 +740,10 @@ test layout-3.8 {every plate of lna_core.plates lies in its net's metal} -body {
         }
     }
     join $bad \n
+} -result ""
+
+test layout-3.9 {the g1 route: squares of Cin's plate, down the left side and along to g1} -body {
+    drawn_shortfalls route g1
 } -result ""
 
 foreach corner {ss sf} {
