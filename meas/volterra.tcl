@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] wrdata.tcl]
 set usage "volterra.tcl PARAMS"
 
 # The method of nonlinear currents on the nodal admittance matrix Y(w) of
-# the model's sixteen-node small-signal circuit, after "5 GHz CMOS
+# the model's seventeen-node small-signal circuit, after "5 GHz CMOS
 # LNA/Receiver Design for Wireless Local Area Networks" (J. S. Fairbanks,
 # 2003), sections IV.2 Grounded-Source Nonlinear Transfer Function, IV.2.3
 # Third-Order Intermodulation Distortion in Volterra Transfer Form and IV.3
@@ -23,6 +23,8 @@ set usage "volterra.tcl PARAMS"
 # each I driven into Y at the sum of its frequencies. X2 holds the second-
 # order products of every element, so what Rf and the capacitances feed
 # back at 2 f and at the difference frequency enters the third order.
+# Cin and Rf meet at gsum, which the route rsum joins to g1, where Lg and
+# M1's gate network start; the route is linear and only shapes the kernels.
 # M1's source s1 returns to ground through rs1 and the follower's source
 # fs to the output node src through rsf, so each control voltage carries
 # the drop of its own current there: both devices are degenerated, their
@@ -39,13 +41,14 @@ namespace eval volterra {
     # bias nets first: each on its own decoupling, they are eliminated
     # before the signal nodes, so that an open written as 1e18 ohm to one of
     # them leaves no pivot of its own among the signal nodes
-    variable nodes {vb vcas vbf vbt rfin g1 gate1 s1 fb nc d2 fg fgate fs src rfout}
+    variable nodes {vb vcas vbf vbt rfin gsum g1 gate1 s1 fb nc d2 fg fgate fs src rfout}
 
     # parameter and its range
     variable ranges {
         rs      positive    f1      positive    f2      positive
         temp    positive    vdd0    positive
-        cin     nonnegative c_rfin  nonnegative lg      nonnegative
+        cin     nonnegative c_rfin  nonnegative c_gsum  nonnegative
+        rsum    nonnegative lg      nonnegative
         rlg     positive    c_g1    nonnegative rg      positive
         rs1     nonnegative
         c_gate1 nonnegative c_gn    nonnegative c_gd    nonnegative
@@ -160,11 +163,12 @@ proc volterra::params {path} {
 # the magnitudes stamped there, against which a pivot is judged.
 
 # node index; ground is -1, and so is M1's source when rs1 is 0; the
-# follower's source is the output node src when rsf is 0, and its gate
-# Cc's plate fg when rgf is 0
+# summing node gsum is g1 when rsum is 0, the follower's source the output
+# node src when rsf is 0, and its gate Cc's plate fg when rgf is 0
 proc volterra::index {node} {
     variable nodes
     if {$node eq "0" || ($node eq "s1" && "s1" ni $nodes)} { return -1 }
+    if {$node eq "gsum" && "gsum" ni $nodes} { set node g1 }
     if {$node eq "fs" && "fs" ni $nodes} { set node src }
     if {$node eq "fgate" && "fgate" ni $nodes} { set node fg }
     lsearch -exact $nodes $node
@@ -209,11 +213,12 @@ proc volterra::matrix {p w} {
     set m [dict create]
     foreach {kind a b name} {
         c  rfin  0     c_rfin      r  rfin  0     rs
-        c  rfin  g1    cin         c  g1    0     c_g1
+        c  rfin  gsum  cin         c  gsum  0     c_gsum
+        c  g1    0     c_g1
         l  g1    vb    {rlg lg}    r  g1    gate1 rg
         c  vb    0     c_vb        r  vb    0     r_vb
         c  gate1 0     c_gate1     c  gate1 nc    c_gn
-        c  gate1 d2    c_gd        r  g1    fb    rf
+        c  gate1 d2    c_gd        r  gsum  fb    rf
         c  fb    0     c_fb        c  fb    d2    cf
         g  nc    s1    gds1        c  nc    0     c_nc
         c  nc    d2    c_nd        g  d2    nc    gds2
@@ -244,8 +249,11 @@ proc volterra::matrix {p w} {
         }
         branch m $a $b $y
     }
-    # M1's source return, the follower's gate network and its source
-    # return, each a short when 0
+    # the route from gsum to g1, M1's source return, the follower's gate
+    # network and its source return, each a short when 0
+    if {[dict get $p rsum] > 0} {
+        branch m gsum g1 [list [expr {1.0 / [dict get $p rsum]}] 0.0]
+    }
     if {[dict get $p rs1] > 0} {
         branch m s1 0 [list [expr {1.0 / [dict get $p rs1]}] 0.0]
     }
@@ -476,6 +484,7 @@ proc volterra::figures {p} {
     variable groups
     variable nodes
 
+    if {[dict get $p rsum] == 0} { set nodes [lsearch -all -inline -not -exact $nodes gsum] }
     if {[dict get $p rs1] == 0} { set nodes [lsearch -all -inline -not -exact $nodes s1] }
     if {[dict get $p rsf] == 0} { set nodes [lsearch -all -inline -not -exact $nodes fs] }
     if {[dict get $p rgf] == 0} { set nodes [lsearch -all -inline -not -exact $nodes fgate] }

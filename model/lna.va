@@ -19,7 +19,7 @@ module lna(rfin, rfout, vdd, vss);
     electrical rfin, rfout, vdd, vss;
 
     // internal nodes of the circuit
-    electrical g1, gate1, s1, fb, nc, d2, fg, fgate, fs, src;
+    electrical gsum, g1, gate1, s1, fb, nc, d2, fg, fgate, fs, src;
     // bias nets, each on its decoupling capacitance and the resistance of
     // the filter that feeds it (noiseless: the filters' noise is not kept)
     electrical vb, vcas, vbf, vbt;
@@ -34,9 +34,13 @@ module lna(rfin, rfout, vdd, vss);
     parameter real temp   = 300.15  from (0:inf);
     parameter real vdd0   = 1.8     from (0:inf);
 
-    // input network
+    // input network: Cin and Rf meet at gsum, Cin's plate, which the
+    // drawing's route (rsum) joins to g1, where Lg and M1's gate network
+    // start; c_gsum is the wiring on gsum
     parameter real cin    = 1.8e-12 from [0:inf);
     parameter real c_rfin = 0       from [0:inf);
+    parameter real c_gsum = 0       from [0:inf);
+    parameter real rsum   = 1       from (0:inf);
     parameter real lg     = 2.6e-9  from [0:inf);
     parameter real rlg    = 10      from (0:inf);
     parameter real c_g1   = 0       from [0:inf);
@@ -140,9 +144,13 @@ module lna(rfin, rfout, vdd, vss);
         // supply deviation
         I(vdds, vss) <+ gsense * (V(vdds, vss) - (V(vdd, vss) - vdd0));
 
-        // input: Cin, the pad, Lg with its loss to vb, gate resistance
-        I(rfin, g1)   <+ cin * ddt(V(rfin, g1));
+        // input: Cin, the pad, the route to g1, Lg with its loss to vb,
+        // gate resistance
+        I(rfin, gsum) <+ cin * ddt(V(rfin, gsum));
         I(rfin, vss)  <+ c_rfin * ddt(V(rfin, vss));
+        I(gsum, vss)  <+ c_gsum * ddt(V(gsum, vss));
+        I(gsum, g1)   <+ V(gsum, g1) / rsum;
+        I(gsum, g1)   <+ white_noise(kt4 / rsum, "rsum");
         I(g1, lgm)    <+ V(g1, lgm) / rlg;
         I(g1, lgm)    <+ white_noise(kt4 / rlg, "rlg");
         I(lgm, vb)    <+ V(ilg);                       // coil current
@@ -155,9 +163,9 @@ module lna(rfin, rfout, vdd, vss);
         I(gate1, nc)  <+ c_gn * ddt(V(gate1, nc));
         I(gate1, d2)  <+ c_gd * ddt(V(gate1, d2));
 
-        // shunt-shunt feedback: Rf and Cf from d2 to g1
-        I(g1, fb)     <+ V(g1, fb) / rf;
-        I(g1, fb)     <+ white_noise(kt4 / rf, "rf");
+        // shunt-shunt feedback: Rf and Cf from d2 to gsum
+        I(gsum, fb)   <+ V(gsum, fb) / rf;
+        I(gsum, fb)   <+ white_noise(kt4 / rf, "rf");
         I(fb, vss)    <+ c_fb * ddt(V(fb, vss));
         I(fb, d2)     <+ cf * ddt(V(fb, d2));
 

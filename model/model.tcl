@@ -14,8 +14,9 @@
 #      capacitances and conductances, .noise for the channel-noise factors;
 #      and lna_buffer whole, for its gain against the model's buffer;
 #      the drawing's resistance estimates of blocks/lna_wires.spice at the
-#      corner, of which M1's source return, the follower's gate network
-#      and its source return are resistors of the model;
+#      corner, of which the route from gsum to g1, M1's gate network and
+#      source return, the follower's gate network and its source return
+#      are resistors of the model;
 #   3. model/lna.va with those parameters: S21, S11, NF and the supply
 #      tone, then two tones of -30 dBm.
 #
@@ -503,7 +504,7 @@ proc model::head {title} {
 # drawn block's extraction numbers its devices.
 proc model::roles {flat} {
     set r [dict create]
-    set n [dict create rfin rfin rfout rfout g1 xlna.g1 gate1 xlna.gate1 \
+    set n [dict create rfin rfin rfout rfout gsum xlna.gsum g1 xlna.g1 gate1 xlna.gate1 \
                        d2 xlna.d2 vbt xlna.vbt vbf xlna.vbf pd pd vdd vdd]
     set m1 [group $flat "M1 (MOS gated by gate1)" {
         $kind eq "mos" && [lindex $nets 1] eq "xlna.gate1"}]
@@ -555,10 +556,11 @@ proc model::roles {flat} {
         $kind eq "cap" && [lsort $nets] eq [lsort [list xlna.d2 $fg]]} [list fg $fg]]
     dict set r m1 $m1
     dict set r m2 $m2
-    dict set r cin [group $flat "Cin (capacitor from rfin to g1)" {
-        $kind eq "cap" && [lsort $nets] eq [lsort {rfin xlna.g1}]}]
-    # Rf: resistors in series from g1 to fb
-    lassign [series $flat xlna.g1 $fb "Rf"] chain mids
+    # Cin and Rf meet at the summing node gsum, which the route joins to g1
+    dict set r cin [group $flat "Cin (capacitor from rfin to gsum)" {
+        $kind eq "cap" && [lsort $nets] eq [lsort {rfin xlna.gsum}]}]
+    # Rf: resistors in series from gsum to fb
+    lassign [series $flat xlna.gsum $fb "Rf"] chain mids
     dict set r rf $chain
     dict set n mids $mids
     # Rb: resistors in series from the follower's gate to vbf
@@ -612,8 +614,10 @@ proc model::roles {flat} {
     dict set r diodes $diodes
     dict set r lg [group $flat "Lg (coil at g1)" {$kind eq "coil" && "xlna.g1" in $nets}]
     dict set r ld [group $flat "Ld (coil at d2)" {$kind eq "coil" && "xlna.d2" in $nets}]
-    # resistance estimates of the top level: the gate network, the source
-    # return and the vdd feed of Ld, each a chain of resistors
+    # resistance estimates of the top level: the route from gsum to g1, the
+    # gate network, the source return and the vdd feed of Ld, each a chain
+    # of resistors
+    dict set r rsum [chain $flat xlna.gsum xlna.g1 "g1 route"]
     dict set r rg [chain $flat xlna.g1 xlna.gate1 "gate network"]
     set s1 [dict get $n s1]
     dict set r rs1 [expr {$s1 eq "0" ? {} : [chain $flat $s1 0 "M1's source return"]}]
@@ -635,7 +639,7 @@ proc model::roles {flat} {
     }
     dict set r decaps $decaps
 
-    set known [concat {*}[lmap key {m1 m2 mf mt mpd cin cf cc cout lg ld rg rf rb rgf rsf rt} {
+    set known [concat {*}[lmap key {m1 m2 mf mt mpd cin cf cc cout lg ld rsum rg rf rb rgf rsf rt} {
         dict get $r $key
     }] [lmap d [dict get $r diodes] { lindex $d 0 }] $decaps]
     # loads on fs and src beside the roles above: resistors in series to
@@ -660,7 +664,8 @@ proc model::roles {flat} {
     dict set r loads $loads
 
     # every element on a signal net must have a role or be a wiring capacitor
-    set signal [list rfin rfout xlna.g1 xlna.gate1 $nc xlna.d2 $fb $fg $fgate $fs $src {*}$mids {*}$rbmids]
+    set signal [list rfin rfout xlna.gsum xlna.g1 xlna.gate1 $nc xlna.d2 $fb $fg $fgate $fs $src \
+        {*}$mids {*}$rbmids]
     foreach e $flat {
         lassign $e name nets model params kind
         if {$kind eq "c" || $e in $known} continue
@@ -689,21 +694,23 @@ proc model::bufports {netsubs} {
 # keeps, and cin, cf, cc, cout for those across the MIMs (the plates'
 # fringe). A capacitor to an AC-ground net counts to ground; one between
 # two signal nets that the model does not couple counts to ground at both
-# ends; one across a gate network, Rf, Rb or the follower's source return
-# is left out; the inner nets of Rf and Rb give half to each end. The
-# follower's gate to src counts with its gate to fs, src lying within rsf
-# of fs, and Cc's plate (fg) counts as the follower's gate (fgate) towards
-# fs, src and d2, fg lying within rgf of fgate (ohms, against the kilohms
-# of a few femtofarads).
+# ends; one across the g1 route or M1's gate network (or both, gsum to
+# gate1), the follower's gate network, Rf, Rb or the follower's source
+# return is left out; the inner nets of Rf and Rb give half to each end.
+# The follower's gate to src counts with its gate to fs, src lying within
+# rsf of fs, Cc's plate (fg) counts as the follower's gate (fgate) towards
+# fs, src and d2, fg lying within rgf of fgate, and g1 counts as gsum
+# towards rfin and Rf's inner nets, g1 lying within rsum of gsum (ohms,
+# against the kilohms of a few femtofarads).
 proc model::wiring {flat roles} {
     set n [dict get $roles nodes]
     set role [dict create]
-    foreach k {rfin rfout g1 gate1 nc d2 fb fg fgate fs src} { dict set role [dict get $n $k] $k }
+    foreach k {rfin rfout gsum g1 gate1 nc d2 fb fg fgate fs src} { dict set role [dict get $n $k] $k }
     foreach m [dict get $n mids] { dict set role $m mid }
     foreach m [dict get $n rbmids] { dict set role $m rbmid }
     foreach k {vb vcas vbf vbt} { dict set role xlna.$k $k }
     set c [dict create]
-    foreach k {rfin rfout g1 gate1 nc d2 fb fg fgate fs src gn nd gd gsf cin cf cc cout vb vcas vbf vbt} {
+    foreach k {rfin rfout gsum g1 gate1 nc d2 fb fg fgate fs src gn nd gd gsf cin cf cc cout vb vcas vbf vbt} {
         dict set c $k 0.0
     }
     foreach e $flat {
@@ -716,20 +723,20 @@ proc model::wiring {flat roles} {
             {gate1 nc} { dict set c gn [expr {[dict get $c gn] + $v}]; continue }
             {d2 nc}    { dict set c nd [expr {[dict get $c nd] + $v}]; continue }
             {d2 gate1} { dict set c gd [expr {[dict get $c gd] + $v}]; continue }
-            {g1 rfin}  { dict set c cin [expr {[dict get $c cin] + $v}]; continue }
+            {gsum rfin} - {g1 rfin} { dict set c cin [expr {[dict get $c cin] + $v}]; continue }
             {d2 fb}    { dict set c cf [expr {[dict get $c cf] + $v}]; continue }
             {d2 fg} - {d2 fgate} { dict set c cc [expr {[dict get $c cc] + $v}]; continue }
             {rfout src} { dict set c cout [expr {[dict get $c cout] + $v}]; continue }
             {fg fs} - {fg src} - {fgate fs} - {fgate src} {
                 dict set c gsf [expr {[dict get $c gsf] + $v}]; continue
             }
-            {g1 gate1} - {fb mid} - {g1 mid} - {mid mid} - {fs src} - {ground ground} -
-            {fg fgate} - {fg rbmid} - {rbmid vbf} - {rbmid rbmid} continue
+            {g1 gsum} - {gate1 gsum} - {g1 gate1} - {fb mid} - {gsum mid} - {g1 mid} - {mid mid} -
+            {fs src} - {ground ground} - {fg fgate} - {fg rbmid} - {rbmid vbf} - {rbmid rbmid} continue
         }
         foreach end $ends {
             if {$end eq "ground"} continue
             if {$end eq "mid"} {
-                dict set c g1 [expr {[dict get $c g1] + $v / 2}]
+                dict set c gsum [expr {[dict get $c gsum] + $v / 2}]
                 dict set c fb [expr {[dict get $c fb] + $v / 2}]
             } elseif {$end eq "rbmid"} {
                 dict set c fg  [expr {[dict get $c fg] + $v / 2}]
@@ -853,20 +860,23 @@ proc model::figures {dir inoise {g1 v(xlna.g1)} {d2 v(xlna.d2)}} {
 # ----------------------------------------------------------------------------
 
 # lna_wires alone at the corner of a signoff header, each estimate driven
-# by 1 mA at one end with the other held: dict rg rs1 feed_ld rgf rsf rt
-# in ohm (M1's gate network, its source return, the feed of Ld, the
-# follower's gate network from Cc's plate, its source return to src and
-# the tail's return to vss). Its values are expressions of the corner's
-# r+c parameters and contact models, so ngspice evaluates them. The model
-# keeps the follower's drain on vdd, so the feed of vddbuf has no key.
-# 1 mA rather than 1 A leaves the p-well junction on fsrc at 2 mV.
+# by 1 mA at one end with the other held: dict rsum rg rs1 feed_ld rgf rsf
+# rt in ohm (the route from gsum to g1, M1's gate network, its source
+# return, the feed of Ld, the follower's gate network from Cc's plate, its
+# source return to src and the tail's return to vss). Its values are
+# expressions of the corner's r+c parameters and contact models, so
+# ngspice evaluates them. The model keeps the follower's drain on vdd, so
+# the feed of vddbuf has no key. 1 mA rather than 1 A leaves the p-well
+# junction on fsrc at 2 mV. The route ends on g1, which the first copy
+# drives for rg with gate1 held, so a second copy holds g1 and drives
+# gsum, every other port of it open.
 proc model::estimates {dir header {path ""}} {
     if {$path eq ""} { set path [file join $::root blocks lna_wires.spice] }
     if {![file isfile $header]} { fail "no such file: $header" }
     set subs [subckts [lines $path] $path]
     if {![dict exists $subs lna_wires]} { fail "$path: no .subckt lna_wires" }
     set ports [lindex [dict get $subs lna_wires] 0]
-    foreach port {g1 gate1 m1src vss vdd vddld gate fgate fsrc src tailgnd} {
+    foreach port {gsum g1 gate1 m1src vss vdd vddld gate fgate fsrc src tailgnd} {
         if {$port ni $ports} { fail "lna_wires has no port $port" }
     }
     set deck "* model bench: the drawing's resistance estimates\n.include $header\n"
@@ -879,13 +889,21 @@ proc model::estimates {dir header {path ""}} {
             default                     { append deck "rh_$port w_$port 0 1e12\n" }
         }
     }
-    set keys {rg g1 rs1 m1src feed_ld vddld rgf gate rsf fsrc rt tailgnd}
+    append deck "xu [join [lmap port $ports { string cat u_ $port }]] lna_wires\n"
+    foreach port $ports {
+        switch -- $port {
+            g1 - vss { append deck "vu_$port u_$port 0 dc 0\n" }
+            gsum     { append deck "iu_$port 0 u_$port dc 1m\n" }
+            default  { append deck "ru_$port u_$port 0 1e12\n" }
+        }
+    }
+    set keys {rsum u_gsum rg w_g1 rs1 w_m1src feed_ld w_vddld rgf w_gate rsf w_fsrc rt w_tailgnd}
     append deck ".control\nop\n"
-    foreach {key port} $keys { append deck "let ohm_$key = v(w_$port) / 1e-3\nprint ohm_$key\n" }
+    foreach {key node} $keys { append deck "let ohm_$key = v($node) / 1e-3\nprint ohm_$key\n" }
     append deck ".endc\n.end\n"
     set log [run $dir estimates.sp $deck]
     set out [dict create]
-    foreach {key port} $keys {
+    foreach {key node} $keys {
         set v [dict get [printed $log ohm_$key estimates.log] ohm_$key]
         if {$v <= 0} { fail "estimates.sp: $key of $v ohm" }
         dict set out $key $v
@@ -1008,10 +1026,10 @@ proc model::pass2 {dir roles op ohms} {
     set first [list \
         [{*}$src_of $src m1 [dict get $n gate1]] [{*}$src_of $src m2 [dict get $n nc]] \
         [{*}$src_of $src mf [dict get $n fgate]] [{*}$src_of $src mt xlna.vbt] \
-        [{*}$src_of $src cin [dict get $n g1]] [{*}$src_of $src cf [dict get $n d2]] \
+        [{*}$src_of $src cin [dict get $n gsum]] [{*}$src_of $src cf [dict get $n d2]] \
         [{*}$src_of $src cc [dict get $n d2]] [{*}$src_of $src cout [dict get $n src]] \
         [{*}$src_of $src rb [dict get $n fg]] [{*}$src_of $src lg [dict get $n g1]] \
-        [{*}$src_of $src ld [dict get $n d2]] [{*}$src_of $src rf [dict get $n g1]]]
+        [{*}$src_of $src ld [dict get $n d2]] [{*}$src_of $src rf [dict get $n gsum]]]
     set second [list \
         [{*}$src_of $src m1 [dict get $n nc]] [{*}$src_of $src m2 [dict get $n d2]] \
         [{*}$src_of $src mf [dict get $n fs]] [{*}$src_of $src mt [dict get $n src]] \
@@ -1226,7 +1244,7 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
     }
 
     # passives: the admittance seen at their signal end
-    foreach {tag net} [list cin [dict get $n g1] cf [dict get $n d2] cc [dict get $n d2] cout [dict get $n src]] {
+    foreach {tag net} [list cin [dict get $n gsum] cf [dict get $n d2] cc [dict get $n d2] cout [dict get $n src]] {
         dict set p $tag [{*}$im [into $a $src $tag $net] $w]
     }
     foreach tag {cin cf cc cout} {
@@ -1239,7 +1257,7 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
         dict set p $r [lindex $z 0]
     }
     # a resistor's through-conductance, and its own capacitance half at each end
-    set yin  [into $a $src rf [dict get $n g1]]
+    set yin  [into $a $src rf [dict get $n gsum]]
     set yout [into $a $src rf [dict get $n fb]]
     dict set p rf [expr {-1.0 / [lindex $yout 0]}]
     set rf_c [{*}$im [wrdata::cadd $yin $yout] $w]
@@ -1247,6 +1265,7 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
     set yout [into $a $src rb xlna.vbf]
     dict set p rb [expr {-1.0 / [lindex $yout 0]}]
     set rb_c [{*}$im [wrdata::cadd $yin $yout] $w]
+    dict set p rsum [dict get $ohms rsum]
     dict set p rg  [dict get $ohms rg]
     dict set p rs1 [dict get $ohms rs1]
     dict set p rgf [dict get $ohms rgf]
@@ -1258,7 +1277,8 @@ proc model::parameters {dir roles op src noise wires decaps ohms} {
 
     # node capacitances: wiring plus the devices'
     dict set p c_rfin  [dict get $wires rfin]
-    dict set p c_g1    [expr {[dict get $wires g1] + $rf_c / 2}]
+    dict set p c_gsum  [expr {[dict get $wires gsum] + $rf_c / 2}]
+    dict set p c_g1    [dict get $wires g1]
     dict set p c_gate1 [expr {[dict get $wires gate1] + $m1_gate}]
     dict set p c_gn    [expr {[dict get $wires gn] + $m1_gn}]
     dict set p c_gd    [dict get $wires gd]
@@ -1431,7 +1451,8 @@ proc model::peak {path g1 d2} {
 # engineering units of the printed parameters: name suffix and scale
 namespace eval model {
     variable units {
-        cin ff 1e15 c_rfin ff 1e15 lg nh 1e9 rlg ohm 1 c_g1 ff 1e15 rg ohm 1 rs1 ohm 1
+        cin ff 1e15 c_rfin ff 1e15 c_gsum ff 1e15 rsum ohm 1
+        lg nh 1e9 rlg ohm 1 c_g1 ff 1e15 rg ohm 1 rs1 ohm 1
         c_gate1 ff 1e15 c_gn ff 1e15 c_gd ff 1e15 rf ohm 1 c_fb ff 1e15 cf ff 1e15
         gm1 ms 1e3 gm1_2 ma_per_v2 1e3 gm1_3 ma_per_v3 1e3 gds1 ms 1e3
         c_nc ff 1e15 c_nd ff 1e15 c_m1 ff 1e15 gm2 ms 1e3 gds2 ms 1e3 c_m2 ff 1e15
@@ -1457,7 +1478,7 @@ proc model::show {argv} {
     set flat    [elements $netsubs]
     set roles   [roles $flat]
     set out {}
-    foreach key {m1 m2 mf mt mpd cin cf cc cout lg ld rf rb rg rs1 rgf rsf rt feed decaps} {
+    foreach key {m1 m2 mf mt mpd cin cf cc cout lg ld rf rb rsum rg rs1 rgf rsf rt feed decaps} {
         lappend out "$key = [lmap e [dict get $roles $key] { lindex $e 0 }]"
     }
     lappend out "diodes = [lmap d [dict get $roles diodes] { lindex $d 0 0 }]"

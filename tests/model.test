@@ -32,16 +32,23 @@ proc params {path} {
 # fed by a copy of v whose current an F source repeats. Channel noise is a
 # noisy resistor of 1/(gamma g) beside a noiseless one of -1/(gamma g).
 
-# M1's source node is ns1: the deck names its source node s1. The follower's
-# gate network is rgf with its noise, or as given by gate (a multiple of
-# rgf, and "noiseless" to drop its noise), for the tests that show that a
-# slip there would be seen
-proc equivalent {p {gate {}}} {
+# M1's source node is ns1: the deck names its source node s1. The route
+# from gsum to g1 (rsum) and the follower's gate network (rgf) are each
+# the resistor with its noise, or as a slip {name how ...} gives it (how a
+# multiple of the resistance, or "noiseless" to drop its noise), for the
+# tests that show that a slip there would be seen
+proc equivalent {p {slip {}}} {
     dict with p {}
-    set rgate $rgf
-    set gnoise ""
-    foreach g $gate {
-        if {$g eq "noiseless"} { set gnoise " noisy=0" } else { set rgate [expr {$g * $rgf}] }
+    foreach name {rsum rgf} {
+        set r($name) [set $name]
+        set quiet($name) ""
+    }
+    foreach {name how} $slip {
+        if {$how eq "noiseless"} {
+            set quiet($name) " noisy=0"
+        } else {
+            set r($name) [expr {$how * $r($name)}]
+        }
     }
     set t [expr {$temp - 273.15}]
     set lines [list "* lna.va as linear elements" ".temp $t"]
@@ -57,11 +64,12 @@ proc equivalent {p {gate {}}} {
     }}}
     lappend lines \
         "evs vdds0 0 vdd 0 1" "vvs vdds vdds0 dc [expr {-$vdd0}]" \
-        "c1 rfin g1 $cin" "c2 rfin 0 $c_rfin" \
+        "c1 rfin gsum $cin" "c2 rfin 0 $c_rfin" "c29 gsum 0 $c_gsum" \
+        "r30 gsum g1 $r(rsum)$quiet(rsum)" \
         "r1 g1 lgm $rlg" "l1 lgm vb $lg" "c3 vb 0 $c_vb" "r2 vb 0 $r_vb noisy=0" \
         "c4 g1 0 $c_g1" "r3 g1 gate1 $rg" "c5 gate1 0 $c_gate1" \
         "c6 gate1 nc $c_gn" "c7 gate1 d2 $c_gd" \
-        "r4 g1 fb $rf" "c8 fb 0 $c_fb" "c9 fb d2 $cf" \
+        "r4 gsum fb $rf" "c8 fb 0 $c_fb" "c9 fb d2 $cf" \
         "r27 ns1 0 $rs1" \
         "g1 nc ns1 gate1 ns1 $gm1" "r5 nc ns1 [expr {1.0 / $gds1}] noisy=0" \
         "c10 nc 0 $c_nc" "c11 nc d2 $c_nd" \
@@ -71,7 +79,7 @@ proc equivalent {p {gate {}}} {
         "r7 vcas 0 $r_vcas noisy=0" \
         "r8 d2 ldm $rld" "l2 ldm vdds $ld" "c15 d2 0 $c_d2" \
         "c16 d2 fg $cc" "r9 fg vbf $rb" "c17 vbf 0 $c_vbf" "r10 vbf 0 $r_vbf noisy=0" \
-        "c18 fg 0 $c_fg" "r29 fg fgate $rgate$gnoise" "c28 fgate 0 $c_fgate" \
+        "c18 fg 0 $c_fg" "r29 fg fgate $r(rgf)$quiet(rgf)" "c28 fgate 0 $c_fgate" \
         "g4 vdds fs fgate fs $gmf" "r11 fs vdds [expr {1.0 / $gdsf}] noisy=0" \
         "c19 fgate fs $c_gsf" "c20 fgate vdds $c_gdf" \
         "c27 fs 0 $c_fs" "c24 fs vdds $c_sv" "r28 fs src $rsf" \
@@ -192,13 +200,24 @@ test model-equations {lna.va agrees with its circuit in plain elements: S21, S11
     join [mismatches $a $b] "; "
 } -result ""
 
-# rgf halved or doubled, or without its noise, in the plain circuit must
-# show in rfout's voltage or in the input noise
+# rgf or rsum halved or doubled, or without its noise, in the plain
+# circuit must show in rfout's voltage or in the input noise
 test model-equations-rgf {rgf halved, doubled or noiseless in the circuit: the model disagrees} -body {
     lassign [modelrun] p a
     set out {}
-    foreach {tag gate want} {half 0.5 out double 2 out quiet noiseless in_noise} {
-        set b [run $tag [equivalent $p $gate] [dict get $p vdd0]]
+    foreach {tag how want} {half 0.5 out double 2 out quiet noiseless in_noise} {
+        set b [run $tag [equivalent $p [list rgf $how]] [dict get $p vdd0]]
+        set names [lmap m [mismatches $a $b] { lindex [split $m :] 0 }]
+        lappend out [expr {$want in $names}]
+    }
+    set out
+} -result {1 1 1}
+
+test model-equations-rsum {rsum halved, doubled or noiseless in the circuit: the model disagrees} -body {
+    lassign [modelrun] p a
+    set out {}
+    foreach {tag how want} {sum_half 0.5 out sum_double 2 out sum_quiet noiseless in_noise} {
+        set b [run $tag [equivalent $p [list rsum $how]] [dict get $p vdd0]]
         set names [lmap m [mismatches $a $b] { lindex [split $m :] 0 }]
         lappend out [expr {$want in $names}]
     }
@@ -311,24 +330,32 @@ proc edited {name tag edits} {
     spit [scratch $tag.spice] [string map $edits $text]
 }
 
-# the elements of lna_wires named for the follower's gate network (rgf_),
-# as the -roles line prints them, in sorted order
-proc gate_network {} {
-    set names [regexp -all -inline -line {^rgf_\S+} [slurp [file join $::root blocks lna_wires.spice]]]
-    if {![llength $names]} { error "lna_wires.spice has no rgf_ elements" }
+# the elements of lna_wires whose names start with a prefix, as the -roles
+# line prints them, in sorted order
+proc wires_named {prefix} {
+    set names [regexp -all -inline -line "^${prefix}\\S+" [slurp [file join $::root blocks lna_wires.spice]]]
+    if {![llength $names]} { error "lna_wires.spice has no $prefix elements" }
     lsort [lmap n $names { string cat xlna.xwires. $n }]
 }
 
-# a -roles run with the rgf line sorted
+# the follower's gate network (rgf_) and the route from gsum to g1 (rr_)
+proc gate_network {} { wires_named rgf_ }
+proc route {} { wires_named rr_ }
+
+# a -roles run with the rgf and rsum lines sorted
 proc roles_sorted {path} {
     set run [roles $path]
-    if {[dict exists $run roles rgf]} { dict set run roles rgf [lsort [dict get $run roles rgf]] }
+    foreach key {rgf rsum} {
+        if {[dict exists $run roles $key]} { dict set run roles $key [lsort [dict get $run roles $key]] }
+    }
     return $run
 }
 
-test model-roles-schematic {the schematic buffer: follower, its gate network and source return, tail and its return} -body {
+test model-roles-schematic {the schematic: Cin and Rf at gsum and the route to g1; follower, its gate network and source return, tail and its return} -body {
     roles_are [roles_sorted [file join $root blocks lna_buffer.spice]] [list \
-        rgf [gate_network] {*}{
+        rgf [gate_network] rsum [route] {*}{
+        cin xlna.xcore.xgm.xcin  rf {xlna.xcore.xfb.xrf2 xlna.xcore.xfb.xrf1}
+        node.gsum xlna.gsum  node.g1 xlna.g1  node.mids xlna.xcore.xfb.mid
         mf xlna.xbuf.xmf  mt xlna.xbuf.xmt  mpd xlna.xbuf.xmpd  cc xlna.xbuf.xcc
         cout xlna.xbuf.xcout  rb xlna.xbuf.xrb  loads xlna.xbuf.xrsrc
         diodes xlna.xwires.xdpw
@@ -340,7 +367,8 @@ test model-roles-schematic {the schematic buffer: follower, its gate network and
 } -result ""
 
 test model-roles-drawn {numbered devices, plates in parallel, chains and dummies: each role by its nets} -body {
-    roles_are [roles_sorted [file join $cases drawn.spice]] [list rgf [gate_network] {*}{
+    roles_are [roles_sorted [file join $cases drawn.spice]] [list rgf [gate_network] rsum [route] {*}{
+        node.gsum xlna.gsum
         m1 xlna.xcore.X0  m2 xlna.xcore.X1  mf xlna.xbuf.X3  mt xlna.xbuf.X7
         mpd xlna.xbuf.X10  cin xlna.xcore.X6  cf xlna.xcore.X5
         cc {xlna.xbuf.X0 xlna.xbuf.X1 xlna.xbuf.X2 xlna.xbuf.X4}
@@ -363,6 +391,34 @@ test model-roles-gate-wiring {wiring on the follower's gate apart from Cc's plat
     roles_are [roles [file join $cases drawn.spice]] {
         wiring.fgate {1.5 fF}  wiring.gsf {4.2 fF}  wiring.cc {2.1 fF}  wiring.fg {0.05 fF}
     }
+} -result ""
+
+# drawn.spice's wiring at the input: gsum to vss (4.0 fF) on gsum; gsum
+# and g1 to rfin (0.8 and 0.07 fF) with Cin; g1 to vss (3.0 fF) on g1;
+# gsum to g1 (0.2 fF, across the route), gate1 to gsum (0.01 fF, across
+# the route and the gate network) and gsum to Rf's inner net (0.15 fF,
+# across Rf's head) left out; Rf's inner net to vss (0.6 fF) half on gsum
+# and half on fb
+test model-roles-input-wiring {wiring at the summing node apart from g1} -body {
+    roles_are [roles [file join $cases drawn.spice]] {
+        wiring.gsum {4.3 fF}  wiring.cin {0.87 fF}  wiring.g1 {3 fF}  wiring.fb {0.3 fF}
+    }
+} -result ""
+
+test model-roles-cin-on-g1 {a core with Cin on g1, no summing node apart from it, fails} -body {
+    roles_refused [edited drawn.spice cinong1 {"X6 gsum rfin" "X6 g1 rfin"}] \
+        "model: error: Cin (capacitor from rfin to gsum): found 0 candidates, expected one"
+} -result ""
+
+test model-roles-rf-on-g1 {a core whose Rf ends on g1, not on the summing node, fails} -body {
+    roles_refused [edited drawn.spice rfong1 {"X3 gsum net_1" "X3 g1 net_1"}] \
+        "model: error: Rf, segment at xlna.gsum: found 0 candidates, expected one"
+} -result ""
+
+test model-roles-old-core {a core without the gsum pin fails} -body {
+    roles_refused [edited drawn.spice oldcore {
+        "rfin gsum g1 gate1" "rfin g1 gate1" "X6 gsum rfin" "X6 g1 rfin" "X3 gsum net_1" "X3 g1 net_1"}] \
+        "model: error: lna: xcore has the wrong number of nets for lna_core"
 } -result ""
 
 test model-roles-old-buffer {a buffer without the fsrc, src, tailgnd, gate and fgate pins fails} -body {
@@ -407,11 +463,21 @@ test model-roles-unplaced {a device on the follower's source with no role fails}
 # wires.spice stands in for lna_wires with plain resistors of known values
 # between the pins of each estimate, a header without the kit
 
-test model-estimates {each estimate from its own pins: rg 0.5, rs1 0.25, feed 2, rgf 12.5, rsf 0.75, rt 0.4 ohm} -body {
+# the route ends on g1, where the gate network starts: each reads its own
+# ohms, neither the other's current
+test model-estimates {each estimate from its own pins: rsum 4, rg 0.5, rs1 0.25, feed 2, rgf 12.5, rsf 0.75, rt 0.4 ohm} -body {
     set header [spit [scratch header.spice] "* no kit\n"]
     roles_are [roles [list $header [file join $cases wires.spice]] -estimates] {
-        rg_ohm 0.5  rs1_ohm 0.25  feed_ld_ohm 2  rgf_ohm 12.5  rsf_ohm 0.75  rt_ohm 0.4
+        rsum_ohm 4  rg_ohm 0.5  rs1_ohm 0.25  feed_ld_ohm 2  rgf_ohm 12.5  rsf_ohm 0.75  rt_ohm 0.4
     }
+} -result ""
+
+test model-estimates-no-route {lna_wires without the gsum pin fails} -body {
+    set header [spit [scratch header.spice] "* no kit\n"]
+    set text [string map {"rfin gsum g1" "rfin g1"} [slurp [file join $cases wires.spice]]]
+    set text [regsub -line -all {^rr_.*$} $text ""]
+    roles_refused [list $header [spit [scratch noroute.spice] $text]] \
+        "model: error: lna_wires has no port gsum" -estimates
 } -result ""
 
 test model-estimates-no-gate-network {lna_wires without the gate and fgate pins fails} -body {

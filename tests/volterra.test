@@ -85,8 +85,9 @@ proc closed::dbm {h1 h3} {
 # ----------------------------------------------------------------------------
 #
 # cin, cc and cout of 1 F are shorts at the tones and their products, lg
-# of 1 H is open, every other capacitor is 0. So rfin = g1, d2 = fg and
-# src = rfout; gate1 = g1 since rg carries no current. M2 has no gds and
+# of 1 H is open, every other capacitor is 0, and rsum = 0 puts Cin and Rf
+# on g1. So rfin = g1, d2 = fg and src = rfout; gate1 = g1 since rg
+# carries no current. M2 has no gds and
 # passes M1's whole current into d2, where R_D = rld || rb = 200 ohm.
 # rf joins g1 to d2 when cf shorts fb to d2, and hangs open when cf = 0.
 # With x = V(g1), v = V(d2), e the EMF, Gs = 1/rs = 0.02 S, Gf = 1/rf,
@@ -391,6 +392,92 @@ test volterra-1.12 {rgf of 0: the follower's gate is Cc's plate, c_fgate as c_fg
 } {{} 1}
 
 # ----------------------------------------------------------------------------
+# Route from the summing node: rsum from gsum to g1
+# ----------------------------------------------------------------------------
+#
+# polynomial.params with rsum = R from gsum, where Cin and Rf meet, to g1
+# and c_gsum = C from gsum to ground; lg = 0 leaves Lg as rlg = RL =
+# 50 ohm from g1 to vb, which c_vb holds; cin, cc and cout are shorts of
+# 1 uF. Rf hangs open (cf = 0) and the gate draws no current, so C loads
+# gsum and the route divides its voltage with RL:
+#   X(w) = Gs / (Gs + j w C + 1/(R + RL)) * RL / (R + RL)
+# V(g1) per volt of EMF, Gs = 1/rs. Past g1 the circuit is memoryless as
+# in section 1 (v = -10 x - 40 x^3 at d2, the buffer's b1 = 1/2 and b3 =
+# -0.005 per V^2), so for the side of tone a against tone b
+#   H1 = -5 X(wa),  H3 = (-20 + 5) X(wa)^2 conj(X(wb))
+# of which M1 gives -20 and the buffer +5: each intercept lies
+# 10 log10 (|X(wa)| |X(wb)|) below its memoryless value, on both sides
+# alike. With R = 25 ohm and C = 1 pF:
+#   whole 11.1362, M1 9.8868, buffer 15.9074 dBm, gain 9.3214 dB
+# R halved or doubled moves every figure by more than 1.2 dB (whole
+# 9.9226 and 13.1698 dBm); R = 0 gives 8.5318 dBm and 11.9258 dB.
+
+proc closed::divide {w r c} {
+    set y [+ [complex [expr {0.02 + 1.0 / ($r + 50)}] 0] [complex 0 [expr {$w * $c}]]]
+    * [/ [complex 0.02 0] $y] [complex [expr {50.0 / ($r + 50)}] 0]
+}
+
+proc closed::route {r c} {
+    variable pi
+    foreach {name fa fb} {lower 4.945e9 4.955e9 upper 4.955e9 4.945e9} {
+        set xa [divide [expr {2 * $pi * $fa}] $r $c]
+        set xb [divide [expr {2 * $pi * $fb}] $r $c]
+        set h1 [* [complex -5 0] $xa]
+        set x3 [* [* $xa $xa] [conj $xb]]
+        set m1 [* [complex -20 0] $x3]
+        set bf [* [complex 5 0] $x3]
+        set g($name)   [expr {20 * log10(2 * [mod $h1])}]
+        set all($name) [dbm [mod $h1] [mod [+ $m1 $bf]]]
+        set one($name) [dbm [mod $h1] [mod $m1]]
+        set buf($name) [dbm [mod $h1] [mod $bf]]
+    }
+    dict create iip3_dbm       [expr {min($all(lower), $all(upper))}] \
+                iip3_lower_dbm $all(lower) \
+                iip3_upper_dbm $all(upper) \
+                gain_db        [expr {($g(lower) + $g(upper)) / 2}] \
+                iip3_m1_dbm    [expr {min($one(lower), $one(upper))}] \
+                iip3_buffer_dbm [expr {min($buf(lower), $buf(upper))}]
+}
+
+# polynomial.params with the route's circuit and rsum = r
+proc routed {tag r} {
+    derive polynomial $tag [list rsum $r c_gsum 1e-12 lg 0 rlg 50 cin 1e-6 cc 1e-6 cout 1e-6]
+}
+
+test volterra-1.13 {rsum of 25 ohm from 1 pF into 50 ohm: whole 11.1362 dBm, M1 9.8868, buffer 15.9074, 9.3214 dB} {
+    set f [volterra [routed route 25]]
+    list [compare $f [within [closed::route 25 1e-12] 0.001]] \
+         [compare $f {
+             iip3_dbm        11.1362 0.001  iip3_lower_dbm  11.1362 0.001
+             iip3_upper_dbm  11.1362 0.001  gain_db          9.3214 0.001
+             iip3_m1_dbm      9.8868 0.001  iip3_buffer_dbm 15.9074 0.001
+         }]
+} {{} {}}
+
+test volterra-1.14 {rsum halved or doubled: the intercept and the gain more than 1 dB off} {
+    set f [volterra [routed route 25]]
+    set far {}
+    foreach r {12.5 50} {
+        set want [closed::route $r 1e-12]
+        foreach name {iip3_dbm gain_db} {
+            lappend far [expr {abs([dict get $f $name] - [dict get $want $name]) > 1.0}]
+        }
+    }
+    set far
+} {1 1 1 1}
+
+test volterra-1.15 {rsum of 0: gsum is g1, c_gsum as c_g1; the closed form at 0 ohm and a micro-ohm alike} {
+    set a [volterra [derive polynomial sum_on_g1 {c_g1 1e-12}]]
+    set b [volterra [derive polynomial sum_short {rsum 0 c_gsum 1e-12}]]
+    set c [volterra [routed route0 0]]
+    set d [volterra [routed route1u 1e-6]]
+    list [compare $b [within $a 1e-9]] \
+         [expr {abs([dict get $a gain_db] - 20.0) > 0.01}] \
+         [compare $c [within [closed::route 0 1e-12] 0.001]] \
+         [compare $d [within $c 1e-5]]
+} {{} 1 {} {}}
+
+# ----------------------------------------------------------------------------
 # Shunt feedback with a closed form
 # ----------------------------------------------------------------------------
 #
@@ -630,6 +717,19 @@ test volterra-5.2 {full circuit with rgf halved or left out: each side over 0.06
     set far
 } {1 1 1 1}
 
+# So does the route of full.params (rsum = 8 ohm, about 0.25 dB)
+test volterra-5.3 {full circuit with rsum halved or left out: each side over 0.06 dB from the transient} {
+    set tran [fulltran]
+    set far {}
+    foreach r {4 0} {
+        set f [volterra [derive full sum$r [list rsum $r]]]
+        foreach name {iip3_lower_dbm iip3_upper_dbm} {
+            lappend far [expr {abs([dict get $f $name] - [dict get $tran $name]) > 0.06}]
+        }
+    }
+    set far
+} {1 1 1 1}
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
@@ -660,7 +760,7 @@ test volterra-6.5 {unknown parameter} {
 } {}
 
 test volterra-6.6 {repeated parameter} {
-    refused "*line 98: rf repeated (first on line 28)" \
+    refused "*line 101: rf repeated (first on line 28)" \
         [rewrite polynomial repeated {} {"rf = 500"}]
 } {}
 
@@ -699,6 +799,13 @@ test volterra-6.11 {usage: no file, two files, an option} {
     list [refused "*expected 1 data file(s), got 0*"] \
          [refused "*expected 1 data file(s), got 2*" $file $file] \
          [refused "*unknown option -f1*" -f1 4.9e9 $file]
+} {{} {} {}}
+
+test volterra-6.12 {a file without the summing node, a route below 0 ohm} {
+    list [refused "*nosum.params: missing parameter(s): c_gsum, rsum" \
+                [rewrite polynomial nosum {rsum {} c_gsum {}}]] \
+         [refused "*rsum must be at least 0, got -1" [derive polynomial rsumneg {rsum -1}]] \
+         [refused "*c_gsum must be at least 0, got -1e-15" [derive polynomial cgsumneg {c_gsum -1e-15}]]
 } {{} {} {}}
 
 # ----------------------------------------------------------------------------

@@ -5,22 +5,30 @@
 * order, Cc as four plates and Cout as two, Rb and the leak of src in two
 * segments each, dummy fingers on tailgnd and on src, wiring capacitors
 * across the buffer's devices and from the follower's gate (fgate), apart
-* from Cc's plate (gate). Only the nets count: the values are not
-* simulated.
+* from Cc's plate (gate), and on the summing node of Cin and Rf (gsum),
+* apart from g1. Only the nets count: the values are not simulated.
 
-.subckt lna_core rfin g1 gate1 d2 vb vcas vbt vbf ncas iref pd vdd vss m1src refgnd
+.subckt lna_core rfin gsum g1 gate1 d2 vb vcas vbt vbf ncas iref pd vdd vss m1src refgnd
 X0 m1src gate1 xgm_nc vss sky130_fd_pr__nfet_01v8 ad=0.39 pd=2.39 as=0.39 ps=2.39 w=2 l=0.15 nf=1 mult=140 m=140
 X1 d2 vcas xgm_nc vss sky130_fd_pr__nfet_01v8 ad=0.39 pd=2.39 as=0.39 ps=2.39 w=2 l=0.15 nf=1 mult=140 m=140
 X2 m1src m1src m1src vss sky130_fd_pr__nfet_01v8 ad=0.39 pd=2.39 as=0.39 ps=2.39 w=2 l=0.15 nf=1 mult=4 m=4
-X3 g1 net_1 vss sky130_fd_pr__res_high_po_5p73 l=4.5
+X3 gsum net_1 vss sky130_fd_pr__res_high_po_5p73 l=4.5
 X4 net_1 xfb_fb vss sky130_fd_pr__res_high_po_5p73 l=4.5
 X5 xfb_fb d2 sky130_fd_pr__cap_mim_m3_1 l=30 w=30
-X6 g1 rfin sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X6 gsum rfin sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 X7 vb vss sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 X8 vbf vss sky130_fd_pr__cap_mim_m3_1 l=25 w=20.48
 X9 vbt vss sky130_fd_pr__cap_mim_m3_1 l=25 w=20.48
 Cw0 d2 gate1 7.9e-16
 Cw1 d2 vss 3.67e-14
+Cw2 gsum vss 4.0e-15
+Cw3 rfin gsum 0.8e-15
+Cw4 g1 rfin 0.07e-15
+Cw5 g1 vss 3.0e-15
+Cw6 g1 gsum 0.2e-15
+Cw7 gate1 gsum 0.01e-15
+Cw8 gsum net_1 0.15e-15
+Cw9 net_1 vss 0.6e-15
 .ends lna_core
 
 .subckt lna_casgate ncas vcas vss

@@ -14,9 +14,11 @@ v1      emf     mid     dc 0 sin(0 {amp} {f1})
 v2      mid     0       dc 0 sin(0 {amp} {f2})
 rsource emf     rfin    {rs}
 
-* input network
-ccin    rfin    g1      {cin}
+* input network: Cin and Rf at gsum, the route to g1
+ccin    rfin    gsum    {cin}
 crfin   rfin    0       {c_rfin}
+cgsum   gsum    0       {c_gsum}
+rrsum   gsum    g1      {rsum}
 llg     g1      nlg     {lg}
 rrlg    nlg     0       {rlg}
 cg1     g1      0       {c_g1}
@@ -26,7 +28,7 @@ cgn     gate1   nc      {c_gn}
 cgd     gate1   d2      {c_gd}
 
 * feedback
-rrf     g1      fb      {rf}
+rrf     gsum    fb      {rf}
 cfb     fb      0       {c_fb}
 ccf     fb      d2      {cf}
 
