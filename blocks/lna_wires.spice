@@ -4,10 +4,10 @@
 
 .subckt lna_wires rfin gsum g1 gate1 d2 vb vcas vbt vbf ncas iref pd rfout
 + m1src refgnd vdd vddld vddbuf vss fsrc src tailgnd gate fgate
-+ route_cin_sq=2 route_down_sq=12.9 route_along_sq=70
++ route_cin_sq=2.6 route_down_sq=1.8
 + gate_fingers=140 gate_w=2 gate_l=0.15 gate_end_cuts=2 gate_head_sq=1.3
 + gate_mcon=560 gate_via1=578 gate_via2=208 gate_via3=812
-+ gate_bus_sq=40.5 gate_plate_sq=10.6
++ gate_bus_sq=40.5 gate_plate_sq=21.1
 + src_licon=426 src_mcon=213 src_via1=142 src_via2=195 src_via3=187
 + src_plate_sq=30
 + ref_licon=12 ref_mcon=10 ref_via1=6 ref_via2=3 ref_via3=3 ref_strap_sq=20
@@ -30,40 +30,43 @@
 * ----------------------------------------------------------------------------
 * g1 route, the summing node of Cin and Rf (gsum) to pin g1
 * ----------------------------------------------------------------------------
-* Rf's head joins Cin's top plate (met4, 30 um square) at the middle of its
-* right edge; the route leaves the plate at its lower left corner, where
-* the drawing keeps a gap between them with pin gsum on one side and g1 on
-* the other. The spread across the plate from the joint to the corner is
-* counted as route_cin_sq squares, the plate's one square with its
-* crowding into the corner. The route runs down the core's left side
-* (route_down_sq, from its top to the middle of the run below) and along
-* under the gate1 plate to pin g1 at the row's middle (route_along_sq),
-* squares of met4. The top level's join across the gap is left out (under
-* a tenth of a square).
+* Rf's head joins Cin's top plate (met4, 29.6 um square) at the middle of
+* its right edge, and the route leaves the plate through 3.2 um of its
+* bottom edge at the left corner, where the drawing keeps a gap with pin
+* gsum on the plate and g1 on the route's head. The spread across the
+* plate from the joint to that corner, a square with the crowding at both
+* ends, is counted as route_cin_sq. The route, met3 and met4 joined by
+* via3 arrays, runs down the core's left side to pin g1 beside the gate1
+* plate's left end (route_down_sq, squares of met4 with met3 beside it at
+* its sheet ratio, and the turn out of the head). The top level's joins
+* across the gap under Cin and from g1 to gate1 are left out (a tenth of
+* a square each).
 
 rr_cin   gsum  nr1   {rm4*route_cin_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
-rr_down  nr1   nr2   {rm4*route_down_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
-rr_along nr2   g1    {rm4*route_along_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
+rr_down  nr1   g1    {rm4*route_down_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
 
 * ----------------------------------------------------------------------------
 * M1 gate network, g1 to the fingers
 * ----------------------------------------------------------------------------
-* Pin gate1 stands at the middle of a met3 and met4 plate (via3 between
+* Pin gate1 stands at the left end of a met3 and met4 plate (via3 between
 * them) under the bottom gate bus, which a via2 array feeds along its
-* length: each half of the plate carries half the gate current, drawn
-* evenly, so it acts as a third of its squares and the two halves in
-* parallel as a sixth. The met1 and met2 top bus is fed at its ends and
-* its middle; its two segments (gate_bus_sq each, end feed to middle feed)
-* carry the top ends' half of the current, drawn evenly and fed at both
-* ends (a twelfth), a quarter of the current each: a 48th of a segment's
-* squares, referred to the whole current. Every finger end has
+* length. The plate carries the bottom ends' half of the gate current,
+* drawn evenly, and feeds the top bus at its two ends (an eighth of the
+* current each) and at its middle (a quarter): the mean drop at the gates
+* is 0.32 of the plate's end-to-end resistance, counted as a third of its
+* squares (gate_plate_sq, met3 and met4 in parallel). The met1 and met2
+* top bus is fed at its ends and its middle; its two segments
+* (gate_bus_sq each, end feed to middle feed) carry the top ends' half of
+* the current, drawn evenly and fed at both ends (a twelfth), a quarter
+* of the current each: a 48th of a segment's squares, referred to the
+* whole current. Every finger end has
 * gate_end_cuts licon cuts stacked along it; the first lies at the
 * finger, each further one behind at most gate_head_sq squares of head
 * poly. A finger's distributed poly, contacted at both ends, is
 * rp1 w / (12 l). The li pad and the via stacks' short runs are left out
 * (under a milliohm).
 
-rg_plate g1    ng4   {rm3*gate_plate_sq/6}
+rg_plate g1    ng4   {rm3*gate_plate_sq/3}
 +        tc1={tc1sky130_fd_pr__res_generic_m3}
 rg_via3  ng4   ng3   mrcvia3 m={gate_via3}
 rg_via2  ng3   ng2   mrcvia2 m={gate_via2}

@@ -27,13 +27,20 @@
 #     via3                         817: 812 in the gate1 plate, 5 at the
 #                                  middle strap
 #     bus and plate                gate1 plate of met3 and met4, 81.56 by
-#                                  2.0 um (40.8 squares), fed at its
-#                                  middle; top bus of met1 (0.62 um) and
+#                                  2.0 um (40.8 squares), fed at its left
+#                                  end; top bus of met1 (0.62 um) and
 #                                  met2 (0.40 um), 81.56 um long, fed at
 #                                  both ends and its middle. Referred to
-#                                  the whole gate current about 1 square
-#                                  of met1 (0.08 ohm in the plate, 0.21
-#                                  ohm in the top bus for the top ends).
+#                                  the whole gate current 0.32 ohm in the
+#                                  plate and 0.21 ohm in the top bus for
+#                                  the top ends.
+#   g1 route, Cin's plate (net gsum) to pin g1
+#     Cin's plate                  met4, 29.6 um square, from Rf's joint at
+#                                  the middle of its right edge to 3.2 um
+#                                  of its bottom edge at the left corner
+#     side run                     met3 and met4, 4.12 um wide, 10.1 um from
+#                                  its head to the gate1 plate's left end
+#                                  (2.5 squares each)
 #   M1 sources, net m1src
 #     licon                        426, six on each of 71 source strips
 #     mcon                         213, three a strip
@@ -131,7 +138,7 @@ foreach {x1 y1 x2 y2} [list 0.6 $ybot $xright $ybot 0.6 $ytop $xright $ytop \
 # close the buses into a ring. The bottom met2 bus reaches down to a via2
 # array under a gate1 plate of met3 and met4 (2 um) joined by a via3
 # array, which runs the whole row 1.1 um below the source plate and carries
-# pin gate1 at its middle, g1 beside it. From the plate a met4 strap climbs
+# pin gate1 at its left end, g1 beside it. From the plate a met4 strap climbs
 # at the row's middle, through a gap in the source plate, to the top bus,
 # which is thus fed at both ends and at its middle.
 #
@@ -425,14 +432,24 @@ rect m3 [expr {$xcf + 15.5}] [expr {$ymim - 10.0}] $xd2b [expr {$ymim + 10.0}]
 avia3 [expr {$xd2a + 0.06}] [expr {$ymim - 9.94}] [expr {$xd2b - 0.06}] [expr {$ymim + 9.94}]
 rect m4 [expr {$xcf + 15.5}] [expr {$ymim - 10.0}] $xd2b [expr {$ymim + 10.0}]
 
-# g1: from under Cin's top plate down the left side on met4 and along under
-# the gate1 plate to its middle, where pin g1 stands beside pin gate1. A
-# gap keeps the route off the plate (gsum): the top level joins them
-# across it, through the route's estimate.
-set xg1r 3.6
-set yg1t [expr {$ymim - 15.46}]                  ;# 0.65 um under the plate
-rect m4 $xg1r [expr {$ym1 - 5.0}] [expr {$xg1r + 1.0}] $yg1t
-rect m4 $xg1r [expr {$ym1 - 5.0}] [expr {$xs + 0.8}] [expr {$ym1 - 4.4}]
+# g1: from under Cin's top plate down the core's left side to the gate1
+# plate's left end, where pin g1 stands beside pin gate1, as met3 and met4
+# joined by via3 arrays, as wide as the space left of the stack allows. A
+# gap keeps the route off Cin's plate (gsum) and another off the gate1
+# plate: the top level joins each pair across its gap, the first through
+# the route's estimate, the second through the gate network's.
+set xrtl 0.7                                      ;# left edge
+set xrtr [expr {$xg1a - 0.4}]                     ;# side run, right edge
+set xrth 7.55                                     ;# head, right edge
+set yrtb [expr {$ym1 - 4.2}]                      ;# under the gate1 plate
+set yrtt [expr {$ymim - 15.205}]                  ;# head's top, 0.4 um under Cin's plate
+set yrt3 [expr {$ymim - 16.36}]                   ;# met3's top, 1.34 um under Cin's capm
+rect m3 $xrtl $yrtb $xrtr $yrt3
+rect m4 $xrtl $yrtb $xrtr [expr {$yrtt - 0.335}]  ;# clear of rfin's strip
+rect m3 $xrtr [expr {$ym1 + 0.25}] $xrth $yrt3
+rect m4 3.4 [expr {$ym1 + 2.2}] $xrth $yrtt
+avia3 [expr {$xrtl + 0.06}] [expr {$yrtb + 0.06}] [expr {$xrtr - 0.06}] [expr {$yrt3 - 0.06}]
+avia3 [expr {$xrtr + 0.06}] [expr {$ym1 + 2.26}] [expr {$xrth - 0.06}] [expr {$yrt3 - 0.06}]
 
 # ----------------------------------------------------------------------------
 # Pfet mirror array under the stack
@@ -872,15 +889,15 @@ foreach x [list 35.0 55.0 75.0 100.0] {
 
 # ports of the signal path
 pin rfin  metal4 [expr {$xcin - 15.67}] $ymim
-# gate1 at the middle of its plate, g1 beside it: the top level joins them
-# through the gate network's estimate
-pin gate1 metal4 $xs [expr {$ym1 - 3.0}]
-pin g1    metal4 $xs [expr {$ym1 - 4.7}]
+# gate1 at the left end of its plate, g1 beside it: the top level joins
+# them through the gate network's estimate
+pin gate1 metal4 [expr {$xg1a + 0.4}] [expr {$ym1 - 3.0}]
+pin g1    metal4 [expr {$xrtr - 0.4}] [expr {$ym1 - 3.0}]
 # gsum where Rf's head joins Cin's plate and at the plate's corner, g1 at
 # the route's top across the gap from it
 pin gsum  metal4 [expr {[head $xrf2 -1] - 1.5}] $ymim
-pin gsum  metal4 [expr {$xg1r + 1.1}] [expr {$yg1t + 1.0}]
-pin g1    metal4 [expr {$xg1r + 0.5}] [expr {$yg1t - 0.3}]
+pin gsum  metal4 [expr {$xrth - 1.0}] [expr {$yrtt + 0.6}]
+pin g1    metal4 [expr {$xrth - 1.0}] [expr {$yrtt - 0.3}]
 pin d2    metal4 [expr {($xd2a + $xd2b) / 2}] $ymim
 pin vss   metal2 2.0 $yvss
 # m1src at both ends of its plate, refgnd beside it at the mean drop
@@ -927,15 +944,14 @@ foreach leg {npd ntc nbf ncas} {
         y 0.5*i_ref
 }
 # plates behind the squares of the resistance estimates (no DC current):
-# the left half of the gate1 plate, met3 and met4 in parallel; the left
-# segment of the top gate bus, met1 and met2 in parallel, from the ring
-# to the middle strap; the two halves of the m1src plate in series; the
-# reference's met3 riser and met4 strap in series; Cin's top plate, and
-# the g1 route down the left side and along to pin g1
-set xgmid [expr {($xg1a + $xg1b) / 2}]
+# the gate1 plate, met3 and met4 in parallel; the left segment of the top
+# gate bus, met1 and met2 in parallel, from the ring to the middle strap;
+# the two halves of the m1src plate in series; the reference's met3 riser
+# and met4 strap in series; Cin's top plate; the g1 route's side run from
+# its head to pin g1, met3 and met4 in parallel
 lappend plates \
-    gate_plate      gate1 met3 [list $xg1a $yg1a $xgmid $yg1b] y 0 \
-    gate_plate.m4   gate1 met4 [list [expr {$xg1a + 0.06}] [expr {$yg1a + 0.06}] $xgmid [expr {$yg1b - 0.06}]] y 0 \
+    gate_plate      gate1 met3 [list $xg1a $yg1a $xg1b $yg1b] y 0 \
+    gate_plate.m4   gate1 met4 [list [expr {$xg1a + 0.06}] [expr {$yg1a + 0.06}] [expr {$xg1b - 0.06}] [expr {$yg1b - 0.06}]] y 0 \
     gate_bus        gate1 met1 [list [expr {$xm0 - 1.9}] [expr {$ym1 + 1.24}] $xgs1 [expr {$ym1 + 1.86}]] y 0 \
     gate_bus.m2     gate1 met2 [list [expr {$xm0 - 1.84}] [expr {$ym1 + 1.46}] $xgs1 [expr {$ym1 + 1.86}]] y 0 \
     src_plate+left  m1src met4 [list $xsa $ysa [expr {$xgs1 - 0.3}] $ysb] y 0 \
@@ -943,8 +959,8 @@ lappend plates \
     ref_strap+riser refgnd met3 [list [expr {$xr0 - 0.3}] [expr {$ym1 - 0.5}] [expr {$xr0 + 0.3}] [expr {$ym1 + 4.0}]] x 0 \
     ref_strap+strap refgnd met4 [list $xrpin $yrs1 $xr0 $yrs2] y 0 \
     route_cin       gsum  met4 [list [expr {$xcin - 14.0}] [expr {$ymim - 14.7}] [expr {$xcin + 15.4}] [expr {$ymim + 14.7}]] y 0 \
-    route_down      g1    met4 [list $xg1r [expr {$ym1 - 4.7}] [expr {$xg1r + 1.0}] $yg1t] x 0 \
-    route_along     g1    met4 [list [expr {$xg1r + 0.5}] [expr {$ym1 - 5.0}] $xs [expr {$ym1 - 4.4}]] y 0
+    route_down      g1    met4 [list $xrtl [expr {$ym1 - 3.0}] $xrtr [expr {$yrt3 - 0.1}]] x 0 \
+    route_down.m3   g1    met3 [list $xrtl [expr {$ym1 - 3.0}] $xrtr [expr {$yrt3 - 0.1}]] x 0
 set nstraps [expr {(141 - 3) / 8 + 1}]
 for {set k 3} {$k <= 141} {incr k 8} {
     lappend plates nc_strap_$k nc met3 \

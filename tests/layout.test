@@ -20,7 +20,7 @@
 # the plate's width lies (x or y; the current runs along the other), and
 # CURRENT i_m1, i_ref or i_tail, optionally with a factor (0.5*i_m1), or
 # 0 for a plate that carries no DC current. The plates named gate_bus,
-# gate_plate, src_plate, ref_strap, route_cin, route_down and route_along
+# gate_plate, src_plate, ref_strap, route_cin and route_down
 # (or NAME.PART for parallel pieces, NAME+PART for pieces in series) give
 # the squares behind the parameters of the same names with _sq, as do
 # fsrc_plate, tail_plate, tail_join, fdrn_plate, fdrn_strip and fgate_bar
@@ -233,7 +233,6 @@ set square_rules {
     ref_strap_sq  ref_strap  met3
     route_cin_sq  route_cin  met4
     route_down_sq route_down met4
-    route_along_sq route_along met4
     fsrc_plate_sq fsrc_plate met3
     tail_plate_sq tail_plate met3
     tail_join_sq  tail_join  met3
