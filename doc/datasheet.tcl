@@ -911,12 +911,12 @@ proc datasheet::main {argv} {
         "trishunt-front is a low-noise amplifier for the $band_words receive\
 path of a WLAN radio in SKY130. A grounded-source input device M1 under a\
 cascode M2 drives a coil load Ld, and resistive shunt-shunt feedback from the\
-cascode drain d2 to the gate node g1 (Rf in series with the DC block Cf) sets\
-the input match and the gain by a resistor ratio. A shunt coil Lg at g1\
-resonates the input capacitance and carries the gate bias. An AC-coupled\
-source follower drives the 50 ohm output. The IP runs from the 1.8 V supply\
-that it shares with digital logic, takes a reference current, and turns\
-every branch off when pd is asserted." "" \
+cascode drain d2 to the input node gsum (Rf in series with the DC block Cf)\
+sets the input match and the gain by a resistor ratio. A shunt coil Lg at\
+the gate node g1 resonates the input capacitance and carries the gate bias.\
+An AC-coupled source follower drives the 50 ohm output. The IP runs from\
+the 1.8 V supply that it shares with digital logic, takes a reference\
+current, and turns every branch off when pd is asserted." "" \
         "The block diagram shows the signal path from left to right. Lg and Ld\
 are lumped coils outside the drawn blocks." "" \
         "```" \
@@ -924,13 +924,13 @@ are lumped coils outside the drawn blocks." "" \
         "                                           |" \
         "                                          Ld" \
         "                                           | d2" \
-        " rfin --||-- g1 --\[Rg\]-- M1 --- M2 --------+--||--+-- follower --||-- rfout" \
-        "        Cin  |                  | vcas     |  Cc  |   + tail     Cout" \
-        "             +---- Rf ---||-----|----------+      Rb" \
-        "             |         Cf       |                 | vbf" \
-        "            Lg             lna_casgate            |" \
-        "             | vb               ^ ncas            | vbt" \
-        "             +---- lna_bias (reference, RC filters, pd switches) <-- iref, pd" \
+        " rfin --||-- gsum -\[Rr\]- g1 -\[Rg\]- M1 - M2 +--||--+-- follower --||-- rfout" \
+        "        Cin   |          |              |  |  Cc  |   + tail     Cout" \
+        "              +- Rf --||-|--------------|--+      Rb" \
+        "                      Cf |              | vcas    | vbf" \
+        "                        Lg         lna_casgate    |" \
+        "                         | vb           ^ ncas    | vbt" \
+        "                         +---- lna_bias (reference, RC filters, pd switches) <-- iref, pd" \
         "" \
         " lna_core = lna_gm (Cin, M1, M2) + lna_feedback (Rf, Cf) + lna_bias" \
         "```" ""

@@ -14,7 +14,8 @@ design work began, and every one of them changed the plan; R8 to R14 come
 from the review of the first cut on transistors, and case 1 from a second
 review of the plan. R15 to R23 come from the review of the drawn and
 extracted core, R24 to R31 from the review of the plan revised for its
-redraw, and R32 and R33 from the review of the redrawn core. The table in
+redraw, R32 and R33 from the review of the redrawn core, and R34 from a
+resistance count of the drawn core's g1 route. The table in
 section 2 gives each finding with the test or run that covers it in this
 revision, or the step in which that test comes. Figures are from the
 sign-off run ``signoff run signoff/lna.toml``, which simulates lna_core,
@@ -189,8 +190,8 @@ The findings, their fixes and their coverage are listed below.
        between the rows, and each strip's met1 covers only the half where
        its via lands (entry 26).
      - noise bench at every corner on the extracted core in the sign-off
-       run, with the drawing's resistances: NF 4.89 dB at ss, 0.11 dB
-       inside the limit; 3.70 dB at tt and 2.59 dB at ff. The fingers of the extracted core are simulated as
+       run, with the drawing's resistances: NF 4.98 dB at ss, 0.02 dB
+       inside the limit; 3.78 dB at tt and 2.65 dB at ff. The fingers of the extracted core are simulated as
        one finger repeated by m; the kit's nf form read 5.04 dB at ss
        (doc/failures.rst, entry 31, and tests/fingers.test). gate1 carries
        103 fF of wiring in the redrawn core (doc/failures.rst, entry 36),
@@ -250,10 +251,11 @@ The findings, their fixes and their coverage are listed below.
      - tests/layout.test (layout-3.3) counts on the built GDS 140
        fingers, 560 licon at the finger ends (two an end, the second
        behind 1.26 squares of head poly), 560 mcon, 578 via1, 208 via2
-       and 817 via3 on gate1 and the bus and plate squares. The estimate
-       is 0.92 ohm at tt, 0.73 at ss and 1.05 at the res-high corners,
-       over the 0.6 ohm budget (doc/failures.rst, entry 42); noise bench
-       at every corner with it in place, NF at ss 4.89 dB.
+       and 817 via3 on gate1 and the bus and plate squares. The estimate,
+       its plate fed from its end, is 1.17 ohm at tt, 0.99 at ss and 1.26
+       at the res-high corners, over the 0.6 ohm budget (doc/failures.rst,
+       entries 42 and 52); noise bench at every corner with it in place,
+       NF at ss 4.98 dB.
    * - R16
      - serious
      - M1's sources returned through one 2.43 um met2 plate with the pin at
@@ -362,7 +364,7 @@ The findings, their fixes and their coverage are listed below.
        margin at ss from the circuit: the follower of 32 fingers, whose gm
        divides the tail's noise, and Ld retuned to 4.2 nH for the drawn
        d2 (doc/failures.rst, entry 41).
-     - noise bench at every corner with the estimates: NF at ss 4.89 dB
+     - noise bench at every corner with the estimates: NF at ss 4.98 dB
        against 5.0, the design target of 4.85 dB missed after the
        attempts of entry 41; layout-3.3 and 3.4.
    * - R25
@@ -370,8 +372,8 @@ The findings, their fixes and their coverage are listed below.
      - An estimate between a labelled plate and vss is shorted in a
        capacitance-only extraction where metal joins them, and LVS fails
        on two shorted pins.
-     - g1 and gate1, m1src, refgnd and vss are separate nets of the drawn
-       core, each with its own pin, and lna joins them through the
+     - gsum and g1, g1 and gate1, m1src, refgnd and vss are separate nets
+       of the drawn core, each with its own pin, and lna joins them through the
        estimates; no substrate tap lies on m1src or refgnd.
      - LVS of lna_core (signoff/lna_core.toml) with the separate pins;
        layout-3.2 finds each of them as one labelled net; hand runs at ss
@@ -388,7 +390,7 @@ The findings, their fixes and their coverage are listed below.
        mrcp1, mrcl1, mrcvia to mrcvia4) and of rm1, rm3, rm4 and rp1 with
        their temperature coefficients, times the drawn counts and squares.
      - noise bench at the five corners and make crossings
-       (runs/crossings.csv: NF 4.72 dB at ss with high passives on the
+       (runs/crossings.csv: NF 4.78 dB at ss with high passives on the
        three extracted blocks); the core's estimates at each corner in
        doc/failures.rst, entry 40, the buffer's in entry 50 and in the
        model bench's log (rgf, rsf and the tail's return at each corner);
@@ -405,7 +407,7 @@ The findings, their fixes and their coverage are listed below.
      - lna_casgate's own psr row cannot fail for that block.
      - lna_casgate's own row is S21 with the block drawn (s21_casgate).
      - sparam in signoff/lna_casgate.toml at every corner, with the stack
-       drawn and extracted: s21_casgate at least 11.40 dB (ss). A hand run
+       drawn and extracted: s21_casgate at least 11.39 dB (ss). A hand run
        on a copy of the drawing without the MIM read 8.52 dB at ss and
        about 3 dB less than the drawn stack at every corner, and that
        copy failed LVS as well.
@@ -456,6 +458,13 @@ The findings, their fixes and their coverage are listed below.
        small signals.
      - The model compared at the lowest level 30 dB above the floor, with
        the slope there; iip3_twotone stays at -30 dBm.
-     - iip3_twotone at -30 dBm at every corner (-9.82 dBm at fs); the
+     - iip3_twotone at -30 dBm at every corner (-9.78 dBm at fs); the
        records at -35 and -25 dBm with slopes are not run in this
        revision. Listed in signoff/pending as twotone_floor.
+   * - R34
+     - serious
+     - Cin's plate to pin g1, 85 squares of met4, lay in no netlist: NF
+       5.19 dB at ss.
+     - Pin gsum, the route's estimate in lna_wires, and a route to the
+       gate1 plate's end.
+     - layout-3.9; noise bench: NF 4.98 dB at ss.

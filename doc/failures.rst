@@ -16,7 +16,7 @@ from drawing lna_core: DRC and LVS from ``signoff run
 signoff/lna_core.toml`` and ``signoff extract``, figures from hand runs of
 ``signoff sim signoff/lna.toml`` on the extracted core. Entries 44 on
 come from drawing lna_casgate and lna_buffer, with the figures of the
-configuration that each names.
+configuration that each names, and entry 52 from the core's g1 route.
 
 1. iref switch that never turned on
 ===================================
@@ -1086,3 +1086,65 @@ Three attempts were made to win back margin, each a hand run at fs:
 
 None was kept. The -9 dBm target stays missed, with -9.82 dBm as its
 best figure in the sign-off run, and the row is met at every corner.
+
+52. The g1 route outside the figures
+====================================
+
+The core drew net g1 from Cin's top plate, where Rf's head joins, down
+its left side on met4 (1.0 um) and along under the gate1 plate (0.6 um)
+to pin g1 at the row's middle: about 85 squares, which lay in series
+between the input's summing node and M1's gate network and in no
+simulated netlist, since extraction is capacitance only and the gate
+network's estimate began at pin g1. With Cin and Rf on a pin of their own
+(gsum) and the route's squares in lna_wires, NF at ss read 5.19 dB
+against the limit of 5.0 dB (``signoff sim signoff/lna.toml noise
+--corner ss``, 4.1 ohm of route at ss). The spread across Cin's plate,
+from Rf's joint at the middle of its right edge to the route's corner,
+is part of it: a relaxation of the plate's sheet on a 0.5 um grid, run
+by hand outside the project, gave 2.5 squares to an exit of 3.3 um and
+4.0 to one of 0.6 um.
+
+Hand runs of the noise bench at ss on the extracted core show two costs
+that pull apart: a resistance before g1 costs about 0.065 dB an ohm, one
+between g1 and the gates about 0.085, as Lg's circulating current
+crosses only the latter, and wiring on g1 about 0.002 dB a femtofarad,
+as it detunes the input. Each attempt below is a drawing of the route
+with its estimate, DRC and LVS clean:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - g1 to vss (fF)
+     - NF at ss (dB)
+     - Kept
+   * - route as drawn before, 1.0 and 0.6 um of met4
+     - 3.1
+     - 5.192
+     - no
+   * - met3 and met4 with via3 arrays, 4.1 um down the side and 4.8 um
+       along to the row's middle (9.4 squares, 0.45 ohm at ss)
+     - 19.7
+     - 5.002 (4.973 with the route's resistance taken out)
+     - no
+   * - the run along on met4 alone (13.9 squares)
+     - 12.2
+     - 5.001
+     - no
+   * - the run along 1.9 um wide, clear of the guard ring below it
+       (16.2 squares)
+     - 13.5
+     - 5.006
+     - no
+   * - no run along: pins g1 and gate1 at the gate1 plate's left end,
+       the side run of met3 and met4 (4.4 squares with Cin's plate,
+       0.21 ohm at ss), the plate fed from its end (0.32 ohm at tt
+       against 0.08 from its middle)
+     - 5.7
+     - 4.981
+     - yes
+
+The kept drawing holds the limit by 0.02 dB at ss, where the previous
+revision held it by 0.07 dB without the route in its figures. M1's gate
+network now reads 1.17 ohm at tt against 0.92 (entry 42), as its plate is
+fed from one end.

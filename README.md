@@ -3,11 +3,12 @@
 trishunt-front is a low-noise amplifier for the 4.9 to 5.0 GHz receive path
 of a WLAN radio in SKY130. A grounded-source input device M1 under a cascode
 M2 drives a coil load, and resistive shunt-shunt feedback from the cascode
-drain d2 to the gate node g1 sets the input match and the gain by a resistor
-ratio. A shunt coil at g1 resonates the input capacitance and carries the
-gate bias, and an AC-coupled source follower drives the 50 ohm output. It
-runs from the 1.8 V supply that it shares with digital logic, takes a
-100 uA reference current, and turns every branch off when pd is asserted.
+drain d2 to the input node sets the input match and the gain by a resistor
+ratio. A shunt coil at the gate node g1 resonates the input capacitance and
+carries the gate bias, and an AC-coupled source follower drives the 50 ohm
+output. It runs from the 1.8 V supply that it shares with digital logic,
+takes a 100 uA reference current, and turns every branch off when pd is
+asserted.
 
 Every block is a hand-written SPICE subcircuit. Three blocks are drawn in
 Magic from the kit's device generators, each clean in DRC and LVS and
@@ -20,7 +21,8 @@ only; the coils and the top level are not drawn. The resistances of the
 drawing that such an extraction cannot see are labelled estimates in
 blocks/lna_wires.spice, each between two pins that the drawing keeps
 apart and each an expression of the kit's r+c parameters at the corner
-times the drawing's counts and squares: M1's gate network (g1 to gate1),
+times the drawing's counts and squares: the route from Cin's top plate,
+where Rf joins, to the gate (gsum to g1), M1's gate network (g1 to gate1),
 the return of M1's sources to vss (m1src), the drop from that return to
 the mirror reference's Kelvin tap (refgnd), the follower's gate network
 (gate to fgate), its source contacts and plate (fsrc to src), the tail's
@@ -45,19 +47,20 @@ The signal runs from left to right. Lg and Ld are lumped coils with a Q of
                                            |
                                         Ld 4.2 nH
                                            | d2
- rfin --||-- g1 --[Rg]-- M1 --- M2 --------+--||--+--[Rgf]-- follower --[Rsf]--+--||-- rfout
-        Cin  |                  | vcas     |  Cc  |                    tail ---+  Cout
-             +---- Rf 655 -||---|----------+      Rb                    |  [Rt] to vss
-             |        lna_feedback         |      | vbf                 | vbt
-          Lg 2.6 nH                 lna_casgate   |                     |
-             | vb                      ^ ncas     |                     |
-             +---- lna_bias (reference, RC filters, pd switches) <-- iref, pd
+ rfin --||-- gsum -[Rr]- g1 -[Rg]- M1 - M2 +--||--+--[Rgf]-- follower --[Rsf]--+--||-- rfout
+        Cin   |          |              |  |  Cc  |                    tail ---+  Cout
+              +- Rf 655 -|-||-----------|--+      Rb                    |  [Rt] to vss
+            lna_feedback |              | vcas    | vbf                 | vbt
+                     Lg 2.6 nH     lna_casgate    |                     |
+                         | vb           ^ ncas    |                     |
+                         +---- lna_bias (reference, RC filters, pd switches) <-- iref, pd
 
  drawn cells   lna_core    lna_gm (Cin, M1, M2), lna_feedback (Rf, Cf), lna_bias
                lna_buffer  Cc, Rb, the follower in its isolated p-well, its tail, Cout
                lna_casgate the replica stack and the 4 pF decoupling of vcas
- estimates     [Rg] M1's gate network, [Rgf] the follower's, [Rsf] its source
-               contacts and plate, [Rt] the tail's return (blocks/lna_wires.spice)
+ estimates     [Rr] the route from Cin's plate to g1, [Rg] M1's gate network,
+               [Rgf] the follower's, [Rsf] its source contacts and plate,
+               [Rt] the tail's return (blocks/lna_wires.spice)
 ```
 
 ## 2. Ports
@@ -92,26 +95,26 @@ samples at each corner.
 
 | Row                               | Limit            | Worst     | Corner | Typical   | Margin   | Source |
 |-----------------------------------|------------------|-----------|--------|-----------|----------|--------|
-| S21 at 4.95 GHz                   | at least 9 dB    | 11.69 dB  | ss     | 14.36 dB  | 2.69 dB  | extracted |
-| S21 with mismatch                 | at least 9 dB    | 11.39 dB  | ss     | 14.05 dB  | 2.39 dB  | extracted |
+| S21 at 4.95 GHz                   | at least 9 dB    | 11.66 dB  | ss     | 14.33 dB  | 2.66 dB  | extracted |
+| S21 with mismatch                 | at least 9 dB    | 11.36 dB  | ss     | 14.03 dB  | 2.36 dB  | extracted |
 | S21 change, 1.62 to 1.98 V        | at most 1 dB     | 0.54 dB   | fs     | 0.46 dB   | 0.46 dB  | extracted |
-| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -15.0 dB  | fs     | -21.6 dB  | 7.0 dB   | extracted |
-| Rollett K, 0.1 to 20 GHz          | above 1          | 4.58      | ff     | 5.03      | 3.58     | extracted |
+| S11, 4.9 to 5.0 GHz               | at most -8 dB    | -15.2 dB  | fs     | -21.9 dB  | 7.2 dB   | extracted |
+| Rollett K, 0.1 to 20 GHz          | above 1          | 4.65      | ff     | 5.12      | 3.65     | extracted |
 | delta, 0.1 to 20 GHz              | below 1          | 0.994     | sf     | 0.992     | 0.006    | extracted |
-| NF at 4.95 GHz                    | at most 5 dB     | 4.93 dB   | ss     | 3.74 dB   | 0.07 dB  | extracted |
-| NF at typical (stretch)           | at most 4 dB     |           |        | 3.74 dB   | 0.26 dB  | extracted |
+| NF at 4.95 GHz                    | at most 5 dB     | 4.98 dB   | ss     | 3.78 dB   | 0.02 dB  | extracted |
+| NF at typical (stretch)           | at most 4 dB     |           |        | 3.78 dB   | 0.22 dB  | extracted |
 | Supply rejection, 1 to 100 MHz    | at least 25 dB   | 31.39 dB  | ff     | 32.83 dB  | 6.39 dB  | extracted |
 | Power, reference branch included  | at most 24 mW    |           |        | 22.99 mW  | 1.01 mW  | extracted |
 | Supply current under pd           | at most 5 uA     | 0.115 uA  | sf     | 0.064 uA  | 4.89 uA  | extracted |
-| Transient gain after pd release   | at least 9 dB    | 11.68 dB  | ss     | 14.33 dB  | 2.68 dB  | extracted |
+| Transient gain after pd release   | at least 9 dB    | 11.66 dB  | ss     | 14.30 dB  | 2.66 dB  | extracted |
 | Start-up after a 10 us supply ramp | at most 2 us    | 0.86 us   | fs     | 0 us      | 1.14 us  | extracted |
-| Two-tone IIP3, -30 dBm a tone     | at least -10 dBm | -9.82 dBm | fs     | -7.26 dBm | 0.18 dB  | extracted |
-| IIP3 at 4.95 GHz, model           | at least -10 dBm | -8.96 dBm | fs     | -6.80 dBm | 1.04 dB  | model |
-| IIP3, model, stretch              | at least -6 dBm  | -8.96 dBm | fs     | -6.80 dBm | missed at tt, ff and fs | model |
-| Model S21 against the transistors | at most 0.5 dB   | 0.086 dB  | fs     | 0.067 dB  | 0.414 dB | model |
-| S21, lna_buffer drawn alone       | at least 9 dB    | 11.30 dB  | ss     | 13.95 dB  | 2.30 dB  | extracted buffer |
-| S21, lna_casgate drawn alone      | at least 9 dB    | 11.40 dB  | ss     | 13.91 dB  | 2.40 dB  | extracted stack |
-| S21, lna_core drawn alone         | at least 9 dB    | 12.10 dB  | ss     | 14.62 dB  | 3.10 dB  | extracted core |
+| Two-tone IIP3, -30 dBm a tone     | at least -10 dBm | -9.78 dBm | fs     | -7.24 dBm | 0.22 dB  | extracted |
+| IIP3 at 4.95 GHz, model           | at least -10 dBm | -8.95 dBm | fs     | -6.79 dBm | 1.05 dB  | model |
+| IIP3, model, stretch              | at least -6 dBm  | -8.95 dBm | fs     | -6.79 dBm | missed at tt, ff and fs | model |
+| Model S21 against the transistors | at most 0.5 dB   | 0.105 dB  | fs     | 0.084 dB  | 0.395 dB | model |
+| S21, lna_buffer drawn alone       | at least 9 dB    | 11.29 dB  | ss     | 13.94 dB  | 2.29 dB  | extracted buffer |
+| S21, lna_casgate drawn alone      | at least 9 dB    | 11.39 dB  | ss     | 13.90 dB  | 2.39 dB  | extracted stack |
+| S21, lna_core drawn alone         | at least 9 dB    | 12.07 dB  | ss     | 14.60 dB  | 3.07 dB  | extracted core |
 | Core area, coils excluded         | reported         |           |        | 16636 um2 |          | layout |
 | lna_buffer and lna_casgate area   | reported         |           |        | 4584 and 2920 um2 |    | layout |
 
@@ -126,32 +129,35 @@ on this revision, the schematic at every corner and the extracted blocks
 at tt beside the model.
 
 Every figure above includes the drawing's resistances as the estimates of
-blocks/lna_wires.spice. At tt they read 0.92 ohm for M1's gate network,
-0.66 ohm for its source return, 10.74 ohm for the follower's gate
-network, 0.70 ohm for its source, 0.42 ohm for the tail's return and
-2.38 ohm for the follower's drain feed, 0.20 ohm of it the planned
-top-level run (doc/failures.rst, entries 40 and 50). NF at ss holds its
-limit by 0.07 dB, 0.045 dB less than in the previous revision, which
-simulated the buffer on its schematic; 0.025 dB of that is the
-follower's gate network. The two-tone IIP3 at
-fs holds its row by 0.18 dB: the drawn buffer's output node carries about
-110 fF of wiring that its schematic left out, which costs the follower
-about 0.6 dB of intercept at fs (doc/failures.rst, entry 51).
+blocks/lna_wires.spice. At tt they read 0.21 ohm for the route from
+Cin's plate to g1, 1.17 ohm for M1's gate network, 0.66 ohm for its
+source return, 10.74 ohm for the follower's gate network, 0.70 ohm for
+its source, 0.42 ohm for the tail's return and 2.38 ohm for the
+follower's drain feed, 0.20 ohm of it the planned top-level run
+(doc/failures.rst, entries 40, 50 and 52). NF at ss holds its limit by
+0.02 dB. The route runs down the core's left side to the gate1 plate's
+left end, where g1 meets gate1, so the plate is fed from its end: a run
+along the plate to its middle, as first drawn, put about 85 squares or,
+drawn wide, 20 fF of wiring on g1, and NF at ss at 5.19 and 5.00 dB
+(entry 52). The two-tone IIP3 at fs holds its row by 0.22 dB: the drawn
+buffer's output node carries about 110 fF of wiring that its schematic
+left out, which costs the follower about 0.6 dB of intercept at fs
+(doc/failures.rst, entry 51).
 
 The table below gives the figures reported without a limit, from the same
 run. S22 is the worst from 4.9 to 5.0 GHz.
 
 | Figure                 | tt       | ss       | ff       | fs       | sf       |
 |------------------------|----------|----------|----------|----------|----------|
-| S21 (dB)               | 14.36    | 11.69    | 16.74    | 15.57    | 13.04    |
-| S21 with mismatch, least (dB) | 14.05 | 11.39 | 16.47    | 15.21    | 12.77    |
-| S22 (dB)               | -7.99    | -6.86    | -8.33    | -7.96    | -7.82    |
-| NF (dB)                | 3.74     | 4.93     | 2.62     | 2.85     | 4.53     |
-| Two-tone IIP3 (dBm)    | -7.26    | -5.23    | -9.21    | -9.82    | -5.31    |
+| S21 (dB)               | 14.33    | 11.66    | 16.71    | 15.54    | 13.02    |
+| S21 with mismatch, least (dB) | 14.03 | 11.36 | 16.45    | 15.18    | 12.74    |
+| S22 (dB)               | -8.00    | -6.87    | -8.33    | -7.97    | -7.82    |
+| NF (dB)                | 3.78     | 4.98     | 2.65     | 2.88     | 4.57     |
+| Two-tone IIP3 (dBm)    | -7.24    | -5.21    | -9.18    | -9.78    | -5.28    |
 | S21 change over supply (dB) | 0.46 | 0.43    | 0.52     | 0.54     | 0.38     |
 | Start-up (us)          | 0        | 0        | 0        | 0.86     | 0        |
 
-S21 spreads 5.0 dB untrimmed, from 11.69 dB at ss to 16.74 dB at ff. The
+S21 spreads 5.0 dB untrimmed, from 11.66 dB at ss to 16.71 dB at ff. The
 loop gain of the matched shunt-shunt stage stays below 1 and the follower
 lies outside the loop, so about half of a change of M1's gm reaches S21.
 The stage split below comes from the model bench's AC run of the
@@ -160,8 +166,8 @@ and each stage after it against the node before.
 
 | Stage                      | ss       | ff       |
 |----------------------------|----------|----------|
-| g1                         | +1.7 dB  | +0.4 dB  |
-| g1 to d2                   | 18.2 dB  | 22.5 dB  |
+| g1                         | +1.7 dB  | +0.3 dB  |
+| g1 to d2                   | 18.2 dB  | 22.4 dB  |
 | d2 to rfout (Cc, follower, Cout) | -8.2 dB | -6.1 dB |
 
 The model bench (`model/model.tcl`, in the same run) measures the model's
@@ -170,8 +176,9 @@ follower's gm, gm2 and gm3 and the tail's output terms from DC sweeps of
 their copies, every conductance and capacitance from AC runs of the
 copies at 4.95 GHz, the channel-noise factors from .noise, the wiring
 from the netlist's capacitors and the drawing's estimates from lna_wires
-at the corner (M1's source return and the follower's gate network and
-source are resistors of the model; the follower's drain feed and the
+at the corner (the route from Cin's plate to g1, M1's gate network and
+source return and the follower's gate network and source are resistors
+of the model; the follower's drain feed and the
 tail's return are not, which makes the model read about 0.025 dB high at
 tt, doc/failures.rst, entry 49). It then runs model/lna.va beside the
 transistors; meas/volterra.tcl gives the IIP3 from the same parameters.
@@ -179,16 +186,16 @@ The model's own two-tone transient at -30 dBm a tone stands beside it.
 
 | Figure at 4.95 GHz                  | tt     | ss     | ff     | fs     | sf     |
 |-------------------------------------|--------|--------|--------|--------|--------|
-| S21, model (dB)                     | 14.42  | 11.76  | 16.81  | 15.65  | 13.11  |
-| S21, transistors (dB)               | 14.36  | 11.69  | 16.74  | 15.57  | 13.04  |
-| NF, model / transistors (dB)        | 3.71 / 3.74 | 4.91 / 4.93 | 2.59 / 2.62 | 2.82 / 2.85 | 4.51 / 4.53 |
-| S11, model / transistors (dB)       | -24.4 / -23.2 | -18.9 / -18.7 | -28.3 / -26.6 | -16.8 / -15.9 | -27.0 / -27.1 |
+| S21, model (dB)                     | 14.41  | 11.75  | 16.80  | 15.64  | 13.10  |
+| S21, transistors (dB)               | 14.33  | 11.66  | 16.71  | 15.54  | 13.02  |
+| NF, model / transistors (dB)        | 3.75 / 3.78 | 4.95 / 4.98 | 2.63 / 2.65 | 2.85 / 2.88 | 4.55 / 4.57 |
+| S11, model / transistors (dB)       | -24.5 / -23.7 | -18.9 / -18.9 | -28.7 / -27.2 | -16.8 / -16.1 | -27.1 / -26.9 |
 | Supply rejection, model / transistors (dB) | 32.5 / 32.8 | 33.9 / 34.4 | 31.2 / 31.4 | 31.2 / 31.5 | 33.9 / 34.2 |
-| IIP3, model by Volterra (dBm)       | -6.80  | -4.75  | -8.56  | -8.96  | -5.00  |
-| IIP3, model's two-tone (dBm)        | -7.12  | -4.89  | -9.26  | -9.49  | -5.23  |
-| IIP3, transistors' two-tone (dBm)   | -7.26  | -5.23  | -9.21  | -9.82  | -5.31  |
-| IIP3 of M1 / the buffer alone, model (dBm) | 5.25 / -6.40 | 5.08 / -4.12 | 5.40 / -8.31 | 3.52 / -8.59 | 6.74 / -4.59 |
-| Peak of d2/g1, model / transistors (GHz) | 4.338 / 4.336 | 4.216 / 4.216 | 4.478 / 4.475 | 4.204 / 4.199 | 4.496 / 4.498 |
+| IIP3, model by Volterra (dBm)       | -6.79  | -4.74  | -8.56  | -8.95  | -5.00  |
+| IIP3, model's two-tone (dBm)        | -7.11  | -4.88  | -9.25  | -9.48  | -5.22  |
+| IIP3, transistors' two-tone (dBm)   | -7.24  | -5.21  | -9.18  | -9.78  | -5.28  |
+| IIP3 of M1 / the buffer alone, model (dBm) | 5.24 / -6.39 | 5.07 / -4.11 | 5.38 / -8.30 | 3.51 / -8.58 | 6.73 / -4.58 |
+| Peak of d2/g1, model / transistors (GHz) | 4.336 / 4.335 | 4.215 / 4.214 | 4.477 / 4.473 | 4.202 / 4.198 | 4.494 / 4.496 |
 
 The model reads the IIP3 0.1 to 0.9 dB above the transistors' two-tone: it
 keeps M1 as a cubic of its gate voltage alone, while on the transistors

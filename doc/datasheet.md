@@ -4,7 +4,7 @@
 
 ## 1. Description
 
-trishunt-front is a low-noise amplifier for the 4.9 to 5.0 GHz receive path of a WLAN radio in SKY130. A grounded-source input device M1 under a cascode M2 drives a coil load Ld, and resistive shunt-shunt feedback from the cascode drain d2 to the gate node g1 (Rf in series with the DC block Cf) sets the input match and the gain by a resistor ratio. A shunt coil Lg at g1 resonates the input capacitance and carries the gate bias. An AC-coupled source follower drives the 50 ohm output. The IP runs from the 1.8 V supply that it shares with digital logic, takes a reference current, and turns every branch off when pd is asserted.
+trishunt-front is a low-noise amplifier for the 4.9 to 5.0 GHz receive path of a WLAN radio in SKY130. A grounded-source input device M1 under a cascode M2 drives a coil load Ld, and resistive shunt-shunt feedback from the cascode drain d2 to the input node gsum (Rf in series with the DC block Cf) sets the input match and the gain by a resistor ratio. A shunt coil Lg at the gate node g1 resonates the input capacitance and carries the gate bias. An AC-coupled source follower drives the 50 ohm output. The IP runs from the 1.8 V supply that it shares with digital logic, takes a reference current, and turns every branch off when pd is asserted.
 
 The block diagram shows the signal path from left to right. Lg and Ld are lumped coils outside the drawn blocks.
 
@@ -13,13 +13,13 @@ The block diagram shows the signal path from left to right. Lg and Ld are lumped
                                            |
                                           Ld
                                            | d2
- rfin --||-- g1 --[Rg]-- M1 --- M2 --------+--||--+-- follower --||-- rfout
-        Cin  |                  | vcas     |  Cc  |   + tail     Cout
-             +---- Rf ---||-----|----------+      Rb
-             |         Cf       |                 | vbf
-            Lg             lna_casgate            |
-             | vb               ^ ncas            | vbt
-             +---- lna_bias (reference, RC filters, pd switches) <-- iref, pd
+ rfin --||-- gsum -[Rr]- g1 -[Rg]- M1 - M2 +--||--+-- follower --||-- rfout
+        Cin   |          |              |  |  Cc  |   + tail     Cout
+              +- Rf --||-|--------------|--+      Rb
+                      Cf |              | vcas    | vbf
+                        Lg         lna_casgate    |
+                         | vb           ^ ncas    | vbt
+                         +---- lna_bias (reference, RC filters, pd switches) <-- iref, pd
 
  lna_core = lna_gm (Cin, M1, M2) + lna_feedback (Rf, Cf) + lna_bias
 ```
@@ -61,37 +61,37 @@ Sign-off runs every bench at the corners below, each at its own supply and tempe
 
 ## 4. Electrical characteristics
 
-Every row of the specification is listed below at each corner, with its limit, the worst figure over the corners and the margin to the limit. All come from the sign-off run (`signoff run signoff/lna.toml`, called by make test) whose report was written on 2026-12-24 16:50 UTC, with the verdict PASS. Source names what the row's runs simulated: extracted is lna_core, lna_casgate and lna_buffer, all drawn and extracted, model is the Verilog-A model bench, and layout is a drawn block itself. A row with mismatch takes 20 fixed-seed samples at each corner and shows the least at each corner. A dash marks a corner at which the specification does not set the row.
+Every row of the specification is listed below at each corner, with its limit, the worst figure over the corners and the margin to the limit. All come from the sign-off run (`signoff run signoff/lna.toml`, called by make test) whose report was written on 2026-12-24 23:52 UTC, with the verdict PASS. Source names what the row's runs simulated: extracted is lna_core, lna_casgate and lna_buffer, all drawn and extracted, model is the Verilog-A model bench, and layout is a drawn block itself. A row with mismatch takes 20 fixed-seed samples at each corner and shows the least at each corner. A dash marks a corner at which the specification does not set the row.
 
 | Row                                                           | Limit            | tt     | ss     | ff     | fs     | sf     | Worst                                    | Margin   | Status          | Source    |
 |---------------------------------------------------------------|------------------|--------|--------|--------|--------|--------|------------------------------------------|----------|-----------------|-----------|
-| S21 at 4.95 GHz                                               | at least 9 dB    | 14.36  | 11.69  | 16.74  | 15.57  | 13.04  | 11.69 dB (ss)                            | 2.69 dB  | met             | extracted |
-| S21 at 4.95 GHz, 20 mismatch samples at each corner           | at least 9 dB    | 14.05  | 11.39  | 16.47  | 15.21  | 12.77  | 11.39 dB (ss sample 5)                   | 2.39 dB  | met             | extracted |
-| Change of S21 at 4.95 GHz from 1.62 to 1.98 V                 | at most 1 dB     | 0.45   | 0.43   | 0.52   | 0.54   | 0.38   | 0.54 dB (fs)                             | 0.46 dB  | met             | extracted |
-| S11, worst from 4.9 to 5.0 GHz                                | at most -8 dB    | -21.56 | -17.52 | -25.30 | -15.01 | -24.60 | -15.01 dB (fs)                           | 7.01 dB  | met             | extracted |
-| Rollett K, least from 0.1 to 20 GHz                           | at least 1       | 5.031  | 5.574  | 4.580  | 5.069  | 5.026  | 4.580 (ff)                               | 3.580    | met             | extracted |
+| S21 at 4.95 GHz                                               | at least 9 dB    | 14.33  | 11.66  | 16.71  | 15.54  | 13.02  | 11.66 dB (ss)                            | 2.66 dB  | met             | extracted |
+| S21 at 4.95 GHz, 20 mismatch samples at each corner           | at least 9 dB    | 14.03  | 11.36  | 16.45  | 15.18  | 12.74  | 11.36 dB (ss sample 5)                   | 2.36 dB  | met             | extracted |
+| Change of S21 at 4.95 GHz from 1.62 to 1.98 V                 | at most 1 dB     | 0.46   | 0.43   | 0.52   | 0.54   | 0.38   | 0.54 dB (fs)                             | 0.46 dB  | met             | extracted |
+| S11, worst from 4.9 to 5.0 GHz                                | at most -8 dB    | -21.90 | -17.66 | -25.58 | -15.20 | -24.42 | -15.20 dB (fs)                           | 7.20 dB  | met             | extracted |
+| Rollett K, least from 0.1 to 20 GHz                           | at least 1       | 5.117  | 5.677  | 4.652  | 5.145  | 5.124  | 4.652 (ff)                               | 3.652    | met             | extracted |
 | \|delta\|, greatest from 0.1 to 20 GHz                        | at most 1        | 0.992  | 0.994  | 0.991  | 0.991  | 0.994  | 0.994 (sf)                               | 0.006    | met             | extracted |
-| NF at 4.95 GHz from .noise                                    | at most 5.0 dB   | 3.74   | 4.93   | 2.62   | 2.85   | 4.53   | 4.93 dB (ss)                             | 0.07 dB  | met             | extracted |
-| NF at 4.95 GHz at typical, stretch                            | at most 4.0 dB   | 3.74   | -      | -      | -      | -      | 3.74 dB (tt)                             | 0.26 dB  | stretch, met    | extracted |
-| IIP3 at 4.95 GHz from the model                               | at least -10 dBm | -6.80  | -4.75  | -8.56  | -8.96  | -5.00  | -8.96 dBm (fs)                           | 1.04 dB  | met             | model     |
-| IIP3 at 4.95 GHz from the model, stretch                      | at least -6 dBm  | -6.80  | -4.75  | -8.56  | -8.96  | -5.00  | -8.96 dBm (fs)                           | -2.96 dB | stretch, missed | model     |
+| NF at 4.95 GHz from .noise                                    | at most 5.0 dB   | 3.78   | 4.98   | 2.65   | 2.88   | 4.57   | 4.98 dB (ss)                             | 0.02 dB  | met             | extracted |
+| NF at 4.95 GHz at typical, stretch                            | at most 4.0 dB   | 3.78   | -      | -      | -      | -      | 3.78 dB (tt)                             | 0.22 dB  | stretch, met    | extracted |
+| IIP3 at 4.95 GHz from the model                               | at least -10 dBm | -6.79  | -4.74  | -8.56  | -8.95  | -5.00  | -8.95 dBm (fs)                           | 1.05 dB  | met             | model     |
+| IIP3 at 4.95 GHz from the model, stretch                      | at least -6 dBm  | -6.79  | -4.74  | -8.56  | -8.95  | -5.00  | -8.95 dBm (fs)                           | -2.95 dB | stretch, missed | model     |
 | VDD tone from 1 to 100 MHz, attenuation to the 50 ohm output  | at least 25 dB   | 32.83  | 34.36  | 31.39  | 31.50  | 34.22  | 31.39 dB (ff)                            | 6.39 dB  | met             | extracted |
 | Power at typical, reference branch included                   | at most 24 mW    | 22.99  | -      | -      | -      | -      | 22.99 mW (tt)                            | 1.01 mW  | met             | extracted |
 | Supply current with pd asserted, reference branch included    | at most 5 uA     | 0.064  | 0.083  | 0.047  | 0.052  | 0.115  | 0.115 uA (sf)                            | 4.885 uA | met             | extracted |
-| Transient gain of a 4.95 GHz tone after pd release, typical   | at least 9 dB    | 14.33  | -      | -      | -      | -      | 14.33 dB (tt)                            | 5.33 dB  | met             | extracted |
-| Transient gain of a 4.95 GHz tone after pd release            | at least 9 dB    | 14.33  | 11.68  | 16.69  | 15.52  | 13.03  | 11.68 dB (ss)                            | 2.68 dB  | met             | extracted |
+| Transient gain of a 4.95 GHz tone after pd release, typical   | at least 9 dB    | 14.30  | -      | -      | -      | -      | 14.30 dB (tt)                            | 5.30 dB  | met             | extracted |
+| Transient gain of a 4.95 GHz tone after pd release            | at least 9 dB    | 14.30  | 11.66  | 16.66  | 15.49  | 13.00  | 11.66 dB (ss)                            | 2.66 dB  | met             | extracted |
 | Start-up after a 10 us supply ramp with pd low                | at most 2 us     | 0.00   | 0.00   | 0.00   | 0.86   | 0.00   | 0.86 us (fs)                             | 1.14 us  | met             | extracted |
-| Model S21 at 4.95 GHz against the transistors                 | at most 0.5 dB   | 0.07   | 0.07   | 0.07   | 0.09   | 0.06   | 0.09 dB (fs)                             | 0.41 dB  | met             | model     |
+| Model S21 at 4.95 GHz against the transistors                 | at most 0.5 dB   | 0.08   | 0.09   | 0.09   | 0.11   | 0.08   | 0.11 dB (fs)                             | 0.39 dB  | met             | model     |
 | Area of the drawn core                                        | reported         | -      | -      | -      | -      | -      | 16636 um2 (the bounding box of lna_core) |          | reported        | layout    |
-| IIP3 at 4.95 GHz from a two-tone transient on the transistors | at least -10 dBm | -7.26  | -5.23  | -9.21  | -9.82  | -5.31  | -9.82 dBm (fs)                           | 0.18 dB  | met             | extracted |
+| IIP3 at 4.95 GHz from a two-tone transient on the transistors | at least -10 dBm | -7.24  | -5.21  | -9.18  | -9.78  | -5.28  | -9.78 dBm (fs)                           | 0.22 dB  | met             | extracted |
 
 The figures below have no limit of their own, or a limit at fewer corners, and come from the same run on the extracted.
 
 | Figure                                | tt    | ss    | ff    | fs    | sf    |
 |---------------------------------------|-------|-------|-------|-------|-------|
-| S22, worst from 4.9 to 5.0 GHz (dB)   | -7.99 | -6.86 | -8.33 | -7.96 | -7.82 |
-| Power, reference branch included (mW) | 22.99 | 20.51 | 25.50 | 20.39 | 25.71 |
-| Two-tone gain (dB)                    | 14.24 | 11.61 | 16.56 | 15.35 | 12.97 |
+| S22, worst from 4.9 to 5.0 GHz (dB)   | -8.00 | -6.87 | -8.33 | -7.97 | -7.82 |
+| Power, reference branch included (mW) | 22.99 | 20.51 | 25.49 | 20.39 | 25.71 |
+| Two-tone gain (dB)                    | 14.21 | 11.58 | 16.54 | 15.32 | 12.95 |
 
 ## 5. Gain and match
 
@@ -105,16 +105,16 @@ S21, S11 and S22 from 0.1 to 20.0 GHz at every corner come from the sparam bench
 
 ### 5.1 Gain spread
 
-S21 at 4.95 GHz spreads 5.05 dB over the corners untrimmed, from 11.69 dB at ss to 16.74 dB at ff. The stage split below comes from the model bench's AC run of the transistors at 4.95 GHz: g1 against half the source EMF, then each stage against the node before it.
+S21 at 4.95 GHz spreads 5.05 dB over the corners untrimmed, from 11.66 dB at ss to 16.71 dB at ff. The stage split below comes from the model bench's AC run of the transistors at 4.95 GHz: g1 against half the source EMF, then each stage against the node before it.
 
 | Stage                               | tt    | ss    | ff    | fs    | sf    |
 |-------------------------------------|-------|-------|-------|-------|-------|
-| g1 against half the source EMF      | 1.12  | 1.71  | 0.37  | 1.70  | 0.42  |
-| g1 to d2                            | 20.36 | 18.21 | 22.46 | 20.67 | 19.94 |
+| g1 against half the source EMF      | 1.10  | 1.69  | 0.35  | 1.68  | 0.40  |
+| g1 to d2                            | 20.35 | 18.20 | 22.45 | 20.67 | 19.93 |
 | d2 to rfout (Cc, follower, Cout)    | -7.12 | -8.23 | -6.08 | -6.81 | -7.31 |
-| Sum of the stages                   | 14.36 | 11.69 | 16.74 | 15.57 | 13.04 |
-| S21 of the transistors, model bench | 14.36 | 11.69 | 16.74 | 15.57 | 13.04 |
-| S21, sign-off run                   | 14.36 | 11.69 | 16.74 | 15.57 | 13.04 |
+| Sum of the stages                   | 14.33 | 11.66 | 16.71 | 15.54 | 13.02 |
+| S21 of the transistors, model bench | 14.33 | 11.66 | 16.71 | 15.54 | 13.02 |
+| S21, sign-off run                   | 14.33 | 11.66 | 16.71 | 15.54 | 13.02 |
 
 ### 5.2 Match and gain of the feedback
 
@@ -124,13 +124,13 @@ The table below sets these relations against the project's figures at 4.95 GHz. 
 
 | Corner | gm1 (mS) | Rf (ohm) | RL (ohm) | Rin (ohm) | S11 from Rin (dB) | S11 measured (dB) | Ratio gain to d2 (dB) | Full expression (dB) | Gain to d2, transistors (dB) | S21 from the ratio (dB) | S21 measured (dB) |
 |--------|----------|----------|----------|-----------|-------------------|-------------------|-----------------------|----------------------|------------------------------|-------------------------|-------------------|
-| tt     | 66.30    | 655.6    | 129.2    | 82.0      | -12.30            | -23.24            | 21.66                 | 18.78                | 21.48                        | 14.54                   | 14.36             |
-| ss     | 57.86    | 575.6    | 123.6    | 85.8      | -11.59            | -18.74            | 20.43                 | 17.17                | 19.92                        | 12.20                   | 11.69             |
-| ff     | 77.71    | 728.9    | 131.2    | 76.8      | -13.49            | -26.62            | 22.66                 | 20.24                | 22.82                        | 16.57                   | 16.74             |
-| fs     | 73.15    | 727.5    | 117.4    | 88.1      | -11.18            | -15.86            | 22.64                 | 19.33                | 22.37                        | 15.83                   | 15.57             |
-| sf     | 62.44    | 576.7    | 139.9    | 73.6      | -14.38            | -27.11            | 20.45                 | 18.21                | 20.36                        | 13.14                   | 13.04             |
+| tt     | 66.30    | 655.6    | 129.1    | 82.1      | -12.30            | -23.69            | 21.66                 | 18.78                | 21.45                        | 14.54                   | 14.33             |
+| ss     | 57.86    | 575.6    | 123.6    | 85.8      | -11.58            | -18.92            | 20.43                 | 17.16                | 19.89                        | 12.20                   | 11.66             |
+| ff     | 77.71    | 728.9    | 131.1    | 76.8      | -13.49            | -27.16            | 22.66                 | 20.24                | 22.80                        | 16.57                   | 16.71             |
+| fs     | 73.15    | 727.5    | 117.3    | 88.2      | -11.17            | -16.07            | 22.64                 | 19.33                | 22.34                        | 15.83                   | 15.54             |
+| sf     | 62.44    | 576.7    | 139.8    | 73.6      | -14.37            | -26.86            | 20.45                 | 18.21                | 20.33                        | 13.14                   | 13.02             |
 
-Over the corners the expression puts Rin at 73.6 to 88.1 ohm. The ratio gives 20.43 to 22.66 dB at d2 and the transistors give 19.92 to 22.82 dB. Gain at d2 follows the ratio within 1 dB at tt, ss, ff, fs and sf. The output stage adds -8.23 to -6.08 dB, a spread of 2.15 dB that no resistor ratio sets.
+Over the corners the expression puts Rin at 73.6 to 88.2 ohm. The ratio gives 20.43 to 22.66 dB at d2 and the transistors give 19.89 to 22.80 dB. Gain at d2 follows the ratio within 1 dB at tt, ss, ff, fs and sf. The output stage adds -8.23 to -6.08 dB, a spread of 2.15 dB that no resistor ratio sets.
 
 ## 6. Stability
 
@@ -146,7 +146,7 @@ The noise figure from 4.0 to 6.0 GHz at every corner comes from the noise bench 
 
 ## 8. Linearity
 
-The two-tone plot shows the output against the input power of each tone at tt. The lines come from the model's IIP3 (-6.80 dBm) and gain (14.42 dB): the fundamental at pin + gain and the third-order product at pin + gain - 2 (IIP3 - pin). The points are the extracted blocks' two-tone transients recorded in twotone.csv.
+The two-tone plot shows the output against the input power of each tone at tt. The lines come from the model's IIP3 (-6.79 dBm) and gain (14.41 dB): the fundamental at pin + gain and the third-order product at pin + gain - 2 (IIP3 - pin). The points are the extracted blocks' two-tone transients recorded in twotone.csv.
 
 ![Two-tone output against input power](plots/twotone.png)
 
@@ -154,18 +154,18 @@ The records used above are listed below.
 
 | Date                 | Run          | Netlist   | Tone (dBm) | IIP3 (dBm) | Gain (dB) |
 |----------------------|--------------|-----------|------------|------------|-----------|
-| 2026-12-24T16:59:51Z | make twotone | extracted | -40.00     | -6.49      | 14.35     |
-| 2026-12-24T16:59:13Z | make twotone | extracted | -30.00     | -7.26      | 14.24     |
-| 2026-12-24T17:00:32Z | make twotone | model     |            | -6.80      | 14.42     |
+| 2026-12-24T23:58:30Z | make twotone | extracted | -40.00     | -6.67      | 14.32     |
+| 2026-12-24T23:57:53Z | make twotone | extracted | -30.00     | -7.24      | 14.21     |
+| 2026-12-24T23:59:05Z | make twotone | model     |            | -6.79      | 14.41     |
 
 IIP3 at 4.95 GHz at every corner is listed below in dBm. The transient uses two tones of -30 dBm on the extracted, and the model splits its figure between the input device and the buffer.
 
 | Source                           | tt    | ss    | ff    | fs    | sf    |
 |----------------------------------|-------|-------|-------|-------|-------|
-| Two-tone transient, sign-off run | -7.26 | -5.23 | -9.21 | -9.82 | -5.31 |
-| Model                            | -6.80 | -4.75 | -8.56 | -8.96 | -5.00 |
-| Model, M1 alone                  | 5.25  | 5.08  | 5.40  | 3.52  | 6.74  |
-| Model, buffer alone              | -6.40 | -4.12 | -8.31 | -8.59 | -4.59 |
+| Two-tone transient, sign-off run | -7.24 | -5.21 | -9.18 | -9.78 | -5.28 |
+| Model                            | -6.79 | -4.74 | -8.56 | -8.95 | -5.00 |
+| Model, M1 alone                  | 5.24  | 5.07  | 5.38  | 3.51  | 6.73  |
+| Model, buffer alone              | -6.39 | -4.11 | -8.30 | -8.58 | -4.58 |
 
 ## 9. Supply rejection
 
@@ -179,11 +179,11 @@ The LNA has no logic: pd is a level input that acts through transistor switches.
 
 | Corner | Supply current under pd (uA) | Gain after wake-up (dB) | Final gain (dB) | Difference (dB) |
 |--------|------------------------------|-------------------------|-----------------|-----------------|
-| tt     | 0.064                        | 14.34                   | 14.33           | 0.01            |
-| ss     | 0.083                        | 11.68                   | 11.68           | 0.01            |
-| ff     | 0.047                        | 16.68                   | 16.69           | 0.01            |
-| fs     | 0.052                        | 15.49                   | 15.52           | 0.03            |
-| sf     | 0.115                        | 13.04                   | 13.03           | 0.01            |
+| tt     | 0.064                        | 14.31                   | 14.30           | 0.01            |
+| ss     | 0.083                        | 11.65                   | 11.66           | 0.01            |
+| ff     | 0.047                        | 16.65                   | 16.66           | 0.01            |
+| fs     | 0.052                        | 15.46                   | 15.49           | 0.03            |
+| sf     | 0.115                        | 13.01                   | 13.00           | 0.01            |
 
 ## 11. Model
 
@@ -191,14 +191,14 @@ The Verilog-A model takes its parameters from the transistors at each corner and
 
 | Figure                             | tt     | ss     | ff     | fs     | sf     |
 |------------------------------------|--------|--------|--------|--------|--------|
-| S21, model (dB)                    | 14.42  | 11.76  | 16.81  | 15.65  | 13.11  |
-| S21, transistors (dB)              | 14.36  | 11.69  | 16.74  | 15.57  | 13.04  |
-| S21 error (dB)                     | 0.07   | 0.07   | 0.07   | 0.09   | 0.06   |
-| S11, model (dB)                    | -24.44 | -18.86 | -28.31 | -16.78 | -27.02 |
-| S11, transistors (dB)              | -23.24 | -18.74 | -26.62 | -15.86 | -27.11 |
-| NF, model (dB)                     | 3.71   | 4.91   | 2.59   | 2.82   | 4.51   |
-| NF, transistors (dB)               | 3.74   | 4.93   | 2.62   | 2.85   | 4.53   |
-| Supply rejection, model (dB)       | 32.52  | 33.95  | 31.15  | 31.24  | 33.86  |
+| S21, model (dB)                    | 14.41  | 11.75  | 16.80  | 15.64  | 13.10  |
+| S21, transistors (dB)              | 14.33  | 11.66  | 16.71  | 15.54  | 13.02  |
+| S21 error (dB)                     | 0.08   | 0.09   | 0.09   | 0.11   | 0.08   |
+| S11, model (dB)                    | -24.52 | -18.85 | -28.67 | -16.81 | -27.07 |
+| S11, transistors (dB)              | -23.69 | -18.92 | -27.16 | -16.07 | -26.86 |
+| NF, model (dB)                     | 3.75   | 4.95   | 2.63   | 2.85   | 4.55   |
+| NF, transistors (dB)               | 3.78   | 4.98   | 2.65   | 2.88   | 4.57   |
+| Supply rejection, model (dB)       | 32.52  | 33.94  | 31.15  | 31.24  | 33.86  |
 | Supply rejection, transistors (dB) | 32.83  | 34.36  | 31.39  | 31.50  | 34.22  |
 
 The parameters extracted at each corner are listed below. gm1 and gds1 belong to M1, gmf to the follower, and RL is the real part of the load at d2 with the feedback branch left out.
@@ -209,7 +209,7 @@ The parameters extracted at each corner are listed below. gm1 and gds1 belong to
 | gds1 (mS) | 5.09  | 3.95  | 6.89  | 6.08  | 4.45  |
 | gmf (mS)  | 26.26 | 21.87 | 32.64 | 28.88 | 24.92 |
 | Rf (ohm)  | 655.6 | 575.6 | 728.9 | 727.5 | 576.7 |
-| RL (ohm)  | 129.2 | 123.6 | 131.2 | 117.4 | 139.9 |
+| RL (ohm)  | 129.1 | 123.6 | 131.1 | 117.3 | 139.8 |
 | Cf (fF)   | 1899  | 1689  | 2121  | 2121  | 1689  |
 | Lg (nH)   | 2.60  | 2.60  | 2.60  | 2.60  | 2.60  |
 | Ld (nH)   | 4.20  | 4.20  | 4.20  | 4.20  | 4.20  |
@@ -220,13 +220,13 @@ Beyond the sign-off corners, the shortest benches run once at the crossings of p
 
 | Case             | S21 (dB) | S11 (dB) | K     | NF (dB) | S21 change (dB) | Headroom (mV) | Status                                                         |
 |------------------|----------|----------|-------|---------|-----------------|---------------|----------------------------------------------------------------|
-| ss_cold          | 13.35    | -22.08   | 5.216 | 3.10    | 0.39            | 124.8         | pass                                                           |
-| ff_hot           | 15.05    | -17.16   | 5.137 | 4.23    | 0.52            | 134.9         | noise pass; stretch missed nf_stretch                          |
-| ss_high_passives | 13.59    | -11.14   | 5.066 | 4.72    | 0.52            | 65.0          | noise pass; stretch missed nf_stretch; headroom miss hr_min_mv |
-| ff_low_passives  | 14.52    | -16.00   | 5.043 | 2.76    | 0.46            | 218.9         | pass                                                           |
+| ss_cold          | 13.34    | -22.46   | 5.310 | 3.13    | 0.39            | 124.8         | pass                                                           |
+| ff_hot           | 15.01    | -17.30   | 5.216 | 4.29    | 0.52            | 134.9         | noise pass; stretch missed nf_stretch                          |
+| ss_high_passives | 13.55    | -11.23   | 5.151 | 4.78    | 0.53            | 65.0          | noise pass; stretch missed nf_stretch; headroom miss hr_min_mv |
+| ff_low_passives  | 14.51    | -15.98   | 5.132 | 2.79    | 0.46            | 218.9         | pass                                                           |
 
 ## 13. Layout
 
-lna_core is drawn in Magic from the kit's device generators. Its bounding box measures 16636 um2, coils excluded. The layout sign-off (`signoff run signoff/lna_core.toml`, report written on 2026-12-24 16:51 UTC) finds DRC pass (no violation) and LVS pass (42 devices and 15 ports match).
+lna_core is drawn in Magic from the kit's device generators. Its bounding box measures 16636 um2, coils excluded. The layout sign-off (`signoff run signoff/lna_core.toml`, report written on 2026-12-24 23:53 UTC) finds DRC pass (no violation) and LVS pass (42 devices and 16 ports match).
 
 ![Layout of lna_core](lna_core_layout.png)
