@@ -39,8 +39,8 @@
 * via3 arrays, runs down the core's left side to pin g1 beside the gate1
 * plate's left end (route_down_sq, squares of met4 with met3 beside it at
 * its sheet ratio, and the turn out of the head). The top level's joins
-* across the gap under Cin and from g1 to gate1 are left out (a tenth of
-* a square each).
+* across the 0.4 um gaps under Cin (3.2 um wide) and from g1 to gate1
+* (2 um wide) are left out, 0.13 and 0.2 squares of met4.
 
 rr_cin   gsum  nr1   {rm4*route_cin_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
 rr_down  nr1   g1    {rm4*route_down_sq} tc1={tc1sky130_fd_pr__res_generic_m4}
