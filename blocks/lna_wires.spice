@@ -35,7 +35,8 @@
 * bottom edge at the left corner, where the drawing keeps a gap with pin
 * gsum on the plate and g1 on the route's head. The spread across the
 * plate from the joint to that corner, a square with the crowding at both
-* ends, is counted as route_cin_sq. The route, met3 and met4 joined by
+* ends, is counted as route_cin_sq, for an exit of at least 3.2 um (the
+* plate route_exit of layout/lna_core.tcl). The route, met3 and met4 joined by
 * via3 arrays, runs down the core's left side to pin g1 beside the gate1
 * plate's left end (route_down_sq, squares of met4 with met3 beside it at
 * its sheet ratio, and the turn out of the head). The top level's joins

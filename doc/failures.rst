@@ -1144,6 +1144,15 @@ with its estimate, DRC and LVS clean:
      - 4.981
      - yes
 
+The wide route met three rules of Magic's DRC on its first drawings:
+metal3 and metal4 wider than 3 um keep 0.4 um, not 0.3, from other metal
+(met3.3d, met4.5b), and metal3 keeps 1.34 um from a MIM's capm (capm.11),
+so the route's met3 stops 1.34 um under Cin and its met4 0.4 um under
+Cin's plate and rfin's strip. A first script of it reused the names of
+the gate1 plate's coordinates, so the plates file gave the gate plate an
+empty box; layout-3.3 failed on it, and the route's variables have names
+of their own.
+
 The kept drawing holds the limit by 0.02 dB at ss, where the previous
 revision held it by 0.07 dB without the route in its figures. M1's gate
 network now reads 1.17 ohm at tt against 0.92 (entry 42), as its plate is

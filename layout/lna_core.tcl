@@ -947,8 +947,9 @@ foreach leg {npd ntc nbf ncas} {
 # the gate1 plate, met3 and met4 in parallel; the left segment of the top
 # gate bus, met1 and met2 in parallel, from the ring to the middle strap;
 # the two halves of the m1src plate in series; the reference's met3 riser
-# and met4 strap in series; Cin's top plate; the g1 route's side run from
-# its head to pin g1, met3 and met4 in parallel
+# and met4 strap in series; Cin's top plate, and the 3.2 um under its
+# lower left corner where the route's head leaves it; the g1 route's side
+# run from its head to pin g1, met3 and met4 in parallel
 lappend plates \
     gate_plate      gate1 met3 [list $xg1a $yg1a $xg1b $yg1b] y 0 \
     gate_plate.m4   gate1 met4 [list [expr {$xg1a + 0.06}] [expr {$yg1a + 0.06}] [expr {$xg1b - 0.06}] [expr {$yg1b - 0.06}]] y 0 \
@@ -959,6 +960,7 @@ lappend plates \
     ref_strap+riser refgnd met3 [list [expr {$xr0 - 0.3}] [expr {$ym1 - 0.5}] [expr {$xr0 + 0.3}] [expr {$ym1 + 4.0}]] x 0 \
     ref_strap+strap refgnd met4 [list $xrpin $yrs1 $xr0 $yrs2] y 0 \
     route_cin       gsum  met4 [list [expr {$xcin - 14.0}] [expr {$ymim - 14.7}] [expr {$xcin + 15.4}] [expr {$ymim + 14.7}]] y 0 \
+    route_exit      g1    met4 [list [expr {$xcin - 14.07}] [expr {$yrtt - 0.2}] $xrth $yrtt] x 0 \
     route_down      g1    met4 [list $xrtl [expr {$ym1 - 3.0}] $xrtr [expr {$yrt3 - 0.1}]] x 0 \
     route_down.m3   g1    met3 [list $xrtl [expr {$ym1 - 3.0}] $xrtr [expr {$yrt3 - 0.1}]] x 0
 set nstraps [expr {(141 - 3) / 8 + 1}]
