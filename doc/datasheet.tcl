@@ -942,7 +942,7 @@ are lumped coils outside the drawn blocks." "" \
         [table {Pin Direction Function} {
             {rfin  input  "RF input from 50 ohm, DC-blocked on chip"}
             {rfout output "RF output into 50 ohm, DC-blocked on chip"}
-            {vdd   supply "Supply, shared with digital logic"}
+            {vdd   supply "Supply, shared with digital logic, decoupled to vss at the pin"}
             {vss   ground "Substrate and signal ground"}
             {iref  input  "Reference current, sunk from the chip bias generator"}
             {pd    input  "Power-down, active high"}
@@ -986,6 +986,9 @@ are lumped coils outside the drawn blocks." "" \
             {"Reference current iref" "100 uA sunk, from a generator that powers down with pd"} \
             {"pd" "Active high, 1.8 V CMOS levels"} \
             {"Source and load" "50 ohm"}]] "" \
+        "vdd must be decoupled to vss at its pin, because the IP holds no supply\
+decoupling and Ld returns its RF current through vdd. Every figure of this\
+datasheet comes from an ideal supply." "" \
         "Sign-off runs every bench at the corners below, each at its own supply\
 and temperature. In this kit fs is the slow nfet corner and sf the fast\
 nfet one." "" \

@@ -71,7 +71,7 @@ The top-level subcircuit lna (blocks/lna.spice) has the ports below.
 |-------|-----------|-------------------------------------------------------|
 | rfin  | input     | RF input from 50 ohm, DC-blocked on chip              |
 | rfout | output    | RF output into 50 ohm, DC-blocked on chip             |
-| vdd   | supply    | 1.62 to 1.98 V                                        |
+| vdd   | supply    | 1.62 to 1.98 V, decoupled to vss at the pin           |
 | vss   | ground    | substrate and signal ground                           |
 | iref  | input     | 100 uA from a pfet mirror on vdd, off under pd        |
 | pd    | input     | power-down, active high, 1.8 V CMOS level             |

@@ -28,14 +28,14 @@ The block diagram shows the signal path from left to right. Lg and Ld are lumped
 
 The top-level subcircuit lna has the pins below.
 
-| Pin   | Direction | Function                                             |
-|-------|-----------|------------------------------------------------------|
-| rfin  | input     | RF input from 50 ohm, DC-blocked on chip             |
-| rfout | output    | RF output into 50 ohm, DC-blocked on chip            |
-| vdd   | supply    | Supply, shared with digital logic                    |
-| vss   | ground    | Substrate and signal ground                          |
-| iref  | input     | Reference current, sunk from the chip bias generator |
-| pd    | input     | Power-down, active high                              |
+| Pin   | Direction | Function                                                       |
+|-------|-----------|----------------------------------------------------------------|
+| rfin  | input     | RF input from 50 ohm, DC-blocked on chip                       |
+| rfout | output    | RF output into 50 ohm, DC-blocked on chip                      |
+| vdd   | supply    | Supply, shared with digital logic, decoupled to vss at the pin |
+| vss   | ground    | Substrate and signal ground                                    |
+| iref  | input     | Reference current, sunk from the chip bias generator           |
+| pd    | input     | Power-down, active high                                        |
 
 ## 3. Operating conditions
 
@@ -48,6 +48,8 @@ The IP is specified over the conditions below.
 | Reference current iref | 100 uA sunk, from a generator that powers down with pd |
 | pd                     | Active high, 1.8 V CMOS levels                         |
 | Source and load        | 50 ohm                                                 |
+
+vdd must be decoupled to vss at its pin, because the IP holds no supply decoupling and Ld returns its RF current through vdd. Every figure of this datasheet comes from an ideal supply.
 
 Sign-off runs every bench at the corners below, each at its own supply and temperature. In this kit fs is the slow nfet corner and sf the fast nfet one.
 
