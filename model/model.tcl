@@ -867,9 +867,9 @@ proc model::figures {dir inoise {g1 v(xlna.g1)} {d2 v(xlna.d2)}} {
 # expressions of the corner's r+c parameters and contact models, so
 # ngspice evaluates them. The model keeps the follower's drain on vdd, so
 # the feed of vddbuf has no key. 1 mA rather than 1 A leaves the p-well
-# junction on fsrc at 2 mV. The route ends on g1, which the first copy
-# drives for rg with gate1 held, so a second copy holds g1 and drives
-# gsum, every other port of it open.
+# junction on fsrc at 2 mV. The current into gsum runs through the route
+# and on through the gate network to gate1, so rg is read at g1 and the
+# route across gsum and g1.
 proc model::estimates {dir header {path ""}} {
     if {$path eq ""} { set path [file join $::root blocks lna_wires.spice] }
     if {![file isfile $header]} { fail "no such file: $header" }
@@ -885,25 +885,20 @@ proc model::estimates {dir header {path ""}} {
     foreach port $ports {
         switch -- $port {
             gate1 - vss - vdd - fgate - src { append deck "vh_$port w_$port 0 dc 0\n" }
-            g1 - m1src - vddld - gate - fsrc - tailgnd { append deck "ih_$port 0 w_$port dc 1m\n" }
+            gsum - m1src - vddld - gate - fsrc - tailgnd { append deck "ih_$port 0 w_$port dc 1m\n" }
             default                     { append deck "rh_$port w_$port 0 1e12\n" }
         }
     }
-    append deck "xu [join [lmap port $ports { string cat u_ $port }]] lna_wires\n"
-    foreach port $ports {
-        switch -- $port {
-            g1 - vss { append deck "vu_$port u_$port 0 dc 0\n" }
-            gsum     { append deck "iu_$port 0 u_$port dc 1m\n" }
-            default  { append deck "ru_$port u_$port 0 1e12\n" }
-        }
+    set keys {
+        rsum {v(w_gsum) - v(w_g1)}  rg {v(w_g1)}  rs1 {v(w_m1src)}  feed_ld {v(w_vddld)}
+        rgf {v(w_gate)}  rsf {v(w_fsrc)}  rt {v(w_tailgnd)}
     }
-    set keys {rsum u_gsum rg w_g1 rs1 w_m1src feed_ld w_vddld rgf w_gate rsf w_fsrc rt w_tailgnd}
     append deck ".control\nop\n"
-    foreach {key node} $keys { append deck "let ohm_$key = v($node) / 1e-3\nprint ohm_$key\n" }
+    foreach {key drop} $keys { append deck "let ohm_$key = ($drop) / 1e-3\nprint ohm_$key\n" }
     append deck ".endc\n.end\n"
     set log [run $dir estimates.sp $deck]
     set out [dict create]
-    foreach {key node} $keys {
+    foreach {key drop} $keys {
         set v [dict get [printed $log ohm_$key estimates.log] ohm_$key]
         if {$v <= 0} { fail "estimates.sp: $key of $v ohm" }
         dict set out $key $v

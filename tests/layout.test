@@ -741,7 +741,7 @@ test layout-3.8 {every plate of lna_core.plates lies in its net's metal} -body {
     join $bad \n
 } -result ""
 
-test layout-3.9 {the g1 route: squares of Cin's plate, down the left side and along to g1} -body {
+test layout-3.9 {the g1 route: squares of Cin's plate and down the left side to g1} -body {
     drawn_shortfalls route g1
 } -result ""
 
